@@ -1,0 +1,79 @@
+// Runs decks in batch ngspice, one thread and one folder a run, many runs at once
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "kit/kit.h"
+#include "spice/measure.h"
+
+namespace cibank::spice {
+
+namespace fs = std::filesystem;
+
+struct RunRequest {
+    std::string name;                    // folder name under the runs folder, unique in a batch
+    std::string deck_text;               // rendered deck
+    std::vector<std::string> measures;   // names every point must print
+    std::size_t points = 0;
+};
+
+struct RunResult {
+    std::string name;
+    std::vector<PointResult> points;
+    bool from_cache = false;
+    double seconds = 0;                  // wall time of the ngspice process, 0 from the cache
+};
+
+// Files a deck loads, found by following .lib and .include lines from the deck through the
+// kit's source path (the deck's folder, the kit's model folder and cell spice folder), plus the
+// .spiceinit and the OSDI modules it names. A file that is named and missing throws Error.
+std::vector<fs::path> loaded_files(const std::string& deck_text, const kit::Kit& kit);
+
+// SHA-256 over the deck text, the full `ngspice -v` text and the bytes of every loaded file
+std::string cache_key(const std::string& deck_text, const std::string& ngspice_version,
+                      const std::vector<fs::path>& files);
+
+class Cache {
+public:
+    explicit Cache(fs::path folder);
+    // true and fills points when an entry exists for the key
+    bool find(const std::string& key, std::vector<PointResult>& points) const;
+    void store(const std::string& key, const std::vector<PointResult>& points) const;
+
+private:
+    fs::path folder_;
+};
+
+class Runner {
+public:
+    // jobs 0 takes CIBANK_JOBS, else the number of cores
+    Runner(const kit::Kit& kit, fs::path runs_folder, fs::path cache_folder, std::size_t jobs = 0);
+
+    // Runs every request, at most jobs at a time. A failed run, measure or line throws Error
+    // naming the deck's path after the other runs have ended; nothing is cached for it.
+    std::vector<RunResult> run(const std::vector<RunRequest>& requests);
+
+    std::size_t jobs() const { return jobs_; }
+    const std::string& ngspice_version() const { return ngspice_version_; }
+
+    // totals since construction
+    double simulated_seconds() const { return simulated_seconds_; }
+    std::size_t simulated_runs() const { return simulated_runs_; }
+    std::size_t cached_runs() const { return cached_runs_; }
+
+private:
+    RunResult run_one(const RunRequest& request);
+
+    const kit::Kit& kit_;
+    fs::path runs_folder_;
+    Cache cache_;
+    std::size_t jobs_;
+    std::string ngspice_version_;
+    double simulated_seconds_ = 0;
+    std::size_t simulated_runs_ = 0;
+    std::size_t cached_runs_ = 0;
+};
+
+}  // namespace cibank::spice
