@@ -19,7 +19,12 @@ public:
     static DeckTemplate from_text(const std::string& text, const std::string& source_name);
 
     // Replaces every {name}; a field without a value, a value without a field,
-    // or an unclosed brace throws Error naming the template
+    // or an unclosed brace throws Error naming the template.
+    //
+    // A field is a '{' followed directly by a name of letters, digits and underscores and a '}'.
+    // Any other brace pair on one line is an ngspice expression such as {slew/0.6} and is kept
+    // as it is, with fields inside it replaced ({slew/{ratio}}). An empty {}, a '{' with no '}'
+    // later on its line and a '}' with no '{' before it throw.
     std::string render(const std::map<std::string, std::string>& fields) const;
 
     const std::string& source_name() const { return source_name_; }

@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "kit/kit.h"
+#include "spice/deck.h"
 #include "spice/measure.h"
 
 namespace cibank::spice {
@@ -29,6 +30,13 @@ struct RunResult {
 // Files a deck loads, found by following .lib and .include lines from the deck through the
 // kit's source path (the deck's folder, the kit's model folder and cell spice folder), plus the
 // .spiceinit and the OSDI modules it names. A file that is named and missing throws Error.
+//
+// A relative name in a loaded file is looked up first beside that file, as ngspice does. The
+// deck's own folder is a fresh run folder holding only deck.sp and .spiceinit, so a relative
+// name in the deck is looked up in the model folder and then the cell spice folder.
+// `.lib FILE SECTION` follows the loads between `.lib SECTION` and `.endl` of FILE only, and
+// `.include FILE` follows the loads of FILE outside its sections. Loads under `.if` are all
+// followed. The result is sorted and holds each file once.
 std::vector<fs::path> loaded_files(const std::string& deck_text, const kit::Kit& kit);
 
 // SHA-256 over the deck text, the full `ngspice -v` text and the bytes of every loaded file
@@ -38,9 +46,13 @@ std::string cache_key(const std::string& deck_text, const std::string& ngspice_v
 class Cache {
 public:
     explicit Cache(fs::path folder);
-    // true and fills points when an entry exists for the key
+    // true and fills points when an entry exists for the key. An entry that does not parse or
+    // holds a value that is not a finite number throws Error naming its file.
     bool find(const std::string& key, std::vector<PointResult>& points) const;
+    // writes a temporary file and renames it, so concurrent stores never leave a partial entry
     void store(const std::string& key, const std::vector<PointResult>& points) const;
+
+    fs::path path(const std::string& key) const;
 
 private:
     fs::path folder_;
@@ -53,12 +65,14 @@ public:
 
     // Runs every request, at most jobs at a time. A failed run, measure or line throws Error
     // naming the deck's path after the other runs have ended; nothing is cached for it.
+    // A deck must set num_threads=1 in its one .control block. Results are in request order.
+    // One Runner must not be used by two threads at once.
     std::vector<RunResult> run(const std::vector<RunRequest>& requests);
 
     std::size_t jobs() const { return jobs_; }
     const std::string& ngspice_version() const { return ngspice_version_; }
 
-    // totals since construction
+    // totals since construction, counting failed ngspice processes too
     double simulated_seconds() const { return simulated_seconds_; }
     std::size_t simulated_runs() const { return simulated_runs_; }
     std::size_t cached_runs() const { return cached_runs_; }
@@ -71,6 +85,8 @@ private:
     Cache cache_;
     std::size_t jobs_;
     std::string ngspice_version_;
+    fs::path ngspice_path_;
+    std::vector<std::string> environment_;   // of every ngspice run, with PDK and PDK_ROOT of the kit
     double simulated_seconds_ = 0;
     std::size_t simulated_runs_ = 0;
     std::size_t cached_runs_ = 0;
