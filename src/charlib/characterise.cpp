@@ -1,0 +1,436 @@
+// Each arc starts from the kit's own index values. Two calibration points at the largest input
+// slew fix how long every later run must wait after an edge, and the grid is then refined by
+// simulated midpoints. Every deck covers several points with one model load, and the runner
+// simulates the decks of one refinement round at once.
+#include "charlib/characterise.h"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+#include <fmt/format.h>
+
+#include "spice/deck.h"
+
+namespace cibank::charlib {
+
+namespace {
+
+using spice::spice_number;
+
+std::string join_numbers(const std::vector<double>& values)
+{
+    std::string text;
+    for (double value : values) {
+        if (!text.empty())
+            text += " ";
+        text += spice_number(value);
+    }
+    return text;
+}
+
+std::string template_name(ArcKind kind)
+{
+    switch (kind) {
+    case ArcKind::combinational: return "combinational.sp.in";
+    case ArcKind::three_state_enable: return "three_state_enable.sp.in";
+    case ArcKind::three_state_disable: return "three_state_disable.sp.in";
+    }
+    throw Error("unknown arc kind");
+}
+
+double level_volts(int level, double vdd)
+{
+    if (level != 0 && level != 1)
+        throw Error(fmt::format("logic level {} is neither 0 nor 1", level));
+    return level ? vdd : 0.0;
+}
+
+// side pins held by their own sources, named after the pin
+std::string side_sources(const std::map<std::string, int>& levels, double vdd,
+                         std::map<std::string, std::string>& nodes)
+{
+    std::string lines;
+    for (const auto& [pin, level] : levels) {
+        std::string node = "side_" + pin;
+        std::transform(node.begin(), node.end(), node.begin(), [](unsigned char c) { return std::tolower(c); });
+        lines += fmt::format("VSIDE_{} {} 0 {}\n", pin, node, spice_number(level_volts(level, vdd)));
+        nodes[pin] = node;
+    }
+    if (!lines.empty())
+        lines.pop_back();
+    return lines;
+}
+
+double ramp_for_edge(double slew, bool rising, const kit::Thresholds& t)
+{
+    return rising ? ramp_time(slew, t.slew_lower_rise, t.slew_upper_rise, t.slew_derate)
+                  : ramp_time(slew, t.slew_lower_fall, t.slew_upper_fall, t.slew_derate);
+}
+
+bool arc_input_rises(const ArcSpec& arc)
+{
+    // three-state arcs are driven by the enable pin's move to or from its disabled level
+    if (arc.kind == ArcKind::three_state_enable)
+        return arc.disabled_level == 0;
+    if (arc.kind == ArcKind::three_state_disable)
+        return arc.disabled_level == 1;
+    return true;
+}
+
+}  // namespace
+
+CornerSetup corner_setup(const kit::Kit& kit, const kit::Corner& corner)
+{
+    CornerSetup setup;
+    setup.corner = corner;
+    setup.header = kit::read_liberty_header(kit.cell_liberty(corner));
+    setup.vdd = setup.header.operating.voltage;
+    setup.temperature = setup.header.operating.temperature;
+    if (!(setup.vdd > 0))
+        throw Error(fmt::format("corner {}: operating voltage {} is not positive", corner.name, setup.vdd));
+    return setup;
+}
+
+double ramp_time(double slew, double lower, double upper, double derate)
+{
+    if (!(slew > 0) || !std::isfinite(slew))
+        throw Error(fmt::format("input slew {} s is not positive", slew));
+    if (!(lower > 0 && upper < 1 && lower < upper))
+        throw Error(fmt::format("slew thresholds {} and {} are not ordered inside (0, 1)", lower, upper));
+    if (!(derate > 0 && derate <= 1))
+        throw Error(fmt::format("slew derate {} is outside (0, 1]", derate));
+    return slew * derate / (upper - lower);
+}
+
+std::vector<std::string> arc_tables(ArcKind kind)
+{
+    if (kind == ArcKind::three_state_disable)
+        return {"cell_rise", "cell_fall"};
+    return {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+}
+
+std::vector<std::string> arc_measures(ArcKind kind)
+{
+    if (kind == ArcKind::three_state_disable)
+        return {"held_low", "held_high", "moved_low", "moved_high", "pull_low", "pull_high"};
+    return {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+}
+
+Sample arc_sample(ArcKind kind, const spice::PointResult& raw, const kit::Thresholds& thresholds)
+{
+    auto get = [&](const std::string& name) {
+        auto found = raw.find(name);
+        if (found == raw.end())
+            throw Error(fmt::format("measure {} is missing", name));
+        return found->second;
+    };
+
+    Sample sample;
+    if (kind == ArcKind::three_state_disable) {
+        // 0 to Z is Liberty's cell_rise of a disable arc, 1 to Z its cell_fall
+        sample["cell_rise"] = get("moved_low") - get("pull_low");
+        sample["cell_fall"] = get("moved_high") - get("pull_high");
+        return sample;
+    }
+    sample["cell_rise"] = get("cell_rise");
+    sample["cell_fall"] = get("cell_fall");
+    sample["rise_transition"] = get("rise_transition") / thresholds.slew_derate;
+    sample["fall_transition"] = get("fall_transition") / thresholds.slew_derate;
+    if (!(sample["rise_transition"] > 0) || !(sample["fall_transition"] > 0))
+        throw Error("a measured transition is not positive");
+    return sample;
+}
+
+std::map<std::string, std::string> arc_fields(const CornerSetup& setup, const Method& method,
+                                              const std::string& cell, const std::vector<std::string>& subckt_pins,
+                                              const ArcSpec& arc)
+{
+    const double vdd = setup.vdd;
+    const kit::Thresholds& t = setup.header.thresholds;
+
+    std::map<std::string, std::string> fields;
+    fields["arc"] = arc_name(cell, arc);
+    fields["mos_section"] = setup.corner.mos_section;
+    fields["temperature"] = spice_number(setup.temperature);
+    fields["vdd"] = spice_number(vdd);
+    fields["t0"] = spice_number(method.start_time);
+    fields["step"] = spice_number(method.time_step);
+
+    if (arc.kind == ArcKind::combinational) {
+        std::map<std::string, std::string> nodes;
+        fields["side_sources"] = side_sources(arc.side_levels, vdd, nodes);
+        nodes[arc.related_pin] = "in";
+        nodes[arc.output] = "out";
+        fields["instance"] = instance_line("X1", cell, subckt_pins, nodes);
+        fields["input_rise_volts"] = spice_number(t.input_rise * vdd);
+        fields["input_fall_volts"] = spice_number(t.input_fall * vdd);
+        fields["output_rise_volts"] = spice_number(t.output_rise * vdd);
+        fields["output_fall_volts"] = spice_number(t.output_fall * vdd);
+        fields["cell_rise_trigger"] = arc.positive_unate ? "rise" : "fall";
+        fields["cell_fall_trigger"] = arc.positive_unate ? "fall" : "rise";
+        fields["slew_lower_rise_volts"] = spice_number(t.slew_lower_rise * vdd);
+        fields["slew_upper_rise_volts"] = spice_number(t.slew_upper_rise * vdd);
+        fields["slew_lower_fall_volts"] = spice_number(t.slew_lower_fall * vdd);
+        fields["slew_upper_fall_volts"] = spice_number(t.slew_upper_fall * vdd);
+        return fields;
+    }
+
+    if (arc.data_pin.empty() || (arc.disabled_level != 0 && arc.disabled_level != 1))
+        throw Error(fmt::format("{}: a three-state arc needs its data pin and disabled level", arc_name(cell, arc)));
+    const bool input_rises = arc_input_rises(arc);
+    const std::string disabled_node = arc.disabled_level ? "hi" : "lo";
+    auto instance = [&](const std::string& name, const std::string& data, const std::string& enable,
+                        const std::string& output) {
+        std::map<std::string, std::string> nodes = {{arc.data_pin, data}, {arc.related_pin, enable}, {arc.output, output}};
+        return instance_line(name, cell, subckt_pins, nodes);
+    };
+    fields["input_volts"] = spice_number((input_rises ? t.input_rise : t.input_fall) * vdd);
+
+    if (arc.kind == ArcKind::three_state_enable) {
+        fields["enable_start"] = spice_number(level_volts(arc.disabled_level, vdd));
+        fields["enable_end"] = spice_number(level_volts(1 - arc.disabled_level, vdd));
+        fields["enable_edge"] = input_rises ? "rise" : "fall";
+        fields["instance_rise"] = instance("XR", "hi", "en", "zr");
+        fields["instance_fall"] = instance("XF", "lo", "en", "zf");
+        fields["output_rise_volts"] = spice_number(t.output_rise * vdd);
+        fields["output_fall_volts"] = spice_number(t.output_fall * vdd);
+        fields["slew_lower_rise_volts"] = spice_number(t.slew_lower_rise * vdd);
+        fields["slew_upper_rise_volts"] = spice_number(t.slew_upper_rise * vdd);
+        fields["slew_lower_fall_volts"] = spice_number(t.slew_lower_fall * vdd);
+        fields["slew_upper_fall_volts"] = spice_number(t.slew_upper_fall * vdd);
+        return fields;
+    }
+
+    fields["disable_start"] = spice_number(level_volts(1 - arc.disabled_level, vdd));
+    fields["disable_end"] = spice_number(level_volts(arc.disabled_level, vdd));
+    fields["disable_edge"] = input_rises ? "rise" : "fall";
+    fields["pull_resistance"] = spice_number(method.pull_resistance);
+    fields["move_fraction"] = spice_number(method.move_fraction);
+    fields["instance_low"] = instance("XH0", "lo", "en", "z0");
+    fields["instance_high"] = instance("XH1", "hi", "en", "z1");
+    fields["instance_pull_low"] = instance("XP0", "lo", disabled_node, "p0");
+    fields["instance_pull_high"] = instance("XP1", "hi", disabled_node, "p1");
+    return fields;
+}
+
+std::string render_arc_deck(const fs::path& decks_folder, const CornerSetup& setup, const Method& method,
+                            const std::string& cell, const std::vector<std::string>& subckt_pins,
+                            const ArcSpec& arc, const std::vector<Point>& points,
+                            const std::vector<double>& gaps)
+{
+    if (points.empty() || points.size() != gaps.size())
+        throw Error(fmt::format("{}: {} points and {} settle times", arc_name(cell, arc), points.size(), gaps.size()));
+
+    const kit::Thresholds& t = setup.header.thresholds;
+    std::map<std::string, std::string> fields = arc_fields(setup, method, cell, subckt_pins, arc);
+    std::vector<double> loads, stops;
+
+    // ngspice can abort with a vanishing last step when the stop time falls just off its own step
+    // grid, so settle and stop times are whole time steps
+    auto whole_steps = [&](double time) { return std::ceil(time / method.time_step - 1e-9) * method.time_step; };
+    std::vector<double> settle;
+    for (double gap : gaps)
+        settle.push_back(whole_steps(gap));
+    for (std::size_t k = 0; k < points.size(); ++k) {
+        if (!(points[k].second > 0))
+            throw Error(fmt::format("{}: load {} F is not positive", arc_name(cell, arc), points[k].second));
+        loads.push_back(points[k].second);
+    }
+
+    if (arc.kind == ArcKind::combinational) {
+        std::vector<double> ramp_rises, ramp_falls;
+        for (std::size_t k = 0; k < points.size(); ++k) {
+            ramp_rises.push_back(ramp_for_edge(points[k].first, true, t));
+            ramp_falls.push_back(ramp_for_edge(points[k].first, false, t));
+            stops.push_back(whole_steps(method.start_time + ramp_rises[k] + settle[k] + ramp_falls[k] + settle[k]));
+        }
+        fields["ramp_rises"] = join_numbers(ramp_rises);
+        fields["ramp_falls"] = join_numbers(ramp_falls);
+        fields["gaps"] = join_numbers(settle);
+    } else {
+        const bool input_rises = arc_input_rises(arc);
+        std::vector<double> ramps;
+        for (std::size_t k = 0; k < points.size(); ++k) {
+            ramps.push_back(ramp_for_edge(points[k].first, input_rises, t));
+            stops.push_back(whole_steps(method.start_time + ramps[k] + settle[k]));
+        }
+        fields["ramps"] = join_numbers(ramps);
+    }
+    fields["loads"] = join_numbers(loads);
+    fields["stops"] = join_numbers(stops);
+    fields["count"] = std::to_string(points.size());
+
+    return spice::DeckTemplate::load(decks_folder / template_name(arc.kind)).render(fields);
+}
+
+Characteriser::Characteriser(const kit::Kit& kit, CornerSetup setup, spice::Runner& runner, fs::path decks_folder,
+                             Method method)
+    : kit_(kit), setup_(std::move(setup)), runner_(runner), decks_folder_(std::move(decks_folder)),
+      method_(method)
+{
+}
+
+std::vector<Sample> Characteriser::simulate(const CellSpec& spec, const ArcSpec& arc,
+                                            const std::vector<std::string>& subckt_pins,
+                                            const std::vector<Point>& points, const std::vector<double>& gaps,
+                                            const std::string& tag)
+{
+    // decks of at most points_per_deck points, so that the pool has work for every core
+    const std::size_t jobs = std::max<std::size_t>(1, runner_.jobs());
+    std::size_t chunk = (points.size() + jobs - 1) / jobs;
+    chunk = std::clamp<std::size_t>(chunk, 1, method_.points_per_deck);
+
+    std::vector<spice::RunRequest> requests;
+    std::string base = arc_name(spec.name, arc);
+    std::replace(base.begin(), base.end(), '/', '.');
+    for (std::size_t first = 0; first < points.size(); first += chunk) {
+        const std::size_t last = std::min(points.size(), first + chunk);
+        std::vector<Point> part(points.begin() + first, points.begin() + last);
+        std::vector<double> part_gaps(gaps.begin() + first, gaps.begin() + last);
+        spice::RunRequest request;
+        request.name = fmt::format("{}.{}.{}.{}", setup_.corner.name, base, tag, requests.size());
+        request.deck_text = render_arc_deck(decks_folder_, setup_, method_, spec.name, subckt_pins, arc, part, part_gaps);
+        request.measures = arc_measures(arc.kind);
+        request.points = part.size();
+        requests.push_back(std::move(request));
+    }
+
+    std::vector<spice::RunResult> results = runner_.run(requests);
+    std::vector<Sample> samples;
+    for (const auto& result : results)
+        for (const auto& raw : result.points)
+            samples.push_back(arc_sample(arc.kind, raw, setup_.header.thresholds));
+    if (samples.size() != points.size())
+        throw Error(fmt::format("{}: {} samples for {} points", base, samples.size(), points.size()));
+    return samples;
+}
+
+ArcResult Characteriser::characterise_arc(const CellSpec& spec, const ArcSpec& arc,
+                                          const std::vector<std::string>& subckt_pins)
+{
+    ArcResult result;
+    result.cell = spec.name;
+    result.arc = arc;
+
+    // seed axes from the kit's index values
+    const kit::KitIndex index = kit::read_kit_index(kit_.cell_liberty(setup_.corner), spec.name, arc.output,
+                                                    arc.related_pin, kind_name(arc.kind));
+    std::vector<double> slews, loads;
+    for (double value : index.index_1)
+        slews.push_back(value * setup_.header.time_unit);
+    for (double value : index.index_2)
+        loads.push_back(value * setup_.header.capacitance_unit);
+    if (slews.size() < 2 || loads.size() < 2)
+        throw Error(fmt::format("{}: the kit's index has fewer than two points", arc_name(spec.name, arc)));
+
+    // stop-time calibration at the largest slew, least and largest load
+    const std::vector<Point> calibration = {{slews.back(), loads.front()}, {slews.back(), loads.back()}};
+    const std::vector<Sample> measured = simulate(spec, arc, subckt_pins, calibration,
+                                                  {method_.calibration_gap, method_.calibration_gap}, "calibration");
+    auto scale = [&](const Sample& sample) {
+        double largest = 0;
+        for (const auto& [name, value] : sample)
+            largest = std::max(largest, std::abs(value));
+        return largest;
+    };
+    result.expected_low = scale(measured[0]);
+    result.expected_high = std::max(result.expected_low, scale(measured[1]));
+    if (arc.kind == ArcKind::three_state_disable) {
+        // the disable tables are differences, so the settle time is taken from the pull alone
+        const double pull = method_.pull_resistance * loads.back();
+        result.expected_high = std::max(result.expected_high, pull);
+        result.expected_low = std::max(result.expected_low, method_.pull_resistance * loads.front());
+    }
+
+    const double load_low = loads.front(), load_high = loads.back();
+    auto gap_for = [&](const Point& point) {
+        const double share = (point.second - load_low) / (load_high - load_low);
+        const double expected = result.expected_low + std::clamp(share, 0.0, 1.0) * (result.expected_high - result.expected_low);
+        return method_.settle_factor * expected;
+    };
+
+    std::size_t round = 0;
+    Simulator simulator = [&](const std::vector<Point>& points) {
+        std::vector<double> gaps;
+        for (const auto& point : points)
+            gaps.push_back(gap_for(point));
+        return simulate(spec, arc, subckt_pins, points, gaps, fmt::format("round{}", round++));
+    };
+
+    std::map<std::string, Target> targets;
+    for (const auto& name : arc_tables(arc.kind))
+        targets[name] = method_.delay_target;
+
+    result.grid = refine(slews, loads, simulator, targets, method_.axis_cap);
+    return result;
+}
+
+CapacitanceResult Characteriser::measure_capacitance(const CellSpec& spec, const CapacitanceSpec& pin,
+                                                     const std::vector<std::string>& subckt_pins, double slew,
+                                                     double gap)
+{
+    const double vdd = setup_.vdd;
+    const kit::Thresholds& t = setup_.header.thresholds;
+
+    std::map<std::string, std::string> nodes;
+    std::map<std::string, std::string> fields;
+    fields["side_sources"] = side_sources(pin.side_levels, vdd, nodes);
+    nodes[pin.pin] = "pin";
+    for (const auto& output : spec.outputs)
+        if (!nodes.count(output.pin))
+            nodes[output.pin] = "open_" + output.pin;
+    fields["instance"] = instance_line("X1", spec.name, subckt_pins, nodes);
+    fields["arc"] = fmt::format("{}/{}", spec.name, pin.pin);
+    fields["mos_section"] = setup_.corner.mos_section;
+    fields["temperature"] = spice_number(setup_.temperature);
+    fields["vdd"] = spice_number(vdd);
+    fields["t0"] = spice_number(method_.start_time);
+    fields["step"] = spice_number(method_.time_step);
+
+    // one ramp for both edges, the rising one by the rise thresholds
+    const double ramp = ramp_for_edge(slew, true, t);
+    fields["ramps"] = spice_number(ramp);
+    fields["gaps"] = spice_number(gap);
+    fields["stops"] = spice_number(method_.start_time + 2 * ramp + 2 * gap);
+    fields["count"] = "1";
+
+    spice::RunRequest request;
+    request.name = fmt::format("{}.{}.{}.capacitance", setup_.corner.name, spec.name, pin.pin);
+    request.deck_text = spice::DeckTemplate::load(decks_folder_ / "pin_capacitance.sp.in").render(fields);
+    request.measures = {"charge_rise", "charge_fall"};
+    request.points = 1;
+    const spice::PointResult raw = runner_.run({request}).at(0).points.at(0);
+
+    CapacitanceResult result;
+    result.pin = pin.pin;
+    // the source delivers charge into the pin on the rising edge and takes it back on the falling one
+    result.rise = -raw.at("charge_rise") / vdd;
+    result.fall = raw.at("charge_fall") / vdd;
+    if (!(result.rise > 0) || !(result.fall > 0))
+        throw Error(fmt::format("{}/{}: capacitance {} F rising, {} F falling is not positive", spec.name, pin.pin,
+                                result.rise, result.fall));
+    return result;
+}
+
+CellResult Characteriser::characterise(const CellSpec& spec)
+{
+    CellResult result;
+    result.cell = spec.name;
+    result.area = kit::read_lef_area(kit_.cell_lef(), spec.name);
+    const std::vector<std::string> subckt_pins = read_subckt_pins(kit_.cell_spice(), spec.name);
+
+    for (const auto& arc : spec.arcs)
+        result.arcs.push_back(characterise_arc(spec, arc, subckt_pins));
+
+    // capacitance at the middle slew of the first arc's grid, settled as that arc at its least load
+    const ArcResult& first = result.arcs.at(0);
+    const std::vector<double>& slews = first.grid.tables.begin()->second.index_1;
+    const double slew = slews[slews.size() / 2];
+    const double gap = method_.settle_factor * first.expected_low;
+    for (const auto& pin : spec.capacitances)
+        result.capacitances.push_back(measure_capacitance(spec, pin, subckt_pins, slew, gap));
+    return result;
+}
+
+}  // namespace cibank::charlib

@@ -1,0 +1,99 @@
+#include "charlib/pending.h"
+
+#include <algorithm>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+#include <fmt/format.h>
+
+namespace cibank::charlib {
+
+namespace {
+
+std::string miss_key(const std::string& corner, const ArcResult& arc, const std::string& table)
+{
+    return fmt::format("grid:{}/{}/{}-{}/{}/{}", corner, arc.cell, arc.arc.related_pin, arc.arc.output,
+                       kind_name(arc.arc.kind), table);
+}
+
+}  // namespace
+
+std::vector<GridMiss> grid_misses(const std::string& corner, const std::vector<CellResult>& cells)
+{
+    std::vector<GridMiss> misses;
+    for (const auto& cell : cells)
+        for (const auto& arc : cell.arcs)
+            for (const auto& table : arc.grid.misses) {
+                GridMiss miss;
+                miss.key = miss_key(corner, arc, table);
+                miss.arc = arc_name(arc.cell, arc.arc);
+                miss.worst_ratio = arc.grid.worst_midpoint_error;
+                miss.left_out = arc.grid.worst_midpoint_error > 2.0;
+                misses.push_back(miss);
+            }
+    return misses;
+}
+
+std::vector<CellResult> without_left_out(const std::vector<CellResult>& cells, const std::vector<GridMiss>& misses)
+{
+    std::set<std::string> left_out;
+    for (const auto& miss : misses)
+        if (miss.left_out)
+            left_out.insert(miss.arc);
+
+    std::vector<CellResult> kept;
+    for (const auto& cell : cells) {
+        CellResult copy = cell;
+        copy.arcs.clear();
+        for (const auto& arc : cell.arcs)
+            if (!left_out.count(arc_name(arc.cell, arc.arc)))
+                copy.arcs.push_back(arc);
+        kept.push_back(copy);
+    }
+    return kept;
+}
+
+void check_pending(const std::filesystem::path& pending, const std::string& corner,
+                   const std::vector<GridMiss>& misses)
+{
+    std::ifstream in(pending);
+    if (!in)
+        throw Error(fmt::format("cannot read the pending list {}", pending.string()));
+
+    std::set<std::string> rows;
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream words(line);
+        std::string key;
+        if (!(words >> key) || key[0] == '#')
+            continue;
+        std::string reason;
+        std::getline(words, reason);
+        if (reason.find_first_not_of(" \t") == std::string::npos)
+            throw Error(fmt::format("{}: row {} has no reason", pending.string(), key));
+        rows.insert(key);
+    }
+
+    std::vector<std::string> problems;
+    std::set<std::string> missed;
+    for (const auto& miss : misses) {
+        missed.insert(miss.key);
+        if (!rows.count(miss.key))
+            problems.push_back(fmt::format("{} misses its target ({:.2f} times) and has no pending row", miss.key,
+                                           miss.worst_ratio));
+    }
+    const std::string prefix = "grid:" + corner + "/";
+    for (const auto& row : rows)
+        if (row.rfind(prefix, 0) == 0 && !missed.count(row))
+            problems.push_back(fmt::format("{} stands in {} but met its target in this run", row, pending.string()));
+
+    if (!problems.empty()) {
+        std::string text;
+        for (const auto& problem : problems)
+            text += "\n  " + problem;
+        throw Error("the pending list disagrees with the grid:" + text);
+    }
+}
+
+}  // namespace cibank::charlib

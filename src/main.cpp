@@ -1,0 +1,171 @@
+// cibank: characterises kit cells and, later, register-bank macros for the IHP SG13G2 kit
+#include <chrono>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+
+#include <CLI/CLI.hpp>
+#include <fmt/format.h>
+#include <nlohmann/json.hpp>
+
+#include "charlib/characterise.h"
+#include "charlib/library.h"
+#include "charlib/pending.h"
+#include "kit/kit.h"
+#include "liberty/ast.h"
+#include "spice/runner.h"
+
+namespace fs = std::filesystem;
+using namespace cibank;
+
+namespace {
+
+struct CellsOptions {
+    std::string kit_name;
+    std::string corner;
+    std::vector<std::string> cells;
+    fs::path out = "build/lib";
+    fs::path report = "build/report";
+    fs::path runs = "build/runs";
+    fs::path cache = "build/cache";
+    fs::path decks = "decks";
+    fs::path pending;
+    std::size_t jobs = 0;
+};
+
+std::string ps(double seconds)
+{
+    return fmt::format("{:.2f}", seconds * 1e12);
+}
+
+nlohmann::json arc_report(const charlib::ArcResult& arc)
+{
+    nlohmann::json entry;
+    entry["arc"] = charlib::arc_name(arc.cell, arc.arc);
+    const auto& first = arc.grid.tables.begin()->second;
+    entry["slew_points"] = first.index_1.size();
+    entry["load_points"] = first.index_2.size();
+    entry["rounds"] = arc.grid.rounds;
+    entry["simulated_points"] = arc.grid.simulated_points;
+    entry["worst_midpoint_ratio"] = arc.grid.worst_midpoint_error;
+    entry["worst_midpoint_table"] = arc.grid.worst_midpoint_table;
+    entry["worst_midpoint_slew_ps"] = arc.grid.worst_midpoint.first * 1e12;
+    entry["worst_midpoint_load_ff"] = arc.grid.worst_midpoint.second * 1e15;
+    entry["misses"] = arc.grid.misses;
+    return entry;
+}
+
+int run_cells(const CellsOptions& options, const std::string& command)
+{
+    const auto start = std::chrono::steady_clock::now();
+    const kit::Kit kit = kit::Kit::open(options.kit_name);
+    const kit::Corner& corner = kit::find_corner(options.corner);
+    charlib::CornerSetup setup = charlib::corner_setup(kit, corner);
+
+    std::vector<std::string> names = options.cells;
+    if (names.empty())
+        for (const auto& spec : charlib::cell_specs())
+            names.push_back(spec.name);
+
+    spice::Runner runner(kit, options.runs, options.cache, options.jobs);
+    charlib::Characteriser characteriser(kit, setup, runner, options.decks);
+    std::vector<charlib::CellResult> cells;
+    for (const auto& name : names) {
+        std::cout << fmt::format("characterising {} at {}", name, corner.name) << std::endl;
+        cells.push_back(characteriser.characterise(charlib::find_cell_spec(name)));
+    }
+
+    const std::vector<charlib::GridMiss> misses = charlib::grid_misses(corner.name, cells);
+    if (!options.pending.empty())
+        charlib::check_pending(options.pending, corner.name, misses);
+    const std::vector<charlib::CellResult> written = charlib::without_left_out(cells, misses);
+
+    fs::create_directories(options.out);
+    const fs::path liberty_path = options.out / fmt::format("sg13g2_cibank_{}.lib", corner.name);
+    const std::string text = liberty::write(charlib::library_group(setup, written, command));
+    if (liberty::write(liberty::parse(text, liberty_path.string())) != text)
+        throw liberty::Error(fmt::format("{}: write, parse, write does not give the same text", liberty_path.string()));
+    std::ofstream(liberty_path) << text;
+
+    // report
+    const double elapsed = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    nlohmann::json report;
+    report["corner"] = corner.name;
+    report["library"] = liberty_path.string();
+    report["jobs"] = runner.jobs();
+    report["simulated_runs"] = runner.simulated_runs();
+    report["cached_runs"] = runner.cached_runs();
+    report["simulated_seconds"] = runner.simulated_seconds();
+    report["seconds_per_run"] = runner.simulated_runs() ? runner.simulated_seconds() / runner.simulated_runs() : 0.0;
+    report["wall_seconds"] = elapsed;
+    for (const auto& cell : cells) {
+        nlohmann::json entry;
+        entry["cell"] = cell.cell;
+        entry["area_um2"] = cell.area;
+        for (const auto& capacitance : cell.capacitances)
+            entry["capacitance_ff"][capacitance.pin] = {{"rise", capacitance.rise * 1e15}, {"fall", capacitance.fall * 1e15}};
+        for (const auto& arc : cell.arcs)
+            entry["arcs"].push_back(arc_report(arc));
+        report["cells"].push_back(entry);
+    }
+    for (const auto& miss : misses)
+        report["misses"].push_back({{"key", miss.key}, {"worst_ratio", miss.worst_ratio}, {"left_out", miss.left_out}});
+    fs::create_directories(options.report);
+    std::ofstream(options.report / fmt::format("cells_{}.json", corner.name)) << report.dump(2) << "\n";
+
+    std::cout << fmt::format("wrote {}\n", liberty_path.string());
+    for (const auto& cell : cells)
+        for (const auto& arc : cell.arcs) {
+            const auto& first = arc.grid.tables.begin()->second;
+            std::cout << fmt::format("  {:<48} grid {:>2} x {:<2} rounds {} points {:>4}  worst midpoint {:.2f} of target ({} at {} ps, {} fF)\n",
+                                     charlib::arc_name(arc.cell, arc.arc), first.index_1.size(), first.index_2.size(),
+                                     arc.grid.rounds, arc.grid.simulated_points, arc.grid.worst_midpoint_error,
+                                     arc.grid.worst_midpoint_table, ps(arc.grid.worst_midpoint.first),
+                                     fmt::format("{:.2f}", arc.grid.worst_midpoint.second * 1e15));
+        }
+    for (const auto& miss : misses)
+        std::cout << fmt::format("  miss {} ({:.2f} times its target){}\n", miss.key, miss.worst_ratio,
+                                 miss.left_out ? ", left out of the library" : "");
+    std::cout << fmt::format("ngspice runs {} simulated, {} from the cache, {:.1f} s simulated, {:.2f} s a run, "
+                             "{:.1f} s wall on {} jobs\n",
+                             runner.simulated_runs(), runner.cached_runs(), runner.simulated_seconds(),
+                             runner.simulated_runs() ? runner.simulated_seconds() / runner.simulated_runs() : 0.0,
+                             elapsed, runner.jobs());
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    CLI::App app{"cibank: macro characteriser for the IHP SG13G2 kit"};
+    app.require_subcommand(1);
+
+    CellsOptions cells;
+    CLI::App* cells_command = app.add_subcommand("cells", "characterise the kit cells into sg13g2_cibank_<corner>.lib");
+    cells_command->add_option("--kit", cells.kit_name, "kit name")->required();
+    cells_command->add_option("--corner", cells.corner, "corner name, as in the corner table")->required();
+    cells_command->add_option("--cells", cells.cells, "cells to characterise (default: all)")->delimiter(',');
+    cells_command->add_option("--out", cells.out, "folder of the Liberty file");
+    cells_command->add_option("--report", cells.report, "folder of the run report");
+    cells_command->add_option("--runs", cells.runs, "folder of the ngspice runs");
+    cells_command->add_option("--cache", cells.cache, "folder of the result cache");
+    cells_command->add_option("--decks", cells.decks, "folder of the deck templates");
+    cells_command->add_option("--pending", cells.pending, "pending list that must name every grid miss");
+    cells_command->add_option("--jobs", cells.jobs, "ngspice runs at once (default: CIBANK_JOBS or the cores)");
+
+    CLI11_PARSE(app, argc, argv);
+
+    std::string command = "cibank";
+    for (int i = 1; i < argc; ++i)
+        command += std::string(" ") + argv[i];
+
+    try {
+        if (cells_command->parsed())
+            return run_cells(cells, command);
+    } catch (const std::exception& error) {
+        std::cerr << "cibank: " << error.what() << std::endl;
+        return 1;
+    }
+    return 1;
+}
