@@ -6,6 +6,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <stdexcept>
 
 #include <fmt/format.h>
@@ -68,6 +69,13 @@ double ramp_for_edge(double slew, bool rising, const kit::Thresholds& t)
                   : ramp_time(slew, t.slew_lower_fall, t.slew_upper_fall, t.slew_derate);
 }
 
+// ngspice can abort with a vanishing last step when a stop time falls just off its own step
+// grid, so settle and stop times are whole time steps
+double whole_steps(double time, double step)
+{
+    return std::ceil(time / step - 1e-9) * step;
+}
+
 bool arc_input_rises(const ArcSpec& arc)
 {
     // three-state arcs are driven by the enable pin's move to or from its disabled level
@@ -92,6 +100,64 @@ CornerSetup corner_setup(const kit::Kit& kit, const kit::Corner& corner)
     return setup;
 }
 
+namespace {
+
+double along_load(double load, double load_low, double load_high, double low, double high)
+{
+    if (!(load_high > load_low))
+        throw Error("calibration loads are not ordered");
+    const double share = std::clamp((load - load_low) / (load_high - load_low), 0.0, 1.0);
+    return low + share * (high - low);
+}
+
+}  // namespace
+
+double Calibration::settle(double slew, double load, double settle_factor) const
+{
+    if (!(slew_high > slew_low))
+        throw Error("calibration slews are not ordered");
+    const double fast = along_load(load, load_low, load_high, fast_delay_low, fast_delay_high);
+    const double slow = along_load(load, load_low, load_high, delay_low, delay_high);
+    const double share = std::clamp((slew - slew_low) / (slew_high - slew_low), 0.0, 1.0);
+    const double delay = std::max(0.0, fast + share * (slow - fast));
+    return settle_factor * (delay + pull_resistance * load);
+}
+
+double Calibration::step(double load, const Method& method) const
+{
+    const double edge = along_load(load, load_low, load_high, edge_low, edge_high);
+    return std::clamp(edge / method.steps_per_edge, method.time_step, method.largest_step);
+}
+
+double sample_delay(ArcKind kind, const Sample& sample)
+{
+    double largest = 0;
+    for (const char* name : {"cell_rise", "cell_fall"}) {
+        auto found = sample.find(name);
+        if (found == sample.end())
+            throw Error(fmt::format("calibration sample of a {} arc has no {}", kind_name(kind), name));
+        largest = std::max(largest, std::abs(found->second));
+    }
+    return largest;
+}
+
+double sample_edge(ArcKind kind, const Sample& sample, double pull_resistance, double load)
+{
+    // a disabled output moves with the pull's own time constant
+    if (kind == ArcKind::three_state_disable)
+        return pull_resistance * load;
+    double fastest = std::numeric_limits<double>::infinity();
+    for (const char* name : {"rise_transition", "fall_transition"}) {
+        auto found = sample.find(name);
+        if (found == sample.end())
+            throw Error(fmt::format("calibration sample of a {} arc has no {}", kind_name(kind), name));
+        if (!(found->second > 0))
+            throw Error(fmt::format("calibration {} of {} s is not positive", name, found->second));
+        fastest = std::min(fastest, found->second);
+    }
+    return fastest;
+}
+
 double ramp_time(double slew, double lower, double upper, double derate)
 {
     if (!(slew > 0) || !std::isfinite(slew))
@@ -103,17 +169,16 @@ double ramp_time(double slew, double lower, double upper, double derate)
     return slew * derate / (upper - lower);
 }
 
-std::vector<std::string> arc_tables(ArcKind kind)
+std::vector<std::string> arc_tables(ArcKind)
 {
-    if (kind == ArcKind::three_state_disable)
-        return {"cell_rise", "cell_fall"};
     return {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
 }
 
 std::vector<std::string> arc_measures(ArcKind kind)
 {
     if (kind == ArcKind::three_state_disable)
-        return {"held_low", "held_high", "moved_low", "moved_high", "pull_low", "pull_high"};
+        return {"held_low",  "held_high", "moved_low",      "moved_high",
+                "pull_low",  "pull_high", "transition_low", "transition_high"};
     return {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
 }
 
@@ -131,12 +196,14 @@ Sample arc_sample(ArcKind kind, const spice::PointResult& raw, const kit::Thresh
         // 0 to Z is Liberty's cell_rise of a disable arc, 1 to Z its cell_fall
         sample["cell_rise"] = get("moved_low") - get("pull_low");
         sample["cell_fall"] = get("moved_high") - get("pull_high");
-        return sample;
+        sample["rise_transition"] = get("transition_low") / thresholds.slew_derate;
+        sample["fall_transition"] = get("transition_high") / thresholds.slew_derate;
+    } else {
+        sample["cell_rise"] = get("cell_rise");
+        sample["cell_fall"] = get("cell_fall");
+        sample["rise_transition"] = get("rise_transition") / thresholds.slew_derate;
+        sample["fall_transition"] = get("fall_transition") / thresholds.slew_derate;
     }
-    sample["cell_rise"] = get("cell_rise");
-    sample["cell_fall"] = get("cell_fall");
-    sample["rise_transition"] = get("rise_transition") / thresholds.slew_derate;
-    sample["fall_transition"] = get("fall_transition") / thresholds.slew_derate;
     if (!(sample["rise_transition"] > 0) || !(sample["fall_transition"] > 0))
         throw Error("a measured transition is not positive");
     return sample;
@@ -155,7 +222,6 @@ std::map<std::string, std::string> arc_fields(const CornerSetup& setup, const Me
     fields["temperature"] = spice_number(setup.temperature);
     fields["vdd"] = spice_number(vdd);
     fields["t0"] = spice_number(method.start_time);
-    fields["step"] = spice_number(method.time_step);
 
     if (arc.kind == ArcKind::combinational) {
         std::map<std::string, std::string> nodes;
@@ -202,6 +268,10 @@ std::map<std::string, std::string> arc_fields(const CornerSetup& setup, const Me
         return fields;
     }
 
+    fields["slew_lower_rise_volts"] = spice_number(t.slew_lower_rise * vdd);
+    fields["slew_upper_rise_volts"] = spice_number(t.slew_upper_rise * vdd);
+    fields["slew_lower_fall_volts"] = spice_number(t.slew_lower_fall * vdd);
+    fields["slew_upper_fall_volts"] = spice_number(t.slew_upper_fall * vdd);
     fields["disable_start"] = spice_number(level_volts(1 - arc.disabled_level, vdd));
     fields["disable_end"] = spice_number(level_volts(arc.disabled_level, vdd));
     fields["disable_edge"] = input_rises ? "rise" : "fall";
@@ -217,21 +287,19 @@ std::map<std::string, std::string> arc_fields(const CornerSetup& setup, const Me
 std::string render_arc_deck(const fs::path& decks_folder, const CornerSetup& setup, const Method& method,
                             const std::string& cell, const std::vector<std::string>& subckt_pins,
                             const ArcSpec& arc, const std::vector<Point>& points,
-                            const std::vector<double>& gaps)
+                            const std::vector<double>& gaps, const std::vector<double>& steps)
 {
-    if (points.empty() || points.size() != gaps.size())
-        throw Error(fmt::format("{}: {} points and {} settle times", arc_name(cell, arc), points.size(), gaps.size()));
+    if (points.empty() || points.size() != gaps.size() || points.size() != steps.size())
+        throw Error(fmt::format("{}: {} points, {} settle times and {} steps", arc_name(cell, arc), points.size(),
+                                gaps.size(), steps.size()));
 
     const kit::Thresholds& t = setup.header.thresholds;
     std::map<std::string, std::string> fields = arc_fields(setup, method, cell, subckt_pins, arc);
     std::vector<double> loads, stops;
 
-    // ngspice can abort with a vanishing last step when the stop time falls just off its own step
-    // grid, so settle and stop times are whole time steps
-    auto whole_steps = [&](double time) { return std::ceil(time / method.time_step - 1e-9) * method.time_step; };
     std::vector<double> settle;
     for (double gap : gaps)
-        settle.push_back(whole_steps(gap));
+        settle.push_back(whole_steps(gap, method.time_step));
     for (std::size_t k = 0; k < points.size(); ++k) {
         if (!(points[k].second > 0))
             throw Error(fmt::format("{}: load {} F is not positive", arc_name(cell, arc), points[k].second));
@@ -243,7 +311,8 @@ std::string render_arc_deck(const fs::path& decks_folder, const CornerSetup& set
         for (std::size_t k = 0; k < points.size(); ++k) {
             ramp_rises.push_back(ramp_for_edge(points[k].first, true, t));
             ramp_falls.push_back(ramp_for_edge(points[k].first, false, t));
-            stops.push_back(whole_steps(method.start_time + ramp_rises[k] + settle[k] + ramp_falls[k] + settle[k]));
+            stops.push_back(whole_steps(method.start_time + ramp_rises[k] + settle[k] + ramp_falls[k] + settle[k],
+                                        method.time_step));
         }
         fields["ramp_rises"] = join_numbers(ramp_rises);
         fields["ramp_falls"] = join_numbers(ramp_falls);
@@ -253,12 +322,16 @@ std::string render_arc_deck(const fs::path& decks_folder, const CornerSetup& set
         std::vector<double> ramps;
         for (std::size_t k = 0; k < points.size(); ++k) {
             ramps.push_back(ramp_for_edge(points[k].first, input_rises, t));
-            stops.push_back(whole_steps(method.start_time + ramps[k] + settle[k]));
+            stops.push_back(whole_steps(method.start_time + ramps[k] + settle[k], method.time_step));
         }
         fields["ramps"] = join_numbers(ramps);
     }
+    for (double step : steps)
+        if (!(step >= method.time_step))
+            throw Error(fmt::format("{}: internal step {} s is below {} s", arc_name(cell, arc), step, method.time_step));
     fields["loads"] = join_numbers(loads);
     fields["stops"] = join_numbers(stops);
+    fields["steps"] = join_numbers(steps);
     fields["count"] = std::to_string(points.size());
 
     return spice::DeckTemplate::load(decks_folder / template_name(arc.kind)).render(fields);
@@ -274,7 +347,7 @@ Characteriser::Characteriser(const kit::Kit& kit, CornerSetup setup, spice::Runn
 std::vector<Sample> Characteriser::simulate(const CellSpec& spec, const ArcSpec& arc,
                                             const std::vector<std::string>& subckt_pins,
                                             const std::vector<Point>& points, const std::vector<double>& gaps,
-                                            const std::string& tag)
+                                            const std::vector<double>& steps, const std::string& tag)
 {
     // decks of at most points_per_deck points, so that the pool has work for every core
     const std::size_t jobs = std::max<std::size_t>(1, runner_.jobs());
@@ -288,9 +361,11 @@ std::vector<Sample> Characteriser::simulate(const CellSpec& spec, const ArcSpec&
         const std::size_t last = std::min(points.size(), first + chunk);
         std::vector<Point> part(points.begin() + first, points.begin() + last);
         std::vector<double> part_gaps(gaps.begin() + first, gaps.begin() + last);
+        std::vector<double> part_steps(steps.begin() + first, steps.begin() + last);
         spice::RunRequest request;
         request.name = fmt::format("{}.{}.{}.{}", setup_.corner.name, base, tag, requests.size());
-        request.deck_text = render_arc_deck(decks_folder_, setup_, method_, spec.name, subckt_pins, arc, part, part_gaps);
+        request.deck_text = render_arc_deck(decks_folder_, setup_, method_, spec.name, subckt_pins, arc, part, part_gaps,
+                                             part_steps);
         request.measures = arc_measures(arc.kind);
         request.points = part.size();
         requests.push_back(std::move(request));
@@ -324,38 +399,34 @@ ArcResult Characteriser::characterise_arc(const CellSpec& spec, const ArcSpec& a
     if (slews.size() < 2 || loads.size() < 2)
         throw Error(fmt::format("{}: the kit's index has fewer than two points", arc_name(spec.name, arc)));
 
-    // stop-time calibration at the largest slew, least and largest load
-    const std::vector<Point> calibration = {{slews.back(), loads.front()}, {slews.back(), loads.back()}};
-    const std::vector<Sample> measured = simulate(spec, arc, subckt_pins, calibration,
-                                                  {method_.calibration_gap, method_.calibration_gap}, "calibration");
-    auto scale = [&](const Sample& sample) {
-        double largest = 0;
-        for (const auto& [name, value] : sample)
-            largest = std::max(largest, std::abs(value));
-        return largest;
-    };
-    result.expected_low = scale(measured[0]);
-    result.expected_high = std::max(result.expected_low, scale(measured[1]));
-    if (arc.kind == ArcKind::three_state_disable) {
-        // the disable tables are differences, so the settle time is taken from the pull alone
-        const double pull = method_.pull_resistance * loads.back();
-        result.expected_high = std::max(result.expected_high, pull);
-        result.expected_low = std::max(result.expected_low, method_.pull_resistance * loads.front());
-    }
-
-    const double load_low = loads.front(), load_high = loads.back();
-    auto gap_for = [&](const Point& point) {
-        const double share = (point.second - load_low) / (load_high - load_low);
-        const double expected = result.expected_low + std::clamp(share, 0.0, 1.0) * (result.expected_high - result.expected_low);
-        return method_.settle_factor * expected;
-    };
+    // calibration at the four corners of the seed grid
+    const std::vector<Point> corners = {{slews.front(), loads.front()}, {slews.front(), loads.back()},
+                                        {slews.back(), loads.front()}, {slews.back(), loads.back()}};
+    const std::vector<Sample> measured =
+        simulate(spec, arc, subckt_pins, corners, std::vector<double>(4, method_.calibration_gap),
+                 std::vector<double>(4, method_.time_step), "calibration");
+    Calibration& calibration = result.calibration;
+    calibration.slew_low = slews.front();
+    calibration.slew_high = slews.back();
+    calibration.load_low = loads.front();
+    calibration.load_high = loads.back();
+    if (arc.kind == ArcKind::three_state_disable)
+        calibration.pull_resistance = method_.pull_resistance;
+    calibration.edge_low = sample_edge(arc.kind, measured[0], method_.pull_resistance, loads.front());
+    calibration.edge_high = sample_edge(arc.kind, measured[1], method_.pull_resistance, loads.back());
+    calibration.fast_delay_low = sample_delay(arc.kind, measured[0]);
+    calibration.fast_delay_high = sample_delay(arc.kind, measured[1]);
+    calibration.delay_low = sample_delay(arc.kind, measured[2]);
+    calibration.delay_high = sample_delay(arc.kind, measured[3]);
 
     std::size_t round = 0;
     Simulator simulator = [&](const std::vector<Point>& points) {
-        std::vector<double> gaps;
-        for (const auto& point : points)
-            gaps.push_back(gap_for(point));
-        return simulate(spec, arc, subckt_pins, points, gaps, fmt::format("round{}", round++));
+        std::vector<double> gaps, steps;
+        for (const auto& point : points) {
+            gaps.push_back(calibration.settle(point.first, point.second, method_.settle_factor));
+            steps.push_back(calibration.step(point.second, method_));
+        }
+        return simulate(spec, arc, subckt_pins, points, gaps, steps, fmt::format("round{}", round++));
     };
 
     std::map<std::string, Target> targets;
@@ -366,13 +437,11 @@ ArcResult Characteriser::characterise_arc(const CellSpec& spec, const ArcSpec& a
     return result;
 }
 
-CapacitanceResult Characteriser::measure_capacitance(const CellSpec& spec, const CapacitanceSpec& pin,
-                                                     const std::vector<std::string>& subckt_pins, double slew,
-                                                     double gap)
+std::string render_capacitance_deck(const fs::path& decks_folder, const CornerSetup& setup, const Method& method,
+                                    const CellSpec& spec, const std::vector<std::string>& subckt_pins,
+                                    const CapacitanceSpec& pin, double slew, double gap)
 {
-    const double vdd = setup_.vdd;
-    const kit::Thresholds& t = setup_.header.thresholds;
-
+    const double vdd = setup.vdd;
     std::map<std::string, std::string> nodes;
     std::map<std::string, std::string> fields;
     fields["side_sources"] = side_sources(pin.side_levels, vdd, nodes);
@@ -382,35 +451,52 @@ CapacitanceResult Characteriser::measure_capacitance(const CellSpec& spec, const
             nodes[output.pin] = "open_" + output.pin;
     fields["instance"] = instance_line("X1", spec.name, subckt_pins, nodes);
     fields["arc"] = fmt::format("{}/{}", spec.name, pin.pin);
-    fields["mos_section"] = setup_.corner.mos_section;
-    fields["temperature"] = spice_number(setup_.temperature);
+    fields["mos_section"] = setup.corner.mos_section;
+    fields["temperature"] = spice_number(setup.temperature);
     fields["vdd"] = spice_number(vdd);
-    fields["t0"] = spice_number(method_.start_time);
-    fields["step"] = spice_number(method_.time_step);
+    fields["t0"] = spice_number(method.start_time);
+    fields["step"] = spice_number(method.time_step);
 
     // one ramp for both edges, the rising one by the rise thresholds
-    const double ramp = ramp_for_edge(slew, true, t);
+    const double ramp = ramp_for_edge(slew, true, setup.header.thresholds);
+    const double settle = whole_steps(gap, method.time_step);
     fields["ramps"] = spice_number(ramp);
-    fields["gaps"] = spice_number(gap);
-    fields["stops"] = spice_number(method_.start_time + 2 * ramp + 2 * gap);
+    fields["gaps"] = spice_number(settle);
+    fields["stops"] = spice_number(whole_steps(method.start_time + 2 * ramp + 2 * settle, method.time_step));
     fields["count"] = "1";
+    return spice::DeckTemplate::load(decks_folder / "pin_capacitance.sp.in").render(fields);
+}
 
-    spice::RunRequest request;
-    request.name = fmt::format("{}.{}.{}.capacitance", setup_.corner.name, spec.name, pin.pin);
-    request.deck_text = spice::DeckTemplate::load(decks_folder_ / "pin_capacitance.sp.in").render(fields);
-    request.measures = {"charge_rise", "charge_fall"};
-    request.points = 1;
-    const spice::PointResult raw = runner_.run({request}).at(0).points.at(0);
-
+CapacitanceResult capacitance_from_charges(const std::string& cell, const std::string& pin,
+                                           const spice::PointResult& raw, double vdd)
+{
+    auto get = [&](const std::string& name) {
+        auto found = raw.find(name);
+        if (found == raw.end())
+            throw Error(fmt::format("{}/{}: measure {} is missing", cell, pin, name));
+        return found->second;
+    };
     CapacitanceResult result;
-    result.pin = pin.pin;
+    result.pin = pin;
     // the source delivers charge into the pin on the rising edge and takes it back on the falling one
-    result.rise = -raw.at("charge_rise") / vdd;
-    result.fall = raw.at("charge_fall") / vdd;
+    result.rise = -get("charge_rise") / vdd;
+    result.fall = get("charge_fall") / vdd;
     if (!(result.rise > 0) || !(result.fall > 0))
-        throw Error(fmt::format("{}/{}: capacitance {} F rising, {} F falling is not positive", spec.name, pin.pin,
+        throw Error(fmt::format("{}/{}: capacitance {} F rising, {} F falling is not positive", cell, pin,
                                 result.rise, result.fall));
     return result;
+}
+
+CapacitanceResult Characteriser::measure_capacitance(const CellSpec& spec, const CapacitanceSpec& pin,
+                                                     const std::vector<std::string>& subckt_pins, double slew,
+                                                     double gap)
+{
+    spice::RunRequest request;
+    request.name = fmt::format("{}.{}.{}.capacitance", setup_.corner.name, spec.name, pin.pin);
+    request.deck_text = render_capacitance_deck(decks_folder_, setup_, method_, spec, subckt_pins, pin, slew, gap);
+    request.measures = {"charge_rise", "charge_fall"};
+    request.points = 1;
+    return capacitance_from_charges(spec.name, pin.pin, runner_.run({request}).at(0).points.at(0), setup_.vdd);
 }
 
 CellResult Characteriser::characterise(const CellSpec& spec)
@@ -427,7 +513,7 @@ CellResult Characteriser::characterise(const CellSpec& spec)
     const ArcResult& first = result.arcs.at(0);
     const std::vector<double>& slews = first.grid.tables.begin()->second.index_1;
     const double slew = slews[slews.size() / 2];
-    const double gap = method_.settle_factor * first.expected_low;
+    const double gap = first.calibration.settle(slew, first.calibration.load_low, method_.settle_factor);
     for (const auto& pin : spec.capacitances)
         result.capacitances.push_back(measure_capacitance(spec, pin, subckt_pins, slew, gap));
     return result;

@@ -30,9 +30,11 @@ double ramp_time(double slew, double lower, double upper, double derate);
 
 // Method constants; each is part of the measurement's definition
 struct Method {
-    double time_step = 1e-12;              // tran step and largest internal step, s
+    double time_step = 1e-12;              // least internal step, and the grid of every stop time, s
+    double largest_step = 20e-12;          // most internal step, s
+    double steps_per_edge = 30;            // internal steps across the fastest output edge at a load
     double start_time = 20e-12;            // first input edge, s
-    double calibration_gap = 20e-9;        // settle time of the two stop-time calibration points, s
+    double calibration_gap = 20e-9;        // settle time of the four calibration runs, s
     double settle_factor = 5;              // a run waits this many expected delays after each edge
     double pull_resistance = 20e3;         // three-state disable pull, ohm
     double move_fraction = 0.1;            // three-state disable, share of the swing
@@ -41,11 +43,27 @@ struct Method {
     Target delay_target{0.025, 1e-12};     // delay and slew refinement target
 };
 
+// Run lengths and internal steps of an arc, from four runs at the corners of its seed grid. The
+// delay there, bilinear in slew and load, sets how long a run waits after an edge, and the output
+// edge at the least slew, the fastest one at each load, sets the largest internal step. A
+// disabled output moves with its pull, so a disable run also waits out the pull's time constant.
+struct Calibration {
+    double slew_low = 0, slew_high = 0;    // s
+    double load_low = 0, load_high = 0;    // F
+    double fast_delay_low = 0, fast_delay_high = 0;   // largest delay at the least slew, by load, s
+    double delay_low = 0, delay_high = 0;  // largest delay at the largest slew, by load, s
+    double edge_low = 0, edge_high = 0;    // fastest output edge at the least slew, by load, s
+    double pull_resistance = 0;            // three-state disable only, ohm
+
+    double settle(double slew, double load, double settle_factor) const;
+    double step(double load, const struct Method& method) const;
+};
+
 struct ArcResult {
     std::string cell;
     ArcSpec arc;
     RefinedGrid grid;
-    double expected_low = 0, expected_high = 0;   // calibrated settle scale at the least and largest load, s
+    Calibration calibration;
 };
 
 struct CapacitanceResult {
@@ -71,7 +89,16 @@ Sample arc_sample(ArcKind kind, const spice::PointResult& raw, const kit::Thresh
 std::string render_arc_deck(const fs::path& decks_folder, const CornerSetup& setup, const Method& method,
                             const std::string& cell, const std::vector<std::string>& subckt_pins,
                             const ArcSpec& arc, const std::vector<Point>& points,
-                            const std::vector<double>& gaps);
+                            const std::vector<double>& gaps, const std::vector<double>& steps);
+std::string render_capacitance_deck(const fs::path& decks_folder, const CornerSetup& setup, const Method& method,
+                                    const CellSpec& spec, const std::vector<std::string>& subckt_pins,
+                                    const CapacitanceSpec& pin, double slew, double gap);
+// Charge over swing of both edges; a missing measure or a capacitance that is not positive throws
+CapacitanceResult capacitance_from_charges(const std::string& cell, const std::string& pin,
+                                           const spice::PointResult& raw, double vdd);
+// Delay-like and edge-like figures of one sample, used by the calibration
+double sample_delay(ArcKind kind, const Sample& sample);
+double sample_edge(ArcKind kind, const Sample& sample, double pull_resistance, double load);
 
 class Characteriser {
 public:
@@ -88,7 +115,8 @@ private:
                                const std::vector<std::string>& subckt_pins);
     std::vector<Sample> simulate(const CellSpec& spec, const ArcSpec& arc,
                                  const std::vector<std::string>& subckt_pins, const std::vector<Point>& points,
-                                 const std::vector<double>& gaps, const std::string& tag);
+                                 const std::vector<double>& gaps, const std::vector<double>& steps,
+                                 const std::string& tag);
     CapacitanceResult measure_capacitance(const CellSpec& spec, const CapacitanceSpec& pin,
                                           const std::vector<std::string>& subckt_pins, double slew, double gap);
 

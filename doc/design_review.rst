@@ -1,0 +1,146 @@
+Design review
+=============
+
+This table keeps every finding of the plan's design review with the fix the project carries and
+the test or run that covers it. The first review of the plan had three reviewers, each hunting
+one kind of failure (ordinary operation, limits and errors, budgets). Rows 12 to 16 come from a
+second reading of the plan and the specification, in which nothing was simulated. A row whose
+part is not built yet says so, and its part stands in ``signoff/pending`` with the rule it must
+keep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - Wire resistance read in ohms. A reference that took its RC through our own SPEF reader
+       moved with the model, so no arc changed.
+     - high
+     - The case generator writes the reference trees as ``wires.sp`` in ohms and farads by a
+       writer of its own, from the same geometry as ``wires.spef``. The reference never reads
+       SPEF.
+     - Not built yet (``plan:gen-case``, ``plan:fault:resistance-unit``). The unit test of one
+       10 um Metal2 segment (5.15 ohm, 0.93 fF) in both files and the fault entry come with the
+       case generator.
+   * - 2
+     - Sign of m2 flipped. Every tree fails the realisability check, every arc leaves the
+       library, and a missing arc is no failing item.
+     - high
+     - ``cibank reference`` prints a figure for every arc the block implies and counts a missing
+       arc as failing. The unrealisable-net count is a figure with a limit of zero.
+     - Not built yet (``plan:wires``, ``plan:reference``, ``plan:fault:m2-sign``).
+   * - 3
+     - downto inverted. Flipping the attribute crashes the writer's order check, and swapped bit
+       timing moves clock-to-Q less than its bound.
+     - high
+     - The fault patch goes in the bit-to-pin-group mapping. The case generator refuses a case
+       whose swapped pairs differ in D setup by less than twice the 5 ps bound.
+     - Not built yet (``plan:gen-case``, ``plan:macro:rb4x2``, ``plan:fault:downto``).
+   * - 4
+     - Enable sense of ebufn_2 inverted in the deck. The measure finds no edge and the build
+       stops, which is no catch.
+     - medium
+     - The sense lives in one table (``three_state_senses`` in ``src/charlib/cells.cpp``) that
+       the Liberty writer uses for ``three_state`` and the enable and disable senses. The decks
+       drive the edges that the arc specification gives, so a patch to the sense table still
+       builds to the end.
+     - ``CellSpecs.SenseTableAgreesWithDisabledLevels`` in ``tests/unit/charlib_cells_test.cpp`` holds the
+       two descriptions equal on a clean copy. The fault entry comes with the macro
+       (``plan:fault:ebufn-sense``).
+   * - 5
+     - The run cache was keyed on the deck, the ngspice version and the kit's version file, so a
+       changed model file reused stale results.
+     - medium
+     - The key is a SHA-256 over the deck text, the full ``ngspice -v`` text and every file the
+       run loads: the ``.spiceinit``, the OSDI modules it names, ``cornerMOSlv.lib`` with the
+       includes of its section, and the cell netlist. A missing file fails the run.
+     - ``tests/unit/spice_cache_test.cpp``: one changed byte in a copied model file misses the
+       cache, and a missing included file throws.
+   * - 6
+     - Setup and hold error stack from interpolated stages and per-bit push-out limits.
+     - high
+     - Constraints that feed the macro are run per bit with the bit's own bit-line pi on Q, at
+       the clock slew the bit sees.
+     - Not built yet (``plan:constraints``, ``plan:macro:rb4x2``, ``plan:reference``).
+   * - 7
+     - D2M as the product metric, while internal wires see slow ramps, and ln 9 where the 20 and
+       80 percent thresholds need ln 4.
+     - medium
+     - The ramp two-moment metric is the product default, and slew factors come from the
+       header's thresholds.
+     - Not built yet (``plan:wires``). The input ramp of every cell deck already follows the
+       header's slew thresholds and derate (``doc/method.md``).
+   * - 8
+     - A 1 percent midpoint rule never ends for small constraints and grows tables past reason.
+     - high
+     - Targets are 2.5 percent or 1 ps for delay and slew, 1 ps for constraints. An axis stops at
+       16 points, and a table at the cap with an interval over target is a listed miss.
+     - ``tests/unit/charlib_table2d_test.cpp`` (just past and just under each target, the cap
+       with a miss) and ``tests/unit/charlib_pending_test.cpp`` (a miss needs its pending row).
+       The grid sizes reached are printed by ``cibank cells`` in every CI run.
+   * - 9
+     - CI time of 110 to 300 core-minutes with unseeded bisections.
+     - high
+     - Seeded bisection, independent pins in one transient, and a fixed CI sample within 90
+       measured core-minutes.
+     - ``.ci/run`` prints the measured core-minutes of every stage. The bisection is not built
+       yet (``plan:constraints``).
+   * - 10
+     - A reduced SPEF with one resistor a sink gives wrong near-sink delays, and OpenSTA adds the
+       pin capacitances a second time.
+     - medium
+     - Each net is an ``*R_NET`` with ``*C2_R1_C1`` for the wire alone and one ``*RC`` a load.
+     - Not built yet (``plan:spef``).
+   * - 11
+     - The claimed 20 times speed of composition over flat runs does not hold for clock-to-Q at
+       W = 4.
+     - medium
+     - The ratio is measured per class of table in ``make study``.
+     - Not built yet (``plan:study``).
+   * - 12
+     - WE drives both the clock gate's GATE and the scan flop's D, but WE setup and hold would be
+       taken from the clock gate alone, so a WE change that meets the gate can still corrupt SO.
+     - high
+     - WE setup and hold are composed for both receivers, each with its own WE wire and clock
+       delay, and the larger is written at each point. The reference checks both receivers.
+     - Not built yet (``plan:macro:rb4x2``, ``plan:reference``). The rule stands in those rows.
+   * - 13
+     - No reset timing on the macro: no clear arc from RESET_B, no recovery or removal, and no
+       minimum pulse width on CLK, ALE or RESET_B.
+     - high
+     - Clear arcs in the cells, and clear, recovery, removal and minimum pulse width on the
+       macro, each RESET_B constraint from the worst flop, with reference figures and bounds.
+     - Not built yet (``plan:arcs:clear``, ``plan:cell:sg13g2_dfrbpq_1``).
+   * - 14
+     - The push-out rule has no meaning for a latch, whose closing edge starts no Q transition,
+       or for a disabled clock gate, whose glitch has no normal edge.
+     - high
+     - Latch constraints are taken at GATE falling by D-to-Q push-out and the held value. A
+       disabled clock gate is judged by the height of the GCLK glitch. Both rules hold in the
+       cell runs and the reference runs.
+     - Not built yet (``plan:cell:sg13g2_dlhq_1``, ``plan:cell:sg13g2_lgcp_1``).
+   * - 15
+     - The plan let a class of arcs take a bound up to twice the stated one, so an arc 8 percent
+       off could ship under a 10 percent class bound.
+     - high
+     - The project keeps the stated bounds for every class. No sign-off configuration carries a
+       ``wider`` key, and an arc that misses is left out of the library and listed by name.
+     - ``signoff/cells.toml`` has no ``wider`` key. The reference row in ``signoff/pending``
+       carries the rule for ``cibank reference``.
+   * - 16
+     - The study gave no figure for the pi model's own loss, because every variant loaded the
+       driver with the same pi.
+     - medium
+     - For each driven net the driver is simulated with the pi and with the full RC tree, and the
+       difference in driver-pin delay and slew is reported as the pi loss beside the Elmore and
+       D2M errors.
+     - Not built yet (``plan:study``).
+
+A doubt raised without a shown case, that a fixed 7 ns transient may not settle at the slow
+corner, is met by stop times that follow from each run's slew and load (``doc/method.md``). A
+measure that finds no crossing is an error.

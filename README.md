@@ -1,0 +1,45 @@
+# cibank
+
+cibank is a C++17 characteriser for the IHP SG13G2 kit. It runs ngspice on the kit's transistor netlists and writes Liberty models whose every number comes from its own runs. Its aim is a register-bank macro built from sg13g2_stdcell cells with the RC trees of its clock and bit-line wires, written as one Liberty macro cell with bused ports per corner, with a Verilog stub, a SPEF of the reduced wire models and a report of how much accuracy Elmore, D2M and pi wire models lose against the full RC network. The first part is built: the kit cells sg13g2_buf_8 and sg13g2_ebufn_2 are characterised at the typical corner into `build/lib/sg13g2_cibank_typ.lib`, starting from the kit's index values and refining each grid by simulated midpoints. The method is in [doc/method.md](doc/method.md), the design review table in [doc/design_review.rst](doc/design_review.rst), and every part not built yet stands in [signoff/pending](signoff/pending).
+
+## Commands
+
+Set up and run the main job (installs the Debian packages as root, builds `cibank` and characterises the cell library at the typical corner):
+
+    make setup cells
+
+Pass the tests (builds and runs the unit tests under ctest):
+
+    make test
+
+`make signoff` runs the sign-off of the cell library after `make cells`. CI runs `.ci/run`, which does all of the above and prints the pending list and the measured core-minutes of each stage.
+
+## What it needs
+
+| Tool | Use |
+|---|---|
+| the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`) | cell netlists, `cornerMOSlv.lib`, the ngspice `.spiceinit` and OSDI modules, the Liberty headers, the cell LEF |
+| ngspice 45 | every simulation |
+| `signoff` | the project's sign-off; `signoff run signoff/cells.toml` judges the cell library |
+| Debian packages | CMake, Ninja, g++, GoogleTest, toml++, nlohmann-json, CLI11, fmt, OpenSSL (SHA-256 of the cache key) and Eigen, installed by `make setup` |
+
+Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, which is not a sign-off.
+
+All packages named in the plan are served by Debian, so none is replaced. Eigen and python3-matplotlib are for the wire models and the study report. Eigen is installed already, and matplotlib will be added with the report that uses it.
+
+Wire resistance and capacitance will use the technology LEF's single set of values at every corner.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| src/kit | kit paths from `$PDK_ROOT`, corner table, Liberty header reader |
+| src/liberty | Liberty syntax tree, parser and writer |
+| src/spice | deck templates, runner pool, result cache, measure parser |
+| src/charlib | cell specifications, characterisation, grid refinement, cell library writer |
+| decks | SPICE deck templates with `{name}` fields |
+| signoff | sign-off configuration and the pending list |
+| lib | the typical-corner cell library as `make cells` writes it, kept equal to CI's build by `signoff` |
+| tests/unit | GoogleTest unit tests |
+| tests/fixtures | files taken from elsewhere, with their source named |
+| doc | method, design review table |
