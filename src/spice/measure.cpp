@@ -1,5 +1,6 @@
 // Measure results from ngspice batch output
 #include "spice/measure.h"
+#include "spice/lines.h"
 
 #include <algorithm>
 #include <cctype>
@@ -38,26 +39,6 @@ std::vector<std::string> words(const std::string& text) {
             result.push_back(text.substr(begin, i - begin));
     }
     return result;
-}
-
-// ngspice ends progress lines with a bare carriage return, so both end a line
-std::vector<std::string> split_lines(const std::string& text) {
-    std::vector<std::string> lines;
-    std::string line;
-    for (std::size_t i = 0; i < text.size(); ++i) {
-        const char c = text[i];
-        if (c == '\n' || c == '\r') {
-            lines.push_back(line);
-            line.clear();
-            if (c == '\r' && i + 1 < text.size() && text[i + 1] == '\n')
-                ++i;
-        } else {
-            line += c;
-        }
-    }
-    if (!line.empty())
-        lines.push_back(line);
-    return lines;
 }
 
 // First word of a measure line, which ends at a blank or at '='

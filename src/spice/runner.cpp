@@ -3,6 +3,7 @@
 // ngspice there without a shell. Before a run, the files the deck loads are found and hashed
 // with the deck and the ngspice version, and a hit returns the stored points without a run.
 #include "spice/runner.h"
+#include "spice/lines.h"
 
 #include <algorithm>
 #include <atomic>
@@ -60,25 +61,6 @@ std::vector<std::string> split_words(const std::string& text) {
     while (in >> word)
         words.push_back(word);
     return words;
-}
-
-std::vector<std::string> split_lines(const std::string& text) {
-    std::vector<std::string> lines;
-    std::string line;
-    for (std::size_t i = 0; i < text.size(); ++i) {
-        const char c = text[i];
-        if (c == '\n' || c == '\r') {
-            lines.push_back(line);
-            line.clear();
-            if (c == '\r' && i + 1 < text.size() && text[i + 1] == '\n')
-                ++i;
-        } else {
-            line += c;
-        }
-    }
-    if (!line.empty())
-        lines.push_back(line);
-    return lines;
 }
 
 std::string unquote(const std::string& word) {

@@ -6,6 +6,7 @@
 
 #include <unistd.h>
 
+#include "temp_folder.h"
 #include "charlib/characterise.h"
 #include "kit/kit.h"
 #include "spice/runner.h"
@@ -13,24 +14,8 @@
 namespace cibank::charlib {
 namespace {
 
-class TempFolder {
-public:
-    TempFolder() {
-        static std::atomic<int> serial{0};
-        path_ = fs::temp_directory_path() /
-                ("cibank-charlib-capacitance-" + std::to_string(::getpid()) + "-" + std::to_string(serial++));
-        fs::remove_all(path_);
-        fs::create_directories(path_);
-    }
-    ~TempFolder() {
-        std::error_code ignored;
-        fs::remove_all(path_, ignored);
-    }
-    const fs::path& path() const { return path_; }
+using cibank::test::TempFolder;
 
-private:
-    fs::path path_;
-};
 
 TEST(CapacitanceFromCharges, SignsAndEdgesInBothOrders) {
     const CapacitanceResult first = capacitance_from_charges("cell", "A", {{"charge_rise", -6e-15}, {"charge_fall", 4.8e-15}}, 1.2);

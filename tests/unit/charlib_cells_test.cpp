@@ -1,4 +1,5 @@
 // Cell table, subcircuit pins and instance lines
+#include "temp_folder.h"
 #include "charlib/cells.h"
 
 #include <gtest/gtest.h>
@@ -16,26 +17,10 @@
 namespace cibank::charlib {
 namespace {
 
+using cibank::test::TempFolder;
+
 namespace fs = std::filesystem;
 
-class TempFolder {
-public:
-    TempFolder() {
-        static std::atomic<int> serial{0};
-        path_ = fs::temp_directory_path() /
-                ("cibank-charlib-cells-" + std::to_string(::getpid()) + "-" + std::to_string(serial++));
-        fs::remove_all(path_);
-        fs::create_directories(path_);
-    }
-    ~TempFolder() {
-        std::error_code ignored;
-        fs::remove_all(path_, ignored);
-    }
-    const fs::path& path() const { return path_; }
-
-private:
-    fs::path path_;
-};
 
 void expect_error_containing(const std::function<void()>& action, const std::string& text) {
     try {

@@ -8,6 +8,7 @@
 
 #include <unistd.h>
 
+#include "temp_folder.h"
 #include "charlib/characterise.h"
 #include "kit/kit.h"
 #include "spice/runner.h"
@@ -15,24 +16,8 @@
 namespace cibank::charlib {
 namespace {
 
-class TempFolder {
-public:
-    TempFolder() {
-        static std::atomic<int> serial{0};
-        path_ = fs::temp_directory_path() /
-                ("cibank-charlib-disable-" + std::to_string(::getpid()) + "-" + std::to_string(serial++));
-        fs::remove_all(path_);
-        fs::create_directories(path_);
-    }
-    ~TempFolder() {
-        std::error_code ignored;
-        fs::remove_all(path_, ignored);
-    }
-    const fs::path& path() const { return path_; }
+using cibank::test::TempFolder;
 
-private:
-    fs::path path_;
-};
 
 // Same pins as sg13g2_ebufn_2. Each side is switched by its own copy of TE_B, delayed by a
 // matched ideal line, so the output is let go 30 ps (Z low) or 60 ps (Z high) after TE_B

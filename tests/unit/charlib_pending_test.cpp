@@ -1,4 +1,5 @@
 // Grid misses, left-out arcs and the pending list
+#include "temp_folder.h"
 #include "charlib/pending.h"
 
 #include <gtest/gtest.h>
@@ -13,24 +14,8 @@
 namespace cibank::charlib {
 namespace {
 
-class TempFolder {
-public:
-    TempFolder() {
-        static std::atomic<int> serial{0};
-        path_ = fs::temp_directory_path() /
-                ("cibank-charlib-pending-" + std::to_string(::getpid()) + "-" + std::to_string(serial++));
-        fs::remove_all(path_);
-        fs::create_directories(path_);
-    }
-    ~TempFolder() {
-        std::error_code ignored;
-        fs::remove_all(path_, ignored);
-    }
-    const fs::path& path() const { return path_; }
+using cibank::test::TempFolder;
 
-private:
-    fs::path path_;
-};
 
 void expect_error_containing(const std::function<void()>& action, const std::string& text) {
     try {

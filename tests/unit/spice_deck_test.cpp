@@ -11,6 +11,7 @@
 
 #include <unistd.h>
 
+#include "temp_folder.h"
 #include "spice/deck.h"
 
 using namespace cibank::spice;
@@ -18,24 +19,8 @@ namespace fs = std::filesystem;
 
 namespace {
 
-class TempFolder {
-public:
-    TempFolder() {
-        static std::atomic<int> serial{0};
-        path_ = fs::temp_directory_path() /
-                ("cibank-spice-deck-" + std::to_string(::getpid()) + "-" + std::to_string(serial++));
-        fs::remove_all(path_);
-        fs::create_directories(path_);
-    }
-    ~TempFolder() {
-        std::error_code ignored;
-        fs::remove_all(path_, ignored);
-    }
-    const fs::path& path() const { return path_; }
+using cibank::test::TempFolder;
 
-private:
-    fs::path path_;
-};
 
 void expect_error_containing(const std::function<void()>& action, const std::string& text) {
     try {

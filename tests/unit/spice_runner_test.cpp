@@ -13,6 +13,7 @@
 #include <sys/stat.h>
 #include <unistd.h>
 
+#include "temp_folder.h"
 #include "kit/kit.h"
 #include "spice/runner.h"
 
@@ -21,24 +22,8 @@ using namespace cibank::spice;
 
 namespace {
 
-class TempFolder {
-public:
-    TempFolder() {
-        static std::atomic<int> serial{0};
-        path_ = fs::temp_directory_path() /
-                ("cibank-spice-runner-" + std::to_string(::getpid()) + "-" + std::to_string(serial++));
-        fs::remove_all(path_);
-        fs::create_directories(path_);
-    }
-    ~TempFolder() {
-        std::error_code ignored;
-        fs::remove_all(path_, ignored);
-    }
-    const fs::path& path() const { return path_; }
+using cibank::test::TempFolder;
 
-private:
-    fs::path path_;
-};
 
 // Sets an environment variable for one scope and puts the old value back
 class ScopedVariable {
