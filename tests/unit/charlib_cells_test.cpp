@@ -1,4 +1,5 @@
 // Cell table, subcircuit pins and instance lines
+#include "expect_error.h"
 #include "temp_folder.h"
 #include "charlib/cells.h"
 
@@ -23,12 +24,7 @@ namespace fs = std::filesystem;
 
 
 void expect_error_containing(const std::function<void()>& action, const std::string& text) {
-    try {
-        action();
-        ADD_FAILURE() << "no Error thrown, expected one containing '" << text << "'";
-    } catch (const Error& error) {
-        EXPECT_NE(std::string(error.what()).find(text), std::string::npos) << error.what();
-    }
+    cibank::test::expect_error_containing<Error>(action, text);
 }
 
 const std::vector<std::string> ebufn_pins = {"Z", "A", "TE_B", "VDD", "VSS"};

@@ -1,4 +1,5 @@
 // Ramp times, sample conversion and the rendered arc decks
+#include "expect_error.h"
 #include "charlib/characterise.h"
 
 #include <gtest/gtest.h>
@@ -14,12 +15,7 @@ namespace cibank::charlib {
 namespace {
 
 void expect_error_containing(const std::function<void()>& action, const std::string& text) {
-    try {
-        action();
-        ADD_FAILURE() << "no Error thrown, expected one containing '" << text << "'";
-    } catch (const Error& error) {
-        EXPECT_NE(std::string(error.what()).find(text), std::string::npos) << error.what();
-    }
+    cibank::test::expect_error_containing<Error>(action, text);
 }
 
 const double nan = std::numeric_limits<double>::quiet_NaN();

@@ -1,4 +1,5 @@
 // Liberty library text of hand-made cell results
+#include "expect_error.h"
 #include "charlib/library.h"
 
 #include <gtest/gtest.h>
@@ -11,12 +12,7 @@ namespace cibank::charlib {
 namespace {
 
 void expect_error_containing(const std::function<void()>& action, const std::string& text) {
-    try {
-        action();
-        ADD_FAILURE() << "no Error thrown, expected one containing '" << text << "'";
-    } catch (const Error& error) {
-        EXPECT_NE(std::string(error.what()).find(text), std::string::npos) << error.what();
-    }
+    cibank::test::expect_error_containing<Error>(action, text);
 }
 
 const std::string command = "cibank cells --kit ihp-sg13g2 --corner typ";

@@ -1,4 +1,5 @@
 // Grid misses, left-out arcs and the pending list
+#include "expect_error.h"
 #include "temp_folder.h"
 #include "charlib/pending.h"
 
@@ -18,12 +19,7 @@ using cibank::test::TempFolder;
 
 
 void expect_error_containing(const std::function<void()>& action, const std::string& text) {
-    try {
-        action();
-        ADD_FAILURE() << "no Error thrown, expected one containing '" << text << "'";
-    } catch (const Error& error) {
-        EXPECT_NE(std::string(error.what()).find(text), std::string::npos) << error.what();
-    }
+    cibank::test::expect_error_containing<Error>(action, text);
 }
 
 const std::string disable_key = "grid:typ/sg13g2_ebufn_2/TE_B-Z/three_state_disable/cell_fall";

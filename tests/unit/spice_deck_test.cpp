@@ -11,6 +11,7 @@
 
 #include <unistd.h>
 
+#include "expect_error.h"
 #include "temp_folder.h"
 #include "spice/deck.h"
 
@@ -23,12 +24,7 @@ using cibank::test::TempFolder;
 
 
 void expect_error_containing(const std::function<void()>& action, const std::string& text) {
-    try {
-        action();
-        ADD_FAILURE() << "no Error thrown, expected one containing '" << text << "'";
-    } catch (const Error& error) {
-        EXPECT_NE(std::string(error.what()).find(text), std::string::npos) << error.what();
-    }
+    cibank::test::expect_error_containing<Error>(action, text);
 }
 
 const std::string inverter_template =

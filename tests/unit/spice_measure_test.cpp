@@ -4,6 +4,7 @@
 #include <functional>
 #include <string>
 
+#include "expect_error.h"
 #include "spice/measure.h"
 
 using namespace cibank::spice;
@@ -38,12 +39,7 @@ const std::string done =
 const std::vector<std::string> names = {"tpd_r", "vmax"};
 
 void expect_error_containing(const std::function<void()>& action, const std::string& text) {
-    try {
-        action();
-        ADD_FAILURE() << "no Error thrown, expected one containing '" << text << "'";
-    } catch (const Error& error) {
-        EXPECT_NE(std::string(error.what()).find(text), std::string::npos) << error.what();
-    }
+    cibank::test::expect_error_containing<Error>(action, text);
 }
 
 std::string replace(std::string text, const std::string& from, const std::string& to) {
