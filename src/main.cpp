@@ -96,7 +96,10 @@ int run_cells(const CellsOptions& options, const std::string& command)
     report["simulated_runs"] = runner.simulated_runs();
     report["cached_runs"] = runner.cached_runs();
     report["simulated_seconds"] = runner.simulated_seconds();
+    report["simulated_points"] = runner.simulated_points();
     report["seconds_per_run"] = runner.simulated_runs() ? runner.simulated_seconds() / runner.simulated_runs() : 0.0;
+    report["seconds_per_point"] =
+        runner.simulated_points() ? runner.simulated_seconds() / runner.simulated_points() : 0.0;
     report["wall_seconds"] = elapsed;
     for (const auto& cell : cells) {
         nlohmann::json entry;
@@ -126,11 +129,11 @@ int run_cells(const CellsOptions& options, const std::string& command)
     for (const auto& miss : misses)
         std::cout << fmt::format("  miss {} ({:.2f} times its target){}\n", miss.key, miss.worst_ratio,
                                  miss.left_out ? ", left out of the library" : "");
-    std::cout << fmt::format("ngspice runs {} simulated, {} from the cache, {:.1f} s simulated, {:.2f} s a run, "
-                             "{:.1f} s wall on {} jobs\n",
-                             runner.simulated_runs(), runner.cached_runs(), runner.simulated_seconds(),
-                             runner.simulated_runs() ? runner.simulated_seconds() / runner.simulated_runs() : 0.0,
-                             elapsed, runner.jobs());
+    std::cout << fmt::format("ngspice runs {} simulated ({} points), {} from the cache, {:.1f} s simulated, "
+                             "{:.2f} s a run, {:.2f} s a point, {:.1f} s wall on {} jobs\n",
+                             runner.simulated_runs(), runner.simulated_points(), runner.cached_runs(),
+                             runner.simulated_seconds(), report["seconds_per_run"].get<double>(),
+                             report["seconds_per_point"].get<double>(), elapsed, runner.jobs());
     return 0;
 }
 

@@ -780,7 +780,7 @@ std::vector<RunResult> Runner::run(const std::vector<RunRequest>& requests) {
     std::atomic<std::size_t> next{0};
     std::mutex tally;
     double seconds = 0;
-    std::size_t runs = 0, hits = 0;
+    std::size_t runs = 0, hits = 0, points = 0;
 
     auto worker = [&] {
         for (;;) {
@@ -796,6 +796,7 @@ std::vector<RunResult> Runner::run(const std::vector<RunRequest>& requests) {
                     ++hits;
                 } else {
                     ++runs;
+                    points += result.points.size();
                     seconds += result.seconds;
                 }
                 results[index] = std::move(result);
@@ -828,6 +829,7 @@ std::vector<RunResult> Runner::run(const std::vector<RunRequest>& requests) {
 
     simulated_seconds_ += seconds;
     simulated_runs_ += runs;
+    simulated_points_ += points;
     cached_runs_ += hits;
 
     std::string report;

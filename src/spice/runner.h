@@ -75,6 +75,7 @@ public:
     // totals since construction, counting failed ngspice processes too
     double simulated_seconds() const { return simulated_seconds_; }
     std::size_t simulated_runs() const { return simulated_runs_; }
+    std::size_t simulated_points() const { return simulated_points_; }   // points of the successful runs
     std::size_t cached_runs() const { return cached_runs_; }
 
 private:
@@ -89,6 +90,7 @@ private:
     std::vector<std::string> environment_;   // of every ngspice run, with PDK and PDK_ROOT of the kit
     double simulated_seconds_ = 0;
     std::size_t simulated_runs_ = 0;
+    std::size_t simulated_points_ = 0;
     std::size_t cached_runs_ = 0;
 };
 
