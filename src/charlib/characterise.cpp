@@ -1,7 +1,7 @@
-// Each arc starts from the kit's own index values. Two calibration points at the largest input
-// slew fix how long every later run must wait after an edge, and the grid is then refined by
-// simulated midpoints. Every deck covers several points with one model load, and the runner
-// simulates the decks of one refinement round at once.
+// Each arc starts from the kit's own index values. Four calibration runs at the corners of that
+// grid fix how long every later run waits after an edge and how large its internal steps may be,
+// and the grid is then refined by simulated midpoints. Every deck covers several points with one
+// model load, and the runner simulates the decks of one refinement round at once.
 #include "charlib/characterise.h"
 
 #include <algorithm>
