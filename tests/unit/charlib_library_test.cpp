@@ -175,3 +175,24 @@ TEST(LibertyNumber, NonFiniteThrows) {
 
 }  // namespace
 }  // namespace cibank::charlib
+
+namespace cibank::charlib {
+namespace {
+
+// the largest load of any arc of a pin, with the wider grid first and then last
+TEST(LibraryMaxCapacitance, LargestLoadOfAnyArcInBothOrders) {
+    const kit::Kit kit = kit::Kit::open("ihp-sg13g2");
+    const CornerSetup setup = corner_setup(kit, kit::find_corner("typ"));
+    for (std::size_t wide : {0u, 2u}) {
+        std::vector<CellResult> cells = cell_results();
+        for (auto& [name, table] : cells[0].arcs.at(wide).grid.tables)
+            table.index_2.back() = 80e-15;
+        const liberty::Group library = library_group(setup, cells, command);
+        const liberty::Group* z = library.find_group("cell", "sg13g2_ebufn_2")->find_group("pin", "Z");
+        ASSERT_NE(z, nullptr);
+        EXPECT_EQ(z->simple_value("max_capacitance"), "0.08") << "wide arc " << wide;
+    }
+}
+
+}  // namespace
+}  // namespace cibank::charlib
