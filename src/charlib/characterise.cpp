@@ -223,6 +223,16 @@ std::map<std::string, std::string> arc_fields(const CornerSetup& setup, const Me
     fields["vdd"] = spice_number(vdd);
     fields["t0"] = spice_number(method.start_time);
 
+    // every arc deck measures an output slew, and all but the disable deck an output threshold
+    fields["slew_lower_rise_volts"] = spice_number(t.slew_lower_rise * vdd);
+    fields["slew_upper_rise_volts"] = spice_number(t.slew_upper_rise * vdd);
+    fields["slew_lower_fall_volts"] = spice_number(t.slew_lower_fall * vdd);
+    fields["slew_upper_fall_volts"] = spice_number(t.slew_upper_fall * vdd);
+    if (arc.kind != ArcKind::three_state_disable) {
+        fields["output_rise_volts"] = spice_number(t.output_rise * vdd);
+        fields["output_fall_volts"] = spice_number(t.output_fall * vdd);
+    }
+
     if (arc.kind == ArcKind::combinational) {
         std::map<std::string, std::string> nodes;
         fields["side_sources"] = side_sources(arc.side_levels, vdd, nodes);
@@ -231,14 +241,8 @@ std::map<std::string, std::string> arc_fields(const CornerSetup& setup, const Me
         fields["instance"] = instance_line("X1", cell, subckt_pins, nodes);
         fields["input_rise_volts"] = spice_number(t.input_rise * vdd);
         fields["input_fall_volts"] = spice_number(t.input_fall * vdd);
-        fields["output_rise_volts"] = spice_number(t.output_rise * vdd);
-        fields["output_fall_volts"] = spice_number(t.output_fall * vdd);
         fields["cell_rise_trigger"] = arc.positive_unate ? "rise" : "fall";
         fields["cell_fall_trigger"] = arc.positive_unate ? "fall" : "rise";
-        fields["slew_lower_rise_volts"] = spice_number(t.slew_lower_rise * vdd);
-        fields["slew_upper_rise_volts"] = spice_number(t.slew_upper_rise * vdd);
-        fields["slew_lower_fall_volts"] = spice_number(t.slew_lower_fall * vdd);
-        fields["slew_upper_fall_volts"] = spice_number(t.slew_upper_fall * vdd);
         return fields;
     }
 
@@ -259,19 +263,9 @@ std::map<std::string, std::string> arc_fields(const CornerSetup& setup, const Me
         fields["enable_edge"] = input_rises ? "rise" : "fall";
         fields["instance_rise"] = instance("XR", "hi", "en", "zr");
         fields["instance_fall"] = instance("XF", "lo", "en", "zf");
-        fields["output_rise_volts"] = spice_number(t.output_rise * vdd);
-        fields["output_fall_volts"] = spice_number(t.output_fall * vdd);
-        fields["slew_lower_rise_volts"] = spice_number(t.slew_lower_rise * vdd);
-        fields["slew_upper_rise_volts"] = spice_number(t.slew_upper_rise * vdd);
-        fields["slew_lower_fall_volts"] = spice_number(t.slew_lower_fall * vdd);
-        fields["slew_upper_fall_volts"] = spice_number(t.slew_upper_fall * vdd);
         return fields;
     }
 
-    fields["slew_lower_rise_volts"] = spice_number(t.slew_lower_rise * vdd);
-    fields["slew_upper_rise_volts"] = spice_number(t.slew_upper_rise * vdd);
-    fields["slew_lower_fall_volts"] = spice_number(t.slew_lower_fall * vdd);
-    fields["slew_upper_fall_volts"] = spice_number(t.slew_upper_fall * vdd);
     fields["disable_start"] = spice_number(level_volts(1 - arc.disabled_level, vdd));
     fields["disable_end"] = spice_number(level_volts(arc.disabled_level, vdd));
     fields["disable_edge"] = input_rises ? "rise" : "fall";
