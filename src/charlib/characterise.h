@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "charlib/cells.h"
+#include "charlib/constraint.h"
 #include "charlib/table2d.h"
 #include "kit/header.h"
 #include "kit/kit.h"
@@ -76,6 +77,7 @@ struct CellResult {
     double area = 0;                       // um2, from the kit's cell LEF
     std::vector<ArcResult> arcs;
     std::vector<CapacitanceResult> capacitances;
+    std::vector<ConstraintResult> constraints;
 };
 
 // Deck texts for a set of (slew, load) points; exposed for the tests
