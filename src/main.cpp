@@ -68,6 +68,11 @@ int run_cells(const CellsOptions& options, const std::string& command)
             names.push_back(spec.name);
 
     spice::Runner runner(kit, options.runs, options.cache, options.jobs);
+    runner.set_progress([](const spice::Progress& progress) {
+        std::cout << fmt::format("  {}: {} of {} points, {} from the cache\n", progress.batch, progress.points_done,
+                                 progress.points_total, progress.points_cached)
+                  << std::flush;
+    });
     charlib::Characteriser characteriser(kit, setup, runner, options.decks);
     std::vector<charlib::CellResult> cells;
     for (const auto& name : names) {

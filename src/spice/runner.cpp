@@ -662,6 +662,24 @@ void Cache::store(const std::string& key, const std::vector<PointResult>& points
     }
 }
 
+// progress
+
+bool progress_due(std::size_t before, std::size_t done, std::size_t total, std::size_t steps) {
+    if (total == 0 || steps == 0)
+        throw Error(fmt::format("progress of {} points in {} steps", total, steps));
+    if (done > total || before > done)
+        throw Error(fmt::format("progress went from {} to {} of {} points", before, done, total));
+    if (done == total)
+        return before < total;
+    // the share index is the whole number of steps done, so one call can cross several shares
+    return done * steps / total > before * steps / total;
+}
+
+std::string batch_name(const std::string& run_name) {
+    const auto dot = run_name.rfind('.');
+    return dot == std::string::npos || dot == 0 ? run_name : run_name.substr(0, dot);
+}
+
 // Runner
 
 Runner::Runner(const kit::Kit& kit, fs::path runs_folder, fs::path cache_folder, std::size_t jobs)
@@ -781,6 +799,10 @@ std::vector<RunResult> Runner::run(const std::vector<RunRequest>& requests) {
     std::mutex tally;
     double seconds = 0;
     std::size_t runs = 0, hits = 0, points = 0;
+    Progress progress;
+    progress.batch = requests.empty() ? std::string() : batch_name(requests.front().name);
+    for (const RunRequest& request : requests)
+        progress.points_total += request.points;
 
     auto worker = [&] {
         for (;;) {
@@ -794,11 +816,16 @@ std::vector<RunResult> Runner::run(const std::vector<RunRequest>& requests) {
                 std::lock_guard<std::mutex> lock(tally);
                 if (result.from_cache) {
                     ++hits;
+                    progress.points_cached += request.points;
                 } else {
                     ++runs;
                     points += result.points.size();
                     seconds += result.seconds;
                 }
+                const std::size_t before = progress.points_done;
+                progress.points_done += request.points;
+                if (progress_ && progress_due(before, progress.points_done, progress.points_total))
+                    progress_(progress);
                 results[index] = std::move(result);
             } catch (const RunFailure& failure) {
                 std::lock_guard<std::mutex> lock(tally);

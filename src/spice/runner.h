@@ -2,6 +2,7 @@
 #pragma once
 
 #include <filesystem>
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -58,6 +59,21 @@ private:
     fs::path folder_;
 };
 
+// Progress of one batch of runs: the points of the runs that have ended, out of the batch's total
+struct Progress {
+    std::string batch;                   // the first run's name without its last '.' part
+    std::size_t points_done = 0;
+    std::size_t points_total = 0;
+    std::size_t points_cached = 0;       // of points_done, those that came from the cache
+};
+
+// True when points_done has reached the next of `steps` equal shares of the total since
+// `before`, and always at the end of the batch
+bool progress_due(std::size_t before, std::size_t done, std::size_t total, std::size_t steps = 4);
+
+// The batch name of a run: its name without the last '.' part ("typ.buf.round2.0" gives "typ.buf.round2")
+std::string batch_name(const std::string& run_name);
+
 class Runner {
 public:
     // jobs 0 takes CIBANK_JOBS, else the number of cores
@@ -68,6 +84,9 @@ public:
     // A deck must set num_threads=1 in its one .control block. Results are in request order.
     // One Runner must not be used by two threads at once.
     std::vector<RunResult> run(const std::vector<RunRequest>& requests);
+
+    // Called from run() when progress_due, under the runner's lock, never from two threads at once
+    void set_progress(std::function<void(const Progress&)> report) { progress_ = std::move(report); }
 
     std::size_t jobs() const { return jobs_; }
     const std::string& ngspice_version() const { return ngspice_version_; }
@@ -88,6 +107,7 @@ private:
     std::string ngspice_version_;
     fs::path ngspice_path_;
     std::vector<std::string> environment_;   // of every ngspice run, with PDK and PDK_ROOT of the kit
+    std::function<void(const Progress&)> progress_;
     double simulated_seconds_ = 0;
     std::size_t simulated_runs_ = 0;
     std::size_t simulated_points_ = 0;

@@ -303,3 +303,58 @@ TEST(Runner, NgspiceThatCannotStartThrows) {
         expect_error_containing([&] { Runner(kit, runs, cache, 2); }, "exited with status 3");
     }
 }
+
+// progress
+
+TEST(Progress, DueAtEachQuarterAndAtTheEnd) {
+    EXPECT_FALSE(progress_due(0, 24, 100));
+    EXPECT_TRUE(progress_due(0, 25, 100));
+    EXPECT_FALSE(progress_due(25, 49, 100));
+    EXPECT_TRUE(progress_due(49, 50, 100));
+    EXPECT_TRUE(progress_due(10, 80, 100));   // one call past two shares reports once
+    EXPECT_FALSE(progress_due(75, 99, 100));
+    EXPECT_TRUE(progress_due(99, 100, 100));
+    EXPECT_TRUE(progress_due(0, 3, 3));
+    EXPECT_FALSE(progress_due(3, 3, 3));
+    EXPECT_FALSE(progress_due(0, 1, 3, 1));
+    EXPECT_TRUE(progress_due(0, 3, 3, 1));
+}
+
+TEST(Progress, ImpossibleCountsThrow) {
+    expect_error_containing([] { progress_due(0, 101, 100); }, "101");
+    expect_error_containing([] { progress_due(60, 50, 100); }, "60");
+    expect_error_containing([] { progress_due(0, 0, 0); }, "0 points");
+    expect_error_containing([] { progress_due(0, 1, 4, 0); }, "0 steps");
+}
+
+TEST(Progress, BatchNameDropsTheLastPart) {
+    EXPECT_EQ(batch_name("typ.sg13g2_buf_8.A-X.combinational.round2.0"),
+              "typ.sg13g2_buf_8.A-X.combinational.round2");
+    EXPECT_EQ(batch_name("typ.sg13g2_buf_8.A.capacitance"), "typ.sg13g2_buf_8.A");
+    EXPECT_EQ(batch_name("inv"), "inv");
+}
+
+TEST(Runner, ReportsProgressWithCachedPoints) {
+    const auto kit = kit::Kit::open("ihp-sg13g2");
+    const TempFolder folder;
+    Runner runner(kit, folder.path() / "runs", folder.path() / "cache", 2);
+    std::vector<Progress> reports;
+    runner.set_progress([&](const Progress& progress) { reports.push_back(progress); });
+
+    runner.run({request("batch.0", inverter_deck("20f", rising_delay))});
+    ASSERT_EQ(reports.size(), 1u);
+    EXPECT_EQ(reports[0].batch, "batch");
+    EXPECT_EQ(reports[0].points_done, 2u);
+    EXPECT_EQ(reports[0].points_total, 2u);
+    EXPECT_EQ(reports[0].points_cached, 0u);
+
+    // one deck again from the cache and one new, so the cached share is half
+    reports.clear();
+    runner.run({request("again.0", inverter_deck("20f", rising_delay)),
+                request("again.1", inverter_deck("30f", rising_delay))});
+    ASSERT_FALSE(reports.empty());
+    EXPECT_EQ(reports.back().batch, "again");
+    EXPECT_EQ(reports.back().points_done, 4u);
+    EXPECT_EQ(reports.back().points_total, 4u);
+    EXPECT_EQ(reports.back().points_cached, 2u);
+}
