@@ -524,16 +524,25 @@ std::size_t jobs_from_environment() {
     return cores;
 }
 
-// Lines of ngspice output that fail a run, the first one returned
+// Lines of ngspice output that fail a run, the first one returned.
+// ngspice goes on with the .control loop after an aborted analysis and exits with status 0
+// unless the last one aborted, so an abort line fails the run by itself. It is named before
+// any Error line, because a batch whose last analysis aborted ends in a generic netlist error.
 std::string first_error_line(const std::string& output) {
+    std::string first_error;
     std::size_t number = 0;
     for (const std::string& raw : split_lines(output)) {
         ++number;
         const std::string line = trim(raw);
-        if (line.rfind("Error", 0) == 0 || lower(line).find("fatal") != std::string::npos)
+        const std::string lowered = lower(line);
+        if (lowered.find("timestep too small") != std::string::npos ||
+            lowered.find("simulation(s) aborted") != std::string::npos)
             return fmt::format("output line {}: {}", number, line);
+        if (first_error.empty() &&
+            (line.rfind("Error", 0) == 0 || lowered.find("fatal") != std::string::npos))
+            first_error = fmt::format("output line {}: {}", number, line);
     }
-    return {};
+    return first_error;
 }
 
 // A failure after ngspice ran, which still counts as a run

@@ -63,8 +63,9 @@ public:
     // jobs 0 takes CIBANK_JOBS, else the number of cores
     Runner(const kit::Kit& kit, fs::path runs_folder, fs::path cache_folder, std::size_t jobs = 0);
 
-    // Runs every request, at most jobs at a time. A failed run, measure or line throws Error
-    // naming the deck's path after the other runs have ended; nothing is cached for it.
+    // Runs every request, at most jobs at a time. A failed run, an aborted analysis (such as
+    // "Timestep too small"), a failed measure or a bad line throws Error naming the deck's path
+    // after the other runs have ended; nothing is cached for it.
     // A deck must set num_threads=1 in its one .control block. Results are in request order.
     // One Runner must not be used by two threads at once.
     std::vector<RunResult> run(const std::vector<RunRequest>& requests);
