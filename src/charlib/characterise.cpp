@@ -12,6 +12,7 @@
 #include <fmt/format.h>
 
 #include "spice/deck.h"
+#include "spice/transient.h"
 
 namespace cibank::charlib {
 
@@ -28,6 +29,14 @@ std::string join_numbers(const std::vector<double>& values)
         text += spice_number(value);
     }
     return text;
+}
+
+// the tran lines of every deck's loop, with the step and stop vectors of the templates
+std::string tran_field()
+{
+    std::string lines = spice::tran_lines("step", "stop");
+    lines.pop_back();
+    return lines;
 }
 
 std::string template_name(ArcKind kind)
@@ -69,8 +78,9 @@ double ramp_for_edge(double slew, bool rising, const kit::Thresholds& t)
                   : ramp_time(slew, t.slew_lower_fall, t.slew_upper_fall, t.slew_derate);
 }
 
-// ngspice can abort with a vanishing last step when a stop time falls just off its own step
-// grid, so settle and stop times are whole time steps
+// Settle and stop times are whole time steps. The tran lines keep the internal step a little
+// short of that grid, because time points that land on it drift short of a stop or breakpoint
+// and end in a vanishing last step.
 double whole_steps(double time, double step)
 {
     return std::ceil(time / step - 1e-9) * step;
@@ -158,6 +168,12 @@ double sample_edge(ArcKind kind, const Sample& sample, double pull_resistance, d
     return fastest;
 }
 
+double enable_edge_start(const Method& method)
+{
+    return method.start_time + method.side_ramp + method.enable_data_gap + method.side_ramp +
+           method.enable_hold_time + method.side_ramp + method.enable_float_time;
+}
+
 double ramp_time(double slew, double lower, double upper, double derate)
 {
     if (!(slew > 0) || !std::isfinite(slew))
@@ -222,6 +238,7 @@ std::map<std::string, std::string> arc_fields(const CornerSetup& setup, const Me
     fields["temperature"] = spice_number(setup.temperature);
     fields["vdd"] = spice_number(vdd);
     fields["t0"] = spice_number(method.start_time);
+    fields["tran"] = tran_field();
 
     // every arc deck measures an output slew, and all but the disable deck an output threshold
     fields["slew_lower_rise_volts"] = spice_number(t.slew_lower_rise * vdd);
@@ -258,11 +275,17 @@ std::map<std::string, std::string> arc_fields(const CornerSetup& setup, const Me
     fields["input_volts"] = spice_number((input_rises ? t.input_rise : t.input_fall) * vdd);
 
     if (arc.kind == ArcKind::three_state_enable) {
+        fields["t0"] = spice_number(enable_edge_start(method));
+        fields["t_off"] = spice_number(method.start_time);
+        fields["side"] = spice_number(method.side_ramp);
+        fields["data_gap"] = spice_number(method.enable_data_gap);
+        fields["hold_time"] = spice_number(method.enable_hold_time);
+        fields["hold_resistance"] = spice_number(method.hold_resistance);
         fields["enable_start"] = spice_number(level_volts(arc.disabled_level, vdd));
         fields["enable_end"] = spice_number(level_volts(1 - arc.disabled_level, vdd));
         fields["enable_edge"] = input_rises ? "rise" : "fall";
-        fields["instance_rise"] = instance("XR", "hi", "en", "zr");
-        fields["instance_fall"] = instance("XF", "lo", "en", "zf");
+        fields["instance_rise"] = instance("XR", "dr", "en", "zr");
+        fields["instance_fall"] = instance("XF", "df", "en", "zf");
         return fields;
     }
 
@@ -313,10 +336,12 @@ std::string render_arc_deck(const fs::path& decks_folder, const CornerSetup& set
         fields["gaps"] = join_numbers(settle);
     } else {
         const bool input_rises = arc_input_rises(arc);
+        const double edge_start =
+            arc.kind == ArcKind::three_state_enable ? enable_edge_start(method) : method.start_time;
         std::vector<double> ramps;
         for (std::size_t k = 0; k < points.size(); ++k) {
             ramps.push_back(ramp_for_edge(points[k].first, input_rises, t));
-            stops.push_back(whole_steps(method.start_time + ramps[k] + settle[k], method.time_step));
+            stops.push_back(whole_steps(edge_start + ramps[k] + settle[k], method.time_step));
         }
         fields["ramps"] = join_numbers(ramps);
     }
@@ -450,6 +475,7 @@ std::string render_capacitance_deck(const fs::path& decks_folder, const CornerSe
     fields["vdd"] = spice_number(vdd);
     fields["t0"] = spice_number(method.start_time);
     fields["step"] = spice_number(method.time_step);
+    fields["tran"] = tran_field();
 
     // one ramp for both edges, the rising one by the rise thresholds
     const double ramp = ramp_for_edge(slew, true, setup.header.thresholds);

@@ -39,6 +39,11 @@ struct Method {
     double settle_factor = 5;              // a run waits this many expected delays after each edge
     double pull_resistance = 20e3;         // three-state disable pull, ohm
     double move_fraction = 0.1;            // three-state disable, share of the swing
+    double side_ramp = 20e-12;             // full-swing ramp of every edge that is not measured, s
+    double enable_data_gap = 100e-12;      // three-state enable: from disabling to the data edge, s
+    double enable_hold_time = 1e-9;        // three-state enable: output held at its rail by the bus pull, s
+    double enable_float_time = 200e-12;    // three-state enable: from the pull's release to the enable edge, s
+    double hold_resistance = 1e3;          // three-state enable: the bus pull, ohm
     std::size_t points_per_deck = 12;
     std::size_t axis_cap = 16;
     Target delay_target{0.025, 1e-12};     // delay and slew refinement target
@@ -59,6 +64,10 @@ struct Calibration {
     double settle(double slew, double load, double settle_factor) const;
     double step(double load, const struct Method& method) const;
 };
+
+// Start of the measured edge of a three-state enable run, after the output has been driven,
+// disabled and held at the rail it will leave
+double enable_edge_start(const struct Method& method);
 
 struct ArcResult {
     std::string cell;

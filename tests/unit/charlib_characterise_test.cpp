@@ -1,6 +1,7 @@
 // Ramp times, sample conversion and the rendered arc decks
 #include "expect_error.h"
 #include "charlib/characterise.h"
+#include "spice/transient.h"
 
 #include <gtest/gtest.h>
 
@@ -272,6 +273,7 @@ TEST_F(ArcDeck, EveryKindRendersWithNoFieldLeft) {
             EXPECT_FALSE(std::regex_search(deck, field)) << deck;
             EXPECT_NE(deck.find(spec.name), std::string::npos);
             EXPECT_EQ(composed(deck, "loads"), (std::vector<double>{10e-15, 50e-15}));
+            EXPECT_NE(deck.find(spice::tran_lines("step", "stop")), std::string::npos) << deck;
             ++decks;
         }
     EXPECT_EQ(decks, 4u);
@@ -340,13 +342,30 @@ TEST_F(ArcDeck, EnableDeckTriggersOnTheEdgeFromTheDisabledLevel) {
     ArcSpec arc = arc_of("sg13g2_ebufn_2", ArcKind::three_state_enable);
     ASSERT_EQ(arc.disabled_level, 1);
     std::string deck = render("sg13g2_ebufn_2", arc);
-    EXPECT_NE(deck.find("VEN en 0 PWL(0 1.2 't0' 1.2 't0+ramp' 0)"), std::string::npos) << deck;
+    // enabled, then disabled by the side edge, then enabled by the measured edge
+    EXPECT_NE(deck.find("VEN en 0 PWL(0 0 't_off' 0 't_off+side' 1.2 't0' 1.2 't0+ramp' 0)"), std::string::npos)
+        << deck;
     EXPECT_NE(deck.find("cell_rise trig v(en) val=0.6 fall=1"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("XR zr dr en vdd vss sg13g2_ebufn_2"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("XF zf df en vdd vss sg13g2_ebufn_2"), std::string::npos) << deck;
 
     arc.disabled_level = 0;
     deck = render("sg13g2_ebufn_2", arc);
-    EXPECT_NE(deck.find("VEN en 0 PWL(0 0 't0' 0 't0+ramp' 1.2)"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("VEN en 0 PWL(0 1.2 't_off' 1.2 't_off+side' 0 't0' 0 't0+ramp' 1.2)"), std::string::npos)
+        << deck;
     EXPECT_NE(deck.find("cell_rise trig v(en) val=0.6 rise=1"), std::string::npos) << deck;
+}
+
+TEST_F(ArcDeck, EnableEdgeFollowsTheHeldHistory) {
+    // 20 ps start, three side ramps of 20 ps, a 100 ps data gap, 1 ns held and 200 ps floating
+    EXPECT_NEAR(enable_edge_start(method), 1380e-12, 1e-24);
+    const ArcSpec& arc = arc_of("sg13g2_ebufn_2", ArcKind::three_state_enable);
+    const std::string deck = render("sg13g2_ebufn_2", arc);
+    EXPECT_NE(deck.find("t0=1.38e-09 "), std::string::npos) << deck;
+    const std::vector<double> stops = composed(deck, "stops");
+    ASSERT_EQ(stops.size(), points.size());
+    for (std::size_t k = 0; k < stops.size(); ++k)
+        EXPECT_GT(stops[k], enable_edge_start(method) + gaps[k]);
 }
 
 TEST_F(ArcDeck, CombinationalTriggersFollowTheUnateness) {
