@@ -200,6 +200,44 @@ TEST(ArcCalibration, StepIsClampedToTheMethod) {
     EXPECT_DOUBLE_EQ(calibration.step(50e-15, method), method.largest_step);
 }
 
+TEST(ArcCalibration, StepJustPastEachLimit) {
+    const Method method;
+    Calibration calibration = calibration_example();
+
+    // edges just past 30 least steps and 30 largest steps
+    calibration.edge_low = 29.7e-12;
+    calibration.edge_high = 600.3e-12;
+    EXPECT_DOUBLE_EQ(calibration.step(10e-15, method), 1e-12);
+    EXPECT_DOUBLE_EQ(calibration.step(50e-15, method), 20e-12);
+
+    // just inside both
+    calibration.edge_low = 30.3e-12;
+    calibration.edge_high = 599.7e-12;
+    EXPECT_NEAR(calibration.step(10e-15, method), 1.01e-12, 1e-24);
+    EXPECT_NEAR(calibration.step(50e-15, method), 19.99e-12, 1e-24);
+
+    // well past both, and past the upper one between the calibrated loads (an edge of 601.5 ps)
+    calibration.edge_low = 3e-12;
+    calibration.edge_high = 1.2e-9;
+    EXPECT_DOUBLE_EQ(calibration.step(10e-15, method), 1e-12);
+    EXPECT_DOUBLE_EQ(calibration.step(50e-15, method), 20e-12);
+    EXPECT_DOUBLE_EQ(calibration.step(30e-15, method), 20e-12);
+}
+
+TEST(MethodConstants, AsTheMethodStatesThem) {
+    const Method method;
+    EXPECT_EQ(method.delay_target.relative, 0.025);
+    EXPECT_EQ(method.delay_target.absolute, 1e-12);
+    EXPECT_EQ(method.time_step, 1e-12);
+    EXPECT_EQ(method.largest_step, 20e-12);
+    EXPECT_EQ(method.steps_per_edge, 30);
+    EXPECT_EQ(method.calibration_gap, 20e-9);
+    EXPECT_EQ(method.settle_factor, 5);
+    EXPECT_EQ(method.pull_resistance, 20e3);
+    EXPECT_EQ(method.move_fraction, 0.1);
+    EXPECT_EQ(method.axis_cap, 16u);
+}
+
 TEST(ArcCalibration, UnorderedLoadsThrow) {
     Calibration calibration = calibration_example();
     calibration.load_high = calibration.load_low;

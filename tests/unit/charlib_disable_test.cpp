@@ -114,5 +114,61 @@ TEST(DisableMeasure, IdealDriverGivesItsOwnDelays) {
     }
 }
 
+// The transition of each side against its own thresholds and load. The pull-down side carries twice
+// the load, and the rise and fall thresholds differ and are not symmetric about half the swing, so a
+// measure that takes the other side's thresholds or node is off by 29 percent or more.
+TEST(DisableMeasure, EachSideKeepsItsOwnThresholdsAndLoad) {
+    const kit::Kit kit = kit::Kit::open("ihp-sg13g2");
+    CornerSetup setup = corner_setup(kit, kit::find_corner("typ"));
+    kit::Thresholds& thresholds = setup.header.thresholds;
+    thresholds.slew_lower_rise = 0.1;
+    thresholds.slew_upper_rise = 0.7;
+    thresholds.slew_lower_fall = 0.2;
+    thresholds.slew_upper_fall = 0.9;
+    const CellSpec& spec = find_cell_spec("sg13g2_ebufn_2");
+    const ArcSpec* arc = nullptr;
+    for (const auto& candidate : spec.arcs)
+        if (candidate.kind == ArcKind::three_state_disable)
+            arc = &candidate;
+    ASSERT_NE(arc, nullptr);
+
+    const std::vector<Point> points = {{20e-12, 10e-15}, {100e-12, 30e-15}};
+    const std::vector<double> settle = {3e-9, 4e-9};
+    const Method method;
+    const std::vector<double> steps = {method.time_step, method.time_step};
+    std::string deck = with_ideal_driver(
+        render_arc_deck(fs::path(CIBANK_SOURCE_DIR) / "decks", setup, method, spec.name,
+                        read_subckt_pins(kit.cell_spice(), spec.name), *arc, points, settle, steps));
+    for (const std::string capacitor : {"CH1 z1 0 ", "CP1 p1 0 "}) {
+        ASSERT_EQ(count(deck, capacitor + "'cload'\n"), 1u) << deck;
+        deck.replace(deck.find(capacitor + "'cload'\n"), capacitor.size() + 8, capacitor + "'2*cload'\n");
+    }
+    ASSERT_EQ(count(deck, "'2*cload'"), 2u) << deck;
+
+    TempFolder runs, cache;
+    spice::Runner runner(kit, runs.path(), cache.path(), 1);
+    spice::RunRequest request;
+    request.name = "typ.ideal_ebufn.unequal_sides";
+    request.deck_text = deck;
+    request.measures = arc_measures(arc->kind);
+    request.points = points.size();
+    const std::vector<spice::RunResult> results = runner.run({request});
+    ASSERT_EQ(results.size(), 1u);
+    ASSERT_EQ(results[0].points.size(), points.size());
+
+    for (std::size_t k = 0; k < points.size(); ++k) {
+        const Sample sample = arc_sample(arc->kind, results[0].points[k], thresholds);
+        EXPECT_NEAR(sample.at("cell_rise"), 30e-12, 1e-12) << "point " << k;
+        EXPECT_NEAR(sample.at("cell_fall"), 60e-12, 1e-12) << "point " << k;
+
+        // Z rises from near 0 V through the pull-up, and falls from near vdd with twice the load
+        const double rc = method.pull_resistance * points[k].second;
+        const double rise = rc * std::log((1 - 0.1) / (1 - 0.7));
+        const double fall = 2 * rc * std::log(0.9 / 0.2);
+        EXPECT_NEAR(sample.at("rise_transition"), rise, 0.01 * rise) << "point " << k;
+        EXPECT_NEAR(sample.at("fall_transition"), fall, 0.01 * fall) << "point " << k;
+    }
+}
+
 }  // namespace
 }  // namespace cibank::charlib

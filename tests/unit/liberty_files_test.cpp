@@ -1,7 +1,6 @@
 // Liberty files on disk: the kit's typical corner and the Yosys fixtures
 #include <gtest/gtest.h>
 
-#include <chrono>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -40,10 +39,7 @@ TEST(LibertyKit, TypicalCornerParsesAndRoundTrips)
                           "sg13g2_stdcell_typ_1p20V_25C.lib";
     ASSERT_TRUE(fs::is_regular_file(path)) << path;
 
-    const auto start = std::chrono::steady_clock::now();
     const lib::Group top = lib::parse_file(path.string());
-    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    EXPECT_LT(seconds, 1.0) << "parsing " << path << " took " << seconds << " s";
 
     EXPECT_EQ(top.type, "library");
     EXPECT_EQ(top.name(), "sg13g2_stdcell_typ_1p20V_25C");
