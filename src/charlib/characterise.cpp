@@ -36,6 +36,9 @@ std::string template_name(ArcKind kind)
     case ArcKind::combinational: return "combinational.sp.in";
     case ArcKind::three_state_enable: return "three_state_enable.sp.in";
     case ArcKind::three_state_disable: return "three_state_disable.sp.in";
+    case ArcKind::rising_edge:
+    case ArcKind::clear:
+    case ArcKind::preset: return "clocked.sp.in";
     }
     throw Error("unknown arc kind");
 }
@@ -74,6 +77,274 @@ double ramp_for_edge(double slew, bool rising, const kit::Thresholds& t)
 double whole_steps(double time, double step)
 {
     return std::ceil(time / step - 1e-9) * step;
+}
+
+// A time of the clocked deck: t0 plus settle times, ramps of the measured pin and fast ramps. It is
+// written as a parameter expression in the sources and evaluated for the stop time.
+struct Moment {
+    double gaps = 0;
+    int ramp_rises = 0, ramp_falls = 0, fasts = 0;
+
+    std::string expression() const
+    {
+        std::string text = "t0";
+        auto term = [&](double count, const char* name) {
+            if (count == 1)
+                text += fmt::format("+{}", name);
+            else if (count != 0)
+                text += fmt::format("+{:g}*{}", count, name);
+        };
+        term(gaps, "gap");
+        term(ramp_rises, "ramp_rise");
+        term(ramp_falls, "ramp_fall");
+        term(fasts, "fast");
+        return text;
+    }
+
+    double value(double t0, double gap, double ramp_rise, double ramp_fall, double fast) const
+    {
+        return t0 + gaps * gap + ramp_rises * ramp_rise + ramp_falls * ramp_fall + fasts * fast;
+    }
+};
+
+enum class Ramp { fast, rise, fall };
+
+// A piecewise-linear source whose edges start at moments of the timeline
+struct Waveform {
+    std::string source, node;
+    int level = 0;
+    std::string points;
+
+    Waveform(std::string source_name, std::string node_name, int start)
+        : source(std::move(source_name)), node(std::move(node_name)), level(start),
+          points(fmt::format("0 {}", volts(start)))
+    {
+    }
+
+    static std::string volts(int level) { return level ? "'vdd'" : "0"; }
+
+    void move(const Moment& start, Ramp ramp, int to)
+    {
+        if (to == level)
+            throw Error(fmt::format("source {} is at level {} already", source, to));
+        const char* name = ramp == Ramp::fast ? "fast" : ramp == Ramp::rise ? "ramp_rise" : "ramp_fall";
+        points += fmt::format(" '{0}' {1} '{0}+{2}' {3}", start.expression(), volts(level), name, volts(to));
+        level = to;
+    }
+
+    std::string line() const { return fmt::format("{} {} 0 PWL({})", source, node, points); }
+};
+
+struct Timeline {
+    Moment now;
+
+    void pass(Ramp ramp)
+    {
+        if (ramp == Ramp::fast)
+            ++now.fasts;
+        else if (ramp == Ramp::rise)
+            ++now.ramp_rises;
+        else
+            ++now.ramp_falls;
+    }
+    void wait(double gaps) { now.gaps += gaps; }
+};
+
+struct ClockedDeck {
+    std::string sources, instances, load_capacitors, measures;
+    Moment stop;
+};
+
+void check_level(int level, const std::string& what, const std::string& arc)
+{
+    if (level != 0 && level != 1)
+        throw Error(fmt::format("{}: {} {} is neither 0 nor 1", arc, what, level));
+}
+
+void check_clocked(const std::string& cell, const ArcSpec& arc)
+{
+    const std::string name = arc_name(cell, arc);
+    if (arc.clock_pin.empty() || arc.side_states.empty())
+        throw Error(fmt::format("{}: a clocked arc needs its clock pin and at least one side state", name));
+    if (arc.kind == ArcKind::rising_edge && arc.related_pin != arc.clock_pin)
+        throw Error(fmt::format("{}: a rising_edge arc is related to its clock pin {}", name, arc.clock_pin));
+    if (arc.kind != ArcKind::rising_edge && (arc.reset_pin.empty() || arc.related_pin != arc.reset_pin))
+        throw Error(fmt::format("{}: a clear or preset arc is related to its reset pin", name));
+    if ((arc.kind == ArcKind::clear && arc.inverted_output) || (arc.kind == ArcKind::preset && !arc.inverted_output))
+        throw Error(fmt::format("{}: a clear arc drives the true output and a preset arc the complement", name));
+    for (const auto& state : arc.side_states) {
+        if (state.data_pin.empty())
+            throw Error(fmt::format("{}: a side state has no data pin", name));
+        for (const auto& [pin, level] : state.held)
+            check_level(level, "held level of " + pin, name);
+        if (arc.kind != ArcKind::rising_edge) {
+            check_level(state.clock_level, "clock level", name);
+            check_level(state.data_level, "data level", name);
+        }
+    }
+}
+
+std::string lower(std::string text)
+{
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+    return text;
+}
+
+// Power-up comes from the reset, held asserted from time 0, or for a latch from the gate held open
+// with the data at 0. A rising_edge deck then stores 1 and 0 with two measured clock edges. A clear
+// or preset deck stores 1 with a fast clock edge, moves the clock and the data to the levels of
+// each side state and then lets the measured reset fall.
+ClockedDeck compose_clocked(const CornerSetup& setup, const std::string& cell,
+                            const std::vector<std::string>& subckt_pins, const ArcSpec& arc)
+{
+    check_clocked(cell, arc);
+    const double vdd = setup.vdd;
+    const kit::Thresholds& t = setup.header.thresholds;
+    const CellSpec& spec = find_cell_spec(cell);
+
+    ClockedDeck deck;
+    Timeline timeline;
+    std::vector<Waveform> waveforms;
+    std::vector<std::map<std::string, std::string>> nodes(arc.side_states.size());
+
+    // held pins, outputs
+    for (std::size_t k = 0; k < arc.side_states.size(); ++k) {
+        for (const auto& [pin, level] : arc.side_states[k].held)
+            nodes[k][pin] = level ? "hi" : "lo";
+        for (const auto& output : spec.outputs)
+            nodes[k][output.pin] = output.pin == arc.output ? fmt::format("out{}", k)
+                                                            : fmt::format("open{}_{}", k, lower(output.pin));
+    }
+
+    const std::string output_rise = spice_number(t.output_rise * vdd);
+    const std::string output_fall = spice_number(t.output_fall * vdd);
+    auto transition_measure = [&](const std::string& table, std::size_t k) {
+        const bool rise = table == "rise_transition";
+        return fmt::format("  meas tran {0}_{1} trig v(out{1}) val={2} {3}=1 targ v(out{1}) val={4} {3}=1\n", table, k,
+                           spice_number((rise ? t.slew_lower_rise : t.slew_upper_fall) * vdd),
+                           rise ? "rise" : "fall",
+                           spice_number((rise ? t.slew_upper_rise : t.slew_lower_fall) * vdd));
+    };
+
+    if (arc.kind == ArcKind::rising_edge) {
+        Waveform clock("VCLOCK", "clock", arc.reset_pin.empty() ? 1 : 0);
+        Waveform data("VDATA", "data", 0);
+        Waveform reset("VRESET", "reset", 0);
+
+        // power-up
+        if (!arc.reset_pin.empty()) {
+            reset.move(timeline.now, Ramp::fast, 1);
+            timeline.pass(Ramp::fast);
+        } else {
+            clock.move(timeline.now, Ramp::fall, 0);
+            timeline.pass(Ramp::fall);
+        }
+
+        // store 1, then 0
+        for (int stored : {1, 0}) {
+            if (stored == 0) {
+                clock.move(timeline.now, Ramp::fall, 0);
+                timeline.pass(Ramp::fall);
+            }
+            timeline.wait(0.5);
+            data.move(timeline.now, Ramp::fast, stored);
+            timeline.pass(Ramp::fast);
+            timeline.wait(0.5);
+            clock.move(timeline.now, Ramp::rise, 1);
+            timeline.pass(Ramp::rise);
+            timeline.wait(1);
+        }
+
+        waveforms.push_back(clock);
+        waveforms.push_back(data);
+        if (!arc.reset_pin.empty())
+            waveforms.push_back(reset);
+        for (std::size_t k = 0; k < arc.side_states.size(); ++k) {
+            nodes[k][arc.clock_pin] = "clock";
+            nodes[k][arc.side_states[k].data_pin] = "data";
+            if (!arc.reset_pin.empty())
+                nodes[k][arc.reset_pin] = "reset";
+        }
+
+        const std::string input = spice_number(t.input_rise * vdd);
+        for (std::size_t k = 0; k < arc.side_states.size(); ++k) {
+            for (int edge : {1, 2}) {
+                const bool output_rises = (edge == 1) != arc.inverted_output;
+                deck.measures += fmt::format("  meas tran {0}_{1} trig v(clock) val={2} rise={3} targ v(out{1}) val={4} {5}=1\n",
+                                             output_rises ? "cell_rise" : "cell_fall", k, input, edge,
+                                             output_rises ? output_rise : output_fall, output_rises ? "rise" : "fall");
+            }
+            deck.measures += transition_measure("rise_transition", k);
+            deck.measures += transition_measure("fall_transition", k);
+        }
+    } else {
+        Waveform reset("VRESET", "reset", 0);
+        std::vector<Waveform> clock_sources, data_sources;
+        for (std::size_t k = 0; k < arc.side_states.size(); ++k) {
+            clock_sources.emplace_back(fmt::format("VCLOCK{}", k), fmt::format("clock{}", k), 0);
+            data_sources.emplace_back(fmt::format("VDATA{}", k), fmt::format("data{}", k), 0);
+        }
+
+        // release the reset and store 1
+        reset.move(timeline.now, Ramp::fast, 1);
+        timeline.pass(Ramp::fast);
+        timeline.wait(0.5);
+        for (auto& data : data_sources)
+            data.move(timeline.now, Ramp::fast, 1);
+        timeline.pass(Ramp::fast);
+        timeline.wait(0.5);
+        for (auto& clock : clock_sources)
+            clock.move(timeline.now, Ramp::fast, 1);
+        timeline.pass(Ramp::fast);
+        timeline.wait(1);
+
+        // side state
+        for (std::size_t k = 0; k < clock_sources.size(); ++k)
+            if (arc.side_states[k].clock_level == 0)
+                clock_sources[k].move(timeline.now, Ramp::fast, 0);
+        timeline.pass(Ramp::fast);
+        timeline.wait(0.5);
+        for (std::size_t k = 0; k < data_sources.size(); ++k)
+            if (arc.side_states[k].data_level == 0)
+                data_sources[k].move(timeline.now, Ramp::fast, 0);
+        timeline.pass(Ramp::fast);
+        timeline.wait(0.5);
+
+        // measured reset edge
+        reset.move(timeline.now, Ramp::fall, 0);
+        timeline.pass(Ramp::fall);
+        timeline.wait(1);
+
+        waveforms.push_back(reset);
+        for (std::size_t k = 0; k < arc.side_states.size(); ++k) {
+            waveforms.push_back(clock_sources[k]);
+            waveforms.push_back(data_sources[k]);
+            nodes[k][arc.clock_pin] = clock_sources[k].node;
+            nodes[k][arc.side_states[k].data_pin] = data_sources[k].node;
+            nodes[k][arc.reset_pin] = "reset";
+        }
+
+        const bool output_rises = arc.kind == ArcKind::preset;
+        const std::string input = spice_number(t.input_fall * vdd);
+        for (std::size_t k = 0; k < arc.side_states.size(); ++k) {
+            deck.measures += fmt::format("  meas tran {0}_{1} trig v(reset) val={2} fall=1 targ v(out{1}) val={3} {4}=1\n",
+                                         output_rises ? "cell_rise" : "cell_fall", k, input,
+                                         output_rises ? output_rise : output_fall, output_rises ? "rise" : "fall");
+            deck.measures += transition_measure(output_rises ? "rise_transition" : "fall_transition", k);
+        }
+    }
+
+    for (const auto& waveform : waveforms)
+        deck.sources += waveform.line() + "\n";
+    for (std::size_t k = 0; k < arc.side_states.size(); ++k) {
+        deck.instances += instance_line(fmt::format("X{}", k), cell, subckt_pins, nodes[k]) + "\n";
+        deck.load_capacitors += fmt::format("CL{0} out{0} 0 'cload'\n", k);
+    }
+    for (std::string* text : {&deck.sources, &deck.instances, &deck.load_capacitors, &deck.measures})
+        if (!text->empty())
+            text->pop_back();
+    deck.stop = timeline.now;
+    return deck;
 }
 
 bool arc_input_rises(const ArcSpec& arc)
@@ -129,10 +400,21 @@ double Calibration::step(double load, const Method& method) const
     return std::clamp(edge / method.steps_per_edge, method.time_step, method.largest_step);
 }
 
+namespace {
+
+bool is_delay_table(const std::string& name)
+{
+    return name == "cell_rise" || name == "cell_fall";
+}
+
+}  // namespace
+
 double sample_delay(ArcKind kind, const Sample& sample)
 {
     double largest = 0;
-    for (const char* name : {"cell_rise", "cell_fall"}) {
+    for (const auto& name : arc_tables(kind)) {
+        if (!is_delay_table(name))
+            continue;
         auto found = sample.find(name);
         if (found == sample.end())
             throw Error(fmt::format("calibration sample of a {} arc has no {}", kind_name(kind), name));
@@ -147,7 +429,9 @@ double sample_edge(ArcKind kind, const Sample& sample, double pull_resistance, d
     if (kind == ArcKind::three_state_disable)
         return pull_resistance * load;
     double fastest = std::numeric_limits<double>::infinity();
-    for (const char* name : {"rise_transition", "fall_transition"}) {
+    for (const auto& name : arc_tables(kind)) {
+        if (is_delay_table(name))
+            continue;
         auto found = sample.find(name);
         if (found == sample.end())
             throw Error(fmt::format("calibration sample of a {} arc has no {}", kind_name(kind), name));
@@ -169,20 +453,32 @@ double ramp_time(double slew, double lower, double upper, double derate)
     return slew * derate / (upper - lower);
 }
 
-std::vector<std::string> arc_tables(ArcKind)
+std::vector<std::string> arc_tables(ArcKind kind)
 {
+    if (kind == ArcKind::clear)
+        return {"cell_fall", "fall_transition"};
+    if (kind == ArcKind::preset)
+        return {"cell_rise", "rise_transition"};
     return {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
 }
 
-std::vector<std::string> arc_measures(ArcKind kind)
+std::vector<std::string> arc_measures(const ArcSpec& arc)
 {
-    if (kind == ArcKind::three_state_disable)
+    if (arc.kind == ArcKind::three_state_disable)
         return {"held_low",  "held_high", "moved_low",      "moved_high",
                 "pull_low",  "pull_high", "transition_low", "transition_high"};
-    return {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+    if (!is_clocked(arc.kind))
+        return {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+    if (arc.side_states.empty())
+        throw Error(fmt::format("a {} arc has no side state", kind_name(arc.kind)));
+    std::vector<std::string> names;
+    for (std::size_t k = 0; k < arc.side_states.size(); ++k)
+        for (const auto& table : arc_tables(arc.kind))
+            names.push_back(fmt::format("{}_{}", table, k));
+    return names;
 }
 
-Sample arc_sample(ArcKind kind, const spice::PointResult& raw, const kit::Thresholds& thresholds)
+Sample arc_sample(const ArcSpec& arc, const spice::PointResult& raw, const kit::Thresholds& thresholds)
 {
     auto get = [&](const std::string& name) {
         auto found = raw.find(name);
@@ -192,20 +488,35 @@ Sample arc_sample(ArcKind kind, const spice::PointResult& raw, const kit::Thresh
     };
 
     Sample sample;
-    if (kind == ArcKind::three_state_disable) {
+    if (arc.kind == ArcKind::three_state_disable) {
         // 0 to Z is Liberty's cell_rise of a disable arc, 1 to Z its cell_fall
         sample["cell_rise"] = get("moved_low") - get("pull_low");
         sample["cell_fall"] = get("moved_high") - get("pull_high");
-        sample["rise_transition"] = get("transition_low") / thresholds.slew_derate;
-        sample["fall_transition"] = get("transition_high") / thresholds.slew_derate;
+        sample["rise_transition"] = get("transition_low");
+        sample["fall_transition"] = get("transition_high");
+    } else if (is_clocked(arc.kind)) {
+        // the slowest side state of each table
+        if (arc.side_states.empty())
+            throw Error(fmt::format("a {} arc has no side state", kind_name(arc.kind)));
+        for (const auto& table : arc_tables(arc.kind)) {
+            double slowest = get(table + "_0");
+            for (std::size_t k = 1; k < arc.side_states.size(); ++k)
+                slowest = std::max(slowest, get(fmt::format("{}_{}", table, k)));
+            sample[table] = slowest;
+        }
     } else {
-        sample["cell_rise"] = get("cell_rise");
-        sample["cell_fall"] = get("cell_fall");
-        sample["rise_transition"] = get("rise_transition") / thresholds.slew_derate;
-        sample["fall_transition"] = get("fall_transition") / thresholds.slew_derate;
+        for (const auto& table : arc_tables(arc.kind))
+            sample[table] = get(table);
     }
-    if (!(sample["rise_transition"] > 0) || !(sample["fall_transition"] > 0))
-        throw Error("a measured transition is not positive");
+
+    for (const char* name : {"rise_transition", "fall_transition"}) {
+        auto found = sample.find(name);
+        if (found == sample.end())
+            continue;
+        found->second /= thresholds.slew_derate;
+        if (!(found->second > 0))
+            throw Error("a measured transition is not positive");
+    }
     return sample;
 }
 
@@ -222,6 +533,17 @@ std::map<std::string, std::string> arc_fields(const CornerSetup& setup, const Me
     fields["temperature"] = spice_number(setup.temperature);
     fields["vdd"] = spice_number(vdd);
     fields["t0"] = spice_number(method.start_time);
+
+    // a clocked deck has its thresholds in its composed measures
+    if (is_clocked(arc.kind)) {
+        const ClockedDeck deck = compose_clocked(setup, cell, subckt_pins, arc);
+        fields["fast"] = spice_number(method.side_ramp);
+        fields["sources"] = deck.sources;
+        fields["instances"] = deck.instances;
+        fields["load_capacitors"] = deck.load_capacitors;
+        fields["measures"] = deck.measures;
+        return fields;
+    }
 
     // every arc deck measures an output slew, and all but the disable deck an output threshold
     fields["slew_lower_rise_volts"] = spice_number(t.slew_lower_rise * vdd);
@@ -300,7 +622,22 @@ std::string render_arc_deck(const fs::path& decks_folder, const CornerSetup& set
         loads.push_back(points[k].second);
     }
 
-    if (arc.kind == ArcKind::combinational) {
+    if (is_clocked(arc.kind)) {
+        if (!(method.side_ramp > 0))
+            throw Error(fmt::format("{}: side ramp {} s is not positive", arc_name(cell, arc), method.side_ramp));
+        const Moment stop = compose_clocked(setup, cell, subckt_pins, arc).stop;
+        std::vector<double> ramp_rises, ramp_falls;
+        for (std::size_t k = 0; k < points.size(); ++k) {
+            ramp_rises.push_back(ramp_for_edge(points[k].first, true, t));
+            ramp_falls.push_back(ramp_for_edge(points[k].first, false, t));
+            stops.push_back(whole_steps(
+                stop.value(method.start_time, settle[k], ramp_rises[k], ramp_falls[k], method.side_ramp),
+                method.time_step));
+        }
+        fields["ramp_rises"] = join_numbers(ramp_rises);
+        fields["ramp_falls"] = join_numbers(ramp_falls);
+        fields["gaps"] = join_numbers(settle);
+    } else if (arc.kind == ArcKind::combinational) {
         std::vector<double> ramp_rises, ramp_falls;
         for (std::size_t k = 0; k < points.size(); ++k) {
             ramp_rises.push_back(ramp_for_edge(points[k].first, true, t));
@@ -323,9 +660,17 @@ std::string render_arc_deck(const fs::path& decks_folder, const CornerSetup& set
     for (double step : steps)
         if (!(step >= method.time_step))
             throw Error(fmt::format("{}: internal step {} s is below {} s", arc_name(cell, arc), step, method.time_step));
+
+    // Scale the largest step of a clocked deck off the picosecond lattice of its source corners. At
+    // 1 ps or 20 ps a quiet run's time points land on a later corner with a rounding error below
+    // ngspice's least step, and the run aborts with a vanishing time step.
+    std::vector<double> written_steps = steps;
+    if (is_clocked(arc.kind))
+        for (double& step : written_steps)
+            step *= method.clocked_step_factor;
     fields["loads"] = join_numbers(loads);
     fields["stops"] = join_numbers(stops);
-    fields["steps"] = join_numbers(steps);
+    fields["steps"] = join_numbers(written_steps);
     fields["count"] = std::to_string(points.size());
 
     return spice::DeckTemplate::load(decks_folder / template_name(arc.kind)).render(fields);
@@ -360,7 +705,7 @@ std::vector<Sample> Characteriser::simulate(const CellSpec& spec, const ArcSpec&
         request.name = fmt::format("{}.{}.{}.{}", setup_.corner.name, base, tag, requests.size());
         request.deck_text = render_arc_deck(decks_folder_, setup_, method_, spec.name, subckt_pins, arc, part, part_gaps,
                                              part_steps);
-        request.measures = arc_measures(arc.kind);
+        request.measures = arc_measures(arc);
         request.points = part.size();
         requests.push_back(std::move(request));
     }
@@ -369,7 +714,7 @@ std::vector<Sample> Characteriser::simulate(const CellSpec& spec, const ArcSpec&
     std::vector<Sample> samples;
     for (const auto& result : results)
         for (const auto& raw : result.points)
-            samples.push_back(arc_sample(arc.kind, raw, setup_.header.thresholds));
+            samples.push_back(arc_sample(arc, raw, setup_.header.thresholds));
     if (samples.size() != points.size())
         throw Error(fmt::format("{}: {} samples for {} points", base, samples.size(), points.size()));
     return samples;
@@ -384,7 +729,7 @@ ArcResult Characteriser::characterise_arc(const CellSpec& spec, const ArcSpec& a
 
     // seed axes from the kit's index values
     const kit::KitIndex index = kit::read_kit_index(kit_.cell_liberty(setup_.corner), spec.name, arc.output,
-                                                    arc.related_pin, kind_name(arc.kind));
+                                                    arc.related_pin, kit_timing_type(arc));
     std::vector<double> slews, loads;
     for (double value : index.index_1)
         slews.push_back(value * setup_.header.time_unit);
@@ -436,27 +781,68 @@ std::string render_capacitance_deck(const fs::path& decks_folder, const CornerSe
                                     const CapacitanceSpec& pin, double slew, double gap)
 {
     const double vdd = setup.vdd;
+    const std::string name = fmt::format("{}/{}", spec.name, pin.pin);
+    if (pin.pin_start != 0 && pin.pin_start != 1)
+        throw Error(fmt::format("{}: pin start level {} is neither 0 nor 1", name, pin.pin_start));
+
+    // one ramp for both edges, the rising one by the rise thresholds
+    const double ramp = ramp_for_edge(slew, true, setup.header.thresholds);
+    const double settle = whole_steps(gap, method.time_step);
+
+    // a side pin with a start level is released at start_time, and the pin's edges wait a settle time
     std::map<std::string, std::string> nodes;
+    std::string sources;
+    double t0 = method.start_time;
+    if (!pin.start_levels.empty())
+        t0 = whole_steps(method.start_time + method.side_ramp + settle, method.time_step);
+    for (const auto& [side, level] : pin.side_levels) {
+        const std::string node = "side_" + lower(side);
+        const std::string held = spice_number(level_volts(level, vdd));
+        auto start = pin.start_levels.find(side);
+        if (start == pin.start_levels.end()) {
+            sources += fmt::format("VSIDE_{} {} 0 {}\n", side, node, held);
+        } else {
+            if (start->second == level)
+                throw Error(fmt::format("{}: side pin {} starts at its held level", name, side));
+            sources += fmt::format("VSIDE_{0} {1} 0 PWL(0 {2} {3} {2} {4} {5})\n", side, node,
+                                   spice_number(level_volts(start->second, vdd)), spice_number(method.start_time),
+                                   spice_number(method.start_time + method.side_ramp), held);
+        }
+        nodes[side] = node;
+    }
+    for (const auto& [side, level] : pin.start_levels)
+        if (!pin.side_levels.count(side))
+            throw Error(fmt::format("{}: side pin {} has a start level and no held level", name, side));
+    if (!sources.empty())
+        sources.pop_back();
+
     std::map<std::string, std::string> fields;
-    fields["side_sources"] = side_sources(pin.side_levels, vdd, nodes);
+    fields["side_sources"] = sources;
     nodes[pin.pin] = "pin";
     for (const auto& output : spec.outputs)
         if (!nodes.count(output.pin))
             nodes[output.pin] = "open_" + output.pin;
     fields["instance"] = instance_line("X1", spec.name, subckt_pins, nodes);
-    fields["arc"] = fmt::format("{}/{}", spec.name, pin.pin);
+    fields["arc"] = name;
     fields["mos_section"] = setup.corner.mos_section;
     fields["temperature"] = spice_number(setup.temperature);
     fields["vdd"] = spice_number(vdd);
-    fields["t0"] = spice_number(method.start_time);
+    fields["t0"] = spice_number(t0);
     fields["step"] = spice_number(method.time_step);
+    fields["pin_start"] = spice_number(level_volts(pin.pin_start, vdd));
+    fields["pin_end"] = spice_number(level_volts(1 - pin.pin_start, vdd));
 
-    // one ramp for both edges, the rising one by the rise thresholds
-    const double ramp = ramp_for_edge(slew, true, setup.header.thresholds);
-    const double settle = whole_steps(gap, method.time_step);
+    const double first_end = t0 + ramp + settle;
+    const double stop = whole_steps(t0 + 2 * ramp + 2 * settle, method.time_step);
+    const std::string first_from = spice_number(t0), first_to = spice_number(first_end);
+    const std::string second_from = spice_number(first_end), second_to = spice_number(stop);
+    fields["rise_from"] = pin.pin_start == 0 ? first_from : second_from;
+    fields["rise_to"] = pin.pin_start == 0 ? first_to : second_to;
+    fields["fall_from"] = pin.pin_start == 0 ? second_from : first_from;
+    fields["fall_to"] = pin.pin_start == 0 ? second_to : first_to;
     fields["ramps"] = spice_number(ramp);
     fields["gaps"] = spice_number(settle);
-    fields["stops"] = spice_number(whole_steps(method.start_time + 2 * ramp + 2 * settle, method.time_step));
+    fields["stops"] = spice_number(stop);
     fields["count"] = "1";
     return spice::DeckTemplate::load(decks_folder / "pin_capacitance.sp.in").render(fields);
 }

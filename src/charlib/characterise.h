@@ -37,6 +37,8 @@ struct Method {
     double start_time = 20e-12;            // first input edge, s
     double calibration_gap = 20e-9;        // settle time of the four calibration runs, s
     double settle_factor = 5;              // a run waits this many expected delays after each edge
+    double side_ramp = 30e-12;             // full-swing ramp of every pin but the measured one, s
+    double clocked_step_factor = 0.9973;   // largest internal step of a clocked deck over the calibrated one
     double pull_resistance = 20e3;         // three-state disable pull, ohm
     double move_fraction = 0.1;            // three-state disable, share of the swing
     std::size_t points_per_deck = 12;
@@ -84,10 +86,13 @@ struct CellResult {
 std::map<std::string, std::string> arc_fields(const CornerSetup& setup, const Method& method,
                                               const std::string& cell, const std::vector<std::string>& subckt_pins,
                                               const ArcSpec& arc);
-std::vector<std::string> arc_measures(ArcKind kind);
+// Measure names of a deck. A clocked deck measures every table once for each side state k, as
+// <table>_<k>.
+std::vector<std::string> arc_measures(const ArcSpec& arc);
 std::vector<std::string> arc_tables(ArcKind kind);
-// Converts one point's raw measures into the Liberty tables of the arc (SI units)
-Sample arc_sample(ArcKind kind, const spice::PointResult& raw, const kit::Thresholds& thresholds);
+// Converts one point's raw measures into the Liberty tables of the arc (SI units). A clocked arc
+// takes the largest value of each table over its side states.
+Sample arc_sample(const ArcSpec& arc, const spice::PointResult& raw, const kit::Thresholds& thresholds);
 std::string render_arc_deck(const fs::path& decks_folder, const CornerSetup& setup, const Method& method,
                             const std::string& cell, const std::vector<std::string>& subckt_pins,
                             const ArcSpec& arc, const std::vector<Point>& points,

@@ -43,12 +43,13 @@ std::string template_key(const Table2D& table)
     return fmt::format("{}x{}", table.index_1.size(), table.index_2.size());
 }
 
+// index_2 is in index_2_unit: the capacitance unit for a delay table, the time unit for a constraint
 void add_table(Group& timing, const std::string& name, const std::string& template_name, const Table2D& table,
-               double time_unit, double capacitance_unit)
+               double time_unit, double index_2_unit)
 {
     Group& group = timing.add_group(name, {Value{template_name, false}});
     group.add_complex("index_1", {Value{number_row(table.index_1, time_unit), true}});
-    group.add_complex("index_2", {Value{number_row(table.index_2, capacitance_unit), true}});
+    group.add_complex("index_2", {Value{number_row(table.index_2, index_2_unit), true}});
     std::vector<Value> rows;
     for (std::size_t i = 0; i < table.index_1.size(); ++i) {
         std::vector<double> row;
@@ -59,16 +60,99 @@ void add_table(Group& timing, const std::string& name, const std::string& templa
     group.add_complex("values", rows);
 }
 
+void add_pulse_table(Group& timing, const std::string& name, const std::string& template_name, const Table1D& table,
+                     double time_unit)
+{
+    Group& group = timing.add_group(name, {Value{template_name, false}});
+    group.add_complex("index_1", {Value{number_row(table.index_1, time_unit), true}});
+    group.add_complex("values", {Value{number_row(table.values, time_unit), true}});
+}
+
+const std::set<std::string>& constraint_types()
+{
+    static const std::set<std::string> types = {"setup_rising",    "hold_rising",    "setup_falling", "hold_falling",
+                                                "recovery_rising", "removal_rising", "min_pulse_width"};
+    return types;
+}
+
+// A constraint group must be one the writer knows, with tables whose shape fits its type
+void check_constraint(const CellSpec& spec, const ConstraintResult& constraint)
+{
+    const std::string where =
+        fmt::format("{}/{} {} related to {}", spec.name, constraint.pin, constraint.timing_type, constraint.related_pin);
+    if (constraint.cell != spec.name)
+        throw Error(fmt::format("{}: the result names cell {}", where, constraint.cell));
+    if (std::find(spec.inputs.begin(), spec.inputs.end(), constraint.pin) == spec.inputs.end())
+        throw Error(fmt::format("{}: {} is not an input", where, constraint.pin));
+    if (std::find(spec.inputs.begin(), spec.inputs.end(), constraint.related_pin) == spec.inputs.end())
+        throw Error(fmt::format("{}: {} is not an input", where, constraint.related_pin));
+    if (!constraint_types().count(constraint.timing_type))
+        throw Error(fmt::format("{}: unknown constraint type", where));
+    const bool pulse = constraint.timing_type == "min_pulse_width";
+    if (pulse && constraint.related_pin != constraint.pin)
+        throw Error(fmt::format("{}: a pulse width is related to its own pin", where));
+    if (constraint.tables.empty())
+        throw Error(fmt::format("{}: no table", where));
+    std::set<std::string> names;
+    for (const auto& table : constraint.tables) {
+        if (table.name != "rise_constraint" && table.name != "fall_constraint")
+            throw Error(fmt::format("{}: table {} is neither rise_constraint nor fall_constraint", where, table.name));
+        if (!names.insert(table.name).second)
+            throw Error(fmt::format("{}: table {} is repeated", where, table.name));
+        if (table.one_dimensional != pulse)
+            throw Error(fmt::format("{}: table {} is {}-dimensional", where, table.name, table.one_dimensional ? 1 : 2));
+        const std::size_t expected = pulse ? table.pulse.index_1.size()
+                                           : table.table.index_1.size() * table.table.index_2.size();
+        const std::size_t found = pulse ? table.pulse.values.size() : table.table.values.size();
+        if (expected == 0 || found != expected)
+            throw Error(fmt::format("{}: table {} has {} values for {} points", where, table.name, found, expected));
+    }
+}
+
 std::string timing_sense(const CellResult& cell, const ArcResult& arc)
 {
     if (arc.arc.kind == ArcKind::combinational)
         return arc.arc.positive_unate ? "positive_unate" : "negative_unate";
+    // a clock edge stores either value; the reset falls to clear Q and to set Q_N
+    if (arc.arc.kind == ArcKind::rising_edge)
+        return "non_unate";
+    if (arc.arc.kind == ArcKind::clear)
+        return "positive_unate";
+    if (arc.arc.kind == ArcKind::preset)
+        return "negative_unate";
     const ThreeStateSense& sense = find_three_state_sense(cell.cell, arc.arc.output);
     // an active-low enable turns the output on with a falling edge
     const bool enable_falls = sense.active_low;
     if (arc.arc.kind == ArcKind::three_state_enable)
         return enable_falls ? "negative_unate" : "positive_unate";
     return enable_falls ? "positive_unate" : "negative_unate";
+}
+
+// ff or latch group of the cell's state, IQ and its complement IQN
+void add_storage(Group& cell, const StorageSpec& storage)
+{
+    const std::vector<Value> names = {Value{"IQ", false}, Value{"IQN", false}};
+    switch (storage.kind) {
+    case StorageKind::none:
+        return;
+    case StorageKind::flip_flop: {
+        Group& ff = cell.add_group("ff", names);
+        ff.add_simple("clocked_on", storage.clocked_on, true);
+        ff.add_simple("next_state", storage.next_state, true);
+        if (!storage.clear.empty())
+            ff.add_simple("clear", storage.clear, true);
+        return;
+    }
+    case StorageKind::clock_gate:
+        cell.add_simple("clock_gating_integrated_cell", "latch_posedge", true);
+        [[fallthrough]];
+    case StorageKind::latch: {
+        Group& latch = cell.add_group("latch", names);
+        latch.add_simple("enable", storage.clocked_on, true);
+        latch.add_simple("data_in", storage.next_state, true);
+        return;
+    }
+    }
 }
 
 }  // namespace
@@ -125,10 +209,34 @@ liberty::Group library_group(const CornerSetup& setup, const std::vector<CellRes
                 group.add_complex("index_2", {Value{number_row(table.index_2, header.capacitance_unit), true}});
             }
 
+    std::map<std::string, std::string> constraint_templates;
+    for (const auto& cell : cells)
+        for (const auto& constraint : cell.constraints) {
+            check_constraint(find_cell_spec(cell.cell), constraint);
+            for (const auto& table : constraint.tables) {
+                const std::string key = table.one_dimensional ? std::to_string(table.pulse.index_1.size())
+                                                              : template_key(table.table);
+                if (constraint_templates.count(key))
+                    continue;
+                const std::string name = (table.one_dimensional ? "cibank_pulse_" : "cibank_constraint_") + key;
+                constraint_templates[key] = name;
+                Group& group = library.add_group("lu_table_template", {Value{name, false}});
+                group.add_simple("variable_1", "constrained_pin_transition");
+                if (table.one_dimensional) {
+                    group.add_complex("index_1", {Value{number_row(table.pulse.index_1, header.time_unit), true}});
+                } else {
+                    group.add_simple("variable_2", "related_pin_transition");
+                    group.add_complex("index_1", {Value{number_row(table.table.index_1, header.time_unit), true}});
+                    group.add_complex("index_2", {Value{number_row(table.table.index_2, header.time_unit), true}});
+                }
+            }
+        }
+
     for (const auto& cell : cells) {
         const CellSpec& spec = find_cell_spec(cell.cell);
         Group& cell_group = library.add_group("cell", {Value{cell.cell, false}});
         cell_group.add_simple("area", liberty_number(cell.area));
+        add_storage(cell_group, spec.storage);
 
         auto add_capacitance = [&](Group& pin, const std::string& pin_name) {
             auto found = std::find_if(cell.capacitances.begin(), cell.capacitances.end(),
@@ -141,16 +249,43 @@ liberty::Group library_group(const CornerSetup& setup, const std::vector<CellRes
             pin.add_simple("fall_capacitance", liberty_number(found->fall / unit));
         };
 
+        const StorageSpec& storage = spec.storage;
         for (const auto& input : spec.inputs) {
             Group& pin = cell_group.add_group("pin", {Value{input, false}});
             pin.add_simple("direction", "input");
+            if (std::find(storage.clock_pins.begin(), storage.clock_pins.end(), input) != storage.clock_pins.end()) {
+                pin.add_simple("clock", "true");
+                if (storage.kind == StorageKind::clock_gate)
+                    pin.add_simple("clock_gate_clock_pin", "true");
+            }
+            if (storage.kind == StorageKind::clock_gate && input == storage.gate_enable_pin)
+                pin.add_simple("clock_gate_enable_pin", "true");
             add_capacitance(pin, input);
+
+            for (const auto& constraint : cell.constraints) {
+                if (constraint.pin != input)
+                    continue;
+                Group& timing = pin.add_group("timing", {});
+                timing.add_simple("related_pin", constraint.related_pin, true);
+                timing.add_simple("timing_type", constraint.timing_type);
+                for (const auto& table : constraint.tables) {
+                    if (table.one_dimensional)
+                        add_pulse_table(timing, table.name,
+                                        constraint_templates.at(std::to_string(table.pulse.index_1.size())),
+                                        table.pulse, header.time_unit);
+                    else
+                        add_table(timing, table.name, constraint_templates.at(template_key(table.table)), table.table,
+                                  header.time_unit, header.time_unit);
+                }
+            }
         }
 
         for (const auto& output : spec.outputs) {
             Group& pin = cell_group.add_group("pin", {Value{output.pin, false}});
             pin.add_simple("direction", "output");
             pin.add_simple("function", output.function, true);
+            if (storage.kind == StorageKind::clock_gate)
+                pin.add_simple("clock_gate_out_pin", "true");
             bool three_state = false;
             for (const auto& sense : three_state_senses())
                 if (sense.cell == cell.cell && sense.output == output.pin) {

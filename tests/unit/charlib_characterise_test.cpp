@@ -55,6 +55,12 @@ TEST(RampTime, DerateLimits) {
 
 // arc_sample
 
+ArcSpec arc_of_kind(ArcKind kind) {
+    ArcSpec arc;
+    arc.kind = kind;
+    return arc;
+}
+
 kit::Thresholds half_derate() {
     kit::Thresholds thresholds;
     thresholds.slew_derate = 0.5;
@@ -68,7 +74,7 @@ spice::PointResult disable_raw() {
 }
 
 TEST(ArcSample, DisableTablesAreMovedLessPull) {
-    const Sample sample = arc_sample(ArcKind::three_state_disable, disable_raw(), half_derate());
+    const Sample sample = arc_sample(arc_of_kind(ArcKind::three_state_disable), disable_raw(), half_derate());
     EXPECT_EQ(sample.size(), 4u);
     EXPECT_NEAR(sample.at("cell_rise"), 50e-12, 1e-24);
     EXPECT_NEAR(sample.at("cell_fall"), 110e-12, 1e-24);
@@ -81,7 +87,7 @@ TEST(ArcSample, DisableTablesAreMovedLessPull) {
     swapped["pull_low"] = 40e-12;
     swapped["moved_high"] = 80e-12;
     swapped["pull_high"] = 30e-12;
-    const Sample other = arc_sample(ArcKind::three_state_disable, swapped, half_derate());
+    const Sample other = arc_sample(arc_of_kind(ArcKind::three_state_disable), swapped, half_derate());
     EXPECT_NEAR(other.at("cell_rise"), 110e-12, 1e-24);
     EXPECT_NEAR(other.at("cell_fall"), 50e-12, 1e-24);
 }
@@ -90,7 +96,7 @@ TEST(ArcSample, TransitionsAreDividedByTheDerate) {
     const spice::PointResult raw = {{"cell_rise", 20e-12}, {"cell_fall", 25e-12}, {"rise_transition", 30e-12},
                                     {"fall_transition", 40e-12}};
     for (ArcKind kind : {ArcKind::combinational, ArcKind::three_state_enable}) {
-        const Sample sample = arc_sample(kind, raw, half_derate());
+        const Sample sample = arc_sample(arc_of_kind(kind), raw, half_derate());
         EXPECT_NEAR(sample.at("cell_rise"), 20e-12, 1e-24);
         EXPECT_NEAR(sample.at("cell_fall"), 25e-12, 1e-24);
         EXPECT_NEAR(sample.at("rise_transition"), 60e-12, 1e-24);
@@ -101,19 +107,19 @@ TEST(ArcSample, TransitionsAreDividedByTheDerate) {
 TEST(ArcSample, MissingMeasureThrows) {
     spice::PointResult raw = disable_raw();
     raw.erase("pull_high");
-    expect_error_containing([&] { arc_sample(ArcKind::three_state_disable, raw, half_derate()); }, "pull_high");
+    expect_error_containing([&] { arc_sample(arc_of_kind(ArcKind::three_state_disable), raw, half_derate()); }, "pull_high");
 
     const spice::PointResult partial = {{"cell_rise", 20e-12}, {"cell_fall", 25e-12}, {"rise_transition", 30e-12}};
-    expect_error_containing([&] { arc_sample(ArcKind::combinational, partial, half_derate()); }, "fall_transition");
+    expect_error_containing([&] { arc_sample(arc_of_kind(ArcKind::combinational), partial, half_derate()); }, "fall_transition");
 }
 
 TEST(ArcSample, NonPositiveTransitionThrows) {
     spice::PointResult raw = {{"cell_rise", 20e-12}, {"cell_fall", 25e-12}, {"rise_transition", 0},
                               {"fall_transition", 40e-12}};
-    expect_error_containing([&] { arc_sample(ArcKind::combinational, raw, half_derate()); }, "not positive");
+    expect_error_containing([&] { arc_sample(arc_of_kind(ArcKind::combinational), raw, half_derate()); }, "not positive");
     raw["rise_transition"] = 30e-12;
     raw["fall_transition"] = -1e-15;
-    expect_error_containing([&] { arc_sample(ArcKind::combinational, raw, half_derate()); }, "not positive");
+    expect_error_containing([&] { arc_sample(arc_of_kind(ArcKind::combinational), raw, half_derate()); }, "not positive");
 }
 
 // calibration
@@ -274,7 +280,7 @@ TEST_F(ArcDeck, EveryKindRendersWithNoFieldLeft) {
             EXPECT_EQ(composed(deck, "loads"), (std::vector<double>{10e-15, 50e-15}));
             ++decks;
         }
-    EXPECT_EQ(decks, 4u);
+    EXPECT_EQ(decks, 13u);
 }
 
 TEST_F(ArcDeck, StopTimesAreWholePicoseconds) {

@@ -97,14 +97,14 @@ TEST(DisableMeasure, IdealDriverGivesItsOwnDelays) {
     spice::RunRequest request;
     request.name = "typ.ideal_ebufn.three_state_disable";
     request.deck_text = deck;
-    request.measures = arc_measures(arc->kind);
+    request.measures = arc_measures(*arc);
     request.points = points.size();
     const std::vector<spice::RunResult> results = runner.run({request});
     ASSERT_EQ(results.size(), 1u);
     ASSERT_EQ(results[0].points.size(), points.size());
 
     for (std::size_t k = 0; k < points.size(); ++k) {
-        const Sample sample = arc_sample(arc->kind, results[0].points[k], setup.header.thresholds);
+        const Sample sample = arc_sample(*arc, results[0].points[k], setup.header.thresholds);
         EXPECT_NEAR(sample.at("cell_rise"), 30e-12, 1e-12) << "point " << k;
         EXPECT_NEAR(sample.at("cell_fall"), 60e-12, 1e-12) << "point " << k;
 

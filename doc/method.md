@@ -16,9 +16,12 @@ Each run's length follows from its slew and load. Four calibration runs at the c
 
 | Arc | Cells | Measurement |
 |---|---|---|
-| combinational | sg13g2_buf_8 (A to X), sg13g2_ebufn_2 (A to Z, TE_B held at 0) | input threshold to output threshold for `cell_rise` and `cell_fall`, and output slew between the slew thresholds |
+| combinational | sg13g2_buf_8 (A to X), sg13g2_ebufn_2 (A to Z, TE_B held at 0), sg13g2_dlhq_1 (D to Q, GATE held at 1), sg13g2_lgcp_1 (CLK to GCLK, GATE held at 1) | input threshold to output threshold for `cell_rise` and `cell_fall`, and output slew between the slew thresholds |
 | three_state_enable | sg13g2_ebufn_2 (TE_B falling) | as above, with Z starting at the other rail: one instance has A = 1 and Z starting at 0 V, a second has A = 0 and Z starting at vdd |
 | three_state_disable | sg13g2_ebufn_2 (TE_B rising) | defined below, with the output's transition as the pull moves it |
+| rising_edge | sg13g2_dfrbpq_1 (CLK to Q), sg13g2_sdfrbp_1 (CLK to Q and CLK to Q_N, SCE and SCD held at 0), sg13g2_dlhq_1 (GATE to Q) | defined below under clocked arcs |
+| clear | sg13g2_dfrbpq_1 and sg13g2_sdfrbp_1 (RESET_B falling, Q from 1 to 0) | `cell_fall` and `fall_transition` only |
+| preset | sg13g2_sdfrbp_1 (RESET_B falling, Q_N from 0 to 1) | `cell_rise` and `rise_transition` only |
 | pin capacitance | every input, and Z with TE_B = 1 | charge over swing |
 
 Liberty's `cell_rise` of a three-state enable arc is the Z to 1 transition and `cell_fall` the Z to 0 transition. For a disable arc `cell_rise` is 0 to Z and `cell_fall` is 1 to Z. The enable arc is `negative_unate` and the disable arc `positive_unate`, because TE_B is active low.
@@ -33,9 +36,23 @@ The definition is compared in a unit test with a hand calculation. An ideal thre
 
 The transition tables of a disable arc hold the output's transition between the slew thresholds as the pull moves it after the driver has let go, from the same run. They describe the pull of the definition more than the cell, and a bus keeper or another driver sets the real transition of a released net. `signoff` does not simulate disable arcs, so this definition and its test are the only check on them.
 
+### Clocked arcs
+
+The rising_edge, clear and preset arcs share one deck template. The C++ side composes its sources, instances and measures for each cell, so that one template serves the flops and the latch. Each output is its own arc, with the load on that output and the other output open. An open complement is the slower case. On sg13g2_sdfrbp_1 an unloaded Q_N switches fast, and its Miller charge slows the node that drives both outputs, so Q's clock-to-Q delay at 18.6 ps and 39 fF is 291.0 ps with Q_N open and 280.7 ps with Q_N loaded as Q is. Q_N's delays do not depend on Q's load.
+
+The power-up state never comes from the operating point. A flop starts with RESET_B asserted at time 0, which sets Q to 0, and releases it at the first edge time. The latch starts with GATE open and D at 0, so that Q is 0 by operation, and closes GATE at the first edge time. A rising_edge deck then stores 1 and 0 with two measured clock edges (for the latch, two GATE openings). The first gives `cell_rise` of Q (and `cell_fall` of Q_N), the second the other table. The clock moves with the point's ramps, and D moves in the middle of each low phase with the fixed side ramp of 30 ps, so it is half a settle time away from both clock edges. The settle time (five delays, as above) therefore also meets setup and hold. For sg13g2_dfrbpq_1 at the least slew and load, a settle time of 0.73 ns and one of 2 ns give clock-to-Q delays within 0.03 ps of each other, and for sg13g2_dlhq_1 0.8 ns and 4 ns agree within 0.3 ps.
+
+A clear or preset deck releases the reset, stores 1 with a fast clock edge and moves the clock to the level of the side state before RESET_B falls with the point's ramp. The clear and preset arcs have no `when`, so the clock may be low or high while RESET_B falls, and the two cases take different paths through the cell. Both are simulated in the same deck as two instances, and each table takes the slower of the two at every point. The choice matters in both directions. For the sg13g2_sdfrbp_1 clear arc at 18.6 ps and 1 fF, CLK low is slower (237.9 ps against 229.3 ps), while at 2.5 ns and 300 fF CLK high is slower (1403 ps against 1267 ps). The level of D, and of SCD and SCE on the scan flop, moved these delays by less than 0.3 ps at the corners of the grid, so the decks hold D at the stored 1 and SCD and SCE at 0. For the same reason a clock arc of the scan flop is measured with SCE at 0. SCE at 1 with the data on SCD gave the same clock-to-Q delays to 0.001 ps at the four corners of the grid.
+
+Each table of a clocked arc is the largest value of its side states, taken table by table. The slower delay and the slower transition can therefore come from different side states.
+
+The largest internal step of a clocked deck is 0.9973 of the calibrated one. A quiet circuit steps at exactly its largest step, and after a source corner ngspice restarts with a tenth of it and doubles up, so its time points lie at the corner plus 1.5, 2.5 and more steps. When a later corner lies on that lattice, ngspice reaches it with a rounding error below its least step and aborts the run with a vanishing time step. The corners of a clocked deck lie on a picosecond lattice (whole-picosecond settle times and side ramp, and ramps of whole and half picoseconds at the kit's slews and their midpoints), and so would the time points at the clamped steps of 1 ps and 20 ps. The scaled steps of 0.9973 ps and 19.946 ps keep the two lattices apart.
+
 ### Pin capacitance
 
-The pin is driven by a ramp up and back down, at the middle slew of the cell's first arc, with its output open and the other inputs held. The charge the source delivers over each edge, including the time the cell takes to settle, divided by the supply, gives `rise_capacitance` and `fall_capacitance`. `capacitance` is the larger of the two.
+The pin is driven by a ramp to the other rail and back, at the middle slew of the cell's first arc, with its output open and the other inputs held. The charge the source delivers over each edge, including the time the cell takes to settle, divided by the supply, gives `rise_capacitance` and `fall_capacitance`. `capacitance` is the larger of the two.
+
+The state of a sequential cell is set before the pin's first edge. A flop's RESET_B starts asserted and is released with the side ramp before the pin moves, except when RESET_B is the measured pin, which starts at 0 and so asserts it. The latch's GATE starts at 1, so it falls first and the latch is open at power-up. The clock gate's GATE is measured with CLK at 0, while its latch is open, and its CLK with GATE at 1, which the open latch holds before CLK first rises. The charge is counted from the pin's first edge, so the release of the reset is not part of it.
 
 ## Grid refinement
 
