@@ -37,9 +37,9 @@ struct Method {
     double start_time = 20e-12;            // first input edge, s
     double calibration_gap = 20e-9;        // settle time of the four calibration runs, s
     double settle_factor = 5;              // a run waits this many expected delays after each edge
+    double side_ramp = 30e-12;             // full-swing ramp of every pin but the measured one, s
     double pull_resistance = 20e3;         // three-state disable pull, ohm
     double move_fraction = 0.1;            // three-state disable, share of the swing
-    double side_ramp = 20e-12;             // full-swing ramp of every edge that is not measured, s
     double enable_data_gap = 100e-12;      // three-state enable: from disabling to the data edge, s
     double enable_hold_time = 1e-9;        // three-state enable: output held at its rail by the bus pull, s
     double enable_float_time = 200e-12;    // three-state enable: from the pull's release to the enable edge, s
@@ -93,10 +93,13 @@ struct CellResult {
 std::map<std::string, std::string> arc_fields(const CornerSetup& setup, const Method& method,
                                               const std::string& cell, const std::vector<std::string>& subckt_pins,
                                               const ArcSpec& arc);
-std::vector<std::string> arc_measures(ArcKind kind);
+// Measure names of a deck. A clocked deck measures every table once for each side state k, as
+// <table>_<k>.
+std::vector<std::string> arc_measures(const ArcSpec& arc);
 std::vector<std::string> arc_tables(ArcKind kind);
-// Converts one point's raw measures into the Liberty tables of the arc (SI units)
-Sample arc_sample(ArcKind kind, const spice::PointResult& raw, const kit::Thresholds& thresholds);
+// Converts one point's raw measures into the Liberty tables of the arc (SI units). A clocked arc
+// takes the largest value of each table over its side states.
+Sample arc_sample(const ArcSpec& arc, const spice::PointResult& raw, const kit::Thresholds& thresholds);
 std::string render_arc_deck(const fs::path& decks_folder, const CornerSetup& setup, const Method& method,
                             const std::string& cell, const std::vector<std::string>& subckt_pins,
                             const ArcSpec& arc, const std::vector<Point>& points,
