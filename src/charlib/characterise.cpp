@@ -761,7 +761,7 @@ ArcResult Characteriser::characterise_arc(const CellSpec& spec, const ArcSpec& a
                                         {slews.back(), loads.front()}, {slews.back(), loads.back()}};
     const std::vector<Sample> measured =
         simulate(spec, arc, subckt_pins, corners, std::vector<double>(4, method_.calibration_gap),
-                 std::vector<double>(4, method_.time_step), "calibration");
+                 std::vector<double>(4, method_.calibration_step), "calibration");
     Calibration& calibration = result.calibration;
     calibration.slew_low = slews.front();
     calibration.slew_high = slews.back();

@@ -36,6 +36,7 @@ struct Method {
     double steps_per_edge = 30;            // internal steps across the fastest output edge at a load
     double start_time = 20e-12;            // first input edge, s
     double calibration_gap = 20e-9;        // settle time of the four calibration runs, s
+    double calibration_step = 5e-12;       // most internal step of the four calibration runs, s
     double settle_factor = 5;              // a run waits this many expected delays after each edge
     double side_ramp = 30e-12;             // full-swing ramp of every pin but the measured one, s
     double pull_resistance = 20e3;         // three-state disable pull, ohm

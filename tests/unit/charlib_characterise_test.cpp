@@ -239,6 +239,7 @@ TEST(MethodConstants, AsTheMethodStatesThem) {
     EXPECT_EQ(method.largest_step, 20e-12);
     EXPECT_EQ(method.steps_per_edge, 30);
     EXPECT_EQ(method.calibration_gap, 20e-9);
+    EXPECT_EQ(method.calibration_step, 5e-12);
     EXPECT_EQ(method.settle_factor, 5);
     EXPECT_EQ(method.pull_resistance, 20e3);
     EXPECT_EQ(method.move_fraction, 0.1);

@@ -62,6 +62,7 @@ double stand_in_transition_high(double c) { return 3e-12 + 28000 * c; }
 // method constants as the method states them, kept apart from Method so that a changed
 // default shows here
 const double time_step = 1e-12;
+const double calibration_step = 5e-12;
 const double largest_step = 20e-12;
 const double steps_per_edge = 30;
 const double start_time = 20e-12;
@@ -425,7 +426,7 @@ TEST_F(StandInBuffer, RunLengthsFollowTheCalibration)
         const PointKey key = point_key(point.ramp_rise, point.load);
         if (point.gap == calibration_gap) {
             ++calibration_seen[key];
-            EXPECT_EQ(point.step, time_step);
+            EXPECT_EQ(point.step, calibration_step);
             EXPECT_NEAR(point.stop,
                         whole_picoseconds(start_time + point.ramp_rise + calibration_gap + point.ramp_fall +
                                           calibration_gap),
@@ -573,7 +574,7 @@ TEST_F(StandIn, DisableArcCalibrationFollowsThePull)
         }
         const double calibration_stop =
             whole_picoseconds(start_time + point.ramp + whole_picoseconds(calibration_gap));
-        if (point.stop == calibration_stop && point.step == time_step) {
+        if (point.stop == calibration_stop && point.step == calibration_step) {
             ++calibration_seen[key];
             continue;
         }
