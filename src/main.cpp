@@ -75,9 +75,12 @@ int run_cells(const CellsOptions& options, const std::string& command)
     });
     charlib::Characteriser characteriser(kit, setup, runner, options.decks);
     std::vector<charlib::CellResult> cells;
+    std::vector<double> cell_seconds;
     for (const auto& name : names) {
         std::cout << fmt::format("characterising {} at {}", name, corner.name) << std::endl;
+        const double before = runner.simulated_seconds();
         cells.push_back(characteriser.characterise(charlib::find_cell_spec(name)));
+        cell_seconds.push_back(runner.simulated_seconds() - before);
     }
 
     const std::vector<charlib::GridMiss> misses = charlib::grid_misses(corner.name, cells);
@@ -106,9 +109,11 @@ int run_cells(const CellsOptions& options, const std::string& command)
     report["seconds_per_point"] =
         runner.simulated_points() ? runner.simulated_seconds() / runner.simulated_points() : 0.0;
     report["wall_seconds"] = elapsed;
-    for (const auto& cell : cells) {
+    for (std::size_t k = 0; k < cells.size(); ++k) {
+        const charlib::CellResult& cell = cells[k];
         nlohmann::json entry;
         entry["cell"] = cell.cell;
+        entry["simulated_seconds"] = cell_seconds[k];
         entry["area_um2"] = cell.area;
         for (const auto& capacitance : cell.capacitances)
             entry["capacitance_ff"][capacitance.pin] = {{"rise", capacitance.rise * 1e15}, {"fall", capacitance.fall * 1e15}};
@@ -122,6 +127,8 @@ int run_cells(const CellsOptions& options, const std::string& command)
     std::ofstream(options.report / fmt::format("cells_{}.json", corner.name)) << report.dump(2) << "\n";
 
     std::cout << fmt::format("wrote {}\n", liberty_path.string());
+    for (std::size_t k = 0; k < cells.size(); ++k)
+        std::cout << fmt::format("  {:<48} {:.1f} s simulated\n", cells[k].cell, cell_seconds[k]);
     for (const auto& cell : cells)
         for (const auto& arc : cell.arcs) {
             const auto& first = arc.grid.tables.begin()->second;
