@@ -452,6 +452,14 @@ double sample_edge(ArcKind kind, const Sample& sample, double pull_resistance, d
     return fastest;
 }
 
+std::size_t deck_size(std::size_t points, const Method& method)
+{
+    if (method.decks_per_round == 0 || method.points_per_deck == 0)
+        throw Error("the method allows no deck or no point in a deck");
+    const std::size_t size = (points + method.decks_per_round - 1) / method.decks_per_round;
+    return std::clamp<std::size_t>(size, 1, method.points_per_deck);
+}
+
 double enable_edge_start(const Method& method)
 {
     return method.start_time + method.side_ramp + method.enable_data_gap + method.side_ramp +
@@ -706,10 +714,7 @@ std::vector<Sample> Characteriser::simulate(const CellSpec& spec, const ArcSpec&
                                             const std::vector<Point>& points, const std::vector<double>& gaps,
                                             const std::vector<double>& steps, const std::string& tag)
 {
-    // decks of at most points_per_deck points, so that the pool has work for every core
-    const std::size_t jobs = std::max<std::size_t>(1, runner_.jobs());
-    std::size_t chunk = (points.size() + jobs - 1) / jobs;
-    chunk = std::clamp<std::size_t>(chunk, 1, method_.points_per_deck);
+    const std::size_t chunk = deck_size(points.size(), method_);
 
     std::vector<spice::RunRequest> requests;
     std::string base = arc_name(spec.name, arc);

@@ -46,6 +46,7 @@ struct Method {
     double enable_float_time = 200e-12;    // three-state enable: from the pull's release to the enable edge, s
     double hold_resistance = 1e3;          // three-state enable: the bus pull, ohm
     std::size_t points_per_deck = 12;
+    std::size_t decks_per_round = 8;       // a round's points spread over this many decks, at most points_per_deck each
     std::size_t axis_cap = 16;
     Target delay_target{0.025, 1e-12};     // delay and slew refinement target
 };
@@ -65,6 +66,10 @@ struct Calibration {
     double settle(double slew, double load, double settle_factor) const;
     double step(double load, const struct Method& method) const;
 };
+
+// Points in each deck of a round. It follows from the method alone, never from the machine,
+// because the deck text is part of the cache key.
+std::size_t deck_size(std::size_t points, const struct Method& method);
 
 // Start of the measured edge of a three-state enable run, after the output has been driven,
 // disabled and held at the rail it will leave

@@ -246,6 +246,21 @@ TEST(MethodConstants, AsTheMethodStatesThem) {
     EXPECT_EQ(method.axis_cap, 16u);
 }
 
+TEST(DeckSize, FollowsTheMethodAlone) {
+    Method method;
+    EXPECT_EQ(deck_size(4, method), 1u);
+    EXPECT_EQ(deck_size(8, method), 1u);
+    EXPECT_EQ(deck_size(9, method), 2u);
+    EXPECT_EQ(deck_size(96, method), 12u);
+    EXPECT_EQ(deck_size(97, method), 12u);    // more decks, never more points a deck
+    EXPECT_EQ(deck_size(1, method), 1u);
+    method.decks_per_round = 0;
+    expect_error_containing([&] { deck_size(4, method); }, "no deck");
+    method.decks_per_round = 8;
+    method.points_per_deck = 0;
+    expect_error_containing([&] { deck_size(4, method); }, "no point");
+}
+
 TEST(ArcCalibration, UnorderedLoadsThrow) {
     Calibration calibration = calibration_example();
     calibration.load_high = calibration.load_low;
