@@ -32,6 +32,17 @@ std::vector<GridMiss> grid_misses(const std::string& corner, const std::vector<C
                 miss.left_out = arc.grid.worst_midpoint_error > 2.0;
                 misses.push_back(miss);
             }
+    for (const auto& cell : cells)
+        for (const auto& group : cell.constraints)
+            for (const auto& table : group.tables)
+                for (const auto& name : table.misses) {
+                    GridMiss miss;
+                    miss.key = constraint_miss_key(corner, group, name);
+                    miss.arc = constraint_group_name(group) + "/" + name;
+                    miss.worst_ratio = table.worst_midpoint_error;
+                    miss.left_out = table.worst_midpoint_error > 2.0;
+                    misses.push_back(miss);
+                }
     return misses;
 }
 
@@ -49,6 +60,16 @@ std::vector<CellResult> without_left_out(const std::vector<CellResult>& cells, c
         for (const auto& arc : cell.arcs)
             if (!left_out.count(arc_name(arc.cell, arc.arc)))
                 copy.arcs.push_back(arc);
+        copy.constraints.clear();
+        for (const auto& group : cell.constraints) {
+            ConstraintResult group_copy = group;
+            group_copy.tables.clear();
+            for (const auto& table : group.tables)
+                if (!left_out.count(constraint_group_name(group) + "/" + table.name))
+                    group_copy.tables.push_back(table);
+            if (!group_copy.tables.empty())
+                copy.constraints.push_back(group_copy);
+        }
         kept.push_back(copy);
     }
     return kept;

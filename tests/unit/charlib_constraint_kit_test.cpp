@@ -1,0 +1,111 @@
+// One setup value of the kit's sg13g2_dfrbpq_1 held to a plain transient deck with hand-set edges
+#include "temp_folder.h"
+#include "charlib/constraint_cases.h"
+#include "charlib/constraint_deck.h"
+#include "kit/kit.h"
+#include "liberty/ast.h"
+#include "spice/runner.h"
+
+#include <gtest/gtest.h>
+
+#include <string>
+#include <vector>
+
+#include <fmt/format.h>
+
+namespace cibank::charlib {
+namespace {
+
+using cibank::test::TempFolder;
+using spice::spice_number;
+
+const double ps = 1e-12;
+
+// The check deck puts CLK's 50 percent crossing at 2 ns with a 100 ps ramp (a 60 ps slew between
+// 20 and 80 percent) and D's crossing `separation` earlier with a ramp of the same length. Q is
+// read at the push-out limit, 2 ns plus 1.1 reference delays, and at 2.9 ns.
+spice::PointResult check(spice::Runner& runner, const CornerSetup& setup, double separation, double limit,
+                         bool crossing, const std::string& name)
+{
+    const double clock = 2e-9, ramp = 100 * ps;
+    std::map<std::string, std::string> fields;
+    fields["mos_section"] = setup.corner.mos_section;
+    fields["temperature"] = spice_number(setup.temperature);
+    fields["vdd"] = spice_number(setup.vdd);
+    fields["clock_start"] = spice_number(clock - ramp / 2);
+    fields["clock_end"] = spice_number(clock + ramp / 2);
+    fields["data_start"] = spice_number(clock - separation - ramp / 2);
+    fields["data_end"] = spice_number(clock - separation + ramp / 2);
+    fields["step"] = "5p";
+    fields["stop"] = "3n";
+    fields["limit"] = spice_number(limit);
+    fields["end"] = "2.9n";
+    fields["crossing_measure"] = crossing ? fmt::format("meas tran crossing when v(q)={} rise=1",
+                                                        spice_number(0.5 * setup.vdd))
+                                          : "* no crossing is measured";
+    spice::RunRequest request;
+    request.name = name;
+    request.deck_text =
+        spice::DeckTemplate::load(fs::path(CIBANK_SOURCE_DIR) / "tests/cases/dfrbpq_setup_check.sp.in").render(fields);
+    request.measures = {"at_limit", "at_end"};
+    if (crossing)
+        request.measures.push_back("crossing");
+    request.points = 1;
+    return runner.run({request}).at(0).points.at(0);
+}
+
+TEST(KitConstraint, SetupOfTheFlopHoldsInAPlainDeck) {
+    const kit::Kit kit = kit::Kit::open("ihp-sg13g2");
+    const CornerSetup setup = corner_setup(kit, kit::find_corner("typ"));
+    const kit::Thresholds& t = setup.header.thresholds;
+    ASSERT_DOUBLE_EQ(t.slew_lower_rise, 0.2);
+    ASSERT_DOUBLE_EQ(t.slew_upper_rise, 0.8);
+    ASSERT_DOUBLE_EQ(t.slew_derate, 1.0);
+    ASSERT_DOUBLE_EQ(t.input_rise, 0.5);
+    ASSERT_DOUBLE_EQ(t.output_rise, 0.5);
+
+    // bisection at D and CLK slews of 60 ps
+    const liberty::Group library = liberty::parse_file(kit.cell_liberty(setup.corner).string());
+    const KitCellTiming timing = read_kit_cell_timing(library, "sg13g2_dfrbpq_1", setup.header.time_unit,
+                                                      setup.header.capacitance_unit);
+    const ConstraintCase c = constraint_case("sg13g2_dfrbpq_1", "D", "CLK", "setup_rising", "rise_constraint");
+    const ConstraintMethod method;
+    DeckSetup deck;
+    deck.setup = &setup;
+    deck.method = &method;
+    deck.sequence = &c;
+    deck.subckt_pins = read_subckt_pins(kit.cell_spice(), c.cell);
+    deck.loads = timing.first_loads;
+    deck.prep_slew = 18.6 * ps;
+    DeckPoint point;
+    point.constrained_slew = 60 * ps;
+    point.related_slew = 60 * ps;
+    point.seed = 120 * ps;
+    point.seed_given = true;
+    point.step = method.transient.coarse_step;
+
+    TempFolder runs, cache;
+    spice::Runner runner(kit, runs.path(), cache.path(), 2);
+    spice::RunRequest request;
+    request.name = "bisection";
+    request.deck_text =
+        render_constraint_deck(fs::path(CIBANK_SOURCE_DIR) / "decks", deck, DeckMode::bisection, {point}, {});
+    request.measures = constraint_deck_measures(c, DeckMode::bisection);
+    request.points = 1;
+    const BisectionPoint bisected = read_bisection_point(c, runner.run({request}).at(0).points.at(0));
+
+    // reference with D 1.5 ns ahead
+    const spice::PointResult reference = check(runner, setup, 1.5e-9, 2.5e-9, true, "reference");
+    const double delay = reference.at("crossing") - 2e-9;
+    EXPECT_NEAR(delay, bisected.references.at(0), 0.2 * ps);
+
+    const double limit = 2e-9 + 1.1 * delay;
+    const spice::PointResult plus = check(runner, setup, bisected.value + 1 * ps, limit, false, "plus");
+    const spice::PointResult minus = check(runner, setup, bisected.value - 1 * ps, limit, false, "minus");
+    EXPECT_GE(plus.at("at_limit"), 0.5 * setup.vdd) << "value " << bisected.value;
+    EXPECT_GE(plus.at("at_end"), 0.9 * setup.vdd);
+    EXPECT_LT(minus.at("at_limit"), 0.5 * setup.vdd) << "value " << bisected.value;
+}
+
+}  // namespace
+}  // namespace cibank::charlib
