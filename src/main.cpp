@@ -9,6 +9,7 @@
 #include <nlohmann/json.hpp>
 
 #include "charlib/characterise.h"
+#include "charlib/constraint_characteriser.h"
 #include "charlib/library.h"
 #include "charlib/pending.h"
 #include "kit/kit.h"
@@ -31,11 +32,43 @@ struct CellsOptions {
     fs::path decks = "decks";
     fs::path pending;
     std::size_t jobs = 0;
+    bool no_constraints = false;
 };
 
 std::string ps(double seconds)
 {
     return fmt::format("{:.2f}", seconds * 1e12);
+}
+
+nlohmann::json constraint_report(const charlib::ConstraintResult& group, const charlib::ConstraintTable& table)
+{
+    nlohmann::json entry;
+    entry["table"] = charlib::constraint_group_name(group) + "/" + table.name;
+    entry["rule"] = table.rule;
+    entry["load_ff"] = table.load * 1e15;
+    if (table.one_dimensional) {
+        entry["slew_points"] = table.pulse.index_1.size();
+    } else {
+        entry["slew_points"] = table.table.index_1.size();
+        entry["related_points"] = table.table.index_2.size();
+    }
+    entry["rounds"] = table.rounds;
+    entry["simulated_points"] = table.simulated_points;
+    entry["runs"] = table.runs;
+    entry["trials"] = table.trials;
+    entry["core_seconds"] = table.core_seconds;
+    entry["worst_midpoint_ratio"] = table.worst_midpoint_error;
+    entry["worst_midpoint_ps"] = {table.worst_midpoint.first * 1e12, table.worst_midpoint.second * 1e12};
+    entry["misses"] = table.misses;
+    nlohmann::json step;
+    step["chosen_ps"] = table.step.chosen_step * 1e12;
+    step["largest_move_ps"] = table.step.largest_move * 1e12;
+    for (std::size_t k = 0; k < table.step.separations.size(); ++k)
+        step["crossings"].push_back({{"separation_ps", table.step.separations[k] * 1e12},
+                                     {"coarse_ps", table.step.coarse_crossings.at(k) * 1e12},
+                                     {"fine_ps", table.step.fine_crossings.at(k) * 1e12}});
+    entry["step_decision"] = step;
+    return entry;
 }
 
 nlohmann::json arc_report(const charlib::ArcResult& arc)
@@ -74,18 +107,22 @@ int run_cells(const CellsOptions& options, const std::string& command)
                   << std::flush;
     });
     charlib::Characteriser characteriser(kit, setup, runner, options.decks);
+    charlib::ConstraintCharacteriser constraints(kit, setup, runner, options.decks);
     std::vector<charlib::CellResult> cells;
     std::vector<double> cell_seconds;
     for (const auto& name : names) {
         std::cout << fmt::format("characterising {} at {}", name, corner.name) << std::endl;
         const double before = runner.simulated_seconds();
         cells.push_back(characteriser.characterise(charlib::find_cell_spec(name)));
+        if (!options.no_constraints)
+            cells.back().constraints = constraints.characterise(name);
         cell_seconds.push_back(runner.simulated_seconds() - before);
     }
 
     const std::vector<charlib::GridMiss> misses = charlib::grid_misses(corner.name, cells);
     if (!options.pending.empty())
-        charlib::check_pending(options.pending, corner.name, misses);
+        charlib::check_pending(options.pending, corner.name, misses,
+                               charlib::PendingScope{{names.begin(), names.end()}, !options.no_constraints});
     const std::vector<charlib::CellResult> written = charlib::without_left_out(cells, misses);
 
     fs::create_directories(options.out);
@@ -119,6 +156,9 @@ int run_cells(const CellsOptions& options, const std::string& command)
             entry["capacitance_ff"][capacitance.pin] = {{"rise", capacitance.rise * 1e15}, {"fall", capacitance.fall * 1e15}};
         for (const auto& arc : cell.arcs)
             entry["arcs"].push_back(arc_report(arc));
+        for (const auto& group : cell.constraints)
+            for (const auto& table : group.tables)
+                entry["constraints"].push_back(constraint_report(group, table));
         report["cells"].push_back(entry);
     }
     for (const auto& miss : misses)
@@ -138,6 +178,19 @@ int run_cells(const CellsOptions& options, const std::string& command)
                                      arc.grid.worst_midpoint_table, ps(arc.grid.worst_midpoint.first),
                                      fmt::format("{:.2f}", arc.grid.worst_midpoint.second * 1e15));
         }
+    for (const auto& cell : cells)
+        for (const auto& group : cell.constraints)
+            for (const auto& table : group.tables) {
+                const std::string grid = table.one_dimensional
+                                             ? fmt::format("{:>2}", table.pulse.index_1.size())
+                                             : fmt::format("{:>2} x {:<2}", table.table.index_1.size(),
+                                                           table.table.index_2.size());
+                std::cout << fmt::format("  {:<64} grid {} rounds {} points {:>4} trials {:>5}  step {:g} ps "
+                                         "(move {:.2f} ps)  worst midpoint {:.2f} of target\n",
+                                         charlib::constraint_group_name(group) + "/" + table.name, grid, table.rounds,
+                                         table.simulated_points, table.trials, table.step.chosen_step * 1e12,
+                                         table.step.largest_move * 1e12, table.worst_midpoint_error);
+            }
     for (const auto& miss : misses)
         std::cout << fmt::format("  miss {} ({:.2f} times its target){}\n", miss.key, miss.worst_ratio,
                                  miss.left_out ? ", left out of the library" : "");
@@ -168,6 +221,8 @@ int main(int argc, char** argv)
     cells_command->add_option("--decks", cells.decks, "folder of the deck templates");
     cells_command->add_option("--pending", cells.pending, "pending list that must name every grid miss");
     cells_command->add_option("--jobs", cells.jobs, "ngspice runs at once (default: CIBANK_JOBS or the cores)");
+    cells_command->add_flag("--no-constraints", cells.no_constraints,
+                            "leave out setup, hold, recovery, removal and pulse width tables");
 
     CLI11_PARSE(app, argc, argv);
 

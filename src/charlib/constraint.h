@@ -119,6 +119,7 @@ struct ConstraintMethod {
     double settle_factor = 2;              // judged window after the later test edge, in reference delays
     double stop_margin = 10e-12;           // transient past the judged window, s
     std::size_t points_per_deck = 8;
+    std::size_t decks_per_round = 8;       // a batch's points spread over this many decks, at most points_per_deck each
     std::size_t axis_cap = 16;
     Target target{0, 1e-12};               // refinement target of every constraint table
     TransientSettings transient;

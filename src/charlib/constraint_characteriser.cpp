@@ -127,8 +127,9 @@ namespace {
 
 class Session {
 public:
-    Session(const std::filesystem::path& decks_folder, spice::Runner& runner, const std::string& corner)
-        : decks_folder_(decks_folder), runner_(runner), corner_(corner) {}
+    Session(const std::filesystem::path& decks_folder, spice::Runner& runner, const std::string& corner,
+            std::size_t decks_per_round)
+        : decks_folder_(decks_folder), runner_(runner), corner_(corner), decks_per_round_(decks_per_round) {}
 
     // Renders and runs the decks in one batch; returns the raw points of each
     std::vector<std::vector<spice::PointResult>> run(std::vector<PendingDeck>& decks)
@@ -171,8 +172,10 @@ public:
         }
         if (total == 0)
             return;
-        const std::size_t jobs = std::max<std::size_t>(1, runner_.jobs());
-        const std::size_t chunk = std::clamp<std::size_t>((total + jobs - 1) / jobs, 1, points_per_deck);
+        // the deck size follows from the method alone, because seeds run along a deck and the
+        // deck text is part of the cache key
+        const std::size_t spread = std::max<std::size_t>(1, decks_per_round_);
+        const std::size_t chunk = std::clamp<std::size_t>((total + spread - 1) / spread, 1, points_per_deck);
 
         std::vector<PendingDeck> decks;
         for (auto& [job, points] : wanted) {
@@ -261,6 +264,7 @@ private:
     const std::filesystem::path& decks_folder_;
     spice::Runner& runner_;
     std::string corner_;
+    std::size_t decks_per_round_;
 };
 
 std::string folder_name(const std::string& name)
@@ -344,7 +348,7 @@ std::vector<ConstraintResult> ConstraintCharacteriser::characterise(const std::s
         job.deck.prep_slew = job.kit.index_1.front();
     }
 
-    Session session(decks_folder_, runner_, setup_.corner.name);
+    Session session(decks_folder_, runner_, setup_.corner.name, method_.decks_per_round);
 
     // anchors at the coarse step, one deck a table
     std::vector<PendingDeck> anchors;

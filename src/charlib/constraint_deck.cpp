@@ -10,6 +10,7 @@
 
 #include <fmt/format.h>
 
+#include "spice/transient.h"
 #include "spice/deck.h"
 
 namespace cibank::charlib {
@@ -336,6 +337,9 @@ std::string render_constraint_deck(const std::filesystem::path& decks_folder, co
     fields["mos_section"] = setup.corner.mos_section;
     fields["temperature"] = spice_number(setup.temperature);
     fields["transient_options"] = join(method.transient.options);
+    std::string tran = spice::tran_lines("step", "stop");
+    tran.pop_back();
+    fields["tran"] = tran;
     fields["vdd"] = spice_number(vdd);
     fields["netlist"] = join(netlist);
     fields["constrained_ramps"] = compose_list(constrained_ramps);

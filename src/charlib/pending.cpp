@@ -75,8 +75,30 @@ std::vector<CellResult> without_left_out(const std::vector<CellResult>& cells, c
     return kept;
 }
 
+namespace {
+
+// grid:<corner>/<cell>/<pins>/<kind or timing_type>/<table>: inside the scope when its cell ran,
+// and, for a constraint table, when the constraints ran
+bool in_scope(const std::string& row, const std::string& prefix, const PendingScope& scope)
+{
+    std::vector<std::string> parts;
+    std::istringstream fields(row.substr(prefix.size()));
+    std::string part;
+    while (std::getline(fields, part, '/'))
+        parts.push_back(part);
+    if (parts.size() != 4)
+        return true;
+    if (!scope.cells.empty() && !scope.cells.count(parts[0]))
+        return false;
+    static const std::set<std::string> arc_kinds = {"combinational", "three_state_enable", "three_state_disable",
+                                                    "rising_edge", "clear", "preset"};
+    return scope.constraints || arc_kinds.count(parts[2]);
+}
+
+}  // namespace
+
 void check_pending(const std::filesystem::path& pending, const std::string& corner,
-                   const std::vector<GridMiss>& misses)
+                   const std::vector<GridMiss>& misses, const PendingScope& scope)
 {
     std::ifstream in(pending);
     if (!in)
@@ -106,7 +128,7 @@ void check_pending(const std::filesystem::path& pending, const std::string& corn
     }
     const std::string prefix = "grid:" + corner + "/";
     for (const auto& row : rows)
-        if (row.rfind(prefix, 0) == 0 && !missed.count(row))
+        if (row.rfind(prefix, 0) == 0 && !missed.count(row) && in_scope(row, prefix, scope))
             problems.push_back(fmt::format("{} stands in {} but met its target in this run", row, pending.string()));
 
     if (!problems.empty()) {

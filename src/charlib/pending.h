@@ -2,6 +2,7 @@
 #pragma once
 
 #include <filesystem>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -27,9 +28,17 @@ std::vector<GridMiss> grid_misses(const std::string& corner, const std::vector<C
 // without a table
 std::vector<CellResult> without_left_out(const std::vector<CellResult>& cells, const std::vector<GridMiss>& misses);
 
+// The tables a run characterised: its cells, and whether it ran their constraint tables
+struct PendingScope {
+    std::set<std::string> cells;        // empty: every cell
+    bool constraints = true;
+};
+
 // Every miss must stand in the pending file as a row whose first word is its key, and every
-// grid: row of this corner must name a miss of this run. Throws listing each disagreement.
+// grid: row of this corner inside the run's scope must name a miss of this run. A run of some
+// cells, or without constraints, leaves the rows of the others alone. Throws listing each
+// disagreement.
 void check_pending(const std::filesystem::path& pending, const std::string& corner,
-                   const std::vector<GridMiss>& misses);
+                   const std::vector<GridMiss>& misses, const PendingScope& scope = {});
 
 }  // namespace cibank::charlib

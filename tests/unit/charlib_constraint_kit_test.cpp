@@ -4,6 +4,7 @@
 #include "charlib/constraint_deck.h"
 #include "kit/kit.h"
 #include "liberty/ast.h"
+#include "spice/transient.h"
 #include "spice/runner.h"
 
 #include <gtest/gtest.h>
@@ -92,6 +93,7 @@ TEST(KitConstraint, SetupOfTheFlopHoldsInAPlainDeck) {
         render_constraint_deck(fs::path(CIBANK_SOURCE_DIR) / "decks", deck, DeckMode::bisection, {point}, {});
     request.measures = constraint_deck_measures(c, DeckMode::bisection);
     request.points = 1;
+    EXPECT_NE(request.deck_text.find(spice::tran_lines("step", "stop")), std::string::npos);
     const BisectionPoint bisected = read_bisection_point(c, runner.run({request}).at(0).points.at(0));
 
     // reference with D 1.5 ns ahead

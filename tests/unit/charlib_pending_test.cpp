@@ -116,6 +116,25 @@ TEST(CheckPending, RowOfAnotherCornerIsIgnored) {
     EXPECT_NO_THROW(check_pending(pending, "typ", {}));
 }
 
+TEST(CheckPending, RowsOutsideTheRunAreLeftAlone) {
+    TempFolder folder;
+    const std::string setup_key = "grid:typ/sg13g2_dfrbpq_1/D-CLK/setup_rising/rise_constraint";
+    const fs::path pending =
+        write_file(folder.path(), disable_key + " the pull sets a slow tail\n" + setup_key + " near the fast slews\n");
+
+    // a run of another cell, and a run of the same cell without its constraints
+    EXPECT_NO_THROW(check_pending(pending, "typ", {}, PendingScope{{"sg13g2_buf_8"}, true}));
+    expect_error_containing([&] { check_pending(pending, "typ", {}, PendingScope{{"sg13g2_dfrbpq_1"}, true}); },
+                            setup_key + " stands in");
+    EXPECT_NO_THROW(check_pending(pending, "typ", {}, PendingScope{{"sg13g2_dfrbpq_1"}, false}));
+
+    // the delay arc row of a cell in the run is judged with or without the constraints
+    expect_error_containing([&] { check_pending(pending, "typ", {}, PendingScope{{"sg13g2_ebufn_2"}, false}); },
+                            disable_key + " stands in");
+    expect_error_containing([&] { check_pending(pending, "typ", {}, PendingScope{{}, false}); },
+                            disable_key + " stands in");
+}
+
 TEST(CheckPending, RowWithoutReasonThrows) {
     TempFolder folder;
     const fs::path pending = write_file(folder.path(), disable_key + " \t\n");
