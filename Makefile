@@ -1,11 +1,16 @@
 # Build, test and characterisation entry points
 BUILD ?= build
 CORNER ?= typ
+CORNERS ?= typ slow fast
 JOBS ?= $(shell nproc)
+KIT = ihp-sg13g2
+# the cell library's fixed sample that CI rebuilds: delay, slew and capacitance arcs at typ
+SAMPLE_CELLS = sg13g2_buf_8,sg13g2_dlhq_1,sg13g2_lgcp_1
 PACKAGES = cmake ninja-build g++ libgtest-dev libtomlplusplus-dev nlohmann-json3-dev libcli11-dev \
            libfmt-dev libssl-dev libeigen3-dev time
+RUNS = --runs $(BUILD)/runs --cache $(BUILD)/cache
 
-.PHONY: setup build test cells signoff clean
+.PHONY: setup build test cells library sample signoff clean
 
 setup:
 	apt-get update -qq
@@ -18,11 +23,23 @@ build:
 test: build
 	ctest --test-dir $(BUILD) -j $(JOBS) --output-on-failure
 
+# one corner of the whole cell library, into the build folder
 cells: build
-	$(BUILD)/cibank cells --kit ihp-sg13g2 --corner $(CORNER) --pending signoff/pending \
-	    --out $(BUILD)/lib --report $(BUILD)/report --runs $(BUILD)/runs --cache $(BUILD)/cache
+	$(BUILD)/cibank cells --kit $(KIT) --corner $(CORNER) --pending signoff/pending \
+	    --out $(BUILD)/lib --report $(BUILD)/report $(RUNS)
 
-signoff: cells
+# the whole cell library at every corner, written into lib/ where it is committed
+library: build
+	for corner in $(CORNERS); do \
+	    $(BUILD)/cibank cells --kit $(KIT) --corner $$corner --pending signoff/pending \
+	        --out lib --report $(BUILD)/report $(RUNS) || exit 1; \
+	done
+
+sample: build
+	$(BUILD)/cibank cells --kit $(KIT) --corner typ --cells $(SAMPLE_CELLS) --no-constraints \
+	    --pending signoff/pending --out $(BUILD)/sample --report $(BUILD)/sample $(RUNS)
+
+signoff: sample
 	signoff run signoff/cells.toml
 
 clean:

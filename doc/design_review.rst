@@ -4,7 +4,9 @@ Design review
 This table keeps every finding of the plan's design review with the fix the project carries and
 the test or run that covers it. The first review of the plan had three reviewers, each hunting
 one kind of failure (ordinary operation, limits and errors, budgets). Rows 12 to 16 come from a
-second reading of the plan and the specification, in which nothing was simulated. A row whose
+second reading of the plan and the specification, in which nothing was simulated. Rows 17 to 21
+come from one more reviewer, who worked cases through the plan's measured budget and its rule for
+the macro's per-bit constraints. A row whose
 part is not built yet says so, and its part stands in ``signoff/pending`` with the rule it must
 keep.
 
@@ -88,8 +90,10 @@ keep.
      - high
      - Seeded bisection, independent pins in one transient, and a fixed CI sample within 90
        measured core-minutes.
-     - ``.ci/run`` prints the measured core-minutes of every stage. The bisection is not built
-       yet (``plan:constraints``).
+     - ``.ci/run`` prints the measured core-minutes of every stage. The bisection starts from a
+       neighbour with a 32 ps bracket, and the cell library's constraint tables leave CI (row
+       17). Separate flops are not bisected in one transient, because a review run measured 25
+       flops in one netlist at 1.4 to 1.9 times the cost per flop of separate runs.
    * - 10
      - A reduced SPEF with one resistor a sink gives wrong near-sink delays, and OpenSTA adds the
        pin capacitances a second time.
@@ -115,7 +119,10 @@ keep.
      - high
      - Clear arcs in the cells, and clear, recovery, removal and minimum pulse width on the
        macro, each RESET_B constraint from the worst flop, with reference figures and bounds.
-     - Not built yet (``plan:arcs:clear``, ``plan:cell:sg13g2_dfrbpq_1``).
+     - The cells are built: the clear and preset arcs (``IdealFlop.ClearTakesTheSlowerClockLevel``
+       in ``tests/unit/charlib_clocked_measure_test.cpp``), and recovery, removal and the pulse
+       widths of CLK, GATE and RESET_B in the cell library, judged by ``signoff``. The macro's
+       part is not built yet (``plan:arcs:clear``).
    * - 14
      - The push-out rule has no meaning for a latch, whose closing edge starts no Q transition,
        or for a disabled clock gate, whose glitch has no normal edge.
@@ -123,7 +130,11 @@ keep.
      - Latch constraints are taken at GATE falling by D-to-Q push-out and the held value. A
        disabled clock gate is judged by the height of the GCLK glitch. Both rules hold in the
        cell runs and the reference runs.
-     - Not built yet (``plan:cell:sg13g2_dlhq_1``, ``plan:cell:sg13g2_lgcp_1``).
+     - Built in the cell runs: ``IdealConstraint.HeldValueAtTheLimit`` and
+       ``IdealConstraint.GlitchHeightAtTheLimit`` in ``tests/unit/charlib_constraint_ideal_test.cpp``
+       and ``ConstraintCases.RulesOfTheLatchAndTheClockGate`` in
+       ``tests/unit/charlib_constraint_test.cpp``. The reference runs come with the macro
+       (``plan:reference``).
    * - 15
      - The plan let a class of arcs take a bound up to twice the stated one, so an arc 8 percent
        off could ship under a 10 percent class bound.
@@ -140,6 +151,61 @@ keep.
        difference in driver-pin delay and slew is reported as the pi loss beside the Elmore and
        D2M errors.
      - Not built yet (``plan:study``).
+   * - 17
+     - CI over its 90 core-minutes on the plan's own figures, because the budget left out the
+       reference bench, ``signoff`` on the macro and the fault copies. A fault copy that changes
+       every pi load would rebuild the whole macro.
+     - high
+     - Every CI item is in the budget. Fault copies find the clean run's cache and rebuild only
+       what their check reads. An unseen constraint point in CI is decided by two flat runs at
+       the composed value plus and minus the bound, and the full bisection belongs to
+       ``make study``. The cell library's constraint tables leave CI: ``make library`` builds
+       them, and CI rebuilds a fixed sample of delay, slew and capacitance arcs.
+     - ``.ci/run`` prints the measured core-minutes of every stage. The macro, the reference and
+       the fault copies are not built yet (``plan:macro:rb4x2``, ``plan:reference``,
+       ``plan:fault:*``).
+   * - 18
+     - The 5 ps step rule was to be decided by a bisection at 1 ps, the setting that aborted with
+       ``Timestep too small`` in 12 of 25 single-flop runs, so nearly every CI run would fail.
+     - high
+     - The step of each table class is decided by the output's crossing time at three fixed
+       separations, at 5 ps and at 1 ps. Every deck runs its transients with a largest step a
+       ten-thousandth short of its step, first shown on a kept deck that aborts without it.
+     - ``TimestepAbort.KeptDeckAbortsAndTranLinesKeepItsCrossings`` in
+       ``tests/unit/spice_timestep_abort_test.cpp`` runs the kept deck of
+       ``tests/cases/timestep_abort/``, which must abort, and again with the tran lines, which
+       must give the same crossings within 0.05 ps. ``StepDecision.*`` in
+       ``tests/unit/charlib_constraint_test.cpp`` hold the decision. ``cibank cells`` prints the
+       decision of each class.
+   * - 19
+     - The clock gate's GATE-falling setup has no GCLK edge when GATE falls in time, so a push-out
+       measure fails and the arc goes missing. Judged by settling instead, a runt of 0.53 V at the
+       slow corner passes.
+     - high
+     - Where GCLK must stay low (GATE falling before the edge for setup, GATE rising after it for
+       hold) a trial is judged by the glitch height, under 10 percent of the supply. Where GCLK
+       must pulse it is judged by push-out.
+     - ``IdealConstraint.GlitchHeightAtTheLimit`` in
+       ``tests/unit/charlib_constraint_ideal_test.cpp`` (an ideal cell just past the 10 percent
+       glitch) and ``ConstraintCases.RulesOfTheLatchAndTheClockGate`` in
+       ``tests/unit/charlib_constraint_test.cpp``. The WE rows of the reference come with the macro
+       (``plan:reference``).
+   * - 20
+     - The budget's cut to a two-bit block with one address bit (rb2x1) leaves A[0:0], so a writer
+       that reverses the ascending bus writes the same text and no read-back sees it.
+     - medium
+     - The cut case is rb2x2, so both bus orders keep two bits.
+     - Not built yet (``plan:gen-case``, ``plan:macro:rb4x2``). The bus-order check comes with the
+       macro.
+   * - 21
+     - Both 0.5 ps decisions sat on a 0.5 ps result grid, where a shift of 0.99 ps becomes 0.5 or
+       1.0, so a case just past the limit cannot be written.
+     - medium
+     - The step decision compares crossing times at fixed separations, never bisection results.
+       The middle check of the clock-slew interpolation bisects to 0.1 ps.
+     - ``StepDecision.JustPastHalfAPicosecondInBothDirections`` in
+       ``tests/unit/charlib_constraint_test.cpp``. The middle check comes with the macro
+       (``plan:macro:rb4x2``).
 
 A doubt raised without a shown case, that a fixed 7 ns transient may not settle at the slow
 corner, is met by stop times that follow from each run's slew and load (``doc/method.md``). A

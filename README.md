@@ -1,18 +1,20 @@
 # cibank
 
-cibank is a C++17 characteriser for the IHP SG13G2 kit. It runs ngspice on the kit's transistor netlists and writes Liberty models whose every number comes from its own runs. Its aim is a register-bank macro built from sg13g2_stdcell cells with the RC trees of its clock and bit-line wires, written as one Liberty macro cell with bused ports per corner, with a Verilog stub, a SPEF of the reduced wire models and a report of how much accuracy Elmore, D2M and pi wire models lose against the full RC network. The first part is built: the kit cells sg13g2_buf_8 and sg13g2_ebufn_2 are characterised at the typical corner into `build/lib/sg13g2_cibank_typ.lib`, starting from the kit's index values and refining each grid by simulated midpoints. The method is in [doc/method.md](doc/method.md), the design review table in [doc/design_review.rst](doc/design_review.rst), and every part not built yet stands in [signoff/pending](signoff/pending).
+cibank is a C++17 characteriser for the IHP SG13G2 kit. It runs ngspice on the kit's transistor netlists and writes Liberty models whose every number comes from its own runs. Its aim is a register-bank macro built from sg13g2_stdcell cells with the RC trees of its clock and bit-line wires, written as one Liberty macro cell with bused ports per corner, with a Verilog stub, a SPEF of the reduced wire models and a report of how much accuracy Elmore, D2M and pi wire models lose against the full RC network.
+
+The first part is built: the cell library. The six kit cells of the block (sg13g2_buf_8, sg13g2_ebufn_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1 and sg13g2_lgcp_1) are characterised at the typical, slow and fast corners into `lib/sg13g2_cibank_<corner>.lib`. Each grid starts from the kit's index values and is refined by simulated midpoints, and every setup, hold, recovery, removal and pulse width is a bisection in ngspice. The method is in [doc/method.md](doc/method.md), the design review table in [doc/design_review.rst](doc/design_review.rst), and every part not built yet stands in [signoff/pending](signoff/pending).
 
 ## Commands
 
-Set up and run the main job (installs the Debian packages as root, builds `cibank` and characterises the cell library at the typical corner):
+Set up and run the main job (installs the Debian packages as root, builds `cibank` and characterises the whole cell library at the three corners into `lib/`):
 
-    make setup cells
+    make setup library
 
 Pass the tests (builds and runs the unit tests under ctest):
 
     make test
 
-`make signoff` runs the sign-off of the cell library after `make cells`. CI runs `.ci/run`, which does all of the above and prints the pending list and the measured core-minutes of each stage.
+`make library` takes a few core-hours, so CI does not run it. The three libraries it writes are committed, each with the command that made it in its first lines. CI rebuilds a fixed sample of them with `make sample` (the delay, slew and capacitance arcs of a few cells at the typical corner, into `build/sample/`), and `make signoff` judges the committed libraries at every corner and holds the sample equal to its committed copy in `lib/sample/`. `make cells CORNER=slow` builds one corner into `build/lib/`. CI runs `.ci/run`, which does all of the above and prints the pending list and the measured core-minutes of each stage.
 
 ## What it needs
 
@@ -23,7 +25,7 @@ Pass the tests (builds and runs the unit tests under ctest):
 | `signoff` | the project's sign-off; `signoff run signoff/cells.toml` judges the cell library |
 | Debian packages | CMake, Ninja, g++, GoogleTest, toml++, nlohmann-json, CLI11, fmt, OpenSSL (SHA-256 of the cache key) and Eigen, installed by `make setup` |
 
-Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, which is not a sign-off.
+Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off.
 
 All packages named in the plan are served by Debian, so none is replaced. Eigen and python3-matplotlib are for the wire models and the study report. Eigen is installed already, and matplotlib will be added with the report that uses it.
 
@@ -35,11 +37,13 @@ Wire resistance and capacitance will use the technology LEF's single set of valu
 |---|---|
 | src/kit | kit paths from `$PDK_ROOT`, corner table, Liberty header reader |
 | src/liberty | Liberty syntax tree, parser and writer |
-| src/spice | deck templates, runner pool, result cache, measure parser |
-| src/charlib | cell specifications, characterisation, grid refinement, cell library writer |
+| src/spice | deck templates, runner pool, result cache, measure parser, the tran lines of every deck |
+| src/charlib | cell specifications, delay arcs, constraint bisection, grid refinement, cell library writer |
 | decks | SPICE deck templates with `{name}` fields |
+| bench | the Liberty parse benchmark that CI prints |
 | signoff | sign-off configuration and the pending list |
-| lib | the typical-corner cell library as `make cells` writes it, kept equal to CI's build by `signoff` |
+| lib | the cell library at each corner as `make library` writes it, and the CI sample in `lib/sample/` |
 | tests/unit | GoogleTest unit tests |
+| tests/cases | inputs we wrote for the tests, such as the deck that shows the `Timestep too small` abort |
 | tests/fixtures | files taken from elsewhere, with their source named |
 | doc | method, design review table |

@@ -2,6 +2,16 @@
 
 Every number in a cibank Liberty file comes from an ngspice run of the kit's transistor netlist (`sg13g2_stdcell.spice`) with the MOS section of `cornerMOSlv.lib` that the corner table names. Units, thresholds, the slew derate, the supply and the temperature come from the header of the kit's sg13g2_stdcell Liberty of the same corner. Nothing is taken from the kit's tables.
 
+## Corners
+
+The library is written at the three corners of the first corner set, each with the MOS section and the kit header of its corner. `make library` builds all three into `lib/`, where they are committed, and `signoff` judges the committed files in CI. CI rebuilds a fixed sample at typ (the delay, slew and capacitance arcs of sg13g2_buf_8, sg13g2_dlhq_1 and sg13g2_lgcp_1) and holds it equal to its committed copy in `lib/sample/`.
+
+| Corner | MOS section | Kit Liberty header | Supply | Temperature |
+|---|---|---|---|---|
+| typ | mos_tt | sg13g2_stdcell_typ_1p20V_25C | 1.2 V | 25 C |
+| slow | mos_ss | sg13g2_stdcell_slow_1p08V_125C | 1.08 V | 125 C |
+| fast | mos_ff | sg13g2_stdcell_fast_1p32V_m40C | 1.32 V | -40 C |
+
 ## Runs
 
 A deck is made from a template in `decks/` and covers several points of one arc with one model load. Its `.control` block steps through the points with `alterparam` and `reset`, runs `tran`, and prints each measure under its own name, with a `cibank_point` line before every point and `cibank_done` at the end. The runner gives each deck its own folder under `build/runs/`, a copy of the kit's `.spiceinit`, `PDK=ihp-sg13g2` and one ngspice thread. A run that fails, an analysis that ngspice aborts (such as `Timestep too small`), a measure that fails or a line that does not parse stops the job with the deck's path, and nothing is cached for it. ngspice goes on with the loop after an aborted transient and can exit normally, so the abort line alone fails the run.
@@ -10,14 +20,18 @@ Results are cached under a SHA-256 of the deck text, the full `ngspice -v` text 
 
 Input edges are straight ramps. A table's input slew is the time between the header's lower and upper slew thresholds divided by the slew derate, so a slew `s` is driven by a full-swing ramp of `s * derate / (upper - lower)`. With the typical header (20 and 80 percent, derate 1) a 60 ps slew is a 100 ps ramp.
 
-Each run's length follows from its slew and load. Four calibration runs at the corners of the arc's seed grid, each with 20 ns to settle, give the largest delay at each corner and the fastest output edge at the least slew. A later run waits five of those delays, bilinear in slew and load between the corners, after each input edge. Its largest internal step is a thirtieth of the fastest edge at its load (linear in load), between 1 ps and 20 ps. A disable run also waits five pull time constants. Stop times are whole picoseconds. A measure that finds no crossing is an error, never a short run.
+Each run's length follows from its slew and load. Four calibration runs at the corners of the arc's seed grid, each with 20 ns to settle and a largest internal step of 5 ps, give the largest delay at each corner and the fastest output edge at the least slew. A later run waits five of those delays, bilinear in slew and load between the corners, after each input edge. Its largest internal step is a thirtieth of the fastest edge at its load (linear in load), between 1 ps and 20 ps. A disable run also waits five pull time constants. Stop times are whole picoseconds. A measure that finds no crossing is an error, never a short run. On the clocked arc of sg13g2_dfrbpq_1 the calibration at 5 ps gave delays within 0.02 ps and edges within 3 percent of a calibration at 1 ps, in a sixth of the time.
+
+Every transient of every deck runs with a largest internal step a ten-thousandth short of the deck's step (`tran_lines` in `src/spice/transient.h`). ngspice adds each step to its time in floating point, so time points that land on a picosecond grid drift short of a stop or a breakpoint on that grid, and the vanishing last step aborts the transient with `Timestep too small`. The deck that shows this, the cause and the settings that were tried are kept in `tests/cases/timestep_abort/`. On that deck the shorter step moved Q's crossings by at most 0.013 ps.
+
+The points of a round are spread over eight decks of at most twelve points (eight for constraint decks). The split follows from the method alone, so a run on another number of cores finds the same decks in the cache.
 
 ## Arcs
 
 | Arc | Cells | Measurement |
 |---|---|---|
 | combinational | sg13g2_buf_8 (A to X), sg13g2_ebufn_2 (A to Z, TE_B held at 0), sg13g2_dlhq_1 (D to Q, GATE held at 1), sg13g2_lgcp_1 (CLK to GCLK, GATE held at 1) | input threshold to output threshold for `cell_rise` and `cell_fall`, and output slew between the slew thresholds |
-| three_state_enable | sg13g2_ebufn_2 (TE_B falling) | as above, with Z starting at the other rail: one instance has A = 1 and Z starting at 0 V, a second has A = 0 and Z starting at vdd |
+| three_state_enable | sg13g2_ebufn_2 (TE_B falling) | as above, with Z starting at the other rail after a history described below: one instance ends with A = 1 and Z rising from 0 V, a second with A = 0 and Z falling from vdd |
 | three_state_disable | sg13g2_ebufn_2 (TE_B rising) | defined below, with the output's transition as the pull moves it |
 | rising_edge | sg13g2_dfrbpq_1 (CLK to Q), sg13g2_sdfrbp_1 (CLK to Q and CLK to Q_N, SCE and SCD held at 0), sg13g2_dlhq_1 (GATE to Q) | defined below under clocked arcs |
 | clear | sg13g2_dfrbpq_1 and sg13g2_sdfrbp_1 (RESET_B falling, Q from 1 to 0) | `cell_fall` and `fall_transition` only |
@@ -25,6 +39,12 @@ Each run's length follows from its slew and load. Four calibration runs at the c
 | pin capacitance | every input, and Z with TE_B = 1 | charge over swing |
 
 Liberty's `cell_rise` of a three-state enable arc is the Z to 1 transition and `cell_fall` the Z to 0 transition. For a disable arc `cell_rise` is 0 to Z and `cell_fall` is 1 to Z. The enable arc is `negative_unate` and the disable arc `positive_unate`, because TE_B is active low.
+
+### Three-state enable
+
+An enabled output starts at the other rail, and the stacked nodes of the output stage (between the two series PMOS, and between the two series NMOS) must start from a state the cell can really be in. Each instance first drives Z to the rail it will leave, with TE_B at 0 and A at the other level. TE_B then rises to disable it, and 100 ps later A moves to the arc's level. A 1 kOhm pull, standing for another driver on the bus, holds Z at its rail for 1 ns and lets go 200 ps before TE_B falls with the point's ramp. The edge starts 1.41 ns into the run. Side edges use a 30 ps ramp.
+
+An operating point with Z held by `.ic` gives the stacked node of a disabled ebufn_2 its steady leakage level (0.205 V at the fast corner), which the cell reaches only long after its output was last driven. The history above leaves it at 0.36 to 0.40 V. At the fast corner, a slew of 1263 ps and 17.4 fF, the operating point gave 62.97 ps and the history 58.21 ps, and `signoff`'s own history gave 58.39 ps. Holding Z for 3 ns instead of 1 ns moved the delay by 0.7 ps, and floating it for 1 ns instead of 200 ps by 0.02 ps.
 
 ### Three-state disable
 
@@ -46,13 +66,60 @@ A clear or preset deck releases the reset, stores 1 with a fast clock edge and m
 
 Each table of a clocked arc is the largest value of its side states, taken table by table. The slower delay and the slower transition can therefore come from different side states.
 
-The largest internal step of a clocked deck is 0.9973 of the calibrated one. A quiet circuit steps at exactly its largest step, and after a source corner ngspice restarts with a tenth of it and doubles up, so its time points lie at the corner plus 1.5, 2.5 and more steps. When a later corner lies on that lattice, ngspice reaches it with a rounding error below its least step and aborts the run with a vanishing time step. The corners of a clocked deck lie on a picosecond lattice (whole-picosecond settle times and side ramp, and ramps of whole and half picoseconds at the kit's slews and their midpoints), and so would the time points at the clamped steps of 1 ps and 20 ps. The scaled steps of 0.9973 ps and 19.946 ps keep the two lattices apart.
-
 ### Pin capacitance
 
 The pin is driven by a ramp to the other rail and back, at the middle slew of the cell's first arc, with its output open and the other inputs held. The charge the source delivers over each edge, including the time the cell takes to settle, divided by the supply, gives `rise_capacitance` and `fall_capacitance`. `capacitance` is the larger of the two.
 
 The state of a sequential cell is set before the pin's first edge. A flop's RESET_B starts asserted and is released with the side ramp before the pin moves, except when RESET_B is the measured pin, which starts at 0 and so asserts it. The latch's GATE starts at 1, so it falls first and the latch is open at power-up. The clock gate's GATE is measured with CLK at 0, while its latch is open, and its CLK with GATE at 1, which the open latch holds before CLK first rises. The charge is counted from the pin's first edge, so the release of the reset is not part of it.
+
+## Constraints
+
+Every setup, hold, recovery, removal and minimum pulse width is a bisection in ngspice. The timing groups of each cell are those that the kit's Liberty of the corner lists, with their constrained pin, related pin and table names, plus the low CLK pulse of a flop where the kit lists only the high one. Each table is seeded from the kit's index (four constrained slews by four related slews, or four pulse slews) and refined by the same midpoint rule as the delay tables, with a target of 1 ps.
+
+### Definitions
+
+A trial places the two pins' input-threshold crossings at the separation under test and judges the cell's own output, loaded with 1 fF, the least load of the kit's delay index of that output. The least load gives the shortest reference delay and so the tightest push-out allowance, and it keeps the tables free of the downstream net, as the kit's constraint tables are. One of four rules decides a trial.
+
+| Rule | A trial passes when | Used for |
+|---|---|---|
+| push-out | the output is past its threshold at the trigger's crossing plus 1.1 times the reference delay, stays past it through the judged window, and ends within 10 percent of its new rail | flop setup and hold, recovery, the latch's D setup, the clock gate where GCLK must pulse, pulse widths |
+| held value | the output stays within 10 percent of the supply of the rail it holds through the judged window | removal, the latch's D hold |
+| glitch | GCLK stays below 10 percent of the supply through the judged window | the clock gate where GCLK must stay low |
+| pulse height | GCLK crosses its threshold by the push-out limit and reaches 90 percent of the supply | the clock gate's CLK high pulse |
+
+The reference delay comes from a reference trial in which the other test edge is far away (2 ns before the trigger's ramp, or after the run). Setup is the smallest data-to-clock separation that passes, hold the smallest clock-to-data separation. Liberty's `rise_constraint` is the constrained pin rising and `fall_constraint` falling, and for a pulse width `rise_constraint` is the high pulse and `fall_constraint` the low one.
+
+### Sequences
+
+The power-up state never comes from the operating point. Power-up edges use the fastest slew of the kit's index and start at 50 ps, one every 400 ps, and the test edges start after the last of them. A flop is reset at time 0, and a 1 is stored by a clock pulse. The latch and the clock gate start with their latch transparent, where the operating point has a single solution set by the inputs.
+
+| Table | Sequence | Rule, at the edge that triggers it |
+|---|---|---|
+| flop D setup | rise: D low, then D rises and CLK rises; fall: a CLK pulse stores 1, then D falls and CLK rises | push-out from CLK, Q takes the new value |
+| flop D hold | rise: a CLK pulse stores 1 and D falls, CLK rises, then D rises; fall: D high, CLK rises, then D falls | push-out from CLK, Q takes the old value |
+| SCD of the scan flop | as D, with SCE at 1 and D at the other level | as D |
+| SCE of the scan flop | two instances, one storing 1 and one storing 0; the pin that SCE selects at the edge (the new one for setup, the old one for hold) holds the value to store, the other data pin the opposite | push-out at both Q outputs, and a trial passes only when both do |
+| recovery | RESET_B low from time 0 and D at 1, then RESET_B rises and CLK rises | push-out from CLK, Q rises |
+| removal | the same, with RESET_B rising after CLK | held value, Q stays at 0 |
+| flop CLK high and low pulse | D at 1, CLK high for the pulse (or low, starting high) | push-out from the rising edge |
+| flop RESET_B low pulse | a 1 stored, RESET_B low for the pulse, in two instances with CLK low and CLK high | push-out, Q falls and stays cleared in both |
+| latch D setup | GATE high and D at the other level, then D moves and GATE falls | push-out from D's crossing, and Q keeps the value after GATE closes |
+| latch D hold | the same start, GATE falls and then D moves | held value |
+| latch GATE high pulse | GATE closed and D at 1, GATE high for the pulse | push-out from GATE rising, and Q keeps 1 after GATE closes |
+| clock gate GATE setup | rise: GATE rises before CLK rises; fall: GATE falls before CLK rises | rise: push-out of GCLK; fall: glitch |
+| clock gate GATE hold | rise: GATE low, CLK rises, then GATE rises; fall: GATE high, CLK rises, then GATE falls | rise: glitch; fall: push-out of GCLK |
+| clock gate CLK high pulse | GATE high, CLK high for the pulse | pulse height |
+| clock gate CLK low pulse | CLK high, GATE rises, CLK low for the pulse, then rises | push-out of GCLK from the rising edge |
+
+A pulse pin is driven by the lesser (high pulse) or greater (low pulse) of two ramps, so a pulse narrower than its ramps becomes a triangle with the same threshold crossings. A select pin has to hold for either stored level, which is why SCE runs two instances in one transient. That is one bisection of one separation and not two bisections merged. Separate flops are never merged into one transient.
+
+### Bisection
+
+A deck's `.control` loop runs the trials of all its points with the models loaded once, moving the test edges with `alter` on the PWL sources. Each point starts from a seed with a bracket of 32 ps either side and closes it to 0.5 ps, which takes seven trials, and the table holds the passing end. The bracket widens only when both of its ends pass or both fail, and a point that needs more than eight widenings fails the run with no value. The first column of each table (the fastest constrained slew) is bisected in one deck from a seed of 0, each point extrapolated from the two before it, and later points take the bilinear interpolation of the points already known. The points of a deck with the same trigger slew share one reference trial. The bisection assumes that a trial passes at every separation larger than one that passes.
+
+### Step limit
+
+The largest internal step of a constraint deck is 5 ps, unless the class's step decision moves a crossing by more than 0.5 ps, and then it is 1 ps. The decision is made once for each table at the first point of its anchor: the bisected value at 5 ps is taken, and the output's crossing time at three fixed separations is simulated at 5 ps and at 1 ps. For a push-out class the separations are the bisected value and 1 and 2 ps beyond it, and the output's threshold crossing is timed. A held-value or glitch class has no edge on its passing side, so the crossing of its 10 percent limit is timed at 2, 3 and 4 ps on the failing side. Because the decision compares crossing times, a result grid of 0.5 ps does not hide a move just past 0.5 ps.
 
 ## Grid refinement
 
@@ -63,3 +130,9 @@ An interval is split when an edge midpoint on it is over target in any table of 
 ## Limits of the method
 
 The held level of a disabled output is set by the 20 kOhm pull and the cell's on-resistance, so a different pull would move the disable delay by a few picoseconds. The pull is part of the definition and is never changed to meet a bound.
+
+The clock gate's CLK to GCLK arc is measured with GATE held at 1. `signoff` also simulates a side state where GATE falls while CLK is high, so that the latch holds 1, and there GCLK's fall transition is about 3 percent slower than our table at typ and slow. The delay moves by less than 0.2 ps.
+
+A held-value or glitch trial takes the output's extreme over the simulated time points, so a peak between two points of at most 5 ps is read a little low.
+
+A pin's capacitance is measured in one state of the other pins (a flop's CLK at 0, for example). Where `signoff` tries other states, the RESET_B capacitance of sg13g2_sdfrbp_1 lies 9 to 16 percent below every state it tries, within its factor of 1.35.
