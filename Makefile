@@ -28,12 +28,17 @@ cells: build
 	$(BUILD)/cibank cells --kit $(KIT) --corner $(CORNER) --pending signoff/pending \
 	    --out $(BUILD)/lib --report $(BUILD)/report $(RUNS)
 
-# the whole cell library at every corner, written into lib/ where it is committed
-library: build
-	for corner in $(CORNERS); do \
-	    $(BUILD)/cibank cells --kit $(KIT) --corner $$corner --pending signoff/pending \
-	        --out lib --report $(BUILD)/report $(RUNS) || exit 1; \
-	done
+# cells whose constraint tables each corner builds; signoff/pending lists the others
+CONSTRAINT_CELLS_typ = sg13g2_dfrbpq_1,sg13g2_dlhq_1,sg13g2_lgcp_1
+CONSTRAINT_CELLS_slow =
+CONSTRAINT_CELLS_fast =
+
+# the cell library at every corner, written into lib/ where it is committed
+library: $(addprefix library-,$(CORNERS))
+
+library-%: build
+	$(BUILD)/cibank cells --kit $(KIT) --corner $* --constraint-cells=$(CONSTRAINT_CELLS_$*) \
+	    --pending signoff/pending --out lib --report $(BUILD)/report $(RUNS)
 
 sample: build
 	$(BUILD)/cibank cells --kit $(KIT) --corner typ --cells $(SAMPLE_CELLS) --no-constraints \

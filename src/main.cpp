@@ -3,6 +3,8 @@
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
+#include <set>
+#include <algorithm>
 
 #include <CLI/CLI.hpp>
 #include <fmt/format.h>
@@ -33,6 +35,8 @@ struct CellsOptions {
     fs::path pending;
     std::size_t jobs = 0;
     bool no_constraints = false;
+    std::vector<std::string> constraint_cells;
+    bool constraint_cells_given = false;
 };
 
 std::string ps(double seconds)
@@ -108,13 +112,28 @@ int run_cells(const CellsOptions& options, const std::string& command)
     });
     charlib::Characteriser characteriser(kit, setup, runner, options.decks);
     charlib::ConstraintCharacteriser constraints(kit, setup, runner, options.decks);
+    // cells whose constraint tables this run builds
+    std::set<std::string> constraint_cells;
+    if (!options.no_constraints)
+        constraint_cells.insert(names.begin(), names.end());
+    if (options.constraint_cells_given) {
+        if (options.no_constraints)
+            throw charlib::Error("--no-constraints and --constraint-cells exclude each other");
+        constraint_cells.clear();
+        for (const auto& name : options.constraint_cells) {
+            if (std::find(names.begin(), names.end(), name) == names.end())
+                throw charlib::Error(fmt::format("--constraint-cells names {}, which this run does not characterise", name));
+            constraint_cells.insert(name);
+        }
+    }
+
     std::vector<charlib::CellResult> cells;
     std::vector<double> cell_seconds;
     for (const auto& name : names) {
         std::cout << fmt::format("characterising {} at {}", name, corner.name) << std::endl;
         const double before = runner.simulated_seconds();
         cells.push_back(characteriser.characterise(charlib::find_cell_spec(name)));
-        if (!options.no_constraints)
+        if (constraint_cells.count(name))
             cells.back().constraints = constraints.characterise(name);
         cell_seconds.push_back(runner.simulated_seconds() - before);
     }
@@ -122,7 +141,7 @@ int run_cells(const CellsOptions& options, const std::string& command)
     const std::vector<charlib::GridMiss> misses = charlib::grid_misses(corner.name, cells);
     if (!options.pending.empty())
         charlib::check_pending(options.pending, corner.name, misses,
-                               charlib::PendingScope{{names.begin(), names.end()}, !options.no_constraints});
+                               charlib::PendingScope{{names.begin(), names.end()}, constraint_cells});
     const std::vector<charlib::CellResult> written = charlib::without_left_out(cells, misses);
 
     fs::create_directories(options.out);
@@ -223,6 +242,19 @@ int main(int argc, char** argv)
     cells_command->add_option("--jobs", cells.jobs, "ngspice runs at once (default: CIBANK_JOBS or the cores)");
     cells_command->add_flag("--no-constraints", cells.no_constraints,
                             "leave out setup, hold, recovery, removal and pulse width tables");
+    cells_command
+        ->add_option_function<std::vector<std::string>>(
+            "--constraint-cells",
+            [&cells](const std::vector<std::string>& names) {
+                // an empty value names no cell
+                for (const auto& name : names)
+                    if (!name.empty())
+                        cells.constraint_cells.push_back(name);
+                cells.constraint_cells_given = true;
+            },
+            "cells whose constraint tables to build (default: every cell; an empty value gives none)")
+        ->delimiter(',')
+        ->expected(0, -1);
 
     CLI11_PARSE(app, argc, argv);
 

@@ -78,7 +78,7 @@ std::vector<CellResult> without_left_out(const std::vector<CellResult>& cells, c
 namespace {
 
 // grid:<corner>/<cell>/<pins>/<kind or timing_type>/<table>: inside the scope when its cell ran,
-// and, for a constraint table, when the constraints ran
+// and, for a constraint table, when that cell's constraints ran
 bool in_scope(const std::string& row, const std::string& prefix, const PendingScope& scope)
 {
     std::vector<std::string> parts;
@@ -88,11 +88,13 @@ bool in_scope(const std::string& row, const std::string& prefix, const PendingSc
         parts.push_back(part);
     if (parts.size() != 4)
         return true;
-    if (!scope.cells.empty() && !scope.cells.count(parts[0]))
+    if (scope.cells.empty())
+        return true;
+    if (!scope.cells.count(parts[0]))
         return false;
     static const std::set<std::string> arc_kinds = {"combinational", "three_state_enable", "three_state_disable",
                                                     "rising_edge", "clear", "preset"};
-    return scope.constraints || arc_kinds.count(parts[2]);
+    return arc_kinds.count(parts[2]) || scope.constraint_cells.count(parts[0]);
 }
 
 }  // namespace

@@ -28,15 +28,15 @@ std::vector<GridMiss> grid_misses(const std::string& corner, const std::vector<C
 // without a table
 std::vector<CellResult> without_left_out(const std::vector<CellResult>& cells, const std::vector<GridMiss>& misses);
 
-// The tables a run characterised: its cells, and whether it ran their constraint tables
+// The tables a run characterised: its cells, and the cells whose constraint tables it ran
 struct PendingScope {
-    std::set<std::string> cells;        // empty: every cell
-    bool constraints = true;
+    std::set<std::string> cells;                // empty: every cell
+    std::set<std::string> constraint_cells;     // empty with cells empty: every cell
 };
 
 // Every miss must stand in the pending file as a row whose first word is its key, and every
 // grid: row of this corner inside the run's scope must name a miss of this run. A run of some
-// cells, or without constraints, leaves the rows of the others alone. Throws listing each
+// cells, or of some cells' constraints, leaves the rows of the others alone. Throws listing each
 // disagreement.
 void check_pending(const std::filesystem::path& pending, const std::string& corner,
                    const std::vector<GridMiss>& misses, const PendingScope& scope = {});

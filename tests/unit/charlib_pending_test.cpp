@@ -122,17 +122,19 @@ TEST(CheckPending, RowsOutsideTheRunAreLeftAlone) {
     const fs::path pending =
         write_file(folder.path(), disable_key + " the pull sets a slow tail\n" + setup_key + " near the fast slews\n");
 
-    // a run of another cell, and a run of the same cell without its constraints
-    EXPECT_NO_THROW(check_pending(pending, "typ", {}, PendingScope{{"sg13g2_buf_8"}, true}));
-    expect_error_containing([&] { check_pending(pending, "typ", {}, PendingScope{{"sg13g2_dfrbpq_1"}, true}); },
-                            setup_key + " stands in");
-    EXPECT_NO_THROW(check_pending(pending, "typ", {}, PendingScope{{"sg13g2_dfrbpq_1"}, false}));
+    // a run of another cell, and a run of the same cell with and without its constraints
+    EXPECT_NO_THROW(check_pending(pending, "typ", {}, PendingScope{{"sg13g2_buf_8"}, {"sg13g2_buf_8"}}));
+    expect_error_containing(
+        [&] { check_pending(pending, "typ", {}, PendingScope{{"sg13g2_dfrbpq_1"}, {"sg13g2_dfrbpq_1"}}); },
+        setup_key + " stands in");
+    EXPECT_NO_THROW(check_pending(pending, "typ", {}, PendingScope{{"sg13g2_dfrbpq_1"}, {}}));
+    EXPECT_NO_THROW(check_pending(pending, "typ", {}, PendingScope{{"sg13g2_dfrbpq_1"}, {"sg13g2_dlhq_1"}}));
 
     // the delay arc row of a cell in the run is judged with or without the constraints
-    expect_error_containing([&] { check_pending(pending, "typ", {}, PendingScope{{"sg13g2_ebufn_2"}, false}); },
+    expect_error_containing([&] { check_pending(pending, "typ", {}, PendingScope{{"sg13g2_ebufn_2"}, {}}); },
                             disable_key + " stands in");
-    expect_error_containing([&] { check_pending(pending, "typ", {}, PendingScope{{}, false}); },
-                            disable_key + " stands in");
+    // no scope is every cell and every constraint
+    expect_error_containing([&] { check_pending(pending, "typ", {}); }, setup_key + " stands in");
 }
 
 TEST(CheckPending, RowWithoutReasonThrows) {
