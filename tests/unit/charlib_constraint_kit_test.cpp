@@ -1,4 +1,5 @@
-// One setup value of the kit's sg13g2_dfrbpq_1 held to a plain transient deck with hand-set edges
+// One setup value of the kit's sg13g2_dfrbpq_1 and one CLK high pulse width of its sg13g2_lgcp_1,
+// each held to a plain transient deck with hand-set edges
 #include "temp_folder.h"
 #include "charlib/constraint_cases.h"
 #include "charlib/constraint_deck.h"
@@ -107,6 +108,110 @@ TEST(KitConstraint, SetupOfTheFlopHoldsInAPlainDeck) {
     EXPECT_GE(plus.at("at_limit"), 0.5 * setup.vdd) << "value " << bisected.value;
     EXPECT_GE(plus.at("at_end"), 0.9 * setup.vdd);
     EXPECT_LT(minus.at("at_limit"), 0.5 * setup.vdd) << "value " << bisected.value;
+}
+
+// The check deck drives CLK with a pulse whose 50 percent crossings are 1 ns and 1 ns + width
+// apart, with ramps of `ramp` seconds. A pulse narrower than its ramps is the triangle that the
+// two ramps make, as in the constraint deck.
+spice::PointResult pulse_check(spice::Runner& runner, const CornerSetup& setup, double load, double ramp,
+                               double width, double limit, bool crossing, const std::string& name)
+{
+    const double lead = 1e-9, trail = lead + width, vdd = setup.vdd;
+    std::vector<std::string> corners = {"0 0", fmt::format("{} 0", spice_number(lead - ramp / 2))};
+    if (width >= ramp) {
+        corners.push_back(fmt::format("{} {}", spice_number(lead + ramp / 2), spice_number(vdd)));
+        corners.push_back(fmt::format("{} {}", spice_number(trail - ramp / 2), spice_number(vdd)));
+    } else {
+        const double peak = vdd * (0.5 + width / (2 * ramp));
+        corners.push_back(fmt::format("{} {}", spice_number(lead + width / 2), spice_number(peak)));
+    }
+    corners.push_back(fmt::format("{} 0", spice_number(trail + ramp / 2)));
+    std::string clock_corners;
+    for (const std::string& corner : corners)
+        clock_corners += (clock_corners.empty() ? "" : " ") + corner;
+
+    std::map<std::string, std::string> fields;
+    fields["mos_section"] = setup.corner.mos_section;
+    fields["temperature"] = spice_number(setup.temperature);
+    fields["vdd"] = spice_number(vdd);
+    fields["clock_corners"] = clock_corners;
+    fields["load"] = spice_number(load);
+    fields["step"] = "1p";
+    fields["stop"] = "3n";
+    fields["lead"] = spice_number(lead);
+    fields["limit"] = spice_number(limit);
+    fields["end"] = "2.9n";
+    fields["crossing_measure"] = crossing ? fmt::format("meas tran crossing when v(gclk)={} rise=1",
+                                                        spice_number(0.5 * vdd))
+                                          : "* no crossing is measured";
+    spice::RunRequest request;
+    request.name = name;
+    request.deck_text =
+        spice::DeckTemplate::load(fs::path(CIBANK_SOURCE_DIR) / "tests/cases/lgcp_pulse_check.sp.in").render(fields);
+    request.measures = {"early", "top"};
+    if (crossing)
+        request.measures.push_back("crossing");
+    request.points = 1;
+    return runner.run({request}).at(0).points.at(0);
+}
+
+TEST(KitConstraint, HighPulseOfTheClockGateHoldsInAPlainDeck) {
+    const kit::Kit kit = kit::Kit::open("ihp-sg13g2");
+    const CornerSetup setup = corner_setup(kit, kit::find_corner("typ"));
+    const kit::Thresholds& t = setup.header.thresholds;
+    ASSERT_DOUBLE_EQ(t.slew_lower_rise, 0.2);
+    ASSERT_DOUBLE_EQ(t.slew_upper_rise, 0.8);
+    ASSERT_DOUBLE_EQ(t.slew_lower_fall, 0.2);
+    ASSERT_DOUBLE_EQ(t.slew_upper_fall, 0.8);
+    ASSERT_DOUBLE_EQ(t.slew_derate, 1.0);
+    ASSERT_DOUBLE_EQ(t.input_rise, 0.5);
+    ASSERT_DOUBLE_EQ(t.input_fall, 0.5);
+    ASSERT_DOUBLE_EQ(t.output_rise, 0.5);
+
+    // bisection at a CLK slew of 60 ps, a 100 ps ramp on both edges
+    const liberty::Group library = liberty::parse_file(kit.cell_liberty(setup.corner).string());
+    const KitCellTiming timing = read_kit_cell_timing(library, "sg13g2_lgcp_1", setup.header.time_unit,
+                                                      setup.header.capacitance_unit);
+    const ConstraintCase c = constraint_case("sg13g2_lgcp_1", "CLK", "CLK", "min_pulse_width", "rise_constraint");
+    ASSERT_EQ(c.rule, Rule::pulse_height);
+    const ConstraintMethod method;
+    DeckSetup deck;
+    deck.setup = &setup;
+    deck.method = &method;
+    deck.sequence = &c;
+    deck.subckt_pins = read_subckt_pins(kit.cell_spice(), c.cell);
+    deck.loads = timing.first_loads;
+    deck.prep_slew = 18.6 * ps;
+    DeckPoint point;
+    point.constrained_slew = 60 * ps;
+    point.related_slew = 60 * ps;
+    point.seed = 100 * ps;
+    point.seed_given = true;
+    point.step = method.transient.fine_step;
+
+    TempFolder runs, cache;
+    spice::Runner runner(kit, runs.path(), cache.path(), 2);
+    spice::RunRequest request;
+    request.name = "bisection";
+    request.deck_text =
+        render_constraint_deck(fs::path(CIBANK_SOURCE_DIR) / "decks", deck, DeckMode::bisection, {point}, {});
+    request.measures = constraint_deck_measures(c, DeckMode::bisection);
+    request.points = 1;
+    const BisectionPoint bisected = read_bisection_point(c, runner.run({request}).at(0).points.at(0));
+
+    // reference with the trailing edge at 2.5 ns
+    const double ramp = 100 * ps, load = timing.first_loads.at("GCLK");
+    const spice::PointResult reference = pulse_check(runner, setup, load, ramp, 1.5e-9, 2.5e-9, true, "reference");
+    const double delay = reference.at("crossing") - 1e-9;
+    EXPECT_NEAR(delay, bisected.references.at(0), 0.2 * ps);
+
+    const double limit = 1e-9 + 1.1 * delay;
+    const spice::PointResult plus = pulse_check(runner, setup, load, ramp, bisected.value + 1 * ps, limit, false, "plus");
+    const spice::PointResult minus = pulse_check(runner, setup, load, ramp, bisected.value - 1 * ps, limit, false, "minus");
+    EXPECT_GE(plus.at("early"), 0.5 * setup.vdd) << "value " << bisected.value;
+    EXPECT_GE(plus.at("top"), 0.9 * setup.vdd) << "value " << bisected.value;
+    EXPECT_TRUE(minus.at("early") < 0.5 * setup.vdd || minus.at("top") < 0.9 * setup.vdd)
+        << "value " << bisected.value << ", early " << minus.at("early") << " V, top " << minus.at("top") << " V";
 }
 
 }  // namespace

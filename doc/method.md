@@ -121,6 +121,10 @@ A deck's `.control` loop runs the trials of all its points with the models loade
 
 The largest internal step of a constraint deck is 5 ps, unless the class's step decision moves a crossing by more than 0.5 ps, and then it is 1 ps. The decision is made once for each table at the first point of its anchor: the bisected value at 5 ps is taken, and the output's crossing time at three fixed separations is simulated at 5 ps and at 1 ps. For a push-out class the separations are the bisected value and 1 and 2 ps beyond it, and the output's threshold crossing is timed. A held-value or glitch class has no edge on its passing side, so the crossing of its 10 percent limit is timed at 2, 3 and 4 ps on the failing side. Because the decision compares crossing times, a result grid of 0.5 ps does not hide a move just past 0.5 ps.
 
+### Second simulations
+
+Two constraint figures are held to a plain transient deck whose edges are written out by hand, in the unit tests `KitConstraint.SetupOfTheFlopHoldsInAPlainDeck` and `KitConstraint.HighPulseOfTheClockGateHoldsInAPlainDeck`: the D rising setup of sg13g2_dfrbpq_1 with D and CLK slews of 60 ps, and the CLK high pulse width of sg13g2_lgcp_1 at a CLK slew of 60 ps, both at typ. Each test bisects the point with the constraint deck, measures the reference delay again in the plain deck, and then places the edges 1 ps either side of the bisected value: 1 ps wider passes the rule and 1 ps narrower fails it. `signoff` re-simulates the flop's setup itself, but it finds no allowed input sequence for the clock gate's CLK pulse, so the plain deck is the only second simulation of that table.
+
 ## Grid refinement
 
 Each arc starts from the kit's own index values for that timing group (seven slews and seven loads). Every round simulates the grid and the midpoints of every interval: the edge midpoints along each axis and the cell centres. At each midpoint, the simulated value is compared with the value interpolated from the grid (linear along a grid line, bilinear at a centre). The target is 2.5 percent of the simulated value or 1 ps, whichever is larger, which is half the sign-off bound of 5 percent or 2 ps.
