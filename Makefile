@@ -28,16 +28,16 @@ cells: build
 	$(BUILD)/cibank cells --kit $(KIT) --corner $(CORNER) --pending signoff/pending \
 	    --out $(BUILD)/lib --report $(BUILD)/report $(RUNS)
 
-# cells whose constraint tables each corner builds; signoff/pending lists the others
-CONSTRAINT_CELLS_typ = sg13g2_dfrbpq_1,sg13g2_dlhq_1,sg13g2_lgcp_1
-CONSTRAINT_CELLS_slow =
-CONSTRAINT_CELLS_fast =
-
-# the cell library at every corner, written into lib/ where it is committed
+# the cell library at every corner, written into lib/ where it is committed. Every cell's constraint
+# tables are built unless CONSTRAINT_CELLS_<corner> names the cells (an empty value: none); the
+# committed libraries name the cells they were built with in their first lines, and signoff/pending
+# lists the tables they leave out
 library: $(addprefix library-,$(CORNERS))
 
+constraint_option = $(if $(filter undefined,$(origin CONSTRAINT_CELLS_$(1))),,--constraint-cells=$(CONSTRAINT_CELLS_$(1)))
+
 library-%: build
-	$(BUILD)/cibank cells --kit $(KIT) --corner $* --constraint-cells=$(CONSTRAINT_CELLS_$*) \
+	$(BUILD)/cibank cells --kit $(KIT) --corner $* $(call constraint_option,$*) \
 	    --pending signoff/pending --out lib --report $(BUILD)/report $(RUNS)
 
 sample: build

@@ -131,6 +131,39 @@ Each arc starts from the kit's own index values for that timing group (seven sle
 
 An interval is split when an edge midpoint on it is over target in any table of the arc. A centre over target whose two intervals are both unsplit splits the axis whose edge midpoints around that cell are worse, and both when they are equal. The midpoint becomes a grid point, and it was already simulated, so a split costs no extra run. Refinement stops when a round splits nothing. An axis stops at 16 points. A table that reaches the cap with a midpoint still over target is a miss: it stands in `signoff/pending` as a `grid:` row with its measured ratio, and `cibank cells --pending` fails when a miss has no row or a row has no miss. An arc whose miss exceeds the sign-off bound itself (twice the target) is left out of the library.
 
+## Cost
+
+Measured with ngspice 45 on this machine, one ngspice process a job, in the runs named in each row; a core-minute is a minute of ngspice time, summed over the runs.
+
+| Part | Run | Core-minutes |
+|---|---|---|
+| delay, slew and capacitance arcs of the six cells at typ | `cibank cells --corner typ`, in three runs by cell | 67.7 |
+| the same at slow | `cibank cells --corner slow --no-constraints` | 56.9 |
+| the same at fast | `cibank cells --corner fast --no-constraints` | 63.2 |
+| constraint tables of sg13g2_lgcp_1 at typ (6 tables) | `cibank cells --corner typ --cells sg13g2_lgcp_1 sg13g2_dlhq_1` | 34.7 |
+| constraint tables of sg13g2_dlhq_1 at typ (5 tables) | the same run | 98.1 |
+| constraint tables of sg13g2_dfrbpq_1 at typ (9 tables) | `cibank cells --corner typ --cells sg13g2_dfrbpq_1` | 224.7 |
+| CI's sample: the arcs of sg13g2_buf_8, sg13g2_dlhq_1 and sg13g2_lgcp_1 at typ | the first three rows' runs, for those cells | 7.4 |
+
+The plan's budget estimated about 100 core-minutes for all constraint tables at one corner, at about 49 points a table. The 1 ps target takes a two-dimensional table to 13 to 16 points an axis, 475 to 961 points, at about seven trials a point, and the classes that the step decision sends to 1 ps (the removal and RESET_B pulse of the flop, and three of the latch's four tables) cost three to four times as much a point. The three cells above came to 357.5 core-minutes at typ. `make library` builds the constraint tables of the cells that `CONSTRAINT_CELLS_<corner>` in the Makefile names, and the others stand in `signoff/pending` with these figures.
+
+### Step decisions at typ
+
+| Table | Rule | Largest move, 5 ps against 1 ps | Step |
+|---|---|---|---|
+| sg13g2_dfrbpq_1 D setup, rise and fall | push-out | 0.05, 0.02 ps | 5 ps |
+| sg13g2_dfrbpq_1 D hold, rise and fall | push-out | 0.07, 0.07 ps | 5 ps |
+| sg13g2_dfrbpq_1 RESET_B recovery | push-out | 0.04 ps | 5 ps |
+| sg13g2_dfrbpq_1 RESET_B removal | held value | 0.81 ps | 1 ps |
+| sg13g2_dfrbpq_1 CLK high and low pulse | push-out | 0.21, 0.05 ps | 5 ps |
+| sg13g2_dfrbpq_1 RESET_B low pulse | push-out | 0.64 ps | 1 ps |
+| sg13g2_dlhq_1 D setup, rise and fall | push-out | 0.53, 0.41 ps | 1 ps, 5 ps |
+| sg13g2_dlhq_1 D hold, rise and fall | held value | 0.56, 1.83 ps | 1 ps |
+| sg13g2_dlhq_1 GATE high pulse | push-out | 0.14 ps | 5 ps |
+| sg13g2_lgcp_1 GATE setup, rise and fall | push-out, glitch | 0.05, 0.14 ps | 5 ps |
+| sg13g2_lgcp_1 GATE hold, rise and fall | glitch, push-out | 0.21, 0.24 ps | 5 ps |
+| sg13g2_lgcp_1 CLK high and low pulse | pulse height, push-out | 0.10, 0.03 ps | 5 ps |
+
 ## Limits of the method
 
 The held level of a disabled output is set by the 20 kOhm pull and the cell's on-resistance, so a different pull would move the disable delay by a few picoseconds. The pull is part of the definition and is never changed to meet a bound.
