@@ -129,7 +129,7 @@ RefinedTable1D refine_1d(std::vector<double> index, const Simulator1D& simulate,
         for (double x : index)
             table.values.push_back(store.at(x));
 
-        // midpoints over target split their interval, the worst first, ties to the lower one
+        // the worst midpoint over target splits its interval, ties to the lower one
         std::vector<std::pair<std::size_t, double>> over;
         bool any_over = false;
         result.worst_midpoint_error = -1;
@@ -149,7 +149,7 @@ RefinedTable1D refine_1d(std::vector<double> index, const Simulator1D& simulate,
             }
         }
         std::stable_sort(over.begin(), over.end(), [](const auto& a, const auto& b) { return a.second > b.second; });
-        const std::size_t room = cap - index.size();
+        const std::size_t room = std::min<std::size_t>(cap - index.size(), 1);
         if (over.size() > room)
             over.resize(room);
         if (over.empty()) {

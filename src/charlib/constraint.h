@@ -81,7 +81,9 @@ std::string constraint_miss_key(const std::string& corner, const ConstraintResul
 std::string constraint_group_name(const ConstraintResult& group);
 
 // One-dimensional counterpart of refine(): simulates the axis and the midpoint of every
-// interval, splits the intervals whose midpoint is over target and repeats, up to cap points.
+// interval, splits the one interval whose midpoint is worst over target and repeats, up to cap
+// points. A point of a one-axis table is cheap, so one split a round puts the capped points where
+// the error is largest.
 struct RefinedTable1D {
     Table1D table;
     bool miss = false;                     // at the cap, or too narrow to split, with a midpoint over target

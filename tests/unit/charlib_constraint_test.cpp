@@ -139,6 +139,34 @@ TEST(Refine1D, WorstSplitFirstInEitherOrder) {
     }
 }
 
+TEST(Refine1D, OneSplitARoundTheWorstFirstInEitherOrder) {
+    // two tents, each straight on either side of its peak, so that a split at a peak leaves no
+    // error in its interval: both midpoints start over target, and the worse is split a round
+    // before the other
+    for (bool left : {true, false}) {
+        const double h50 = (left ? 5 : 3) * ps, h150 = (left ? 3 : 5) * ps;
+        std::vector<std::vector<double>> batches;
+        const auto tents = [&](const std::vector<double>& xs) {
+            batches.push_back(xs);
+            std::vector<double> result;
+            for (double x : xs)
+                result.push_back(x <= 100 * ps ? h50 * (1 - std::fabs(x - 50 * ps) / (50 * ps))
+                                               : h150 * (1 - std::fabs(x - 150 * ps) / (50 * ps)));
+            return result;
+        };
+        const auto refined = refine_1d({0, 100 * ps, 200 * ps}, tents, {0, 1 * ps}, 16);
+        EXPECT_FALSE(refined.miss);
+        EXPECT_EQ(refined.rounds, 3u);
+        ASSERT_EQ(refined.table.index_1.size(), 5u);
+        ASSERT_EQ(batches.size(), 3u);
+        ASSERT_EQ(batches[1].size(), 2u);
+        // the second round simulates the midpoints of the halves of the worse interval
+        EXPECT_TRUE(at(batches[1][0], (left ? 25 : 125) * ps)) << batches[1][0];
+        EXPECT_TRUE(at(batches[1][1], (left ? 75 : 175) * ps)) << batches[1][1];
+        EXPECT_EQ(batches[2].size(), 2u);
+    }
+}
+
 TEST(Refine1D, BadInputThrows) {
     const Simulator1D zero = [](const std::vector<double>& xs) { return std::vector<double>(xs.size(), 0.0); };
     expect_error_containing([&] { refine_1d({0}, zero, {0, 1 * ps}); }, "at least two");
