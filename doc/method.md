@@ -129,7 +129,7 @@ Two constraint figures are held to a plain transient deck whose edges are writte
 
 Each arc starts from the kit's own index values for that timing group (seven slews and seven loads). Every round simulates the grid and the midpoints of every interval: the edge midpoints along each axis and the cell centres. At each midpoint, the simulated value is compared with the value interpolated from the grid (linear along a grid line, bilinear at a centre). The target is 2.5 percent of the simulated value or 1 ps, whichever is larger, which is half the sign-off bound of 5 percent or 2 ps.
 
-An interval is split when an edge midpoint on it is over target in any table of the arc. A centre over target whose two intervals are both unsplit splits the axis whose edge midpoints around that cell are worse, and both when they are equal. The midpoint becomes a grid point, and it was already simulated, so a split costs no extra run. Refinement stops when a round splits nothing. A pulse width table has one axis and a few cheap points, so it splits only its worst interval in each round. Splitting every interval over target, as the grid tables do, spent the 16 points of the sg13g2_dfrbpq_1 CLK high pulse at typ along the whole axis and left a midpoint 5.5 ps off at a 49.7 ps slew, where the pulse becomes narrower than its ramps. One split a round took the same table to 1.25 times its target, and the sg13g2_dlhq_1 GATE high pulse from 3.75 to 1.25 (both runs of `cibank cells --corner typ`, the first with every interval split). An axis stops at 16 points. A table that reaches the cap with a midpoint still over target is a miss: it stands in `signoff/pending` as a `grid:` row with its measured ratio, and `cibank cells --pending` fails when a miss has no row or a row has no miss. An arc whose miss exceeds the sign-off bound itself (twice the target) is left out of the library.
+An interval is split when an edge midpoint on it is over target in any table of the arc. A centre over target whose two intervals are both unsplit splits the axis whose edge midpoints around that cell are worse, and both when they are equal. The midpoint becomes a grid point, and it was already simulated, so a split costs no extra run. Refinement stops when a round splits nothing. A pulse width table has one axis and a few cheap points, so it splits only its worst interval in each round. Splitting every interval over target, as the grid tables do, spent the 16 points of the sg13g2_dfrbpq_1 CLK high pulse at typ along the whole axis and left a midpoint 5.5 ps off at a 49.7 ps slew, near the slew where the pulse becomes narrower than its ramps (an 83 ps ramp against a pulse of 92 ps at 49.7 ps, 135 ps against 114 ps at 80.8 ps). One split a round took the same table to 1.25 times its target, and the sg13g2_dlhq_1 GATE high pulse from 3.75 to 1.25 (both runs of `cibank cells --corner typ`, the first with every interval split). An axis stops at 16 points. A table that reaches the cap with a midpoint still over target is a miss: it stands in `signoff/pending` as a `grid:` row with its measured ratio, and `cibank cells --pending` fails when a miss has no row or a row has no miss. An arc whose miss exceeds the sign-off bound itself (twice the target) is left out of the library.
 
 ## Cost
 
