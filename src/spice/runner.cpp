@@ -23,7 +23,10 @@
 #include <stdexcept>
 #include <thread>
 
+#include <csignal>
+
 #include <fcntl.h>
+#include <sys/prctl.h>
 #include <sys/types.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -382,6 +385,8 @@ std::string describe(int status) {
 
 // Starts program in folder with stdout and stderr on the given descriptors, and waits for it.
 // Only async-signal-safe calls run between fork and exec because other threads may hold locks.
+// The program gets SIGTERM when the thread that started it ends, so that a killed cibank leaves
+// no ngspice running.
 ProcessEnd run_process(const fs::path& program, const std::vector<std::string>& arguments,
                        const std::vector<std::string>& environment, const fs::path& folder,
                        int output, int errors) {
@@ -402,6 +407,7 @@ ProcessEnd run_process(const fs::path& program, const std::vector<std::string>& 
         throw Error(fmt::format("cannot start {}: {}", program_text, std::strerror(errno)));
 
     const auto start = std::chrono::steady_clock::now();
+    const pid_t parent = ::getpid();
     const pid_t pid = ::fork();
     if (pid < 0) {
         const int error = errno;
@@ -412,7 +418,8 @@ ProcessEnd run_process(const fs::path& program, const std::vector<std::string>& 
     if (pid == 0) {
         int failure = 0;
         const int null_input = ::open("/dev/null", O_RDONLY);
-        if (::chdir(folder_text.c_str()) != 0 || null_input < 0 || ::dup2(null_input, 0) < 0 ||
+        if (::prctl(PR_SET_PDEATHSIG, SIGTERM) != 0 || ::getppid() != parent ||
+            ::chdir(folder_text.c_str()) != 0 || null_input < 0 || ::dup2(null_input, 0) < 0 ||
             ::dup2(output, 1) < 0 || ::dup2(errors, 2) < 0 || ::dup2(report[1], 3) < 0 ||
             ::fcntl(3, F_SETFD, FD_CLOEXEC) < 0) {
             failure = errno;

@@ -10,7 +10,10 @@
 #include <string>
 #include <thread>
 
+#include <csignal>
+
 #include <sys/stat.h>
+#include <sys/wait.h>
 #include <unistd.h>
 
 #include "expect_error.h"
@@ -271,6 +274,68 @@ TEST(Runner, JobsFromEnvironment) {
         const ScopedVariable jobs("CIBANK_JOBS", nullptr);
         EXPECT_EQ(Runner(kit, runs, cache, 0).jobs(), std::thread::hardware_concurrency());
     }
+}
+
+// True while the process runs; a zombie or a process that is gone counts as ended
+bool process_runs(pid_t pid) {
+    std::ifstream stat("/proc/" + std::to_string(pid) + "/stat");
+    std::string text;
+    if (!std::getline(stat, text))
+        return false;
+    const auto close = text.rfind(')');
+    return close != std::string::npos && close + 2 < text.size() && text[close + 2] != 'Z';
+}
+
+TEST(Runner, KilledRunnerLeavesNoNgspiceRunning) {
+    const auto kit = kit::Kit::open("ihp-sg13g2");
+    const TempFolder folder;
+    const fs::path pid_file = folder.path() / "ngspice.pid";
+    // an ngspice that writes its process id and then sleeps far longer than the test waits
+    const fs::path fake = folder.path() / "bin" / "ngspice";
+    fs::create_directories(fake.parent_path());
+    std::ofstream(fake) << "#!/bin/sh\n"
+                           "if [ \"$1\" = -v ]; then echo 'ngspice stand-in that sleeps'; exit 0; fi\n"
+                           "echo $$ > " << pid_file.string() << ".part\n"
+                           "mv " << pid_file.string() << ".part " << pid_file.string() << "\n"
+                           "exec sleep 300\n";
+    fs::permissions(fake, fs::perms::owner_all);
+
+    const pid_t child = ::fork();
+    ASSERT_GE(child, 0);
+    if (child == 0) {
+        ::setenv("PATH", (fake.parent_path().string() + ":/usr/bin:/bin").c_str(), 1);
+        try {
+            Runner runner(kit, folder.path() / "runs", folder.path() / "cache", 1);
+            runner.run({request("sleeper", inverter_deck("10f", rising_delay))});
+        } catch (const std::exception& error) {
+            std::fprintf(stderr, "runner: %s\n", error.what());
+        }
+        ::_exit(0);
+    }
+
+    // wait for the stand-in by a count of 10 ms polls, then kill the runner's process
+    std::size_t polls = 0;
+    while (!fs::exists(pid_file) && polls < 1000) {
+        ::usleep(10000);
+        ++polls;
+    }
+    pid_t sleeper = 0;
+    if (fs::exists(pid_file))
+        std::ifstream(pid_file) >> sleeper;
+    ::kill(child, SIGKILL);
+    int status = 0;
+    ::waitpid(child, &status, 0);
+    ASSERT_GT(sleeper, 0) << "the stand-in never started";
+
+    polls = 0;
+    while (process_runs(sleeper) && polls < 500) {
+        ::usleep(10000);
+        ++polls;
+    }
+    const bool left_running = process_runs(sleeper);
+    if (left_running)
+        ::kill(sleeper, SIGKILL);
+    EXPECT_FALSE(left_running) << "ngspice " << sleeper << " still ran after its runner was killed";
 }
 
 TEST(Runner, NgspiceThatCannotStartThrows) {
