@@ -14,7 +14,7 @@ The library is written at the three corners of the first corner set, each with t
 
 ## Runs
 
-A deck is made from a template in `decks/` and covers several points of one arc with one model load. Its `.control` block steps through the points with `alterparam` and `reset`, runs `tran`, and prints each measure under its own name, with a `cibank_point` line before every point and `cibank_done` at the end. The runner gives each deck its own folder under `build/runs/`, a copy of the kit's `.spiceinit`, `PDK=ihp-sg13g2` and one ngspice thread. A run that fails, an analysis that ngspice aborts (such as `Timestep too small`), a measure that fails or a line that does not parse stops the job with the deck's path, and nothing is cached for it. ngspice goes on with the loop after an aborted transient and can exit normally, so the abort line alone fails the run.
+A deck is made from a template in `decks/` and covers several points of one arc with one model load. Its `.control` block steps through the points with `alterparam` and `reset`, runs `tran`, and prints each measure under its own name, with a `cibank_point` line before every point and `cibank_done` at the end. The runner gives each deck its own folder under `build/runs/`, a copy of the kit's `.spiceinit`, `PDK=ihp-sg13g2` and one ngspice thread. Each ngspice process gets SIGTERM when the cibank thread that started it ends, so a killed run leaves no ngspice behind. A run that fails, an analysis that ngspice aborts (such as `Timestep too small`), a measure that fails or a line that does not parse stops the job with the deck's path, and nothing is cached for it. ngspice goes on with the loop after an aborted transient and can exit normally, so the abort line alone fails the run.
 
 Results are cached under a SHA-256 of the deck text, the full `ngspice -v` text and every file the run loads (the `.spiceinit`, the OSDI modules it names, the corner library with the includes of its section, and the cell netlist).
 
