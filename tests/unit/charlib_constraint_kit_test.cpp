@@ -1,5 +1,5 @@
 // One setup value of the kit's sg13g2_dfrbpq_1 and one CLK high pulse width of its sg13g2_lgcp_1,
-// each held to a plain transient deck with hand-set edges
+// each held to a plain transient deck whose edge times the test writes in as numbers
 #include "temp_folder.h"
 #include "charlib/constraint_cases.h"
 #include "charlib/constraint_deck.h"

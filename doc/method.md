@@ -123,7 +123,7 @@ The largest internal step of a constraint deck is 5 ps, unless the class's step 
 
 ### Second simulations
 
-Two constraint figures are held to a plain transient deck whose edges are written out by hand, in the unit tests `KitConstraint.SetupOfTheFlopHoldsInAPlainDeck` and `KitConstraint.HighPulseOfTheClockGateHoldsInAPlainDeck`: the D rising setup of sg13g2_dfrbpq_1 with D and CLK slews of 60 ps, and the CLK high pulse width of sg13g2_lgcp_1 at a CLK slew of 60 ps, both at typ. Each test bisects the point with the constraint deck, measures the reference delay again in the plain deck, and then places the edges 1 ps either side of the bisected value: 1 ps wider passes the rule and 1 ps narrower fails it. `signoff` re-simulates the flop's setup itself, but it finds no allowed input sequence for the clock gate's CLK pulse, so the plain deck is the only second simulation of that table.
+Two constraint figures are held to a plain transient deck whose edge times the test writes in as numbers, in the unit tests `KitConstraint.SetupOfTheFlopHoldsInAPlainDeck` and `KitConstraint.HighPulseOfTheClockGateHoldsInAPlainDeck`: the D rising setup of sg13g2_dfrbpq_1 with D and CLK slews of 60 ps, and the CLK high pulse width of sg13g2_lgcp_1 at a CLK slew of 60 ps, both at typ. Each test bisects the point with the constraint deck, measures the reference delay again in the plain deck, and then places the edges 1 ps either side of the bisected value: 1 ps wider passes the rule and 1 ps narrower fails it. `signoff` re-simulates the flop's setup itself, but it finds no allowed input sequence for the clock gate's CLK pulse, so the plain deck is the only second simulation of that table.
 
 ## Grid refinement
 
@@ -143,9 +143,13 @@ Measured with ngspice 45 on this machine, one ngspice process a job, in the runs
 | constraint tables of sg13g2_lgcp_1 at typ (6 tables) | `cibank cells --corner typ --cells sg13g2_lgcp_1 sg13g2_dlhq_1` | 34.7 |
 | constraint tables of sg13g2_dlhq_1 at typ (5 tables) | the same run | 98.1 |
 | constraint tables of sg13g2_dfrbpq_1 at typ (9 tables) | `cibank cells --corner typ --cells sg13g2_dfrbpq_1` | 224.7 |
+| constraint tables of sg13g2_lgcp_1 at slow (6 tables) | `cibank cells --corner slow --cells sg13g2_lgcp_1 sg13g2_dlhq_1` | 81.4 |
+| constraint tables of sg13g2_dlhq_1 at slow (5 tables) | the same run | 129.0 |
+| constraint tables of sg13g2_lgcp_1 at fast (6 tables) | `cibank cells --corner fast --cells sg13g2_lgcp_1`, after a stopped run of the same tables had taken 33.8 | 28.6 |
+| constraint tables of sg13g2_sdfrbp_1 at typ, 14 of its 17 tables | `cibank cells --corner typ --cells sg13g2_sdfrbp_1`, stopped before the last three SCE tables | SDFRBP_COST |
 | CI's sample: the arcs of sg13g2_buf_8, sg13g2_dlhq_1 and sg13g2_lgcp_1 at typ | the first three rows' runs, for those cells | 7.4 |
 
-The plan's budget estimated about 100 core-minutes for all constraint tables at one corner, at about 49 points a table. The 1 ps target takes a two-dimensional table to 13 to 16 points an axis, 475 to 961 points, at about seven trials a point, and the classes that the step decision sends to 1 ps (the removal and RESET_B pulse of the flop, and three of the latch's four tables) cost three to four times as much a point. The three cells above came to 357.5 core-minutes at typ. `make library` builds the constraint tables of the cells that `CONSTRAINT_CELLS_<corner>` in the Makefile names, and the others stand in `signoff/pending` with these figures.
+The plan's budget estimated about 100 core-minutes for all constraint tables at one corner, at about 49 points a table. The 1 ps target takes a two-dimensional table to 13 to 16 points an axis, 475 to 961 points, at about seven trials a point, and the classes that the step decision sends to 1 ps (the removal and RESET_B pulse of the flop, and three of the latch's four tables) cost three to four times as much a point. The three smaller cells came to 357.5 core-minutes at typ, and the scan flop, whose SCE tables run two instances a trial, to more than SDFRBP_COST without its last three tables. `make library` builds the constraint tables of the cells that `CONSTRAINT_CELLS_<corner>` in the Makefile names, and the others stand in `signoff/pending` with these figures.
 
 ### Step decisions at typ
 
@@ -163,6 +167,27 @@ The plan's budget estimated about 100 core-minutes for all constraint tables at 
 | sg13g2_lgcp_1 GATE setup, rise and fall | push-out, glitch | 0.05, 0.14 ps | 5 ps |
 | sg13g2_lgcp_1 GATE hold, rise and fall | glitch, push-out | 0.21, 0.24 ps | 5 ps |
 | sg13g2_lgcp_1 CLK high and low pulse | pulse height, push-out | 0.10, 0.03 ps | 5 ps |
+
+### Step decisions at slow
+
+| Table | Rule | Largest move, 5 ps against 1 ps | Step |
+|---|---|---|---|
+| sg13g2_dlhq_1 D setup, rise and fall | push-out | 0.23, 0.19 ps | 5 ps |
+| sg13g2_dlhq_1 D hold, rise and fall | held value | 0.53, 1.53 ps | 1 ps |
+| sg13g2_dlhq_1 GATE high pulse | push-out | 0.05 ps | 5 ps |
+| sg13g2_lgcp_1 GATE setup, rise and fall | push-out, glitch | 0.07, 0.18 ps | 5 ps |
+| sg13g2_lgcp_1 GATE hold, rise and fall | glitch, push-out | 0.51, 0.16 ps | 1 ps, 5 ps |
+| sg13g2_lgcp_1 CLK high and low pulse | pulse height, push-out | 0.03, 0.08 ps | 5 ps |
+
+### Step decisions at fast
+
+| Table | Rule | Largest move, 5 ps against 1 ps | Step |
+|---|---|---|---|
+| sg13g2_lgcp_1 GATE setup, rise and fall | push-out, glitch | 0.08, 0.62 ps | 5 ps, 1 ps |
+| sg13g2_lgcp_1 GATE hold, rise and fall | glitch, push-out | 0.58, 0.25 ps | 1 ps, 5 ps |
+| sg13g2_lgcp_1 CLK high and low pulse | pulse height, push-out | 0.15, 0.09 ps | 5 ps |
+
+The latch's D setup rise moves 0.53 ps at typ and 0.23 ps at slow, and the clock gate's GATE hold rise 0.21 ps at typ, 0.51 ps at slow and 0.58 ps at fast, so the decision is made at every corner and not carried from typ.
 
 ## Limits of the method
 
