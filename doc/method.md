@@ -146,10 +146,10 @@ Measured with ngspice 45 on this machine, one ngspice process a job, in the runs
 | constraint tables of sg13g2_lgcp_1 at slow (6 tables) | `cibank cells --corner slow --cells sg13g2_lgcp_1 sg13g2_dlhq_1` | 81.4 |
 | constraint tables of sg13g2_dlhq_1 at slow (5 tables) | the same run | 129.0 |
 | constraint tables of sg13g2_lgcp_1 at fast (6 tables) | `cibank cells --corner fast --cells sg13g2_lgcp_1`, after a stopped run of the same tables had taken 33.8 | 28.6 |
-| constraint tables of sg13g2_sdfrbp_1 at typ, 14 of its 17 tables | `cibank cells --corner typ --cells sg13g2_sdfrbp_1`, stopped before the last three SCE tables | SDFRBP_COST |
+| constraint tables of sg13g2_sdfrbp_1 at typ (17 tables) | `cibank cells --corner typ --cells sg13g2_sdfrbp_1`, the last of three runs; the first, stopped, had taken 528.0, and the second, stopped, was not timed | 263.8 |
 | CI's sample: the arcs of sg13g2_buf_8, sg13g2_dlhq_1 and sg13g2_lgcp_1 at typ | the first three rows' runs, for those cells | 7.4 |
 
-The plan's budget estimated about 100 core-minutes for all constraint tables at one corner, at about 49 points a table. The 1 ps target takes a two-dimensional table to 13 to 16 points an axis, 475 to 961 points, at about seven trials a point, and the classes that the step decision sends to 1 ps (the removal and RESET_B pulse of the flop, and three of the latch's four tables) cost three to four times as much a point. The three smaller cells came to 357.5 core-minutes at typ, and the scan flop, whose SCE tables run two instances a trial, to more than SDFRBP_COST without its last three tables. `make library` builds the constraint tables of the cells that `CONSTRAINT_CELLS_<corner>` in the Makefile names, and the others stand in `signoff/pending` with these figures.
+The plan's budget estimated about 100 core-minutes for all constraint tables at one corner, at about 49 points a table. The 1 ps target takes a two-dimensional table to 13 to 16 points an axis, 475 to 961 points, at about seven trials a point, and the classes that the step decision sends to 1 ps (the removal and RESET_B pulse of the flop, and three of the latch's four tables) cost three to four times as much a point. The three smaller cells came to 357.5 core-minutes at typ, and the scan flop, whose SCE tables run two instances a trial, to more than 790 core-minutes over its three runs. `make library` builds the constraint tables of the cells that `CONSTRAINT_CELLS_<corner>` in the Makefile names, and the others stand in `signoff/pending` with these figures.
 
 ### Step decisions at typ
 
@@ -161,6 +161,16 @@ The plan's budget estimated about 100 core-minutes for all constraint tables at 
 | sg13g2_dfrbpq_1 RESET_B removal | held value | 0.81 ps | 1 ps |
 | sg13g2_dfrbpq_1 CLK high and low pulse | push-out | 0.21, 0.05 ps | 5 ps |
 | sg13g2_dfrbpq_1 RESET_B low pulse | push-out | 0.64 ps | 1 ps |
+| sg13g2_sdfrbp_1 D setup, rise and fall | push-out | 0.06, 0.12 ps | 5 ps |
+| sg13g2_sdfrbp_1 D hold, rise and fall | push-out | 0.18, 0.22 ps | 5 ps |
+| sg13g2_sdfrbp_1 SCD setup, rise and fall | push-out | 0.05, 0.12 ps | 5 ps |
+| sg13g2_sdfrbp_1 SCD hold, rise and fall | push-out | 0.18, 0.21 ps | 5 ps |
+| sg13g2_sdfrbp_1 SCE setup, rise and fall | push-out at both instances | 0.13, 0.04 ps | 5 ps |
+| sg13g2_sdfrbp_1 SCE hold, rise and fall | push-out at both instances | 0.18, 0.20 ps | 5 ps |
+| sg13g2_sdfrbp_1 RESET_B recovery | push-out | 0.11 ps | 5 ps |
+| sg13g2_sdfrbp_1 RESET_B removal | held value | 1.19 ps | 1 ps |
+| sg13g2_sdfrbp_1 CLK high and low pulse | push-out | 0.28, 0.13 ps | 5 ps |
+| sg13g2_sdfrbp_1 RESET_B low pulse | push-out | 0.69 ps | 1 ps |
 | sg13g2_dlhq_1 D setup, rise and fall | push-out | 0.53, 0.41 ps | 1 ps, 5 ps |
 | sg13g2_dlhq_1 D hold, rise and fall | held value | 0.56, 1.83 ps | 1 ps |
 | sg13g2_dlhq_1 GATE high pulse | push-out | 0.14 ps | 5 ps |
