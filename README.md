@@ -14,7 +14,7 @@ Pass the tests (builds and runs the unit tests under ctest):
 
     make test
 
-`make library` builds every table of the six cells at the three corners. The delay, slew and capacitance arcs took 188 core-minutes over the three corners, and the constraint tables of one corner several core-hours (the measured figures are in the Cost section of the characterisation method), so CI does not run it. With `CONSTRAINT_CELLS_slow=sg13g2_lgcp_1` on its command line, `make library` builds at slow the constraint tables of the named cells alone, and with an empty value none. The three libraries are committed, each with the command that made it in its first lines, and the constraint tables they leave out stand in `signoff/pending`. CI rebuilds a fixed sample of them with `make sample` (the delay, slew and capacitance arcs of a few cells at the typical corner, into `build/sample/`), and `make signoff` judges the committed libraries at every corner and holds the sample equal to its committed copy in `lib/sample/`. `make cells CORNER=slow` builds one corner into `build/lib/`. CI runs `.ci/run`, which does all of the above and prints the pending list and the measured core-minutes of each stage.
+`make library` builds every table of the six cells at the three corners. The delay, slew and capacitance arcs took 188 core-minutes over the three corners, and the constraint tables of the four sequential cells at typ more than 19 core-hours (the measured figures are in the Cost section of the characterisation method), so CI does not run it. With `CONSTRAINT_CELLS_slow=sg13g2_lgcp_1` on its command line, `make library` builds at slow the constraint tables of the named cells alone, and with an empty value none. The three libraries are committed, each with the command that made it in its first lines, and the constraint tables they leave out stand in `signoff/pending`. CI rebuilds a fixed sample of them with `make sample` (the delay, slew and capacitance arcs of a few cells at the typical corner, into `build/sample/`), and `make signoff` judges the committed libraries at every corner and holds the sample equal to its committed copy in `lib/sample/`. `make cells CORNER=slow` builds one corner into `build/lib/`. CI runs `.ci/run`, which does all of the above and prints the pending list and the measured core-minutes of each stage.
 
 ## What it needs
 

@@ -149,7 +149,7 @@ Measured with ngspice 45 on this machine, one ngspice process a job, in the runs
 | constraint tables of sg13g2_sdfrbp_1 at typ (17 tables) | `cibank cells --corner typ --cells sg13g2_sdfrbp_1`, the last of three runs; the first, stopped, had taken 528.0, and the second, stopped, was not timed | 263.8 |
 | CI's sample: the arcs of sg13g2_buf_8, sg13g2_dlhq_1 and sg13g2_lgcp_1 at typ | the first three rows' runs, for those cells | 7.4 |
 
-The plan's budget estimated about 100 core-minutes for all constraint tables at one corner, at about 49 points a table. The 1 ps target takes a two-dimensional table to 13 to 16 points an axis, 475 to 961 points, at about seven trials a point, and the classes that the step decision sends to 1 ps (the removal and RESET_B pulse of the flop, and three of the latch's four tables) cost three to four times as much a point. The three smaller cells came to 357.5 core-minutes at typ, and the scan flop, whose SCE tables run two instances a trial, to more than 790 core-minutes over its three runs. `make library` builds the constraint tables of the cells that `CONSTRAINT_CELLS_<corner>` in the Makefile names, and the others stand in `signoff/pending` with these figures.
+The plan's budget estimated about 100 core-minutes for all constraint tables at one corner, at about 49 points a table. The 1 ps target takes a two-dimensional table to 13 to 16 points an axis, 475 to 961 points, at about seven trials a point, and the classes that the step decision sends to 1 ps (the removal and RESET_B pulse of both flops, and three of the latch's four tables) cost three to four times as much a point. The three smaller cells came to 357.5 core-minutes at typ, and the scan flop, whose SCE tables run two instances a trial, to more than 790 core-minutes over its three runs. `make library` builds every constraint table unless `CONSTRAINT_CELLS_<corner>` on its command line names the cells; the committed libraries were built with the cells that their first lines name, and the tables they leave out stand in `signoff/pending` with these figures.
 
 ### Step decisions at typ
 
