@@ -7,10 +7,19 @@ KIT = ihp-sg13g2
 # the cell library's fixed sample that CI rebuilds: delay, slew and capacitance arcs at typ
 SAMPLE_CELLS = sg13g2_buf_8,sg13g2_dlhq_1,sg13g2_lgcp_1
 PACKAGES = cmake ninja-build g++ libgtest-dev libtomlplusplus-dev nlohmann-json3-dev libcli11-dev \
-           libfmt-dev libssl-dev libeigen3-dev time
+           libfmt-dev libssl-dev libeigen3-dev time python3-matplotlib
 RUNS = --runs $(BUILD)/runs --cache $(BUILD)/cache
+# the cases of the plan, each with the seed it was generated with
+CASES = rb2x2 rb4x2 rb8x3 rb16x4 rb32x5
+SEED = 1
+CASE_LIBRARY = lib/sg13g2_cibank_typ.lib
+# matplotlib comes from Debian's python3-matplotlib, for the system's Python
+PLOT_PYTHON = /usr/bin/python3
+comma = ,
+empty =
+space = $(empty) $(empty)
 
-.PHONY: setup build test cells library sample signoff clean
+.PHONY: setup build test cells library sample signoff cases case-check wires clean
 
 setup:
 	apt-get update -qq
@@ -46,6 +55,27 @@ sample: build
 
 signoff: sample
 	signoff run signoff/cells.toml
+
+# every case folder under tests/cases, where they are committed
+cases: build
+	for name in $(CASES); do \
+	    $(BUILD)/cibank gen-case --kit $(KIT) --case $$name --seed $(SEED) --cell-library $(CASE_LIBRARY) \
+	        --out tests/cases/$$name || exit 1; \
+	done
+
+# CI's check that the generator still writes the committed rb4x2
+case-check: build
+	rm -rf $(BUILD)/cases/rb4x2
+	$(BUILD)/cibank gen-case --kit $(KIT) --case rb4x2 --seed $(SEED) --cell-library $(CASE_LIBRARY) \
+	    --out $(BUILD)/cases/rb4x2
+	diff -r tests/cases/rb4x2 $(BUILD)/cases/rb4x2
+
+# the wire study of every case: doc/wire_study.md and its histograms in doc/wire_study/
+wires: build
+	$(BUILD)/cibank wires --kit $(KIT) --cases $(subst $(space),$(comma),$(addprefix tests/cases/,$(CASES))) \
+	    --cell-library $(CASE_LIBRARY) --json $(BUILD)/wires/wire_study.json --report doc/wire_study.md \
+	    --pictures wire_study --revision $$(git rev-parse --short HEAD) $(RUNS)
+	$(PLOT_PYTHON) scripts/wire_histograms.py $(BUILD)/wires/wire_study.json doc/wire_study
 
 clean:
 	rm -rf $(BUILD)

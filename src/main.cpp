@@ -14,7 +14,9 @@
 #include "charlib/constraint_characteriser.h"
 #include "charlib/library.h"
 #include "charlib/pending.h"
+#include "gencase/generate.h"
 #include "kit/kit.h"
+#include "reference/wire_study.h"
 #include "liberty/ast.h"
 #include "spice/runner.h"
 
@@ -256,15 +258,70 @@ int main(int argc, char** argv)
         ->delimiter(',')
         ->expected(0, -1);
 
+    gencase::GenerateOptions case_options;
+    CLI::App* case_command = app.add_subcommand("gen-case", "write one case folder: block, wires, unseen points and top");
+    case_command->add_option("--kit", case_options.kit_name, "kit name")->required();
+    case_command->add_option("--case", case_options.case_name, "case name, as in the case table")->required();
+    case_command->add_option("--seed", case_options.seed, "seed of the floorplan and the unseen points")->required();
+    case_command->add_option("--cell-library", case_options.cell_library, "our typical cell library")->required();
+    case_command->add_option("--out", case_options.out, "case folder")->required();
+    case_command->add_option("--layer", case_options.wire_layer, "routing layer of every net");
+
+    reference::WireStudyOptions study;
+    fs::path study_json = "build/wires/wire_study.json";
+    fs::path study_report = "doc/wire_study.md";
+    std::string picture_folder = "wire_study";
+    std::string revision = "unknown";
+    CLI::App* wires_command = app.add_subcommand("wires", "the wire study: every net of the cases against ngspice");
+    wires_command->add_option("--kit", study.kit_name, "kit name")->required();
+    wires_command->add_option("--cases", study.cases, "case folders")->required()->delimiter(',');
+    wires_command->add_option("--cell-library", study.cell_library, "our typical cell library")->required();
+    wires_command->add_option("--runs", study.runs, "folder of the ngspice runs");
+    wires_command->add_option("--cache", study.cache, "folder of the result cache");
+    wires_command->add_option("--decks", study.decks, "folder of the deck templates");
+    wires_command->add_option("--jobs", study.jobs, "ngspice runs at once (default: CIBANK_JOBS or the cores)");
+    wires_command->add_option("--json", study_json, "every sink's figures, for the histograms");
+    wires_command->add_option("--report", study_report, "the markdown report");
+    wires_command->add_option("--pictures", picture_folder, "folder of the histograms, relative to the report");
+    wires_command->add_option("--revision", revision, "revision of the sources, named in the report");
+
     CLI11_PARSE(app, argc, argv);
 
+    // the command as the files name it; the output folder is left out, so a copy written
+    // elsewhere compares equal
     std::string command = "cibank";
-    for (int i = 1; i < argc; ++i)
-        command += std::string(" ") + argv[i];
+    for (int i = 1; i < argc; ++i) {
+        const std::string argument = argv[i];
+        if (case_command->parsed() && argument == "--out") {
+            ++i;
+            continue;
+        }
+        if (case_command->parsed() && argument.rfind("--out=", 0) == 0)
+            continue;
+        command += " " + argument;
+    }
 
     try {
         if (cells_command->parsed())
             return run_cells(cells, command);
+        if (wires_command->parsed()) {
+            const reference::WireStudy result = reference::run_wire_study(study, std::cout);
+            fs::create_directories(study_json.parent_path());
+            std::ofstream(study_json) << reference::study_json(result).dump(1) << "\n";
+            std::string shown = "cibank";
+            for (int i = 1; i < argc; ++i)
+                if (std::string(argv[i]) != "--revision" && (i == 1 || std::string(argv[i - 1]) != "--revision"))
+                    shown += std::string(" ") + argv[i];
+            fs::create_directories(study_report.parent_path());
+            std::ofstream(study_report) << reference::study_report(result, shown, revision, picture_folder);
+            std::cout << fmt::format("wrote {} and {}\n", study_json.string(), study_report.string());
+            return 0;
+        }
+        if (case_command->parsed()) {
+            gencase::generate_case(case_options, command, std::cout);
+            std::cout << fmt::format("wrote {}\n", case_options.out.string());
+            return 0;
+        }
     } catch (const std::exception& error) {
         std::cerr << "cibank: " << error.what() << std::endl;
         return 1;
