@@ -59,7 +59,10 @@ SpefFile parse_spef(const std::string& text, const std::string& source_name);
 
 // Writes the file with *R_UNIT 1 KOHM, *C_UNIT 1 FF and *T_UNIT 1 PS, no name map, and
 // `comment_lines` as // lines before the header. The text ends in a newline, and
-// parse_spef(write_spef(f)) gives f back within the printed digits.
+// parse_spef(write_spef(f)) gives f back within the printed digits. A name that is not one SPEF
+// word, a value that is not finite, a direction other than I, O or B, a repeated net, a net
+// without resistors or connections, a quote in the design name or a line end in a comment or
+// the design name throws Error.
 std::string write_spef(const SpefFile& file, const std::vector<std::string>& comment_lines);
 
 }  // namespace cibank::rc
