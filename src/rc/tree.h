@@ -61,7 +61,8 @@ private:
 };
 
 // m1 < 0 < m2 and 2 m2 >= m1^2 at every node but the root, and y2 < 0 < y3 and 0 < C2 <= y1
-// for the pi of the admittance
+// for the pi of the admittance. `node_moments` is indexed as the tree, so its first entry is the
+// root's, and the reason gives a node's index where the tree's overload gives its name.
 Realisability check_realisable(const std::vector<NodeMoments>& node_moments, const Admittance& admittance);
 Realisability check_realisable(const RcTree& tree);
 
