@@ -17,11 +17,11 @@ struct LayerRc {
     double capacitance_per_um = 0;     // area_capacitance * width + 2 * edge_capacitance, F per um
 };
 
-// Every ROUTING layer of the file with all four values, in file order. Capacitances are read in
-// the file's UNITS CAPACITANCE PICOFARADS (picofarads when the UNITS group does not set it). A
-// ROUTING layer that lacks one of the four values, or a value that is not a positive finite
-// number, throws kit::Error naming the file, the layer and the keyword; so does a missing file
-// or a file with no ROUTING layer.
+// Every ROUTING layer of the file with all four values, in file order. LEF capacitances are in
+// picofarads; the number of UNITS CAPACITANCE PICOFARADS is the database resolution, so it must
+// be positive but does not scale them. A ROUTING layer that lacks one of the four values, or a
+// value that is not a positive finite number, throws kit::Error naming the file, the layer and
+// the keyword; so does a missing file or a file with no ROUTING layer.
 std::vector<LayerRc> read_layer_rc(const std::filesystem::path& tech_lef);
 std::vector<LayerRc> layer_rc_from_text(const std::string& text, const std::string& source_name);
 
