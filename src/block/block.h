@@ -19,7 +19,9 @@ struct Error : std::runtime_error {
 
 enum class Direction { input, output, three_state };
 
-// A scalar port, or a bus from bit_from to bit_to; downto is true when bit_from > bit_to
+// A scalar port, or a bus from bit_from to bit_to; downto is true when bit_from > bit_to. A bus
+// of one bit (A[0:0]) is allowed and has downto false. Bit numbers run from 0 to 999999. A
+// scalar has the one bit 0, and bit_name throws Error for a bit outside the port.
 struct Port {
     std::string name;
     Direction direction = Direction::input;
@@ -49,7 +51,8 @@ struct Instance {
     std::vector<std::pair<std::string, std::string>> connections;
 };
 
-// block.v: one module of ports, wires and cell instances with named connections
+// block.v: one module of ports, wires and cell instances with named connections. Its ports are
+// input or output, because Verilog writes a three-state port as output.
 struct Netlist {
     std::string module;
     std::vector<Port> ports;                   // in the order of the module header
@@ -79,6 +82,9 @@ struct Net {
 // Readers. A missing file, a line that does not parse, a missing or unknown key, a role without
 // a cell, an unknown direction, a bus whose bit_from, bit_to and downto disagree, a repeated
 // port, wire or instance, or a connection to an undeclared net throws Error naming the file.
+// block.v may hold one module with `//` and `/* */` comments, input, output and scalar wire
+// declarations, and cell instances whose connections are named and go to a scalar, one bit of a
+// bus port or nothing; anything else throws Error naming the file and line.
 BlockDescription parse_block_toml(const std::string& text, const std::string& source_name);
 Netlist parse_block_verilog(const std::string& text, const std::string& source_name);
 
@@ -88,7 +94,9 @@ Netlist parse_block_verilog(const std::string& text, const std::string& source_n
 // the port or instance ("D is [3:0] in block.v but [4:0] in block.toml").
 Block read_block(const fs::path& case_folder);
 
-// Writers; `comment_lines` open the file as # or // lines. parse(write(x)) gives x back.
+// Writers; `comment_lines` open the file as # or // lines. parse(write(x)) gives x back for
+// every x the parser can return. A comment line with a line break, or a role of cells that is
+// not one of the six, throws Error.
 std::string write_block_toml(const BlockDescription& description, const std::vector<std::string>& comment_lines);
 std::string write_block_verilog(const Netlist& netlist, const std::vector<std::string>& comment_lines);
 
