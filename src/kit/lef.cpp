@@ -206,7 +206,8 @@ private:
             value(fields, name.text, "CAPACITANCE CPERSQDIST") * farads_per_picofarad;
         layer.edge_capacitance = value(fields, name.text, "EDGECAPACITANCE") * farads_per_picofarad;
         layer.resistance_per_um = layer.sheet_resistance / layer.width;
-        layer.capacitance_per_um = layer.area_capacitance * layer.width + 2 * layer.edge_capacitance;
+        layer.capacitance_per_um =
+            layer.area_capacitance * layer.width + 2 * layer.edge_capacitance;
         layers.push_back(layer);
     }
 
