@@ -31,8 +31,8 @@ UnseenAxes kit_axes(const kit::Kit& kit)
     const fs::path liberty = kit.cell_liberty(kit::find_corner("typ"));
     const kit::LibertyHeader header = kit::read_liberty_header(liberty);
     UnseenAxes axes;
-    const kit::KitIndex buffer = kit::read_kit_index(liberty, "sg13g2_buf_8", "X", "A", "");
-    const kit::KitIndex read_port = kit::read_kit_index(liberty, "sg13g2_ebufn_2", "Z", "A", "");
+    const kit::KitIndex buffer = kit::read_kit_index(liberty, "sg13g2_buf_8", "X", "A", "combinational");
+    const kit::KitIndex read_port = kit::read_kit_index(liberty, "sg13g2_ebufn_2", "Z", "A", "combinational");
     const kit::KitIndex setup = kit::read_kit_index(liberty, "sg13g2_dfrbpq_1", "D", "CLK", "setup_rising");
     axes.delay_slew = scaled(buffer.index_1, header.time_unit);
     axes.delay_load = scaled(read_port.index_2, header.capacitance_unit);

@@ -95,9 +95,9 @@ std::string write_wires_spice(const std::string& design, const std::vector<NetRo
             const double farads = layer.capacitance_per_um * segment.length;
             const std::string a = node(segment.node_a);
             const std::string b = node(segment.node_b);
-            text += fmt::format("R{} {} {} {:.9g}\n", k, a, b, ohms);
-            text += fmt::format("C{}a {} 0 {:.9g}\n", k, a, farads / 2);
-            text += fmt::format("C{}b {} 0 {:.9g}\n", k, b, farads / 2);
+            text += fmt::format("R{} {} {} {:.12g}\n", k, a, b, ohms);
+            text += fmt::format("C{}a {} 0 {:.12g}\n", k, a, farads / 2);
+            text += fmt::format("C{}b {} 0 {:.12g}\n", k, b, farads / 2);
             ++k;
         }
         text += ".ends\n\n";

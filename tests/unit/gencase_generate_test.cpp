@@ -1,5 +1,6 @@
 #include "gencase/generate.h"
 #include "gencase/unseen.h"
+#include "gencase/wires.h"
 #include "block/block.h"
 #include "kit/kit.h"
 #include "rc/spef.h"

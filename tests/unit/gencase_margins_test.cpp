@@ -52,9 +52,10 @@ TEST(FaultMargins, ResistanceMarginIsTheLeastOverThePointsInEitherOrder)
 
 TEST(FaultMargins, LimitsAndJustPast)
 {
-    // pair difference exactly 10 ps passes and 9.99 ps misses; the resistance margin 15 ps passes and 14.99 misses
+    // bit 1 is the far bit with clock delay r and no D wire delay, so its resistance margin is r;
+    // bit 0's D delay pair - r gives a pair difference of (pair - r) - (0 - r) = pair
     const auto at = [](double pair, double resistance) {
-        return fault_margins({PointDelays{{pair, 0}, {0, resistance}, 0}});
+        return fault_margins({PointDelays{{pair - resistance, 0}, {0, resistance}, 0}});
     };
     EXPECT_TRUE(margin_misses(at(10 * ps + 1e-18, 15 * ps)).empty());
     const auto downto_miss = margin_misses(at(9.99 * ps, 15 * ps));

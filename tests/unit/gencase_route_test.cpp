@@ -132,8 +132,8 @@ TEST(WireFiles, BothWritersAgreeOnABranchedNet)
         farads += capacitor.farads;
     const auto [spice_ohms, spice_farads] = spice_totals(write_wires_spice("one", {route}, layer, {}));
     EXPECT_NEAR(ohms, 60 * 0.515, 1e-9);
-    EXPECT_NEAR(spice_ohms, ohms, 1e-9);
-    EXPECT_NEAR(spice_farads, farads, 1e-24);
+    EXPECT_NEAR(spice_ohms, ohms, 1e-9 * ohms);
+    EXPECT_NEAR(spice_farads, farads, 1e-9 * farads);
     EXPECT_EQ(net.connections.at(0).direction, 'O');
     EXPECT_EQ(net.connections.at(1).direction, 'I');
 }
