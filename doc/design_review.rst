@@ -26,23 +26,37 @@ keep.
      - The case generator writes the reference trees as ``wires.sp`` in ohms and farads by a
        writer of its own, from the same geometry as ``wires.spef``. The reference never reads
        SPEF.
-     - Not built yet (``plan:gen-case``, ``plan:fault:resistance-unit``). The unit test of one
-       10 um Metal2 segment (5.15 ohm, 0.93 fF) in both files and the fault entry come with the
-       case generator.
+     - ``WireFiles.OneTenMicrometreMetal2SegmentInBothFiles`` writes one 10 um Metal2 segment
+       through both writers and reads 5.15 ohm and 0.93 fF from each, with the per-micron values
+       from the kit's LEF (``Lef.KitMetal2PerMicron``).
+       ``WireFiles.BothWritersAgreeOnABranchedNet`` holds the two files' totals equal on a
+       branched net, and ``Spef.UnitsScaleTheSameNetToTheSameOhmsAndFarads`` reads one net in
+       ohms and picofarads and in kilohms and femtofarads. The fault entry comes with the macro
+       (``plan:fault:resistance-unit``).
    * - 2
      - Sign of m2 flipped. Every tree fails the realisability check, every arc leaves the
        library, and a missing arc is no failing item.
      - high
      - ``cibank reference`` prints a figure for every arc the block implies and counts a missing
        arc as failing. The unrealisable-net count is a figure with a limit of zero.
-     - Not built yet (``plan:wires``, ``plan:reference``, ``plan:fault:m2-sign``).
+     - ``Realisability.NegatedSecondMomentsAreRefused`` refuses a real tree's moments with m2
+       negated, and ``PiModel.RefusesAnUnrealisableAdmittance`` refuses its admittance with y3
+       negated. Each limit of the check has a case just past it in
+       ``tests/unit/rc_tree_test.cpp``. The unrealisable-net count is printed by gen-case and the
+       wire study. The missing-arc figures and the fault entry come with the reference
+       (``plan:reference``, ``plan:fault:m2-sign``).
    * - 3
      - downto inverted. Flipping the attribute crashes the writer's order check, and swapped bit
        timing moves clock-to-Q less than its bound.
      - high
      - The fault patch goes in the bit-to-pin-group mapping. The case generator refuses a case
        whose swapped pairs differ in D setup by less than twice the 5 ps bound.
-     - Not built yet (``plan:gen-case``, ``plan:macro:rb4x2``, ``plan:fault:downto``).
+     - gen-case prints every swapped pair's margin and refuses a case under 10 ps
+       (``FaultMargins.LimitsAndJustPast``, and the least pair in either order in
+       ``FaultMargins.PairMarginIsTheLeastOverThePointsInEitherOrder``). CI's ``make
+       case-check`` prints the margins of rb4x2, whose least pair (bits 1 and 2) is 21.42 ps.
+       Until the macro exists the margin is the wire part of D setup. The mapping patch and its
+       fault entry come with the macro (``plan:macro:rb4x2``, ``plan:fault:downto``).
    * - 4
      - Enable sense of ebufn_2 inverted in the deck. The measure finds no edge and the build
        stops, which is no catch.
@@ -75,8 +89,12 @@ keep.
      - medium
      - The ramp two-moment metric is the product default, and slew factors come from the
        header's thresholds.
-     - Not built yet (``plan:wires``). The input ramp of every cell deck already follows the
-       header's slew thresholds and derate (``doc/method.md``).
+     - ``RampMetric.MatchesNgspiceOnA600MicrometreMetal2Line`` runs ngspice on the line of
+       the second wire writer for a step and a 200 ps slew and holds the ramp metric within
+       3 and 0.5 percent, while Elmore misses the step by more than 20 percent.
+       ``Slew.FactorFollowsTheThresholdsAndDerate`` gives ln 4 for 20 and 80 percent and ln 9
+       for 10 and 90 percent. The wire study (``doc/wire_study.md``) reports all three metrics
+       on every net of every case.
    * - 8
      - A 1 percent midpoint rule never ends for small constraints and grows tables past reason.
      - high

@@ -34,13 +34,15 @@ struct Error : std::runtime_error {
 };
 
 // study settings
-constexpr double wire_step = 0.25e-12;       // largest internal step of a wire deck
 constexpr double wire_start = 20e-12;
+constexpr double wire_steps_per_delay = 400; // largest internal step of a wire deck, against its slowest Elmore delay
+constexpr double least_wire_step = 0.25e-12;
+constexpr double largest_wire_step = 5e-12;
 constexpr double cell_step = 1e-12;
 constexpr double clocked_start = 1e-9;       // after the reset's release
 constexpr double reset_release = 200e-12;
 constexpr double fast_ramp = 30e-12;
-constexpr double settle_factor = 10;         // Elmore delays waited out after each ramp
+constexpr double settle_factor = 5;          // Elmore delays waited out after each ramp
 
 // How a driver cell is made to drive a rising edge at its output from the input ramp
 struct DriverStimulus {
@@ -222,13 +224,18 @@ WireStudy run_wire_study(const WireStudyOptions& options, std::ostream& log)
                 throw Error(fmt::format("{}: subcircuit {} has {} ports for {} pins", wires_spice.string(), subcircuit,
                                         ports.size(), net.sinks.size() + 1));
 
-            // wire deck, one point a slew
+            // wire deck, one point a slew, saving only the measured nodes
+            const double wire_step =
+                std::clamp(slowest / wire_steps_per_delay, least_wire_step, largest_wire_step);
             std::vector<double> ramps, stops, steps;
             for (double slew : options.slews) {
                 ramps.push_back(ramp_time(slew));
                 stops.push_back(whole_steps(wire_start + ramps.back() + settle_factor * slowest + 50e-12, wire_step));
                 steps.push_back(wire_step);
             }
+            std::string saves = ".save v(driver)";
+            for (std::size_t k = 0; k < net.sinks.size(); ++k)
+                saves += fmt::format(" v(s{})", k);
             std::map<std::string, std::string> fields{{"net", net.name},
                                                       {"wires", wires_spice.string()},
                                                       {"vdd", spice_number(vdd)},
@@ -236,6 +243,7 @@ WireStudy run_wire_study(const WireStudyOptions& options, std::ostream& log)
                                                       {"tree_nodes", tree_nodes},
                                                       {"subcircuit", subcircuit},
                                                       {"pin_loads", pin_loads},
+                                                      {"saves", saves},
                                                       {"ramps", number_list(ramps)},
                                                       {"stops", number_list(stops)},
                                                       {"steps", number_list(steps)},

@@ -46,6 +46,7 @@ TEST(RampMetric, MatchesNgspiceOnA600MicrometreMetal2Line)
                                      {"tree_nodes", "driver s0"},
                                      {"subcircuit", gencase::wire_subcircuit("line")},
                                      {"pin_loads", "Cload s0 0 3f"},
+                                     {"saves", ".save v(driver) v(s0)"},
                                      {"ramps", spice_number(ramps[0]) + " " + spice_number(ramps[1])},
                                      {"stops", "300p 600p"},
                                      {"steps", "0.1p 0.1p"},

@@ -1,0 +1,74 @@
+# Cases and wire models
+
+The macro's timing depends on the wires inside the block as much as on the cells, so every case carries the full RC tree of each of its nets. `cibank gen-case` places the cells, routes every net and writes the case folder. The moment engine turns each net's tree into moments, delay and slew metrics and a pi model, and `make wires` holds those metrics to ngspice on every net of every case.
+
+## Cases
+
+| Case | W | K | Word clock to the far bit | Longest bit line | Nets | Use |
+|---|---|---|---|---|---|---|
+| rb2x2 | 2 | 2 | 1000 um | 400 um | 20 | CI's reserve case, with rb4x2's wires per bit |
+| rb4x2 | 4 | 2 | 1000 um | 400 um | 26 | CI |
+| rb8x3 | 8 | 3 | 1500 um | 800 um | 40 | study |
+| rb16x4 | 16 | 4 | 2000 um | 1500 um | 66 | study |
+| rb32x5 | 32 | 5 | 3000 um | 2500 um | 116 | study, scaling |
+
+`make cases` writes all five into tests/cases/ with seed 1, and CI regenerates rb4x2 and compares it with the committed files (`make case-check`). Each folder holds the files below, each opening with a comment that names the command.
+
+| File | Contents |
+|---|---|
+| block.toml | block name, seed, corners, routing layer, the cell of each role, and the ports with bus ranges and order |
+| block.v | structural Verilog, one instance per cell |
+| wires.spef | the full RC tree of every net, `*R_UNIT 1 KOHM` and `*C_UNIT 1 FF`, read by the models |
+| wires.sp | the same trees as one SPICE subcircuit a net, in ohms and farads, read only by ngspice |
+| unseen.toml | the fixed unseen points of the delay plane (input slew, load) and the constraint plane (data slew, clock slew) |
+| top.v | the top design for timed paths, with a launching flop on each D[i] and a capturing flop on each Q[i] |
+
+## Floorplan and routing
+
+The storage flops sit in one column, bit 0 nearest the clock gate. Their rows are spread with uneven gaps drawn from the seed, from a tenth of the clock length to the full clock length. Every net is routed on Metal2 as one spine from its driver with a branch to each sink. The word clock's spine runs up the column from the clock gate, so the far bit's clock wire is the longest. The D ports sit along the top of the block, so the far bits get short D wires where their clock branch is long, which widens both fault margins. Bit line lengths are drawn between 0.4 and 1 of the case's longest bit line, and each Q[i] wire makes up the rest of the way to the right edge. The clock trunk from sg13g2_buf_8 to the clock gate is half the clock length.
+
+Every straight piece is split into equal segments of at most 10 um. A segment is one resistor with half its capacitance at each end. The per-micron values come from the kit's technology LEF at the layer's minimum width: `RESISTANCE RPERSQ` over the width, and `CAPACITANCE CPERSQDIST` times the width plus twice `EDGECAPACITANCE`. Metal2 gives 0.515 ohm and 0.09302 fF per um, so a 10 um segment is 5.15 ohm and 0.93 fF. The LEF has one set of values, which every corner uses.
+
+wires.spef and wires.sp are written from the same segments by two writers that share nothing else. The SPEF writer sums each node's capacitance and writes kilohms and femtofarads. The SPICE writer writes each segment's resistor and two capacitors in ohms and farads. A reader that took the SPEF's kilohms as ohms would therefore move the models and leave ngspice where it was.
+
+## Fault margins
+
+gen-case computes the wire part of two planted faults' effects at every unseen constraint point and refuses a case that misses either limit.
+
+| Fault | Margin | Limit |
+|---|---|---|
+| downto inverted | for each pair i and W-1-i, the difference of D setup's wire part (D wire delay less word clock wire delay) | 10 ps, twice the 5 ps bound of D setup |
+| resistance read in ohms | the far bit's clock wire delay (trunk and word clock) less its D wire delay | 15 ps |
+
+The D wires are driven at the point's data slew. The clock wires are driven at the slew of their driver cell, looked up in our typical library's rise_transition table of sg13g2_buf_8 and sg13g2_lgcp_1 at the net's total capacitance. That table is extrapolated along its end interval where a net's capacitance lies beyond it (the word clock of rb32x5). Until the macro composes the cells' own share of each arc, the wire part stands for the whole effect. The least margins of `make cases` were:
+
+| Case | Least downto margin | Least resistance-unit margin |
+|---|---|---|
+| rb2x2 | 45.52 ps (bits 0 and 1) | 35.08 ps |
+| rb4x2 | 21.42 ps (bits 1 and 2) | 37.52 ps |
+| rb8x3 | 18.28 ps (bits 3 and 4) | 88.01 ps |
+| rb16x4 | 20.70 ps (bits 7 and 8) | 168.69 ps |
+| rb32x5 | 19.61 ps (bits 15 and 16) | 398.22 ps |
+
+## Moment engine
+
+An `RcTree` is built from a net's SPEF section, rooted at the driver pin, with each receiver pin's input capacitance from our own cell library added at its node. One pass from the leaves gives the downstream capacitance, and passes from the root give the transfer moments m1, m2 and m3 of every node, with m1 the negative Elmore delay. The driving-point admittance moments follow as y1 = sum C, y2 = sum C m1 and y3 = sum C m2.
+
+A tree is realisable when every node has m1 < 0 < m2 and 2 m2 >= m1^2 (a variance that is not negative), and the admittance has y2 < 0 < y3 and 0 < C2 <= y1. A net that fails has no model, and gen-case and the wire study print the count of such nets.
+
+## Metrics
+
+| Metric | Sink delay or slew |
+|---|---|
+| Elmore | -m1 |
+| D2M | ln 2 m1^2 / sqrt(m2) |
+| ramp two-moment | the time at which the output reaches half the swing, less half the ramp time |
+| two-moment slew | ln 4 sqrt(2 m2 - m1^2), added to the input slew in quadrature |
+| Elmore slew | ln 4 times the Elmore delay, added to the input slew in quadrature |
+| pi | C1 = y1 - C2 at the driver, R = -y3^2 / y2^3, C2 = y2^2 / y3 (O'Brien and Savarino) |
+
+The ramp two-moment metric is the product's. The tree's impulse response is taken as a log-normal density with the node's mean (-m1) and variance (2 m2 - m1^2). The input ramp's derivative is a uniform density over the ramp time, so the output's derivative is the two convolved, and its mean and variance are the sums of the ramp's and the tree's. We solve for its 50 percent point. For a step this is the log-normal's median m1^2 / sqrt(2 m2), which lies 2 percent above D2M. For a slow ramp it tends to the Elmore delay. On a 600 um Metal2 line with 3 fF at its end, ngspice and the metric agree within 3 percent for a step and within 0.5 percent for a 200 ps slew (`RampMetric.MatchesNgspiceOnA600MicrometreMetal2Line`). The factor ln 4 comes from the header's 20 and 80 percent slew thresholds, as ln((1 - 0.2) / (1 - 0.8)), and the result is divided by the header's slew derate.
+
+## Wire study
+
+`make wires` drives every net of every case in ngspice from wires.sp with an ideal ramp at three input slews, with each sink pin loaded by its input capacitance, and compares each sink's delay and slew with the metrics computed from wires.spef. It also simulates each net's driver cell twice in one transient, once into the net's pi and once into the full tree, and reports the pi's own loss at the driver pin. The results, with one histogram per metric, are in [wire_study.md](wire_study.md).
