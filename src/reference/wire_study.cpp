@@ -429,6 +429,15 @@ const std::vector<Column>& columns()
     return list;
 }
 
+}  // namespace
+
+double bound(double reference)
+{
+    return std::max(0.05 * std::abs(reference), 2e-12);
+}
+
+namespace {
+
 // "median / worst" of |errors| times scale
 std::string error_cell(const std::vector<double>& errors, double scale)
 {
@@ -503,6 +512,37 @@ std::string study_report(const WireStudy& study, const std::string& command, con
         }
         text += "\n";
     }
+
+    // misses of the bound of a macro arc, 5 percent or 2 ps, applied to the wire alone
+    text += "## Sinks over 5 percent or 2 ps\n\n";
+    text += "The bound of a macro arc is 5 percent or 2 ps, whichever is larger. Here it is applied to the wire's "
+            "own delay or slew, which is stricter than applying it to a whole arc. Each entry is the count of sink "
+            "and slew pairs over the bound, and the worst of them as its error over the bound, its net and sink "
+            "and the input slew.\n\n";
+    text += "| Case | Metric | Over | Worst |\n|---|---|---|---|\n";
+    for (const std::string& case_name : cases)
+        for (const Column& column : columns()) {
+            std::size_t over = 0;
+            const SinkResult* worst = nullptr;
+            double worst_ratio = 0;
+            for (const SinkResult& sink : study.sinks) {
+                if (sink.case_name != case_name)
+                    continue;
+                const double reference = column.slew ? sink.spice_slew : sink.spice_delay;
+                const double ratio = std::abs(sink.*column.model - reference) / bound(reference);
+                if (ratio > 1)
+                    ++over;
+                if (worst == nullptr || ratio > worst_ratio) {
+                    worst = &sink;
+                    worst_ratio = ratio;
+                }
+            }
+            if (worst == nullptr)
+                continue;
+            text += fmt::format("| {} | {} | {} | {:.2f} times the bound, {} at {}, {:.0f} ps |\n", case_name,
+                                column.name, over, worst_ratio, worst->net, worst->sink, worst->input_slew * 1e12);
+        }
+    text += "\n";
 
     // pi loss
     text += "## The pi model's own loss\n\n";

@@ -61,6 +61,9 @@ nlohmann::json study_json(const WireStudy& study);
 std::string study_report(const WireStudy& study, const std::string& command, const std::string& revision,
                          const std::string& picture_folder);
 
+// The bound of a macro arc's delay or slew, 5 percent or 2 ps, whichever is larger
+double bound(double reference);
+
 // Median and largest of |values|; an empty list throws Error
 struct Spread {
     double median = 0, worst = 0;

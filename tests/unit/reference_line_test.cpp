@@ -86,3 +86,18 @@ TEST(Spread, MedianAndWorstOfSizesInEitherOrder)
 
 }  // namespace
 }  // namespace cibank::reference
+
+namespace cibank::reference {
+namespace {
+
+TEST(WireBound, FivePercentOrTwoPicosecondsWhicheverIsLarger)
+{
+    // 5 percent of 40 ps is exactly 2 ps
+    EXPECT_DOUBLE_EQ(bound(40e-12), 2e-12);
+    EXPECT_DOUBLE_EQ(bound(39e-12), 2e-12);
+    EXPECT_DOUBLE_EQ(bound(41e-12), 0.05 * 41e-12);
+    EXPECT_DOUBLE_EQ(bound(-41e-12), 0.05 * 41e-12);
+}
+
+}  // namespace
+}  // namespace cibank::reference
