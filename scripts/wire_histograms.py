@@ -25,6 +25,8 @@ PI_METRICS = [
 def draw(name, title, errors, unit_label, folder):
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
     axes.hist(errors, bins=40, color="#4a6fa5", edgecolor="white")
+    # a log count keeps the few large misses of shielded sinks visible beside the many small errors
+    axes.set_yscale("log")
     axes.set_xlabel(f"error against ngspice ({unit_label})")
     axes.set_ylabel("count")
     axes.set_title(f"{title}, {len(errors)} entries")
