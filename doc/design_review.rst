@@ -6,7 +6,8 @@ the test or run that covers it. The first review of the plan had three reviewers
 one kind of failure (ordinary operation, limits and errors, budgets). Rows 12 to 16 come from a
 second reading of the plan and the specification, in which nothing was simulated. Rows 17 to 21
 come from one more reviewer, who worked cases through the plan's measured budget and its rule for
-the macro's per-bit constraints. A row whose
+the macro's per-bit constraints. Rows 22 to 28 come from a reviewer who had the plan, the
+requirements of the wire side and ``doc/wires.md``, and nothing else. A row whose
 part is not built yet says so, and its part stands in ``signoff/pending`` with the rule it must
 keep.
 
@@ -168,7 +169,9 @@ keep.
      - For each driven net the driver is simulated with the pi and with the full RC tree, and the
        difference in driver-pin delay and slew is reported as the pi loss beside the Elmore and
        D2M errors.
-     - Not built yet (``plan:study``).
+     - The wire study (``make wires``, ``doc/wire_study.md``) simulates every driven net's cell
+       twice in one transient, into the pi and into the full tree, and reports the loss at the
+       driver pin per case. The per-arc-class report of the macro comes with ``plan:study``.
    * - 17
      - CI over its 90 core-minutes on the plan's own figures, because the budget left out the
        reference bench, ``signoff`` on the macro and the fault copies. A fault copy that changes
@@ -213,8 +216,8 @@ keep.
        that reverses the ascending bus writes the same text and no read-back sees it.
      - medium
      - The cut case is rb2x2, so both bus orders keep two bits.
-     - Not built yet (``plan:gen-case``, ``plan:macro:rb4x2``). The bus-order check comes with the
-       macro.
+     - ``tests/cases/rb2x2`` is written by ``make cases`` with D[1:0] and A[0:1]. The bus-order
+       check comes with the macro (``plan:macro:rb4x2``).
    * - 21
      - Both 0.5 ps decisions sat on a 0.5 ps result grid, where a shift of 0.99 ps becomes 0.5 or
        1.0, so a case just past the limit cannot be written.
@@ -225,6 +228,72 @@ keep.
        ``tests/unit/charlib_constraint_test.cpp``. The middle check comes with the macro
        (``plan:macro:rb4x2``).
 
+   * - 22
+     - The plan's composition section names D2M as the default wire model, while its moment
+       engine makes the ramp metric the product. On rb4x2's far bit with a 431.6 ps clock slew,
+       D2M puts the clock about 8.5 ps early, over the 5 ps bound of D setup.
+     - medium
+     - The ramp two-moment metric is the product's (``doc/wires.md``). Elmore and D2M are study
+       metrics only.
+     - The macro's choice of metric and its D setup rows come with the macro
+       (``plan:macro:rb4x2``, ``plan:reference``).
+   * - 23
+     - The row 7 test could not tell the metric from one that is D2M at a step and Elmore at a
+       slow ramp, and the ramp time of a Liberty slew was not stated.
+     - medium
+     - The ramp time is the slew times the derate over the difference of the slew thresholds
+       (``doc/wires.md``), and a middle slew on a longer line separates the metrics.
+     - ``RampMetric.MiddleSlewOnA1500MicrometreLineSitsBetweenD2mAndElmore`` runs ngspice on a
+       1500 um Metal2 line at a 60 ps slew, holds the metric within 2 percent and both Elmore and
+       D2M more than 10 percent away.
+   * - 24
+     - The quadrature sink slew misses 5 percent or 2 ps at middle input slews (a 1000 um line
+       at 36 ps gives 6.8 percent).
+     - low
+     - The wire study judges every sink slew against that bound at 50, 150 and 500 ps. A fit that
+       also uses m3 is not built.
+     - ``make wires``. The misses stand in ``signoff/pending`` as ``wires:two-moment-slew``.
+   * - 25
+     - Unseen points are drawn before any refinement exists, so one could land on a later grid
+       point. The constraint plane's clock axis came from the flop's own CLK axis, while the
+       macro's D setup is related to the CLK port, which drives sg13g2_buf_8.
+     - medium
+     - The clock axis is sg13g2_buf_8's input axis. Points sit at random shares of their
+       intervals away from the ends and the midpoint.
+     - ``UnseenPoints.EachPlaceLiesWhereItsNameSays``. The check that a point stays off the
+       refined grid comes with the reference (``plan:reference``).
+   * - 26
+     - The realisability limits at their edges: the root has zero moments, a wire of zero length
+       has no pi, and a zero variance leaves the log-normal undefined.
+     - low
+     - The root is left out of the node conditions, a zero variance is a pure delay, a SPEF net
+       without a resistor is refused, and every floorplan wire has a length of 10 um or more.
+     - ``RampDelay.ZeroVarianceIsAPureDelay``, ``Spef.NetWithoutResistorOrConnectionIsRefused``
+       and the limit cases of ``tests/unit/rc_tree_test.cpp``.
+   * - 27
+     - It was not stated which cell library gen-case reads, and CI regenerates rb4x2 before the
+       library sample exists on a clean clone.
+     - low
+     - gen-case reads the committed ``lib/sg13g2_cibank_typ.lib``, and sg13g2_lgcp_1's slew is
+       looked up at the trunk's slew at its CLK pin (``doc/wires.md``).
+     - CI's ``make case-check`` on a clean clone.
+   * - 28
+     - The plan's own CI figures (build, cell sample, the macro's constraints, the reference and
+       ``signoff`` on rb4x2) add to 77 to 100 core-minutes before the macro's delay tables and the
+       fault copies.
+     - medium
+     - The macro's stages are measured when they are built, and CI's case is cut to rb2x2 if the
+       total is over 90 core-minutes.
+     - ``.ci/run`` prints the measured core-minutes of every stage. The macro's stages come with
+       the macro (``plan:macro:rb4x2``).
+
 A doubt raised without a shown case, that a fixed 7 ns transient may not settle at the slow
 corner, is met by stop times that follow from each run's slew and load (``doc/method.md``). A
 measure that finds no crossing is an error.
+
+The review of the wire side raised five more doubts without a shown case: a slew derate other
+than 1 applied twice in the sink slew, the extrapolated sg13g2_lgcp_1 table on rb32x5's word
+clock, the cells' share of the resistance-unit margin (about 2 ps on rb2x2's 35.07 ps by the
+reviewer's estimate), the variable order of the kit's constraint templates, and whether AQ and SO
+share sg13g2_ebufn_2's load axis. The kit's derate is 1, so the first cannot show here. The
+others are checked when the macro's tables are built.

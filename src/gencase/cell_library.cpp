@@ -2,12 +2,11 @@
 #include "gencase/cell_library.h"
 
 #include <algorithm>
-#include <fstream>
-#include <sstream>
 
 #include <fmt/format.h>
 
 #include "gencase/route.h"
+#include "kit/text.h"
 #include "liberty/ast.h"
 
 namespace cibank::gencase {
@@ -23,6 +22,8 @@ std::size_t interval(const std::vector<double>& axis, double x)
     return k;
 }
 
+}  // namespace
+
 std::vector<double> scaled(const std::vector<double>& values, double unit)
 {
     std::vector<double> result;
@@ -30,8 +31,6 @@ std::vector<double> scaled(const std::vector<double>& values, double unit)
         result.push_back(value * unit);
     return result;
 }
-
-}  // namespace
 
 double TransitionTable::lookup(double input_slew, double load) const
 {
@@ -50,17 +49,15 @@ double TransitionTable::lookup(double input_slew, double load) const
 CellLibrary read_cell_library(const std::filesystem::path& liberty_file)
 {
     const std::string source = liberty_file.string();
-    std::ifstream stream(liberty_file);
-    if (!stream)
+    if (!std::filesystem::exists(liberty_file))
         throw Error(fmt::format("cell library {} is missing", source));
-    std::stringstream text;
-    text << stream.rdbuf();
+    const std::string text = kit::detail::read_text(liberty_file);
 
     CellLibrary library;
-    library.header = kit::liberty_header_from_text(text.str(), source);
+    library.header = kit::liberty_header_from_text(text, source);
     const double time_unit = library.header.time_unit;
     const double capacitance_unit = library.header.capacitance_unit;
-    const liberty::Group root = liberty::parse(text.str(), source);
+    const liberty::Group root = liberty::parse(text, source);
 
     for (const liberty::Group* cell : root.find_groups("cell")) {
         for (const liberty::Group* pin : cell->find_groups("pin")) {

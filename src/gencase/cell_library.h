@@ -39,4 +39,7 @@ const TransitionTable& find_rise_transition(const CellLibrary& library, const st
                                             const std::string& output, const std::string& related);
 double pin_capacitance(const CellLibrary& library, const std::string& cell, const std::string& pin);
 
+// every value times unit, as from a Liberty file's units to SI
+std::vector<double> scaled(const std::vector<double>& values, double unit);
+
 }  // namespace cibank::gencase

@@ -17,14 +17,6 @@ namespace cibank::gencase {
 
 namespace {
 
-std::vector<double> scaled(const std::vector<double>& values, double unit)
-{
-    std::vector<double> result;
-    for (double value : values)
-        result.push_back(value * unit);
-    return result;
-}
-
 // seed axes of the unseen points from the kit's typical Liberty
 UnseenAxes kit_axes(const kit::Kit& kit)
 {
@@ -36,8 +28,9 @@ UnseenAxes kit_axes(const kit::Kit& kit)
     const kit::KitIndex setup = kit::read_kit_index(liberty, "sg13g2_dfrbpq_1", "D", "CLK", "setup_rising");
     axes.delay_slew = scaled(buffer.index_1, header.time_unit);
     axes.delay_load = scaled(read_port.index_2, header.capacitance_unit);
+    // the CLK port drives sg13g2_buf_8, so the macro's clock slew axis is the buffer's input axis
     axes.data_slew = scaled(setup.index_1, header.time_unit);
-    axes.clock_slew = scaled(setup.index_2, header.time_unit);
+    axes.clock_slew = scaled(buffer.index_1, header.time_unit);
     return axes;
 }
 

@@ -13,7 +13,7 @@ struct UnseenAxes {
     std::vector<double> delay_slew;          // the kit's sg13g2_buf_8 A to X input slews
     std::vector<double> delay_load;          // the kit's sg13g2_ebufn_2 A to Z loads
     std::vector<double> data_slew;           // the kit's sg13g2_dfrbpq_1 D setup data slews
-    std::vector<double> clock_slew;          // the kit's sg13g2_dfrbpq_1 D setup clock slews
+    std::vector<double> clock_slew;          // the kit's sg13g2_buf_8 A to X input slews, as the CLK port drives it
 };
 
 // Where a point lies: "interior" (no last interval), "last_interval_1" (last interval of the

@@ -3,7 +3,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <fstream>
 #include <map>
 #include <sstream>
 
@@ -16,6 +15,7 @@
 #include "gencase/generate.h"
 #include "gencase/wires.h"
 #include "kit/kit.h"
+#include "kit/text.h"
 #include "rc/metrics.h"
 #include "rc/spef.h"
 #include "rc/tree.h"
@@ -65,16 +65,6 @@ const DriverStimulus& driver_stimulus(const std::string& cell)
     if (found == table.end())
         throw Error(fmt::format("the wire study has no stimulus for driver cell {}", cell));
     return found->second;
-}
-
-std::string read_text(const fs::path& path)
-{
-    std::ifstream stream(path);
-    if (!stream)
-        throw Error(fmt::format("{} is missing", path.string()));
-    std::stringstream text;
-    text << stream.rdbuf();
-    return text.str();
 }
 
 // the port names of one .subckt line of wires.sp
@@ -172,7 +162,7 @@ WireStudy run_wire_study(const WireStudyOptions& options, std::ostream& log)
         const std::string case_name = block.description.name;
         const rc::SpefFile wires = rc::read_spef(case_folder / "wires.spef");
         const fs::path wires_spice = fs::absolute(case_folder / "wires.sp").lexically_normal();
-        const std::string wires_text = read_text(wires_spice);
+        const std::string wires_text = kit::detail::read_text(wires_spice);
         const std::vector<block::Net> nets = block::block_nets(block.netlist, library.output_pins);
         study.nets += nets.size();
 

@@ -2,6 +2,7 @@
 #include "gencase/wires.h"
 #include "kit/kit.h"
 #include "kit/lef.h"
+#include "charlib/characterise.h"
 #include "rc/metrics.h"
 #include "rc/tree.h"
 #include "reference/wire_study.h"
@@ -72,6 +73,52 @@ TEST(RampMetric, MatchesNgspiceOnA600MicrometreMetal2Line)
     EXPECT_GT(rc::elmore_delay(moments) - step, 0.2 * step);
     RecordProperty("ngspice_step_ps", std::to_string(step * 1e12));
     RecordProperty("ngspice_ramp_ps", std::to_string(ramp * 1e12));
+}
+
+// A 1500 um Metal2 line with 2 fF at its end and a 60 ps slew between 20 and 80 percent, which
+// the header's thresholds make a 100 ps ramp. Here Elmore and D2M both miss by more than 10
+// percent while the ramp metric must stay within 2 percent, so a metric that is D2M at a step
+// and Elmore at a slow ramp fails.
+TEST(RampMetric, MiddleSlewOnA1500MicrometreLineSitsBetweenD2mAndElmore)
+{
+    const kit::Kit kit = kit::Kit::open("ihp-sg13g2");
+    const kit::LayerRc layer = kit::find_layer(kit::read_layer_rc(kit.tech_lef()), "Metal2");
+    const gencase::NetRoute route{"line", block::PinRef{"", "IN"}, 1500,
+                                  {gencase::Branch{block::PinRef{"", "OUT"}, 1500, 0}}};
+    test::TempFolder folder;
+    const fs::path wires = folder.path() / "wires.sp";
+    std::ofstream(wires) << gencase::write_wires_spice("line", {route}, layer, {"test"});
+
+    const double ramp = charlib::ramp_time(60e-12, 0.2, 0.8, 1);
+    const spice::DeckTemplate deck =
+        spice::DeckTemplate::load(fs::path(CIBANK_SOURCE_DIR) / "decks" / "wire_tree.sp.in");
+    spice::RunRequest request;
+    request.name = "line";
+    request.deck_text = deck.render({{"net", "line"},
+                                     {"wires", wires.string()},
+                                     {"vdd", "1.2"},
+                                     {"t0", "20p"},
+                                     {"tree_nodes", "driver s0"},
+                                     {"subcircuit", gencase::wire_subcircuit("line")},
+                                     {"pin_loads", "Cload s0 0 2f"},
+                                     {"saves", ".save v(driver) v(s0)"},
+                                     {"ramps", spice_number(ramp)},
+                                     {"stops", "600p"},
+                                     {"steps", "0.1p"},
+                                     {"count", "1"},
+                                     {"tran", spice::tran_lines("step", "stop")},
+                                     {"measures", "  meas tran delay0 trig v(driver) val=0.6 rise=1 targ v(s0) val=0.6 rise=1\n"}});
+    request.measures = {"delay0"};
+    request.points = 1;
+    spice::Runner runner(kit, folder.path() / "runs", folder.path() / "cache", 1);
+    const double simulated = runner.run({request})[0].points[0].at("delay0");
+
+    const rc::SpefNet net = gencase::wires_spef("line", {route}, layer).nets.at(0);
+    const rc::NodeMoments moments = rc::RcTree::from_net(net, "IN", {{"OUT", 2e-15}}).moments("OUT");
+    EXPECT_NEAR(rc::ramp_delay(moments, ramp), simulated, 0.02 * simulated);
+    EXPECT_GT(rc::elmore_delay(moments) - simulated, 0.1 * simulated);
+    EXPECT_GT(simulated - rc::d2m_delay(moments), 0.1 * simulated);
+    RecordProperty("ngspice_ps", std::to_string(simulated * 1e12));
 }
 
 TEST(Spread, MedianAndWorstOfSizesInEitherOrder)

@@ -20,7 +20,7 @@ The macro's timing depends on the wires inside the block as much as on the cells
 | block.v | structural Verilog, one instance per cell |
 | wires.spef | the full RC tree of every net, `*R_UNIT 1 KOHM` and `*C_UNIT 1 FF`, read by the models |
 | wires.sp | the same trees as one SPICE subcircuit a net, in ohms and farads, read only by ngspice |
-| unseen.toml | the fixed unseen points of the delay plane (input slew, load) and the constraint plane (data slew, clock slew) |
+| unseen.toml | the fixed unseen points of the delay plane (input slew, load) and the constraint plane (data slew, clock slew), placed against the kit's seed axes |
 | top.v | the top design for timed paths, with a launching flop on each D[i] and a capturing flop on each Q[i] |
 
 ## Floorplan and routing
@@ -40,15 +40,17 @@ gen-case computes the wire part of two planted faults' effects at every unseen c
 | downto inverted | for each pair i and W-1-i, the difference of D setup's wire part (D wire delay less word clock wire delay) | 10 ps, twice the 5 ps bound of D setup |
 | resistance read in ohms | the far bit's clock wire delay (trunk and word clock) less its D wire delay | 15 ps |
 
-The D wires are driven at the point's data slew. The clock wires are driven at the slew of their driver cell, looked up in our typical library's rise_transition table of sg13g2_buf_8 and sg13g2_lgcp_1 at the net's total capacitance. That table is extrapolated along its end interval where a net's capacitance lies beyond it (the word clock of rb32x5). Until the macro composes the cells' own share of each arc, the wire part stands for the whole effect. The least margins of `make cases` were:
+The D wires are driven at the point's data slew. The clock wires are driven at the slew of their driver cell, looked up in the rise_transition tables of sg13g2_buf_8 and sg13g2_lgcp_1 in the committed lib/sg13g2_cibank_typ.lib at the net's total capacitance. sg13g2_buf_8 takes the point's clock slew, and sg13g2_lgcp_1 the trunk's slew at its CLK pin. That table is extrapolated along its end interval where a net's capacitance lies beyond it (the word clock of rb32x5). Until the macro composes the cells' own share of each arc, the wire part stands for the whole effect. The least margins of `make cases` were:
 
 | Case | Least downto margin | Least resistance-unit margin |
 |---|---|---|
-| rb2x2 | 45.52 ps (bits 0 and 1) | 35.08 ps |
+| rb2x2 | 45.52 ps (bits 0 and 1) | 35.07 ps |
 | rb4x2 | 21.42 ps (bits 1 and 2) | 37.52 ps |
-| rb8x3 | 18.28 ps (bits 3 and 4) | 88.01 ps |
-| rb16x4 | 20.70 ps (bits 7 and 8) | 168.69 ps |
-| rb32x5 | 19.61 ps (bits 15 and 16) | 398.22 ps |
+| rb8x3 | 18.28 ps (bits 3 and 4) | 88.00 ps |
+| rb16x4 | 20.70 ps (bits 7 and 8) | 168.66 ps |
+| rb32x5 | 19.61 ps (bits 15 and 16) | 398.18 ps |
+
+Each case has six unseen points in each plane: three interior points, one in the last interval of each axis, and one in each axis's widest interval past its midpoint. The axes are the kit's own seed axes: sg13g2_buf_8's input slews (the CLK port drives it) and sg13g2_ebufn_2's loads for the delay plane, and sg13g2_dfrbpq_1's setup data slews with sg13g2_buf_8's input slews for the constraint plane. A point is drawn at a random share of its interval, away from the ends and the midpoint, so no seed grid line or first midpoint holds it. Whether a point stays off the refined grid of the macro's tables can only be checked once those tables exist.
 
 ## Moment engine
 
@@ -67,7 +69,7 @@ A tree is realisable when every node has m1 < 0 < m2 and 2 m2 >= m1^2 (a varianc
 | Elmore slew | ln 4 times the Elmore delay, added to the input slew in quadrature |
 | pi | C1 = y1 - C2 at the driver, R = -y3^2 / y2^3, C2 = y2^2 / y3 (O'Brien and Savarino) |
 
-The ramp two-moment metric is the product's. The tree's impulse response is taken as a log-normal density with the node's mean (-m1) and variance (2 m2 - m1^2). The input ramp's derivative is a uniform density over the ramp time, so the output's derivative is the two convolved, and its mean and variance are the sums of the ramp's and the tree's. We solve for its 50 percent point. For a step this is the log-normal's median m1^2 / sqrt(2 m2), which lies 2 percent above D2M. For a slow ramp it tends to the Elmore delay. On a 600 um Metal2 line with 3 fF at its end, ngspice and the metric agree within 3 percent for a step and within 0.5 percent for a 200 ps slew (`RampMetric.MatchesNgspiceOnA600MicrometreMetal2Line`). The factor ln 4 comes from the header's 20 and 80 percent slew thresholds, as ln((1 - 0.2) / (1 - 0.8)), and the result is divided by the header's slew derate.
+The ramp two-moment metric is the product's. A Liberty slew S becomes a straight ramp of full-swing time T = S times the derate over the difference of the header's slew thresholds, so a 60 ps slew between 20 and 80 percent is a 100 ps ramp. The tree's impulse response is taken as a log-normal density with the node's mean (-m1) and variance (2 m2 - m1^2). The input ramp's derivative is a uniform density over the ramp time, so the output's derivative is the two convolved, and its mean and variance are the sums of the ramp's and the tree's. We solve for its 50 percent point. For a step this is the log-normal's median m1^2 / sqrt(2 m2), which lies 2 percent above D2M. For a slow ramp it tends to the Elmore delay. On a 600 um Metal2 line with 3 fF at its end, ngspice and the metric agree within 3 percent for a step and within 0.5 percent for a 200 ps slew (`RampMetric.MatchesNgspiceOnA600MicrometreMetal2Line`). The factor ln 4 comes from the header's 20 and 80 percent slew thresholds, as ln((1 - 0.2) / (1 - 0.8)), and the result is divided by the header's slew derate.
 
 ## Wire study
 
