@@ -459,8 +459,9 @@ std::string study_report(const WireStudy& study, const std::string& command, con
         if (slews.find(value) == std::string::npos)
             slews += (slews.empty() ? "" : ", ") + value;
     }
-    text += fmt::format("The input slews were {}. The run took {} ngspice runs ({} from the cache) and {:.1f} "
-                        "simulated core-minutes, at revision {} with `{}`.\n\n",
+    text += fmt::format("The input slews were {}. The figures come from {} ngspice runs, {} of them taken from the "
+                        "result cache of an earlier run of the same decks, and this run simulated {:.1f} "
+                        "core-minutes, at revision {} with `{}`.\n\n",
                         slews, study.simulated_runs + study.cached_runs, study.cached_runs,
                         study.simulated_seconds / 60, revision, command);
     text += fmt::format("{} nets were read and {} failed the realisability check.\n\n", study.nets,
