@@ -73,6 +73,6 @@ The ramp two-moment metric is the product's. A Liberty slew S becomes a straight
 
 ## Wire study
 
-`make wires` drives every net of every case in ngspice from wires.sp with an ideal ramp at three input slews, with each sink pin loaded by its input capacitance, and compares each sink's delay and slew with the metrics computed from wires.spef. It also simulates each net's driver cell twice in one transient, once into the net's pi and once into the full tree, and reports the pi's own loss at the driver pin. The results, with one histogram per metric, are in [wire_study.md](wire_study.md). The study's 423 decks (268 wire decks of three slews and 155 pi decks) took 9.9 core-minutes of ngspice when run without a cache at revision 536c7d6, whose decks are the ones the report's revision runs.
+`make wires` drives every net of every case in ngspice from wires.sp with an ideal ramp at three input slews, with each sink pin loaded by its input capacitance, and compares each sink's delay and slew with the metrics computed from wires.spef. It also simulates each net's driver cell twice in one transient, once into the net's pi and once into the full tree, and reports the pi's own loss at the driver pin. The results, with one histogram per metric, are in [wire_study.md](wire_study.md). The study's 423 decks (268 wire decks of three slews and 155 pi decks) took 9.9 core-minutes of ngspice in a first run without a cache. The run that wrote the report found all 423 in that run's cache, so both ran the same decks.
 
 The run at the revision that wire_study.md names shows three things. First, the ramp two-moment delay has the smallest median error and the fewest sinks over the bound of the three delay metrics on every case, although D2M has the smaller worst error on rb16x4 and rb32x5. On rb2x2 every sink is within 5 percent or 2 ps of ngspice. Second, every metric misses badly at the near-end sinks of heavily loaded, port-driven trees (OE_N and RESET_B, and the word clock of the larger cases). There the response rises quickly to part of the swing and then follows the far end's slow tail, so the 50 percent point comes far earlier than the mean that two moments describe. On rb32x5 the OE_N net is 24.6 mm of Metal2 with 2.3 pF, and read_port_0's TE_B crosses 50 percent long before the Elmore delay. Third, the pi model's own loss at the driver pin is small, under 0.6 ps in delay and 3.4 ps in slew on every net, because our driver cells' output resistance is much larger than the wires' resistance. Each metric that misses the bound of a macro arc at some sink stands in signoff/pending as a `wires:` row with its counts.
