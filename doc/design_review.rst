@@ -55,7 +55,10 @@ keep.
      - gen-case prints every swapped pair's margin and refuses a case under 10 ps
        (``FaultMargins.LimitsAndJustPast``, and the least pair in either order in
        ``FaultMargins.PairMarginIsTheLeastOverThePointsInEitherOrder``). CI's ``make
-       case-check`` prints the margins of rb4x2, whose least pair (bits 1 and 2) is 21.42 ps.
+       case-check`` prints the margins of rb4x2, whose least pair (bits 1 and 2) is 21.42 ps, and
+       ``FaultMargin.Rb4x2PairMarginHoldsToNgspice`` rebuilds that margin from ngspice runs of the
+       three nets within 1 ps. ``GenCase.RefusesACaseUnderAMarginOrWithAnUnrealisableNet`` holds
+       the refusal just past each limit.
        Until the macro exists the margin is the wire part of D setup. The mapping patch and its
        fault entry come with the macro (``plan:macro:rb4x2``, ``plan:fault:downto``).
    * - 4

@@ -40,6 +40,10 @@ struct GeneratedCase {
 // throws Error and writes nothing.
 GeneratedCase generate_case(const GenerateOptions& options, const std::string& command, std::ostream& log);
 
+// Throws Error listing every margin under its limit and the unrealisable nets, if any
+void refuse_missed_case(const std::string& case_name, unsigned seed, const FaultMargins& margins,
+                        std::size_t unrealisable_nets);
+
 // The margins' wire delays at each unseen constraint point: the D wires at the point's data
 // slew, and the clock trunk and word clock at the slews of their drivers, looked up in the cell
 // library's rise_transition tables at each net's total capacitance

@@ -19,6 +19,8 @@ struct PointDelays {
     std::vector<double> data;
     std::vector<double> clock;
     double trunk = 0;
+    double trunk_slew = 0;           // the clock drivers' output slews that drive the two clock wires
+    double word_clock_slew = 0;
 };
 
 struct PairMargin {

@@ -114,3 +114,26 @@ TEST(TransitionTable, TooSmallATableThrows)
 
 }  // namespace
 }  // namespace cibank::gencase
+
+#include "gencase/generate.h"
+
+namespace cibank::gencase {
+namespace {
+
+TEST(GenCase, RefusesACaseUnderAMarginOrWithAnUnrealisableNet)
+{
+    // bit 1 is the far bit; pair difference and resistance margin as in LimitsAndJustPast
+    const auto margins = [](double pair, double resistance) {
+        return fault_margins({PointDelays{{pair - resistance, 0}, {0, resistance}, 0}});
+    };
+    EXPECT_NO_THROW(refuse_missed_case("rb4x2", 3, margins(10 * ps + 1e-18, 15 * ps), 0));
+    test::expect_error_containing<Error>([&] { refuse_missed_case("rb4x2", 3, margins(9.99 * ps, 15 * ps), 0); },
+                                         "case rb4x2 with seed 3 is refused:\n  downto: bits 0 and 1");
+    test::expect_error_containing<Error>([&] { refuse_missed_case("rb4x2", 3, margins(40 * ps, 14.99 * ps), 0); },
+                                         "resistance unit");
+    test::expect_error_containing<Error>([&] { refuse_missed_case("rb4x2", 3, margins(40 * ps, 40 * ps), 1); },
+                                         "1 unrealisable nets");
+}
+
+}  // namespace
+}  // namespace cibank::gencase

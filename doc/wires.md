@@ -40,7 +40,7 @@ gen-case computes the wire part of two planted faults' effects at every unseen c
 | downto inverted | for each pair i and W-1-i, the difference of D setup's wire part (D wire delay less word clock wire delay) | 10 ps, twice the 5 ps bound of D setup |
 | resistance read in ohms | the far bit's clock wire delay (trunk and word clock) less its D wire delay | 15 ps |
 
-The D wires are driven at the point's data slew. The clock wires are driven at the slew of their driver cell, looked up in the rise_transition tables of sg13g2_buf_8 and sg13g2_lgcp_1 in the committed lib/sg13g2_cibank_typ.lib at the net's total capacitance. sg13g2_buf_8 takes the point's clock slew, and sg13g2_lgcp_1 the trunk's slew at its CLK pin. That table is extrapolated along its end interval where a net's capacitance lies beyond it (the word clock of rb32x5). Until the macro composes the cells' own share of each arc, the wire part stands for the whole effect. The least margins of `make cases` were:
+The D wires are driven at the point's data slew. The clock wires are driven at the slew of their driver cell, looked up in the rise_transition tables of sg13g2_buf_8 and sg13g2_lgcp_1 in the committed lib/sg13g2_cibank_typ.lib at the net's total capacitance. sg13g2_buf_8 takes the point's clock slew, and sg13g2_lgcp_1 the trunk's slew at its CLK pin. That table is extrapolated along its end interval where a net's capacitance lies beyond it (the word clock of rb32x5). Until the macro composes the cells' own share of each arc, the wire part stands for the whole effect. A second simulation holds one margin: ngspice drives rb4x2's word clock and the D wires of bits 1 and 2 at the slews gen-case used, and the margin rebuilt from the simulated delays is 21.41 ps against gen-case's 21.42 ps (`FaultMargin.Rb4x2PairMarginHoldsToNgspice`). The least margins of `make cases` were:
 
 | Case | Least downto margin | Least resistance-unit margin |
 |---|---|---|
