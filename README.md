@@ -22,6 +22,7 @@ Pass the tests (builds and runs the unit tests under ctest):
 |---|---|
 | the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`) | cell netlists, `cornerMOSlv.lib`, the ngspice `.spiceinit` and OSDI modules, the Liberty headers, the cell LEF |
 | ngspice 45 | every simulation |
+| OpenSTA (`sta`) | the read-back of the cases' SPEF in the unit tests |
 | `signoff` | the project's sign-off; `signoff run signoff/cells.toml` judges the cell library |
 | Debian packages | CMake, Ninja, g++, GoogleTest, toml++, nlohmann-json, CLI11, fmt, OpenSSL (SHA-256 of the cache key), Eigen and python3-matplotlib (the study's histograms, run by `/usr/bin/python3`), installed by `make setup` |
 
@@ -46,6 +47,7 @@ Wire resistance and capacitance use the technology LEF's single set of values at
 | decks | SPICE deck templates with `{name}` fields |
 | bench | the Liberty parse benchmark that CI prints |
 | scripts | the wire study's histograms (matplotlib) |
+| sta | OpenSTA Tcl: the read-back of a case's wires.spef, run by a unit test |
 | signoff | sign-off configuration and the pending list |
 | lib | the cell library at each corner as `make library` writes it, and the CI sample in `lib/sample/` |
 | tests/unit | GoogleTest unit tests |
