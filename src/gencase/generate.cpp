@@ -83,10 +83,10 @@ rc::RcTree net_tree(const block::Net& net, const rc::SpefFile& wires, const bloc
     return rc::RcTree::from_net(wires.net(net.name), net.driver.node(), pins);
 }
 
-std::vector<PointDelays> margin_delays(const Floorplan& floorplan, const std::vector<NetRoute>& routes,
-                                       const rc::SpefFile& wires, const CellLibrary& library,
+std::vector<PointDelays> margin_delays(const Floorplan& floorplan, const rc::SpefFile& wires, const CellLibrary& library,
                                        const std::vector<UnseenPoint>& constraint_points)
 {
+    const std::vector<NetRoute>& routes = floorplan.routes;
     const block::Netlist& netlist = floorplan.netlist;
     const kit::Thresholds& thresholds = library.header.thresholds;
     const rc::SlewThresholds slew_thresholds{thresholds.slew_lower_rise, thresholds.slew_upper_rise,
@@ -208,7 +208,7 @@ GeneratedCase generate_case(const GenerateOptions& options, const std::string& c
 
     // fault margins at the unseen constraint points; the wire part stands for the whole until the
     // macro composes the cells' own share
-    result.margins = fault_margins(margin_delays(floorplan, floorplan.routes, wires, library, result.unseen.constraint));
+    result.margins = fault_margins(margin_delays(floorplan, wires, library, result.unseen.constraint));
     for (const PairMargin& pair : result.margins.downto) {
         const UnseenPoint& point = result.unseen.constraint.at(pair.point);
         log << fmt::format("  downto margin, bits {} and {}: {:.2f} ps (limit {:.0f} ps), least at data slew {:.2f} ps "

@@ -47,8 +47,7 @@ void refuse_missed_case(const std::string& case_name, unsigned seed, const Fault
 // The margins' wire delays at each unseen constraint point: the D wires at the point's data
 // slew, and the clock trunk and word clock at the slews of their drivers, looked up in the cell
 // library's rise_transition tables at each net's total capacitance
-std::vector<PointDelays> margin_delays(const Floorplan& floorplan, const std::vector<NetRoute>& routes,
-                                       const rc::SpefFile& wires, const CellLibrary& library,
+std::vector<PointDelays> margin_delays(const Floorplan& floorplan, const rc::SpefFile& wires, const CellLibrary& library,
                                        const std::vector<UnseenPoint>& constraint_points);
 
 // The RC tree of one net from the wire SPEF, rooted at its driver, with the cell library's

@@ -47,7 +47,7 @@ TEST(FaultMargin, Rb4x2PairMarginHoldsToNgspice)
     const rc::SpefFile wires = gencase::wires_spef("rb4x2", made.floorplan.routes, layer);
     const gencase::UnseenPoint& point = made.unseen.constraint.at(pair.point);
     const gencase::PointDelays delays =
-        gencase::margin_delays(made.floorplan, made.floorplan.routes, wires, library, {point}).at(0);
+        gencase::margin_delays(made.floorplan, wires, library, {point}).at(0);
 
     // one deck a net; the sink nodes follow the subcircuit's port order in wires.sp
     const spice::DeckTemplate deck =
