@@ -49,8 +49,9 @@ struct Unit {
 };
 
 const std::vector<Unit> time_units = {{"PS", 1e-12}, {"NS", 1e-9}};
-const std::vector<Unit> capacitance_units = {{"FF", 1e-15}, {"PF", 1e-12}, {"NF", 1e-9}};
-const std::vector<Unit> resistance_units = {{"OHM", 1}, {"KOHM", 1e3}, {"MOHM", 1e6}};
+// the standard's units only; MOHM could mean milli- or megaohm, so it is refused
+const std::vector<Unit> capacitance_units = {{"FF", 1e-15}, {"PF", 1e-12}};
+const std::vector<Unit> resistance_units = {{"OHM", 1}, {"KOHM", 1e3}};
 const std::vector<Unit> inductance_units = {{"HENRY", 1}, {"MH", 1e-3}, {"UH", 1e-6}};
 
 const std::vector<std::string> header_keywords = {

@@ -49,7 +49,7 @@ struct SpefFile {
 };
 
 // Reads *D_NET sections with *CONN, *CAP and *RES. Values are scaled by the file's *R_UNIT and
-// *C_UNIT (OHM, KOHM or MOHM, and FF, PF or NF with any positive number before them), names
+// *C_UNIT (OHM or KOHM, and FF or PF, with any positive number before them), names
 // through *NAME_MAP, and the divider, delimiter and bus delimiter from the header. A missing
 // header line, an unknown unit, a coupling capacitor, a *R_NET or *D_PNET section, a net
 // without resistors or connections, a repeated net, a value that is not a finite number or any

@@ -114,16 +114,16 @@ TEST(Spef, UnitsScaleTheSameNetToTheSameOhmsAndFarads) {
                                            "*D_NET w 3.9302\n*CONN\n*I buf_0:X O\n*I flop_0:D I\n"
                                            "*CAP\n1 w:1 0.9302\n2 flop_0:D 3\n"
                                            "*RES\n1 buf_0:X w:1 5.15\n2 w:1 flop_0:D 2.575\n*END\n";
-    const std::string net_in_mohm_and_nf = header("1 NF", "1 MOHM") +
-                                           "*D_NET w 3.9302e-6\n*CONN\n*I buf_0:X O\n*I flop_0:D I\n"
-                                           "*CAP\n1 w:1 9.302e-7\n2 flop_0:D 3e-6\n"
-                                           "*RES\n1 buf_0:X w:1 0.00515\n2 w:1 flop_0:D 0.002575\n*END\n";
+    const std::string net_in_thousands = header("1000 FF", "1000 OHM") +
+                                         "*D_NET w 0.0039302\n*CONN\n*I buf_0:X O\n*I flop_0:D I\n"
+                                         "*CAP\n1 w:1 0.0009302\n2 flop_0:D 0.003\n"
+                                         "*RES\n1 buf_0:X w:1 5.15\n2 w:1 flop_0:D 2.575\n*END\n";
     const std::string net_in_milli_pf = header("0.001 PF", "1 KOHM") +
                                         "*D_NET w 3.9302\n*CONN\n*I buf_0:X O\n*I flop_0:D I\n"
                                         "*CAP\n1 w:1 0.9302\n2 flop_0:D 3\n"
                                         "*RES\n1 buf_0:X w:1 5.15\n2 w:1 flop_0:D 2.575\n*END\n";
 
-    for (const std::string& text : {net_in_ohm_and_pf, net_in_kohm_and_ff, net_in_mohm_and_nf, net_in_milli_pf}) {
+    for (const std::string& text : {net_in_ohm_and_pf, net_in_kohm_and_ff, net_in_thousands, net_in_milli_pf}) {
         const SpefNet net = parse_spef(text, "units.spef").net("w");
         expect_relative(net.total_capacitance, 3.9302e-15);
         expect_relative(net.capacitors[0].farads, 0.9302e-15);
@@ -285,6 +285,8 @@ TEST(Spef, MissingHeaderLineIsRefused) {
 TEST(Spef, UnknownUnitIsRefused) {
     expect_refused(replaced(sample(), "*R_UNIT 1 OHM", "*R_UNIT 1 GOHM"), "sample.spef:14: unknown *R_UNIT unit 'GOHM'");
     expect_refused(replaced(sample(), "*C_UNIT 1 FF", "*C_UNIT 1 AF"), "unknown *C_UNIT unit 'AF'");
+    expect_refused(replaced(sample(), "*R_UNIT 1 OHM", "*R_UNIT 1 MOHM"), "unknown *R_UNIT unit 'MOHM'");
+    expect_refused(replaced(sample(), "*C_UNIT 1 FF", "*C_UNIT 1 NF"), "unknown *C_UNIT unit 'NF'");
     expect_refused(replaced(sample(), "*C_UNIT 1 FF", "*C_UNIT 1 ff"), "unknown *C_UNIT unit 'ff'");
     expect_refused(replaced(sample(), "*T_UNIT 1 PS", "*T_UNIT 1 FS"), "unknown *T_UNIT unit 'FS'");
     expect_refused(replaced(sample(), "*C_UNIT 1 FF", "*C_UNIT 0 FF"), "*C_UNIT multiplier '0' is not a positive");
