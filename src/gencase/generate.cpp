@@ -65,22 +65,28 @@ block::Net route_net(const NetRoute& route)
     return net;
 }
 
+const block::Instance& find_instance(const block::Netlist& netlist, const std::string& name)
+{
+    for (const block::Instance& instance : netlist.instances)
+        if (instance.name == name)
+            return instance;
+    throw Error(fmt::format("module {} has no instance {}", netlist.module, name));
+}
+
+std::map<std::string, double> sink_pin_capacitance(const block::Net& net, const block::Netlist& netlist,
+                                                   const CellLibrary& library)
+{
+    std::map<std::string, double> pins;
+    for (const block::PinRef& sink : net.sinks)
+        if (!sink.instance.empty())
+            pins[sink.node()] = pin_capacitance(library, find_instance(netlist, sink.instance).cell, sink.pin);
+    return pins;
+}
+
 rc::RcTree net_tree(const block::Net& net, const rc::SpefFile& wires, const block::Netlist& netlist,
                     const CellLibrary& library)
 {
-    std::map<std::string, double> pins;
-    for (const block::PinRef& sink : net.sinks) {
-        if (sink.instance.empty())
-            continue;
-        const block::Instance* instance = nullptr;
-        for (const block::Instance& candidate : netlist.instances)
-            if (candidate.name == sink.instance)
-                instance = &candidate;
-        if (instance == nullptr)
-            throw Error(fmt::format("net {}: no instance {}", net.name, sink.instance));
-        pins[sink.node()] = pin_capacitance(library, instance->cell, sink.pin);
-    }
-    return rc::RcTree::from_net(wires.net(net.name), net.driver.node(), pins);
+    return rc::RcTree::from_net(wires.net(net.name), net.driver.node(), sink_pin_capacitance(net, netlist, library));
 }
 
 std::vector<PointDelays> margin_delays(const Floorplan& floorplan, const rc::SpefFile& wires, const CellLibrary& library,

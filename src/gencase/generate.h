@@ -2,6 +2,7 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <ostream>
 #include <string>
 #include <vector>
@@ -49,6 +50,13 @@ void refuse_missed_case(const std::string& case_name, unsigned seed, const Fault
 // library's rise_transition tables at each net's total capacitance
 std::vector<PointDelays> margin_delays(const Floorplan& floorplan, const rc::SpefFile& wires, const CellLibrary& library,
                                        const std::vector<UnseenPoint>& constraint_points);
+
+// throws Error naming the module when it has no instance of that name
+const block::Instance& find_instance(const block::Netlist& netlist, const std::string& name);
+
+// The cell library's input capacitance of each sink pin of a cell on the net, by node name
+std::map<std::string, double> sink_pin_capacitance(const block::Net& net, const block::Netlist& netlist,
+                                                   const CellLibrary& library);
 
 // The RC tree of one net from the wire SPEF, rooted at its driver, with the cell library's
 // capacitance at each sink pin of a cell; an output port adds nothing

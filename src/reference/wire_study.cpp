@@ -101,14 +101,6 @@ std::string number_list(const std::vector<double>& values)
     return text;
 }
 
-const block::Instance& find_instance(const block::Netlist& netlist, const std::string& name)
-{
-    for (const block::Instance& instance : netlist.instances)
-        if (instance.name == name)
-            return instance;
-    throw Error(fmt::format("no instance {}", name));
-}
-
 // what one request measures
 struct WireJob {
     std::string case_name, net;
@@ -167,7 +159,8 @@ WireStudy run_wire_study(const WireStudyOptions& options, std::ostream& log)
         study.nets += nets.size();
 
         for (const block::Net& net : nets) {
-            const rc::RcTree tree = gencase::net_tree(net, wires, block.netlist, library);
+            const std::map<std::string, double> pins = gencase::sink_pin_capacitance(net, block.netlist, library);
+            const rc::RcTree tree = rc::RcTree::from_net(wires.net(net.name), net.driver.node(), pins);
             const rc::Realisability check = rc::check_realisable(tree);
             if (!check.realisable) {
                 study.unrealisable.push_back(fmt::format("{}/{}: {}", case_name, net.name, check.reason));
@@ -187,11 +180,10 @@ WireStudy run_wire_study(const WireStudyOptions& options, std::ostream& log)
                 const std::string name = gencase::spice_name(sink.node());
                 deck_node[name] = fmt::format("s{}", k);
                 full_node[name] = fmt::format("f{}", k);
-                if (!sink.instance.empty()) {
-                    const double pin = gencase::pin_capacitance(
-                        library, find_instance(block.netlist, sink.instance).cell, sink.pin);
-                    pin_loads += fmt::format("Cpin{} s{} 0 {}\n", k, k, spice_number(pin));
-                    full_loads += fmt::format("Cpin{} f{} 0 {}\n", k, k, spice_number(pin));
+                const auto pin = pins.find(sink.node());
+                if (pin != pins.end()) {
+                    pin_loads += fmt::format("Cpin{} s{} 0 {}\n", k, k, spice_number(pin->second));
+                    full_loads += fmt::format("Cpin{} f{} 0 {}\n", k, k, spice_number(pin->second));
                 }
                 measures += fmt::format(
                     "  meas tran delay{0} trig v(driver) val={1} rise=1 targ v(s{0}) val={2} rise=1\n"
@@ -254,7 +246,7 @@ WireStudy run_wire_study(const WireStudyOptions& options, std::ostream& log)
             // pi deck, for a net driven by a cell
             if (net.driver.instance.empty())
                 continue;
-            const std::string& cell = find_instance(block.netlist, net.driver.instance).cell;
+            const std::string& cell = gencase::find_instance(block.netlist, net.driver.instance).cell;
             const DriverStimulus& stimulus = driver_stimulus(cell);
             const std::vector<std::string> cell_pins = charlib::read_subckt_pins(kit.cell_spice(), cell);
             auto nodes_for = [&](const std::string& copy) {
