@@ -17,6 +17,7 @@
 #include "gencase/generate.h"
 #include "kit/kit.h"
 #include "reference/wire_study.h"
+#include "macro/build.h"
 #include "liberty/ast.h"
 #include "spice/runner.h"
 
@@ -285,6 +286,18 @@ int main(int argc, char** argv)
     wires_command->add_option("--pictures", picture_folder, "folder of the histograms, relative to the report");
     wires_command->add_option("--revision", revision, "revision of the sources, named in the report");
 
+    macro::MacroOptions macro_options;
+    CLI::App* macro_command = app.add_subcommand("macro", "compose one block at one corner into its macro Liberty");
+    macro_command->add_option("--kit", macro_options.kit_name, "kit name")->required();
+    macro_command->add_option("--corner", macro_options.corner, "corner name, as in the corner table");
+    macro_command->add_option("--case", macro_options.case_folder, "case folder")->required();
+    macro_command->add_option("--cell-library", macro_options.cell_library, "our cell library of the corner")->required();
+    macro_command->add_option("--out", macro_options.out, "folder of the macro's files");
+    macro_command->add_option("--runs", macro_options.runs, "folder of the ngspice runs");
+    macro_command->add_option("--cache", macro_options.cache, "folder of the result cache");
+    macro_command->add_option("--decks", macro_options.decks, "folder of the deck templates");
+    macro_command->add_option("--jobs", macro_options.jobs, "ngspice runs at once (default: CIBANK_JOBS or the cores)");
+
     CLI11_PARSE(app, argc, argv);
 
     // the command as the files name it; the output folder is left out, so a copy written
@@ -315,6 +328,10 @@ int main(int argc, char** argv)
             fs::create_directories(study_report.parent_path());
             std::ofstream(study_report) << reference::study_report(result, shown, revision, picture_folder);
             std::cout << fmt::format("wrote {} and {}\n", study_json.string(), study_report.string());
+            return 0;
+        }
+        if (macro_command->parsed()) {
+            macro::build_macro(macro_options, command, std::cout);
             return 0;
         }
         if (case_command->parsed()) {

@@ -1,0 +1,127 @@
+#include "macro/build.h"
+
+#include <chrono>
+#include <fstream>
+
+#include <fmt/format.h>
+#include <toml++/toml.hpp>
+
+#include "kit/kit.h"
+#include "spice/runner.h"
+
+namespace cibank::macro {
+
+using charlib::Error;
+
+MacroAxes read_macro_axes(const fs::path& unseen_file)
+{
+    toml::table table;
+    try {
+        table = toml::parse_file(unseen_file.string());
+    } catch (const toml::parse_error& error) {
+        throw Error(fmt::format("{}: {}", unseen_file.string(), error.description()));
+    }
+    auto axis = [&](const char* key, double unit) {
+        const toml::array* values = table["axes"][key].as_array();
+        if (!values || values->size() < 2)
+            throw Error(fmt::format("{}: [axes] {} is missing or shorter than two points", unseen_file.string(), key));
+        std::vector<double> result;
+        for (const auto& value : *values) {
+            const auto number = value.value<double>();
+            if (!number || !(*number > 0))
+                throw Error(fmt::format("{}: [axes] {} holds a value that is not a positive number", unseen_file.string(), key));
+            result.push_back(*number * unit);
+        }
+        if (!std::is_sorted(result.begin(), result.end()))
+            throw Error(fmt::format("{}: [axes] {} is not ascending", unseen_file.string(), key));
+        return result;
+    };
+    MacroAxes axes;
+    axes.slews = axis("delay_slew_ps", 1e-12);
+    const std::vector<double> loads = axis("delay_load_ff", 1e-15);
+    axes.loads.push_back(loads[0]);
+    for (int k = 1; k < 4; ++k)
+        axes.loads.push_back(loads[0] + k * (loads[1] - loads[0]) / 4);
+    axes.loads.insert(axes.loads.end(), loads.begin() + 1, loads.end());
+    return axes;
+}
+
+namespace {
+
+nlohmann::json table_json(const charlib::Table2D& table)
+{
+    return {{"index_1", table.index_1}, {"index_2", table.index_2}, {"values", table.values}};
+}
+
+nlohmann::json pin_json(const Pin& pin)
+{
+    nlohmann::json entry = {{"name", pin.name}, {"direction", pin.direction}, {"capacitance_rise", pin.capacitance_rise},
+                            {"capacitance_fall", pin.capacitance_fall}, {"function", pin.function},
+                            {"three_state", pin.three_state}, {"timings", nlohmann::json::array()}};
+    for (const Timing& timing : pin.timings) {
+        nlohmann::json t = {{"related_pin", timing.related_pin}, {"timing_type", timing.timing_type},
+                            {"timing_sense", timing.timing_sense}};
+        for (const auto& [name, table] : timing.tables)
+            t["tables"][name] = table_json(table);
+        for (const auto& [name, pulse] : timing.pulses)
+            t["pulses"][name] = {{"index_1", pulse.index_1}, {"values", pulse.values}};
+        entry["timings"].push_back(t);
+    }
+    return entry;
+}
+
+}  // namespace
+
+nlohmann::json composition_json(const Composition& composition)
+{
+    nlohmann::json json;
+    const Cell& cell = composition.cell;
+    json["cell"] = cell.name;
+    json["area"] = cell.area;
+    json["unrealisable_nets"] = composition.unrealisable_nets;
+    json["left_out"] = composition.left_out;
+    for (const Pin& pin : cell.pins)
+        json["pins"].push_back(pin_json(pin));
+    for (const Bus& bus : cell.buses)
+        for (const Pin& pin : bus.bits)
+            json["pins"].push_back(pin_json(pin));
+    for (const StageResult& stage : composition.stages) {
+        nlohmann::json entry = {{"name", stage.name}, {"points", stage.simulated_points},
+                                {"worst_midpoint_ratio", stage.worst_midpoint_error},
+                                {"worst_midpoint", stage.worst_midpoint}, {"miss", stage.miss}};
+        for (const auto& [name, table] : stage.tables)
+            entry["tables"][name] = table_json(table);
+        json["stages"].push_back(entry);
+    }
+    return json;
+}
+
+Composition build_macro(const MacroOptions& options, const std::string& command, std::ostream& log)
+{
+    const auto start = std::chrono::steady_clock::now();
+    const kit::Kit kit = kit::Kit::open(options.kit_name);
+    const charlib::CornerSetup setup = charlib::corner_setup(kit, kit::find_corner(options.corner));
+    spice::Runner runner(kit, options.runs, options.cache, options.jobs);
+    StageRunner stages(kit, setup, runner, options.decks);
+
+    ComposeOptions compose;
+    compose.case_folder = options.case_folder;
+    compose.cell_library = options.cell_library;
+    compose.axes = read_macro_axes(options.case_folder / "unseen.toml");
+    Composition composition = compose_macro(compose, kit, stages, setup, log);
+
+    fs::create_directories(options.out);
+    const std::string stem = fmt::format("{}_{}", composition.cell.name, options.corner);
+    std::ofstream(options.out / (stem + ".json")) << composition_json(composition).dump(1) << "\n";
+
+    const double elapsed = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    log << fmt::format("{}: {} arcs left out\n", command, composition.left_out.size());
+    for (const std::string& line : composition.left_out)
+        log << "  left out " << line << "\n";
+    log << fmt::format("stage runs: {} simulated ({} points), {} from the cache, {:.1f} s simulated, {:.1f} s wall on {} jobs\n",
+                       runner.simulated_runs(), runner.simulated_points(), runner.cached_runs(),
+                       runner.simulated_seconds(), elapsed, runner.jobs());
+    return composition;
+}
+
+}  // namespace cibank::macro

@@ -1,0 +1,36 @@
+// cibank macro: one block at one corner, composed and written
+#pragma once
+
+#include <filesystem>
+#include <ostream>
+#include <string>
+
+#include <nlohmann/json.hpp>
+
+#include "macro/compose.h"
+
+namespace cibank::macro {
+
+struct MacroOptions {
+    std::string kit_name;
+    std::string corner = "typ";
+    fs::path case_folder;
+    fs::path cell_library;
+    fs::path out = "build/typ";
+    fs::path runs = "build/runs";
+    fs::path cache = "build/cache";
+    fs::path decks = "decks";
+    std::size_t jobs = 0;
+};
+
+// The macro's axes: the port slews of the case's seed axes, and its load axis with the first
+// interval split in four, where the cell library's refinement of sg13g2_ebufn_2 split it
+MacroAxes read_macro_axes(const fs::path& unseen_file);
+
+// Composes the block and writes the build's files; returns the composition
+Composition build_macro(const MacroOptions& options, const std::string& command, std::ostream& log);
+
+// Every composed table and stage of a build, for the report and the tests
+nlohmann::json composition_json(const Composition& composition);
+
+}  // namespace cibank::macro

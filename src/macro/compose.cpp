@@ -1,0 +1,666 @@
+#include "macro/compose.h"
+
+#include <algorithm>
+#include <cmath>
+#include <functional>
+
+#include <fmt/format.h>
+
+#include "charlib/cells.h"
+#include "gencase/generate.h"
+#include "kit/lef.h"
+#include "liberty/ast.h"
+
+namespace cibank::macro {
+
+using charlib::Error;
+using charlib::Table2D;
+
+const NetModel& BlockModel::net(const std::string& name) const
+{
+    auto found = nets.find(name);
+    if (found == nets.end())
+        throw Error(fmt::format("block {} has no net {}", block.description.name, name));
+    return found->second;
+}
+
+const NetModel& BlockModel::net_of(const std::string& node) const
+{
+    for (const auto& [name, model] : nets) {
+        if (model.net.driver.node() == node)
+            return model;
+        for (const auto& sink : model.net.sinks)
+            if (sink.node() == node)
+                return model;
+    }
+    throw Error(fmt::format("block {} has no net on {}", block.description.name, node));
+}
+
+BlockModel read_block_model(const fs::path& case_folder, const gencase::CellLibrary& library,
+                            const kit::Thresholds& thresholds)
+{
+    BlockModel model;
+    model.block = block::read_block(case_folder);
+    model.thresholds = thresholds;
+    model.slew_thresholds = {thresholds.slew_lower_rise, thresholds.slew_upper_rise, thresholds.slew_derate};
+    const rc::SpefFile wires = rc::read_spef(case_folder / "wires.spef");
+    for (const block::Net& net : block::block_nets(model.block.netlist, library.output_pins)) {
+        NetModel entry{net, gencase::net_tree(net, wires, model.block.netlist, library), false, "", {}};
+        const rc::Realisability check = rc::check_realisable(entry.tree);
+        entry.realisable = check.realisable;
+        entry.reason = check.reason;
+        if (entry.realisable)
+            entry.pi = rc::pi_model(entry.tree.admittance());
+        else
+            model.unrealisable.push_back(fmt::format("{}: {}", net.name, check.reason));
+        model.nets.emplace(net.name, std::move(entry));
+    }
+    return model;
+}
+
+WireDelay wire_delay(const BlockModel& model, const std::string& net, const std::string& sink_node, double slew)
+{
+    const NetModel& entry = model.net(net);
+    if (!entry.realisable)
+        throw Error(fmt::format("net {} has no wire model: {}", net, entry.reason));
+    const rc::NodeMoments moments = entry.tree.moments(sink_node);
+    const kit::Thresholds& t = model.thresholds;
+    const double ramp = charlib::ramp_time(slew, t.slew_lower_rise, t.slew_upper_rise, t.slew_derate);
+    return {rc::ramp_delay(moments, ramp), rc::sink_slew(slew, rc::wire_slew(moments, model.slew_thresholds))};
+}
+
+namespace {
+
+const charlib::ArcSpec& find_arc(const std::string& cell, charlib::ArcKind kind, const std::string& related,
+                                 const std::string& output)
+{
+    for (const auto& arc : charlib::find_cell_spec(cell).arcs)
+        if (arc.kind == kind && arc.related_pin == related && arc.output == output)
+            return arc;
+    throw Error(fmt::format("{} has no {} arc from {} to {}", cell, charlib::kind_name(kind), related, output));
+}
+
+// Liberty capacitance of a pin, from our own library of the corner
+double liberty_pin_capacitance(const liberty::Group& library, const std::string& cell, const std::string& pin,
+                               double unit)
+{
+    const liberty::Group* group = library.find_group("cell", cell);
+    if (!group)
+        throw Error(fmt::format("the cell library has no {}", cell));
+    const liberty::Group* p = group->find_group("pin", pin);
+    if (!p)
+        throw Error(fmt::format("the cell library's {} has no pin {}", cell, pin));
+    return p->number("capacitance") * unit;
+}
+
+// the min_pulse_width table of a pin from our own library: rise_constraint is the high pulse
+charlib::Table1D liberty_pulse(const liberty::Group& library, const std::string& cell, const std::string& pin,
+                               const std::string& table, double time_unit)
+{
+    const liberty::Group* group = library.find_group("cell", cell);
+    const liberty::Group* p = group ? group->find_group("pin", pin) : nullptr;
+    if (!p)
+        throw Error(fmt::format("the cell library has no pin {} of {}", pin, cell));
+    for (const liberty::Group* timing : p->find_groups("timing")) {
+        const liberty::Attribute* type = timing->find_attribute("timing_type");
+        if (!type || type->values.empty() || type->values.front().text != "min_pulse_width")
+            continue;
+        for (const liberty::Group* found : timing->find_groups(table)) {
+            charlib::Table1D result;
+            result.index_1 = gencase::scaled(liberty::number_list(found->find_attribute("index_1")->values.at(0).text), time_unit);
+            result.values = gencase::scaled(liberty::number_list(found->find_attribute("values")->values.at(0).text), time_unit);
+            return result;
+        }
+    }
+    throw Error(fmt::format("the cell library has no {} pulse width of {}/{}", table, cell, pin));
+}
+
+// a table over the macro's axes, filled point by point
+Table2D macro_table(const MacroAxes& axes, const std::vector<double>& index_2,
+                    const std::function<double(double, double)>& value)
+{
+    Table2D table;
+    table.index_1 = axes.slews;
+    table.index_2 = index_2;
+    for (double slew : axes.slews)
+        for (double load : index_2)
+            table.values.push_back(value(slew, load));
+    return table;
+}
+
+struct Stages {
+    std::vector<StageRequest> requests;
+    std::map<std::string, StageResult> results;
+
+    const StageResult& at(const std::string& name) const
+    {
+        auto found = results.find(name);
+        if (found == results.end())
+            throw Error(fmt::format("stage {} was not run", name));
+        return found->second;
+    }
+    void run(StageRunner& runner, std::vector<StageResult>& all)
+    {
+        if (requests.empty())
+            return;
+        for (StageResult& result : runner.run(requests)) {
+            all.push_back(result);
+            results[result.name] = std::move(result);
+        }
+        requests.clear();
+    }
+};
+
+double look(const StageResult& stage, const std::string& table, double slew, double load)
+{
+    auto found = stage.tables.find(table);
+    if (found == stage.tables.end())
+        throw Error(fmt::format("stage {} has no {}", stage.name, table));
+    return stage_value(found->second, slew, load);
+}
+
+}  // namespace
+
+Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, StageRunner& runner,
+                          const charlib::CornerSetup& setup, std::ostream& log)
+{
+    using charlib::ArcKind;
+    const gencase::CellLibrary library = gencase::read_cell_library(options.cell_library);
+    const liberty::Group cell_liberty = liberty::parse_file(options.cell_library.string());
+    const BlockModel model = read_block_model(options.case_folder, library, setup.header.thresholds);
+    const block::BlockDescription& description = model.block.description;
+    const MacroAxes& axes = options.axes;
+    const std::string& name = description.name;
+    if (axes.slews.size() < 2 || axes.loads.size() < 2)
+        throw Error("the macro's axes need two points each");
+
+    Composition result;
+    result.unrealisable_nets = model.unrealisable.size();
+    log << fmt::format("{}: {} nets, {} unrealisable\n", name, model.nets.size(), model.unrealisable.size());
+    for (const std::string& line : model.unrealisable)
+        log << "  unrealisable " << line << "\n";
+
+    auto role = [&](const std::string& key) {
+        auto found = description.cells.find(key);
+        if (found == description.cells.end())
+            throw Error(fmt::format("{}: block.toml names no cell for {}", name, key));
+        return found->second;
+    };
+    const std::string buffer = role("clock_driver"), gate = role("clock_gate"), flop = role("storage"),
+                      port_cell = role("read_port"), latch = role("address_latch"), scan = role("scan_bit");
+    const block::Port* d_port = nullptr;
+    const block::Port* a_port = nullptr;
+    for (const block::Port& port : description.ports) {
+        if (port.name == "D")
+            d_port = &port;
+        if (port.name == "A")
+            a_port = &port;
+    }
+    if (!d_port || !a_port)
+        throw Error(fmt::format("{}: block.toml has no D or A bus", name));
+    const int width = d_port->width(), address_width = a_port->width();
+
+    // which nets have models; an arc through a net without one is left out
+    auto usable = [&](const std::vector<std::string>& nets, const std::string& arc) {
+        for (const std::string& net : nets) {
+            const NetModel& entry = model.net(net);
+            if (!entry.realisable) {
+                result.left_out.push_back(fmt::format("{}: net {} is unrealisable ({})", arc, net, entry.reason));
+                return false;
+            }
+        }
+        return true;
+    };
+    auto wire = [&](const std::string& net, const std::string& sink, double slew) {
+        return wire_delay(model, net, sink, slew);
+    };
+    auto bit = [](const std::string& bus, int k) { return fmt::format("{}[{}]", bus, k); };
+    auto instance = [](const std::string& prefix, int k) { return fmt::format("{}_{}", prefix, k); };
+
+    Stages stages;
+    auto request = [&](const std::string& stage, const std::string& cell, const charlib::ArcSpec& arc, StageLoad load,
+                       std::vector<double> slews, std::vector<double> loads) {
+        stages.requests.push_back({fmt::format("{}.{}", name, stage), cell, arc, std::move(load), std::move(slews),
+                                   std::move(loads)});
+    };
+    auto pi_stage = [&](const std::string& net) { return pi_load(model.net(net).pi); };
+    auto far_load = [&](const std::string& net) { return std::vector<double>{model.net(net).pi.c2}; };
+    auto tree_stage = [&](const std::string& net, const std::string& port) { return tree_load(model.net(net).tree, port); };
+    auto stage_name = [&](const std::string& stage) { return fmt::format("{}.{}", name, stage); };
+
+    // port slews at each sink that a port drives
+    auto port_slews = [&](const std::string& net, const std::string& sink) {
+        std::vector<double> slews;
+        for (double slew : axes.slews)
+            slews.push_back(wire(net, sink, slew).slew);
+        return slews;
+    };
+
+    const bool clock_ok = usable({"CLK", "clock_trunk", "word_clock"}, "clock path");
+    const bool reset_ok = usable({"RESET_B"}, "RESET_B arcs");
+    const bool enable_ok = usable({"OE_N"}, "OE_N arcs");
+
+    // stages fed by ports alone
+    if (clock_ok)
+        request("clock_driver", buffer, find_arc(buffer, ArcKind::combinational, "A", "X"), pi_stage("clock_trunk"),
+                port_slews("CLK", "clock_driver:A"), far_load("clock_trunk"));
+    for (int k = 0; k < width; ++k) {
+        const std::string storage = instance("storage", k), read_port = instance("read_port", k);
+        const std::string bit_line = fmt::format("bit_line_{}", k), q = bit("Q", k);
+        if (reset_ok && usable({bit_line}, storage + " clear"))
+            request(storage + ".clear", flop, find_arc(flop, ArcKind::clear, "RESET_B", "Q"), pi_stage(bit_line),
+                    port_slews("RESET_B", storage + ":RESET_B"), far_load(bit_line));
+        if (enable_ok && usable({q}, read_port + " enable")) {
+            const std::vector<double> slews = port_slews("OE_N", read_port + ":TE_B");
+            request(read_port + ".enable", port_cell, find_arc(port_cell, ArcKind::three_state_enable, "TE_B", "Z"),
+                    tree_stage(q, q), slews, axes.loads);
+            request(read_port + ".disable", port_cell, find_arc(port_cell, ArcKind::three_state_disable, "TE_B", "Z"),
+                    tree_stage(q, q), slews, axes.loads);
+        }
+    }
+    for (int k = 0; k < address_width; ++k) {
+        const std::string latch_name = instance("address_latch", k), aq = bit("AQ", k), a = bit("A", k);
+        if (usable({a, aq}, latch_name + " D"))
+            request(latch_name + ".data", latch, find_arc(latch, ArcKind::combinational, "D", "Q"), tree_stage(aq, aq),
+                    port_slews(a, latch_name + ":D"), axes.loads);
+        if (usable({"ALE", aq}, latch_name + " GATE"))
+            request(latch_name + ".gate", latch, find_arc(latch, ArcKind::rising_edge, "GATE", "Q"), tree_stage(aq, aq),
+                    port_slews("ALE", latch_name + ":GATE"), axes.loads);
+    }
+    const bool scan_ok = usable({"SO"}, "scan_bit arcs");
+    if (scan_ok && reset_ok)
+        request("scan_bit.clear", scan, find_arc(scan, ArcKind::clear, "RESET_B", "Q"), tree_stage("SO", "SO"),
+                port_slews("RESET_B", "scan_bit:RESET_B"), axes.loads);
+    stages.run(runner, result.stages);
+
+    // the clock path, rising, as each port slew sees it
+    struct ClockPoint {
+        double arrival_gate = 0, slew_gate = 0;        // at clock_gate:CLK
+        double arrival_scan = 0, slew_scan = 0;        // at scan_bit:CLK
+        std::vector<double> arrival_flop, slew_flop;   // at storage_k:CLK
+        // the falling edge, for the pulse widths
+        double fall_gate = 0, fall_slew_gate = 0, fall_scan = 0, fall_slew_scan = 0;
+        std::vector<double> fall_flop, fall_slew_flop;
+    };
+    std::map<double, ClockPoint> clock;
+    if (clock_ok) {
+        const StageResult& driver = stages.at(stage_name("clock_driver"));
+        const double trunk_load = model.net("clock_trunk").pi.c2;
+        std::vector<double> gate_slews, scan_slews;
+        for (double slew : axes.slews) {
+            const WireDelay in = wire("CLK", "clock_driver:A", slew);
+            const double delay = look(driver, "cell_rise", in.slew, trunk_load);
+            const double out = look(driver, "rise_transition", in.slew, trunk_load);
+            const WireDelay to_gate = wire("clock_trunk", "clock_gate:CLK", out);
+            const WireDelay to_scan = wire("clock_trunk", "scan_bit:CLK", out);
+            ClockPoint& point = clock[slew];
+            point.arrival_gate = in.delay + delay + to_gate.delay;
+            point.slew_gate = to_gate.slew;
+            point.arrival_scan = in.delay + delay + to_scan.delay;
+            point.slew_scan = to_scan.slew;
+            gate_slews.push_back(to_gate.slew);
+            scan_slews.push_back(to_scan.slew);
+
+            const double fall_delay = look(driver, "cell_fall", in.slew, trunk_load);
+            const double fall_out = look(driver, "fall_transition", in.slew, trunk_load);
+            const WireDelay fall_gate = wire("clock_trunk", "clock_gate:CLK", fall_out);
+            const WireDelay fall_scan = wire("clock_trunk", "scan_bit:CLK", fall_out);
+            point.fall_gate = in.delay + fall_delay + fall_gate.delay;
+            point.fall_slew_gate = fall_gate.slew;
+            point.fall_scan = in.delay + fall_delay + fall_scan.delay;
+            point.fall_slew_scan = fall_scan.slew;
+            gate_slews.push_back(fall_gate.slew);
+        }
+        request("clock_gate", gate, find_arc(gate, ArcKind::combinational, "CLK", "GCLK"), pi_stage("word_clock"),
+                gate_slews, far_load("word_clock"));
+        if (scan_ok)
+            request("scan_bit.clock", scan, find_arc(scan, ArcKind::rising_edge, "CLK", "Q"), tree_stage("SO", "SO"),
+                    scan_slews, axes.loads);
+        stages.run(runner, result.stages);
+
+        const StageResult& gate_stage = stages.at(stage_name("clock_gate"));
+        const double word_load = model.net("word_clock").pi.c2;
+        for (auto& [slew, point] : clock) {
+            const double delay = look(gate_stage, "cell_rise", point.slew_gate, word_load);
+            const double out = look(gate_stage, "rise_transition", point.slew_gate, word_load);
+            const double fall_delay = look(gate_stage, "cell_fall", point.fall_slew_gate, word_load);
+            const double fall_out = look(gate_stage, "fall_transition", point.fall_slew_gate, word_load);
+            for (int k = 0; k < width; ++k) {
+                const WireDelay to_flop = wire("word_clock", instance("storage", k) + ":CLK", out);
+                point.arrival_flop.push_back(point.arrival_gate + delay + to_flop.delay);
+                point.slew_flop.push_back(to_flop.slew);
+                const WireDelay fall_flop = wire("word_clock", instance("storage", k) + ":CLK", fall_out);
+                point.fall_flop.push_back(point.fall_gate + fall_delay + fall_flop.delay);
+                point.fall_slew_flop.push_back(fall_flop.slew);
+            }
+        }
+        for (int k = 0; k < width; ++k) {
+            const std::string bit_line = fmt::format("bit_line_{}", k);
+            if (!usable({bit_line}, instance("storage", k) + " clock to Q"))
+                continue;
+            std::vector<double> slews;
+            for (const auto& [slew, point] : clock)
+                slews.push_back(point.slew_flop[k]);
+            request(instance("storage", k) + ".clock", flop, find_arc(flop, ArcKind::rising_edge, "CLK", "Q"),
+                    pi_stage(bit_line), slews, far_load(bit_line));
+        }
+        stages.run(runner, result.stages);
+    }
+
+    // the read port's data stage takes every slew that reaches its A pin
+    std::map<int, std::vector<double>> read_slews;
+    for (int k = 0; k < width; ++k) {
+        const std::string storage = instance("storage", k), bit_line = fmt::format("bit_line_{}", k);
+        const std::string sink = instance("read_port", k) + ":A";
+        const double bit_load = model.net(bit_line).realisable ? model.net(bit_line).pi.c2 : 0;
+        auto clock_stage = stages.results.find(stage_name(storage + ".clock"));
+        if (clock_stage != stages.results.end())
+            for (const auto& [slew, point] : clock)
+                for (const char* table : {"rise_transition", "fall_transition"})
+                    read_slews[k].push_back(
+                        wire(bit_line, sink, look(clock_stage->second, table, point.slew_flop[k], bit_load)).slew);
+        auto clear_stage = stages.results.find(stage_name(storage + ".clear"));
+        if (clear_stage != stages.results.end())
+            for (double slew : axes.slews) {
+                const double at_flop = wire("RESET_B", storage + ":RESET_B", slew).slew;
+                read_slews[k].push_back(
+                    wire(bit_line, sink, look(clear_stage->second, "fall_transition", at_flop, bit_load)).slew);
+            }
+        const std::string q = bit("Q", k);
+        if (!read_slews[k].empty() && usable({q}, instance("read_port", k) + " data"))
+            request(instance("read_port", k) + ".data", port_cell, find_arc(port_cell, ArcKind::combinational, "A", "Z"),
+                    tree_stage(q, q), read_slews[k], axes.loads);
+    }
+    stages.run(runner, result.stages);
+
+    // the cell and its pins
+    Cell& cell = result.cell;
+    cell.name = name;
+    const double cap_unit = setup.header.capacitance_unit;
+    for (const block::Instance& inst : model.block.netlist.instances)
+        cell.area += kit::read_lef_area(kit.cell_lef(), inst.cell);
+
+    auto input_capacitance = [&](Pin& pin, const std::string& net) {
+        const double total = model.net(net).tree.total_capacitance();
+        pin.capacitance_rise = total;
+        pin.capacitance_fall = total;
+    };
+
+    std::map<std::string, Pin> scalar;
+    for (const block::Port& port : description.ports) {
+        if (port.bus)
+            continue;
+        Pin pin;
+        pin.name = port.name;
+        pin.direction = port.direction == block::Direction::input ? "input" : "output";
+        if (pin.direction == "input")
+            input_capacitance(pin, port.name);
+        scalar[port.name] = pin;
+    }
+    scalar.at("CLK").clock = true;
+    scalar.at("ALE").clock = true;
+
+    std::map<std::string, Bus> buses;
+    for (const block::Port& port : description.ports) {
+        if (!port.bus)
+            continue;
+        Bus bus;
+        bus.name = port.name;
+        bus.direction = port.direction == block::Direction::input ? "input" : "output";
+        bus.bit_from = port.bit_from;
+        bus.bit_to = port.bit_to;
+        bus.downto = port.downto;
+        bus.bits.resize(port.width());
+        for (int k = 0; k < port.width(); ++k) {
+            Pin& pin = bus.bits[k];
+            pin.name = bit(port.name, k);
+            pin.direction = bus.direction;
+            if (bus.direction == "input")
+                input_capacitance(pin, pin.name);
+        }
+        buses[port.name] = bus;
+    }
+
+    // Q[k]: clock to Q, clear, enable and disable
+    const double z_capacitance = liberty_pin_capacitance(cell_liberty, port_cell, "Z", cap_unit);
+    for (int k = 0; k < width; ++k) {
+        Pin& pin = buses.at("Q").bits[k];
+        const std::string storage = instance("storage", k), read_port = instance("read_port", k);
+        const std::string bit_line = fmt::format("bit_line_{}", k), q = bit("Q", k);
+        pin.function = fmt::format("IQ[{}]", k);
+        pin.three_state = "OE_N";
+        pin.capacitance_rise = pin.capacitance_fall = model.net(q).tree.total_capacitance() + z_capacitance;
+        auto data_stage = stages.results.find(stage_name(read_port + ".data"));
+        const double bit_load = model.net(bit_line).realisable ? model.net(bit_line).pi.c2 : 0;
+        const std::string port_sink = read_port + ":A";
+
+        auto clock_stage = stages.results.find(stage_name(storage + ".clock"));
+        if (clock_stage != stages.results.end() && data_stage != stages.results.end()) {
+            Timing timing;
+            timing.related_pin = "CLK";
+            timing.timing_type = "rising_edge";
+            timing.timing_sense = "non_unate";
+            for (const bool rise : {true, false}) {
+                const std::string delay_table = rise ? "cell_rise" : "cell_fall";
+                const std::string slew_table = rise ? "rise_transition" : "fall_transition";
+                auto through = [&](double slew, double load, bool delay) {
+                    const ClockPoint& point = clock.at(slew);
+                    const double flop_delay = look(clock_stage->second, delay_table, point.slew_flop[k], bit_load);
+                    const double flop_slew = look(clock_stage->second, slew_table, point.slew_flop[k], bit_load);
+                    const WireDelay line = wire(bit_line, port_sink, flop_slew);
+                    if (!delay)
+                        return look(data_stage->second, slew_table, line.slew, load);
+                    return point.arrival_flop[k] + flop_delay + line.delay +
+                           look(data_stage->second, delay_table, line.slew, load);
+                };
+                timing.tables[delay_table] = macro_table(axes, axes.loads, [&](double s, double l) { return through(s, l, true); });
+                timing.tables[slew_table] = macro_table(axes, axes.loads, [&](double s, double l) { return through(s, l, false); });
+            }
+            pin.timings.push_back(timing);
+        } else {
+            result.left_out.push_back(fmt::format("{}/CLK-{}/rising_edge: a stage is missing", name, q));
+        }
+
+        auto clear_stage = stages.results.find(stage_name(storage + ".clear"));
+        if (clear_stage != stages.results.end() && data_stage != stages.results.end()) {
+            Timing timing;
+            timing.related_pin = "RESET_B";
+            timing.timing_type = "clear";
+            timing.timing_sense = "positive_unate";
+            auto through = [&](double slew, double load, bool delay) {
+                const WireDelay in = wire("RESET_B", storage + ":RESET_B", slew);
+                const double flop_delay = look(clear_stage->second, "cell_fall", in.slew, bit_load);
+                const double flop_slew = look(clear_stage->second, "fall_transition", in.slew, bit_load);
+                const WireDelay line = wire(bit_line, port_sink, flop_slew);
+                if (!delay)
+                    return look(data_stage->second, "fall_transition", line.slew, load);
+                return in.delay + flop_delay + line.delay + look(data_stage->second, "cell_fall", line.slew, load);
+            };
+            timing.tables["cell_fall"] = macro_table(axes, axes.loads, [&](double s, double l) { return through(s, l, true); });
+            timing.tables["fall_transition"] = macro_table(axes, axes.loads, [&](double s, double l) { return through(s, l, false); });
+            pin.timings.push_back(timing);
+        } else {
+            result.left_out.push_back(fmt::format("{}/RESET_B-{}/clear: a stage is missing", name, q));
+        }
+
+        for (const std::string kind : {"enable", "disable"}) {
+            auto stage = stages.results.find(stage_name(read_port + "." + kind));
+            if (stage == stages.results.end()) {
+                result.left_out.push_back(fmt::format("{}/OE_N-{}/three_state_{}: a stage is missing", name, q, kind));
+                continue;
+            }
+            Timing timing;
+            timing.related_pin = "OE_N";
+            timing.timing_type = "three_state_" + kind;
+            timing.timing_sense = kind == "enable" ? "negative_unate" : "positive_unate";
+            for (const auto& [table, values] : stage->second.tables) {
+                const bool delay = table == "cell_rise" || table == "cell_fall";
+                timing.tables[table] = macro_table(axes, axes.loads, [&, table = table](double s, double l) {
+                    const WireDelay in = wire("OE_N", read_port + ":TE_B", s);
+                    return (delay ? in.delay : 0.0) + look(stage->second, table, in.slew, l);
+                });
+            }
+            pin.timings.push_back(timing);
+        }
+    }
+
+    // AQ[k]: data and gate arcs of the address latches
+    for (int k = 0; k < address_width; ++k) {
+        Pin& pin = buses.at("AQ").bits[k];
+        const std::string latch_name = instance("address_latch", k);
+        pin.function = fmt::format("IAQ[{}]", k);
+        struct Arc {
+            std::string stage, related, net, sink, type;
+        };
+        for (const Arc& arc : {Arc{"data", bit("A", k), bit("A", k), latch_name + ":D", "combinational"},
+                               Arc{"gate", "ALE", "ALE", latch_name + ":GATE", "rising_edge"}}) {
+            auto stage = stages.results.find(stage_name(latch_name + "." + arc.stage));
+            if (stage == stages.results.end()) {
+                result.left_out.push_back(fmt::format("{}/{}-AQ[{}]/{}: a stage is missing", name, arc.related, k, arc.type));
+                continue;
+            }
+            Timing timing;
+            timing.related_pin = arc.related;
+            timing.timing_type = arc.type;
+            timing.timing_sense = arc.type == "combinational" ? "positive_unate" : "non_unate";
+            for (const auto& [table, values] : stage->second.tables) {
+                const bool delay = table == "cell_rise" || table == "cell_fall";
+                timing.tables[table] = macro_table(axes, axes.loads, [&, table = table](double s, double l) {
+                    const WireDelay in = wire(arc.net, arc.sink, s);
+                    return (delay ? in.delay : 0.0) + look(stage->second, table, in.slew, l);
+                });
+            }
+            pin.timings.push_back(timing);
+        }
+    }
+
+    // SO: the scan bit on the trunk
+    {
+        Pin& pin = scalar.at("SO");
+        pin.function = "IS";
+        auto clock_stage = stages.results.find(stage_name("scan_bit.clock"));
+        if (clock_stage != stages.results.end()) {
+            Timing timing;
+            timing.related_pin = "CLK";
+            timing.timing_type = "rising_edge";
+            timing.timing_sense = "non_unate";
+            for (const auto& [table, values] : clock_stage->second.tables) {
+                const bool delay = table == "cell_rise" || table == "cell_fall";
+                timing.tables[table] = macro_table(axes, axes.loads, [&, table = table](double s, double l) {
+                    const ClockPoint& point = clock.at(s);
+                    return (delay ? point.arrival_scan : 0.0) + look(clock_stage->second, table, point.slew_scan, l);
+                });
+            }
+            pin.timings.push_back(timing);
+        } else {
+            result.left_out.push_back(fmt::format("{}/CLK-SO/rising_edge: a stage is missing", name));
+        }
+        auto clear_stage = stages.results.find(stage_name("scan_bit.clear"));
+        if (clear_stage != stages.results.end()) {
+            Timing timing;
+            timing.related_pin = "RESET_B";
+            timing.timing_type = "clear";
+            timing.timing_sense = "positive_unate";
+            for (const auto& [table, values] : clear_stage->second.tables) {
+                const bool delay = table == "cell_rise" || table == "cell_fall";
+                timing.tables[table] = macro_table(axes, axes.loads, [&, table = table](double s, double l) {
+                    const WireDelay in = wire("RESET_B", "scan_bit:RESET_B", s);
+                    return (delay ? in.delay : 0.0) + look(clear_stage->second, table, in.slew, l);
+                });
+            }
+            pin.timings.push_back(timing);
+        } else {
+            result.left_out.push_back(fmt::format("{}/RESET_B-SO/clear: a stage is missing", name));
+        }
+    }
+
+    // minimum pulse widths: the widest any receiver needs at its own slew, less what the path
+    // widens the pulse by (a path whose trailing edge is slower widens it)
+    {
+        const double time_unit = setup.header.time_unit;
+        auto pulse_table = [&](const std::function<double(double)>& width_at) {
+            charlib::Table1D table;
+            table.index_1 = axes.slews;
+            for (double slew : axes.slews)
+                table.values.push_back(width_at(slew));
+            return table;
+        };
+        struct Receiver {
+            std::string cell, pin;
+        };
+        if (clock_ok) {
+            Timing timing;
+            timing.related_pin = "CLK";
+            timing.timing_type = "min_pulse_width";
+            for (const bool high : {true, false}) {
+                const std::string table = high ? "rise_constraint" : "fall_constraint";
+                const charlib::Table1D gate_pulse = liberty_pulse(cell_liberty, gate, "CLK", table, time_unit);
+                const charlib::Table1D scan_pulse = liberty_pulse(cell_liberty, scan, "CLK", table, time_unit);
+                const charlib::Table1D flop_pulse = liberty_pulse(cell_liberty, flop, "CLK", table, time_unit);
+                timing.pulses[table] = pulse_table([&](double slew) {
+                    const ClockPoint& p = clock.at(slew);
+                    // leading minus trailing arrival, which the port pulse must cover
+                    auto need = [&](const charlib::Table1D& pulse, double rise, double fall, double rise_slew,
+                                    double fall_slew) {
+                        const double shrink = high ? rise - fall : fall - rise;
+                        return pulse.interpolate(std::max(rise_slew, fall_slew)) + shrink;
+                    };
+                    double widest = need(gate_pulse, p.arrival_gate, p.fall_gate, p.slew_gate, p.fall_slew_gate);
+                    widest = std::max(widest, need(scan_pulse, p.arrival_scan, p.fall_scan, p.slew_scan, p.fall_slew_scan));
+                    for (int k = 0; k < width; ++k)
+                        widest = std::max(widest, need(flop_pulse, p.arrival_flop[k], p.fall_flop[k], p.slew_flop[k],
+                                                       p.fall_slew_flop[k]));
+                    return widest;
+                });
+            }
+            scalar.at("CLK").timings.push_back(timing);
+        }
+        if (usable({"ALE"}, "ALE pulse width")) {
+            Timing timing;
+            timing.related_pin = "ALE";
+            timing.timing_type = "min_pulse_width";
+            const charlib::Table1D pulse = liberty_pulse(cell_liberty, latch, "GATE", "rise_constraint", time_unit);
+            timing.pulses["rise_constraint"] = pulse_table([&](double slew) {
+                double widest = 0;
+                for (int k = 0; k < address_width; ++k)
+                    widest = std::max(widest, pulse.interpolate(wire("ALE", instance("address_latch", k) + ":GATE", slew).slew));
+                return widest;
+            });
+            scalar.at("ALE").timings.push_back(timing);
+        }
+        if (reset_ok) {
+            Timing timing;
+            timing.related_pin = "RESET_B";
+            timing.timing_type = "min_pulse_width";
+            const charlib::Table1D flop_pulse = liberty_pulse(cell_liberty, flop, "RESET_B", "fall_constraint", time_unit);
+            const charlib::Table1D scan_pulse = liberty_pulse(cell_liberty, scan, "RESET_B", "fall_constraint", time_unit);
+            timing.pulses["fall_constraint"] = pulse_table([&](double slew) {
+                double widest = scan_pulse.interpolate(wire("RESET_B", "scan_bit:RESET_B", slew).slew);
+                for (int k = 0; k < width; ++k)
+                    widest = std::max(widest, flop_pulse.interpolate(
+                                                  wire("RESET_B", instance("storage", k) + ":RESET_B", slew).slew));
+                return widest;
+            });
+            scalar.at("RESET_B").timings.push_back(timing);
+        }
+    }
+
+    // storage functions
+    cell.ff_banks.push_back({"IQ", "IQN", width, "CLK", "(D & WE) | (IQ & !WE)", "!RESET_B"});
+    cell.ffs.push_back({"IS", "ISN", "CLK", "(SE & SI) | (!SE & WE)", "!RESET_B"});
+    cell.latch_banks.push_back({"IAQ", "IAQN", address_width, "ALE", "A"});
+
+    for (const block::Port& port : description.ports) {
+        if (port.bus)
+            cell.buses.push_back(buses.at(port.name));
+        else
+            cell.pins.push_back(scalar.at(port.name));
+    }
+    for (const StageResult& stage : result.stages)
+        log << fmt::format("stage {}: {} slews, {} points, worst midpoint {:.2f} of target ({}){}\n", stage.name,
+                           stage.tables.begin()->second.index_1.size(), stage.simulated_points,
+                           stage.worst_midpoint_error, stage.worst_midpoint, stage.miss ? ", a miss" : "");
+    return result;
+}
+
+}  // namespace cibank::macro

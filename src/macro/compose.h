@@ -1,0 +1,81 @@
+// Per-bit composition of the macro from stage runs and wire models
+//
+// Every macro arc is a chain of stages. Each stage is a kit cell driving the pi of its net, run
+// over a sweep of input slew, and the ramp two-moment metric adds the wire from the driver pin
+// to each sink. The last stage of an output arc drives the output wire's tree with the external
+// load at the port, swept in slew and load. The chain is evaluated at each point of the macro's
+// own axes, so each bit gets its own tables.
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <ostream>
+#include <string>
+#include <vector>
+
+#include "block/block.h"
+#include "charlib/characterise.h"
+#include "gencase/cell_library.h"
+#include "macro/model.h"
+#include "macro/stage.h"
+#include "rc/metrics.h"
+#include "rc/spef.h"
+#include "rc/tree.h"
+
+namespace cibank::macro {
+
+// The block's nets with their trees, pi models and sink moments, from the case's wire SPEF
+struct NetModel {
+    block::Net net;
+    rc::RcTree tree;
+    bool realisable = false;
+    std::string reason;                    // why not, for an unrealisable net
+    rc::PiModel pi;                        // realisable nets only
+};
+
+struct BlockModel {
+    block::Block block;
+    std::map<std::string, NetModel> nets;  // by net name
+    std::vector<std::string> unrealisable; // "net: reason"
+    rc::SlewThresholds slew_thresholds;
+    kit::Thresholds thresholds;
+
+    const NetModel& net(const std::string& name) const;
+    // the net whose driver or sink is this pin ("storage_0:CLK", "D[0]")
+    const NetModel& net_of(const std::string& node) const;
+};
+
+BlockModel read_block_model(const fs::path& case_folder, const gencase::CellLibrary& library,
+                            const kit::Thresholds& thresholds);
+
+// Wire delay and sink slew of one sink of a net for an input slew, by the ramp two-moment metric
+struct WireDelay {
+    double delay = 0;                      // s
+    double slew = 0;                       // s
+};
+WireDelay wire_delay(const BlockModel& model, const std::string& net, const std::string& sink_node, double slew);
+
+// The macro's own axes: port slew, and the external load of the outputs
+struct MacroAxes {
+    std::vector<double> slews;             // s
+    std::vector<double> loads;             // F
+};
+
+// Every composed figure of one build, with what was left out and why
+struct Composition {
+    Cell cell;
+    std::vector<std::string> left_out;     // arcs left out of the Liberty, each with its reason
+    std::vector<StageResult> stages;
+    std::size_t unrealisable_nets = 0;
+};
+
+struct ComposeOptions {
+    fs::path case_folder;
+    fs::path cell_library;                 // our own Liberty of the corner
+    MacroAxes axes;
+};
+
+Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, StageRunner& stages,
+                          const charlib::CornerSetup& setup, std::ostream& log);
+
+}  // namespace cibank::macro

@@ -1,0 +1,387 @@
+#include "macro/stage.h"
+
+#include <algorithm>
+#include <cmath>
+#include <regex>
+#include <set>
+#include <sstream>
+
+#include <fmt/format.h>
+
+#include "spice/deck.h"
+
+namespace cibank::macro {
+
+using charlib::Error;
+using charlib::Point;
+using charlib::Sample;
+using charlib::Table2D;
+using spice::spice_number;
+
+StageLoad pi_load(const rc::PiModel& pi)
+{
+    if (!(pi.c1 >= 0) || !(pi.resistance > 0) || !(pi.c2 > 0))
+        throw Error(fmt::format("pi of C1 {} F, R {} ohm, C2 {} F is no load", pi.c1, pi.resistance, pi.c2));
+    StageLoad load;
+    load.pi = pi;
+    return load;
+}
+
+StageLoad tree_load(const rc::RcTree& tree, const std::string& port_node)
+{
+    const std::size_t port = tree.index(port_node);
+    if (port == 0)
+        throw Error(fmt::format("net {}: the port {} is the driver", tree.net_name(), port_node));
+    auto name = [&](std::size_t k) {
+        if (k == 0)
+            return std::string("root");
+        if (k == port)
+            return std::string("port");
+        return fmt::format("t{}", k);
+    };
+
+    StageLoad load;
+    load.tree = true;
+    for (std::size_t k = 0; k < tree.size(); ++k) {
+        if (k > 0)
+            load.elements.push_back({'R', name(tree.parent(k)), name(k), tree.resistance(k)});
+        if (tree.capacitance(k) > 0)
+            load.elements.push_back({'C', name(k), "0", tree.capacitance(k)});
+    }
+    return load;
+}
+
+std::string attach_load(const std::string& deck_text, const StageLoad& load)
+{
+    static const std::regex load_line(R"(^(C\S*) (\S+) 0 'cload'$)");
+    std::vector<std::string> lines;
+    {
+        std::istringstream stream(deck_text);
+        for (std::string line; std::getline(stream, line);)
+            lines.push_back(line);
+    }
+
+    std::set<std::string> nodes;
+    std::vector<std::string> out;
+    for (const std::string& line : lines) {
+        std::smatch match;
+        if (!std::regex_match(line, match, load_line)) {
+            out.push_back(line);
+            continue;
+        }
+        const std::string element = match[1], node = match[2];
+        nodes.insert(node);
+        if (!load.tree) {
+            out.push_back(fmt::format("{} {} 0 {}", element, node, spice_number(load.pi.c1)));
+            out.push_back(fmt::format("R{}_pi {} {}_far {}", element, node, node, spice_number(load.pi.resistance)));
+            out.push_back(fmt::format("{}_far {}_far 0 'cload'", element, node));
+            continue;
+        }
+        auto node_name = [&](const std::string& name) {
+            if (name == "0")
+                return name;
+            if (name == "port")
+                return node;
+            return fmt::format("{}_{}", node, name);
+        };
+        for (std::size_t k = 0; k < load.elements.size(); ++k) {
+            const Element& e = load.elements[k];
+            out.push_back(fmt::format("{}{}_w{} {} {} {}", e.kind, element, k, node_name(e.from), node_name(e.to),
+                                      spice_number(e.value)));
+        }
+        out.push_back(line);
+    }
+    if (nodes.empty())
+        throw Error("the deck has no load capacitor to replace");
+
+    // a tree's cell pins move to the root node
+    if (load.tree) {
+        for (std::string& line : out) {
+            if (line.empty() || (line[0] != 'X' && line[0] != 'x'))
+                continue;
+            std::istringstream stream(line);
+            std::string token, rewritten;
+            while (stream >> token) {
+                if (nodes.count(token))
+                    token += "_root";
+                rewritten += (rewritten.empty() ? "" : " ") + token;
+            }
+            line = rewritten;
+        }
+    }
+
+    std::string text;
+    for (const std::string& line : out)
+        text += line + "\n";
+    return text;
+}
+
+std::vector<double> merged_axis(std::vector<double> values, double merge)
+{
+    for (double value : values)
+        if (!(value > 0) || !std::isfinite(value))
+            throw Error(fmt::format("slew {} s is not positive", value));
+    std::sort(values.begin(), values.end());
+    std::vector<double> axis;
+    for (double value : values)
+        if (axis.empty() || value - axis.back() >= merge)
+            axis.push_back(value);
+    return axis;
+}
+
+double stage_value(const Table2D& table, double slew, double load)
+{
+    if (table.index_2.size() != 1)
+        return table.interpolate(slew, load);
+    if (std::abs(load - table.index_2.front()) > 1e-6 * table.index_2.front())
+        throw Error(fmt::format("load {} F is not the stage's one load {} F", load, table.index_2.front()));
+    const auto& x = table.index_1;
+    if (!(slew >= x.front() && slew <= x.back()))
+        throw Error(fmt::format("slew {} s is outside the stage's axis [{}, {}]", slew, x.front(), x.back()));
+    std::size_t i = 0;
+    while (i + 2 < x.size() && slew > x[i + 1])
+        ++i;
+    if (x.size() == 1)
+        return table.values.front();
+    const double t = (slew - x[i]) / (x[i + 1] - x[i]);
+    return (1 - t) * table.values[i] + t * table.values[i + 1];
+}
+
+StageRunner::StageRunner(const kit::Kit& kit, charlib::CornerSetup setup, spice::Runner& runner, fs::path decks_folder,
+                         charlib::Method method, StageMethod stage_method)
+    : kit_(kit), setup_(std::move(setup)), runner_(runner), decks_folder_(std::move(decks_folder)), method_(method),
+      stage_method_(stage_method)
+{
+}
+
+namespace {
+
+// points of one stage in one round, with the settle times and steps they run with
+struct Job {
+    std::size_t stage = 0;
+    std::vector<Point> points;
+    std::vector<double> gaps, steps;
+    std::string tag;
+};
+
+}  // namespace
+
+std::vector<StageResult> StageRunner::run(const std::vector<StageRequest>& requests)
+{
+    const std::size_t n = requests.size();
+    std::vector<std::vector<std::string>> pins(n);
+    std::vector<std::vector<double>> slews(n), loads(n);
+    std::set<std::string> names;
+    for (std::size_t s = 0; s < n; ++s) {
+        const StageRequest& r = requests[s];
+        if (!names.insert(r.name).second)
+            throw Error(fmt::format("stage {} is requested twice", r.name));
+        pins[s] = charlib::read_subckt_pins(kit_.cell_spice(), r.cell);
+        slews[s] = merged_axis(r.slews, stage_method_.merge);
+        if (slews[s].empty())
+            throw Error(fmt::format("stage {}: its slew axis is empty", r.name));
+        // a regenerated clock gives one slew; the axis then brackets it
+        if (slews[s].size() == 1) {
+            const double slew = slews[s].front();
+            slews[s] = {slew * (1 - stage_method_.bracket), slew, slew * (1 + stage_method_.bracket)};
+        }
+        loads[s] = r.loads;
+        if (loads[s].empty() || !std::is_sorted(loads[s].begin(), loads[s].end()))
+            throw Error(fmt::format("stage {}: its loads are empty or not ascending", r.name));
+        if (!r.load.tree && loads[s].size() != 1)
+            throw Error(fmt::format("stage {}: a pi stage has one load, its far capacitance", r.name));
+        for (double load : loads[s])
+            if (!(load > 0))
+                throw Error(fmt::format("stage {}: load {} F is not positive", r.name, load));
+    }
+
+    // one batch of jobs, in as many decks as the method allows
+    auto simulate = [&](const std::vector<Job>& jobs) {
+        std::vector<spice::RunRequest> runs;
+        std::vector<std::pair<std::size_t, std::size_t>> owner;   // job, first point
+        for (std::size_t j = 0; j < jobs.size(); ++j) {
+            const Job& job = jobs[j];
+            const StageRequest& r = requests[job.stage];
+            const std::size_t chunk = charlib::deck_size(job.points.size(), method_);
+            for (std::size_t first = 0; first < job.points.size(); first += chunk) {
+                const std::size_t last = std::min(job.points.size(), first + chunk);
+                const std::vector<Point> part(job.points.begin() + first, job.points.begin() + last);
+                const std::vector<double> gaps(job.gaps.begin() + first, job.gaps.begin() + last);
+                const std::vector<double> steps(job.steps.begin() + first, job.steps.begin() + last);
+                spice::RunRequest run;
+                run.name = fmt::format("{}.{}.{}.{}", setup_.corner.name, r.name, job.tag, runs.size());
+                run.deck_text = attach_load(charlib::render_arc_deck(decks_folder_, setup_, method_, r.cell, pins[job.stage],
+                                                                     r.arc, part, gaps, steps),
+                                            r.load);
+                run.measures = charlib::arc_measures(r.arc);
+                run.points = part.size();
+                runs.push_back(std::move(run));
+                owner.push_back({j, first});
+            }
+        }
+        const std::vector<spice::RunResult> results = runner_.run(runs);
+        std::vector<std::vector<Sample>> samples(jobs.size());
+        for (std::size_t j = 0; j < jobs.size(); ++j)
+            samples[j].resize(jobs[j].points.size());
+        for (std::size_t k = 0; k < results.size(); ++k) {
+            const auto [j, first] = owner[k];
+            const StageRequest& r = requests[jobs[j].stage];
+            for (std::size_t p = 0; p < results[k].points.size(); ++p)
+                samples[j].at(first + p) = charlib::arc_sample(r.arc, results[k].points[p], setup_.header.thresholds);
+        }
+        return samples;
+    };
+
+    // calibration at the corners of each seed grid; a pi stage brackets its one load with twice it
+    std::vector<charlib::Calibration> calibrations(n);
+    {
+        std::vector<Job> jobs;
+        for (std::size_t s = 0; s < n; ++s) {
+            const double low = loads[s].front();
+            const double high = loads[s].size() > 1 ? loads[s].back() : 2 * low;
+            Job job{s, {{slews[s].front(), low}, {slews[s].front(), high}, {slews[s].back(), low}, {slews[s].back(), high}},
+                    std::vector<double>(4, method_.calibration_gap), std::vector<double>(4, method_.calibration_step),
+                    "calibration"};
+            jobs.push_back(job);
+        }
+        const auto measured = simulate(jobs);
+        for (std::size_t s = 0; s < n; ++s) {
+            const charlib::ArcKind kind = requests[s].arc.kind;
+            charlib::Calibration& c = calibrations[s];
+            c.slew_low = slews[s].front();
+            c.slew_high = slews[s].back();
+            c.load_low = jobs[s].points[0].second;
+            c.load_high = jobs[s].points[1].second;
+            if (kind == charlib::ArcKind::three_state_disable)
+                c.pull_resistance = method_.pull_resistance;
+            c.edge_low = charlib::sample_edge(kind, measured[s][0], method_.pull_resistance, c.load_low);
+            c.edge_high = charlib::sample_edge(kind, measured[s][1], method_.pull_resistance, c.load_high);
+            c.fast_delay_low = charlib::sample_delay(kind, measured[s][0]);
+            c.fast_delay_high = charlib::sample_delay(kind, measured[s][1]);
+            c.delay_low = charlib::sample_delay(kind, measured[s][2]);
+            c.delay_high = charlib::sample_delay(kind, measured[s][3]);
+        }
+    }
+
+    std::vector<double> wire_capacitance(n, 0.0);
+    for (std::size_t s = 0; s < n; ++s)
+        for (const Element& e : requests[s].load.elements)
+            if (e.kind == 'C')
+                wire_capacitance[s] += e.value;
+
+    // known samples of each stage, by (slew, load). An axis slew runs at every load and a slew
+    // midpoint at the end loads alone, where the check reads it; a midpoint that joins the axis
+    // then runs at the inner loads.
+    std::vector<std::map<Point, Sample>> known(n);
+    std::vector<std::vector<double>> pending(n), fill(n);
+    for (std::size_t s = 0; s < n; ++s) {
+        fill[s] = slews[s];
+        for (std::size_t i = 0; i + 1 < slews[s].size(); ++i)
+            pending[s].push_back((slews[s][i] + slews[s][i + 1]) / 2);
+    }
+
+    std::vector<StageResult> results(n);
+    for (std::size_t round = 0;; ++round) {
+        std::vector<Job> jobs;
+        for (std::size_t s = 0; s < n; ++s) {
+            Job job;
+            job.stage = s;
+            job.tag = fmt::format("round{}", round);
+            auto add = [&](double slew, double load) {
+                if (known[s].count({slew, load}))
+                    return;
+                job.points.push_back({slew, load});
+                // a disabled output's pull also charges the wire's own capacitance
+                job.gaps.push_back(calibrations[s].settle(slew, load, method_.settle_factor) +
+                                   method_.settle_factor * calibrations[s].pull_resistance * wire_capacitance[s]);
+                job.steps.push_back(calibrations[s].step(load, method_));
+            };
+            for (double slew : fill[s])
+                for (double load : loads[s])
+                    add(slew, load);
+            for (double slew : pending[s]) {
+                add(slew, loads[s].front());
+                add(slew, loads[s].back());
+            }
+            fill[s].clear();
+            if (!job.points.empty())
+                jobs.push_back(job);
+        }
+        if (jobs.empty())
+            break;
+        const auto measured = simulate(jobs);
+        for (std::size_t j = 0; j < jobs.size(); ++j) {
+            const std::size_t s = jobs[j].stage;
+            for (std::size_t p = 0; p < jobs[j].points.size(); ++p)
+                known[s][jobs[j].points[p]] = measured[j][p];
+            results[s].simulated_points += jobs[j].points.size();
+        }
+
+        // split every interval whose midpoint is over target at an end load
+        for (std::size_t s = 0; s < n; ++s) {
+            if (pending[s].empty())
+                continue;
+            pending[s].clear();
+            std::vector<double>& axis = slews[s];
+            std::vector<double> next = axis;
+            StageResult& result = results[s];
+            result.worst_midpoint_error = 0;
+            result.miss = false;
+            for (std::size_t i = 0; i + 1 < axis.size(); ++i) {
+                const double middle = (axis[i] + axis[i + 1]) / 2;
+                double worst = 0;
+                std::string where;
+                for (double load : {loads[s].front(), loads[s].back()}) {
+                    const Sample& a = known[s].at({axis[i], load});
+                    const Sample& b = known[s].at({axis[i + 1], load});
+                    const Sample& m = known[s].at({middle, load});
+                    for (const auto& [table, value] : m) {
+                        // share of the target, transitions by their own
+                        const bool transition = table.find("transition") != std::string::npos;
+                        const double allowed = transition ? std::max(stage_method_.transition_target,
+                                                                     stage_method_.transition_share * std::abs(value))
+                                                          : stage_method_.target;
+                        const double error = std::abs(value - (a.at(table) + b.at(table)) / 2) / allowed;
+                        if (error > worst) {
+                            worst = error;
+                            where = fmt::format("{} at {:.2f} ps and {:.3f} fF", table, middle * 1e12, load * 1e15);
+                        }
+                    }
+                }
+                if (worst > result.worst_midpoint_error) {
+                    result.worst_midpoint_error = worst;
+                    result.worst_midpoint = where;
+                }
+                if (worst <= 1)
+                    continue;
+                if (next.size() >= stage_method_.axis_cap) {
+                    result.miss = true;
+                    continue;
+                }
+                next.push_back(middle);
+                fill[s].push_back(middle);
+                pending[s].push_back((axis[i] + middle) / 2);
+                pending[s].push_back((middle + axis[i + 1]) / 2);
+            }
+            std::sort(next.begin(), next.end());
+            axis = next;
+        }
+    }
+
+    for (std::size_t s = 0; s < n; ++s) {
+        StageResult& result = results[s];
+        result.name = requests[s].name;
+        for (const auto& [table, value] : known[s].at({slews[s].front(), loads[s].front()})) {
+            Table2D t;
+            t.index_1 = slews[s];
+            t.index_2 = loads[s];
+            for (double slew : slews[s])
+                for (double load : loads[s])
+                    t.values.push_back(known[s].at({slew, load}).at(table));
+            result.tables[table] = t;
+        }
+    }
+    return results;
+}
+
+}  // namespace cibank::macro

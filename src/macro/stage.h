@@ -1,0 +1,105 @@
+// Stage runs of the macro: one kit cell driving the reduced model of the net it drives
+//
+// A stage is one cell arc simulated with the cell library's deck templates, its load capacitor
+// replaced by what the cell drives in the block. Inside the block that is the pi model of the
+// net, measured at the driver pin. At a macro output it is the output wire's RC tree with the
+// external load at the port end, measured at the port. Every stage of a batch runs in the same
+// rounds, so that the cores stay busy while each stage's slew axis is refined.
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "charlib/characterise.h"
+#include "rc/metrics.h"
+#include "rc/tree.h"
+#include "spice/runner.h"
+
+namespace cibank::macro {
+
+namespace fs = std::filesystem;
+
+// One resistor or capacitor of a load network. Node "root" is the driver pin, "port" the port
+// end of a tree, and any other name an inner node of it; a capacitor's second node is "0".
+struct Element {
+    char kind = 'R';
+    std::string from, to;
+    double value = 0;                      // ohm or F
+};
+
+// What a stage's cell drives. A pi puts its near capacitance at the pin and the point's load
+// behind its resistance, so a pi stage's only load value is the pi's far capacitance.
+struct StageLoad {
+    bool tree = false;
+    rc::PiModel pi;
+    std::vector<Element> elements;         // tree only
+};
+
+// The network of a tree from its driver to one port node, with every inner node's capacitance
+StageLoad tree_load(const rc::RcTree& tree, const std::string& port_node);
+StageLoad pi_load(const rc::PiModel& pi);
+
+// Replaces every load capacitor of a cell library deck (a line "C... NODE 0 'cload'") by the
+// network. For a tree the cell pins of NODE move to NODE_root and NODE becomes the port end,
+// where the deck's measures and the load capacitor stay. Throws when the deck has no load line.
+std::string attach_load(const std::string& deck_text, const StageLoad& load);
+
+struct StageRequest {
+    std::string name;                      // unique in a batch, part of the run names
+    std::string cell;
+    charlib::ArcSpec arc;
+    StageLoad load;
+    std::vector<double> slews;             // s, the seed of the input slew axis
+    std::vector<double> loads;             // F; a pi stage has one, the pi's far capacitance
+};
+
+struct StageResult {
+    std::string name;
+    std::map<std::string, charlib::Table2D> tables;    // (input slew, load), SI units
+    double worst_midpoint_error = 0;       // largest error over its target, over every slew midpoint
+    std::string worst_midpoint;            // table and place
+    bool miss = false;                     // an interval over target at the axis cap
+    std::size_t simulated_points = 0;
+};
+
+struct StageMethod {
+    // interpolation along the slew axis. A transition feeds the next stage's slew, which moves its
+    // delay by a fraction of the change, so it has a target of its own.
+    double target = 0.2e-12;               // s, delays
+    double transition_target = 0.5e-12;    // s
+    double transition_share = 0.0025;      // of the transition, where that is larger
+    std::size_t axis_cap = 24;
+    double merge = 0.5e-12;                // s, seed slews closer than this are one point
+    double bracket = 0.02;                 // a seed of one slew gains points this share either side
+};
+
+class StageRunner {
+public:
+    StageRunner(const kit::Kit& kit, charlib::CornerSetup setup, spice::Runner& runner, fs::path decks_folder,
+                charlib::Method method = {}, StageMethod stage_method = {});
+
+    // Calibrates every stage at the corners of its seed grid, simulates the grid and every slew
+    // midpoint at each load, and splits intervals over target until each axis holds or reaches
+    // its cap
+    std::vector<StageResult> run(const std::vector<StageRequest>& requests);
+
+    const charlib::CornerSetup& setup() const { return setup_; }
+
+private:
+    const kit::Kit& kit_;
+    charlib::CornerSetup setup_;
+    spice::Runner& runner_;
+    fs::path decks_folder_;
+    charlib::Method method_;
+    StageMethod stage_method_;
+};
+
+// Linear along the slew axis and the load axis of a stage table; outside either axis throws
+double stage_value(const charlib::Table2D& table, double slew, double load);
+
+// The seed slews sorted, with slews closer than `merge` taken as one
+std::vector<double> merged_axis(std::vector<double> values, double merge);
+
+}  // namespace cibank::macro
