@@ -60,13 +60,102 @@ void add_table(Group& timing, const std::string& name, const std::string& templa
     group.add_complex("values", rows);
 }
 
+}  // namespace
+
+std::string liberty_number(double value)
+{
+    if (!std::isfinite(value))
+        throw Error("a Liberty value is not finite");
+    std::string text = fmt::format("{:.6g}", value);
+    return text == "-0" ? "0" : text;
+}
+
+liberty::Group library_header(const CornerSetup& setup, const std::string& name, const std::string& comment)
+{
+    const kit::LibertyHeader& header = setup.header;
+    Group library;
+    library.type = "library";
+    library.names = {Value{name, false}};
+    library.items.push_back(liberty::Comment{comment});
+
+    for (const liberty::Item& item : header.group.items) {
+        if (const auto* attribute = std::get_if<liberty::Attribute>(&item)) {
+            if (header_attributes().count(attribute->name))
+                library.items.push_back(*attribute);
+        } else if (const auto* group = std::get_if<Group>(&item)) {
+            if (group->type == "operating_conditions" && group->name() == header.default_operating_conditions)
+                library.items.push_back(*group);
+        }
+    }
+    for (const auto& attribute : header_attributes())
+        if (!library.find_attribute(attribute))
+            throw Error(fmt::format("the kit's header has no {}", attribute));
+    return library;
+}
+
+TableTemplates::TableTemplates(const kit::LibertyHeader& header) : header_(header) {}
+
+std::string TableTemplates::delay(const Table2D& table)
+{
+    const std::string name = "cibank_delay_" + template_key(table);
+    if (names_.insert(name).second) {
+        Group group{"lu_table_template", {Value{name, false}}, {}};
+        group.add_simple("variable_1", "input_net_transition");
+        group.add_simple("variable_2", "total_output_net_capacitance");
+        group.add_complex("index_1", {Value{number_row(table.index_1, header_.time_unit), true}});
+        group.add_complex("index_2", {Value{number_row(table.index_2, header_.capacitance_unit), true}});
+        groups_.push_back(std::move(group));
+    }
+    return name;
+}
+
+std::string TableTemplates::constraint(const Table2D& table)
+{
+    const std::string name = "cibank_constraint_" + template_key(table);
+    if (names_.insert(name).second) {
+        Group group{"lu_table_template", {Value{name, false}}, {}};
+        group.add_simple("variable_1", "constrained_pin_transition");
+        group.add_simple("variable_2", "related_pin_transition");
+        group.add_complex("index_1", {Value{number_row(table.index_1, header_.time_unit), true}});
+        group.add_complex("index_2", {Value{number_row(table.index_2, header_.time_unit), true}});
+        groups_.push_back(std::move(group));
+    }
+    return name;
+}
+
+std::string TableTemplates::pulse(const Table1D& table)
+{
+    const std::string name = "cibank_pulse_" + std::to_string(table.index_1.size());
+    if (names_.insert(name).second) {
+        Group group{"lu_table_template", {Value{name, false}}, {}};
+        group.add_simple("variable_1", "constrained_pin_transition");
+        group.add_complex("index_1", {Value{number_row(table.index_1, header_.time_unit), true}});
+        groups_.push_back(std::move(group));
+    }
+    return name;
+}
+
+void add_delay_table(Group& timing, const std::string& name, const std::string& template_name, const Table2D& table,
+                     const kit::LibertyHeader& header)
+{
+    add_table(timing, name, template_name, table, header.time_unit, header.capacitance_unit);
+}
+
+void add_constraint_table(Group& timing, const std::string& name, const std::string& template_name,
+                          const Table2D& table, const kit::LibertyHeader& header)
+{
+    add_table(timing, name, template_name, table, header.time_unit, header.time_unit);
+}
+
 void add_pulse_table(Group& timing, const std::string& name, const std::string& template_name, const Table1D& table,
-                     double time_unit)
+                     const kit::LibertyHeader& header)
 {
     Group& group = timing.add_group(name, {Value{template_name, false}});
-    group.add_complex("index_1", {Value{number_row(table.index_1, time_unit), true}});
-    group.add_complex("values", {Value{number_row(table.values, time_unit), true}});
+    group.add_complex("index_1", {Value{number_row(table.index_1, header.time_unit), true}});
+    group.add_complex("values", {Value{number_row(table.values, header.time_unit), true}});
 }
+
+namespace {
 
 const std::set<std::string>& constraint_types()
 {
@@ -157,80 +246,35 @@ void add_storage(Group& cell, const StorageSpec& storage)
 
 }  // namespace
 
-std::string liberty_number(double value)
-{
-    if (!std::isfinite(value))
-        throw Error("a Liberty value is not finite");
-    std::string text = fmt::format("{:.6g}", value);
-    return text == "-0" ? "0" : text;
-}
-
 liberty::Group library_group(const CornerSetup& setup, const std::vector<CellResult>& cells,
                              const std::string& command)
 {
     const kit::LibertyHeader& header = setup.header;
-    Group library;
-    library.type = "library";
-    library.names = {Value{"sg13g2_cibank_" + setup.corner.name, false}};
-    library.items.push_back(liberty::Comment{fmt::format(
-        "Generated by {}. Every table and capacitance comes from ngspice runs of the kit's transistor "
-        "netlists at corner {} ({}); units, thresholds and operating conditions are those of the kit's "
-        "{} header.",
-        command, setup.corner.name, setup.corner.mos_section, setup.corner.liberty_stem)});
-
-    // header
-    for (const liberty::Item& item : header.group.items) {
-        if (const auto* attribute = std::get_if<liberty::Attribute>(&item)) {
-            if (header_attributes().count(attribute->name))
-                library.items.push_back(*attribute);
-        } else if (const auto* group = std::get_if<Group>(&item)) {
-            if (group->type == "operating_conditions" && group->name() == header.default_operating_conditions)
-                library.items.push_back(*group);
-        }
-    }
-    for (const auto& name : header_attributes())
-        if (!library.find_attribute(name))
-            throw Error(fmt::format("the kit's header has no {}", name));
+    Group library = library_header(
+        setup, "sg13g2_cibank_" + setup.corner.name,
+        fmt::format("Generated by {}. Every table and capacitance comes from ngspice runs of the kit's transistor "
+                    "netlists at corner {} ({}); units, thresholds and operating conditions are those of the kit's "
+                    "{} header.",
+                    command, setup.corner.name, setup.corner.mos_section, setup.corner.liberty_stem));
 
     // one template for each table shape
-    std::map<std::string, std::string> templates;
+    TableTemplates templates(header);
     for (const auto& cell : cells)
         for (const auto& arc : cell.arcs)
-            for (const auto& [table_name, table] : arc.grid.tables) {
-                const std::string key = template_key(table);
-                if (templates.count(key))
-                    continue;
-                const std::string name = "cibank_delay_" + key;
-                templates[key] = name;
-                Group& group = library.add_group("lu_table_template", {Value{name, false}});
-                group.add_simple("variable_1", "input_net_transition");
-                group.add_simple("variable_2", "total_output_net_capacitance");
-                group.add_complex("index_1", {Value{number_row(table.index_1, header.time_unit), true}});
-                group.add_complex("index_2", {Value{number_row(table.index_2, header.capacitance_unit), true}});
-            }
-
-    std::map<std::string, std::string> constraint_templates;
+            for (const auto& [table_name, table] : arc.grid.tables)
+                templates.delay(table);
     for (const auto& cell : cells)
         for (const auto& constraint : cell.constraints) {
             check_constraint(find_cell_spec(cell.cell), constraint);
             for (const auto& table : constraint.tables) {
-                const std::string key = table.one_dimensional ? std::to_string(table.pulse.index_1.size())
-                                                              : template_key(table.table);
-                if (constraint_templates.count(key))
-                    continue;
-                const std::string name = (table.one_dimensional ? "cibank_pulse_" : "cibank_constraint_") + key;
-                constraint_templates[key] = name;
-                Group& group = library.add_group("lu_table_template", {Value{name, false}});
-                group.add_simple("variable_1", "constrained_pin_transition");
-                if (table.one_dimensional) {
-                    group.add_complex("index_1", {Value{number_row(table.pulse.index_1, header.time_unit), true}});
-                } else {
-                    group.add_simple("variable_2", "related_pin_transition");
-                    group.add_complex("index_1", {Value{number_row(table.table.index_1, header.time_unit), true}});
-                    group.add_complex("index_2", {Value{number_row(table.table.index_2, header.time_unit), true}});
-                }
+                if (table.one_dimensional)
+                    templates.pulse(table.pulse);
+                else
+                    templates.constraint(table.table);
             }
         }
+    for (const Group& group : templates.groups())
+        library.items.push_back(group);
 
     for (const auto& cell : cells) {
         const CellSpec& spec = find_cell_spec(cell.cell);
@@ -270,12 +314,10 @@ liberty::Group library_group(const CornerSetup& setup, const std::vector<CellRes
                 timing.add_simple("timing_type", constraint.timing_type);
                 for (const auto& table : constraint.tables) {
                     if (table.one_dimensional)
-                        add_pulse_table(timing, table.name,
-                                        constraint_templates.at(std::to_string(table.pulse.index_1.size())),
-                                        table.pulse, header.time_unit);
+                        add_pulse_table(timing, table.name, templates.pulse(table.pulse), table.pulse, header);
                     else
-                        add_table(timing, table.name, constraint_templates.at(template_key(table.table)), table.table,
-                                  header.time_unit, header.time_unit);
+                        add_constraint_table(timing, table.name, templates.constraint(table.table), table.table,
+                                             header);
                 }
             }
         }
@@ -314,8 +356,7 @@ liberty::Group library_group(const CornerSetup& setup, const std::vector<CellRes
                     auto found = arc.grid.tables.find(table_name);
                     if (found == arc.grid.tables.end())
                         throw Error(fmt::format("{}: table {} is missing", arc_name(cell.cell, arc.arc), table_name));
-                    add_table(timing, table_name, templates.at(template_key(found->second)), found->second,
-                              header.time_unit, header.capacitance_unit);
+                    add_delay_table(timing, table_name, templates.delay(found->second), found->second, header);
                 }
             }
         }
