@@ -7,17 +7,23 @@ yosys read_liberty -lib $liberty
 set channel [file tempfile top_path bus_order_top.v]
 puts $channel "module bus_order_top;\n  $block macro ();\nendmodule"
 close $channel
-yosys read_verilog $top_path
-file delete $top_path
+try {
+    yosys read_verilog $top_path
+} finally {
+    file delete $top_path
+}
 yosys hierarchy -check -top bus_order_top
 
 set channel [file tempfile rtlil_path bus_order.il]
 close $channel
-yosys write_rtlil $rtlil_path
-set channel [open $rtlil_path]
-set rtlil [read $channel]
-close $channel
-file delete $rtlil_path
+try {
+    yosys write_rtlil $rtlil_path
+    set channel [open $rtlil_path]
+    set rtlil [read $channel]
+    close $channel
+} finally {
+    file delete $rtlil_path
+}
 
 # wire [width N] [offset N] [upto] [signed] input|output|inout N \name, within the cell's module
 set in_cell 0

@@ -181,7 +181,7 @@ void check_timing(const macro::Cell& cell, const macro::Timing& timing, const st
     if (timing.tables.empty() && timing.pulses.empty())
         throw Error(fmt::format("{}: no table", where));
 
-    // OpenSTA warns about a delay arc, a disable arc above all, whose edge has no transition
+    // each cell table needs the transition of its edge; OpenSTA warns about a disable arc without one
     if (delay)
         for (const auto& [cell_table, transition] :
              {std::pair<std::string, std::string>{"cell_rise", "rise_transition"}, {"cell_fall", "fall_transition"}})
