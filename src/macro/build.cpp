@@ -7,7 +7,10 @@
 #include <toml++/toml.hpp>
 
 #include "kit/kit.h"
+#include "macro/constraints.h"
 #include "spice/runner.h"
+#include "views/macro_liberty.h"
+#include "views/verilog_stub.h"
 
 namespace cibank::macro {
 
@@ -38,6 +41,12 @@ MacroAxes read_macro_axes(const fs::path& unseen_file)
     };
     MacroAxes axes;
     axes.slews = axis("delay_slew_ps", 1e-12);
+    const std::vector<double> data = axis("data_slew_ps", 1e-12);
+    for (std::size_t k = 0; k < data.size(); ++k) {
+        axes.data_slews.push_back(data[k]);
+        if (k + 1 < data.size())
+            axes.data_slews.push_back((data[k] + data[k + 1]) / 2);
+    }
     const std::vector<double> loads = axis("delay_load_ff", 1e-15);
     axes.loads.push_back(loads[0]);
     for (int k = 1; k < 4; ++k)
@@ -80,6 +89,10 @@ nlohmann::json composition_json(const Composition& composition)
     json["area"] = cell.area;
     json["unrealisable_nets"] = composition.unrealisable_nets;
     json["left_out"] = composition.left_out;
+    json["constraint_tables"] = composition.constraint_tables;
+    json["constraint_log"] = composition.constraint_log;
+    json["constraint_misses"] = composition.constraint_misses;
+    json["constraint_core_seconds"] = composition.constraint_core_seconds;
     for (const Pin& pin : cell.pins)
         json["pins"].push_back(pin_json(pin));
     for (const Bus& bus : cell.buses)
@@ -103,16 +116,22 @@ Composition build_macro(const MacroOptions& options, const std::string& command,
     const charlib::CornerSetup setup = charlib::corner_setup(kit, kit::find_corner(options.corner));
     spice::Runner runner(kit, options.runs, options.cache, options.jobs);
     StageRunner stages(kit, setup, runner, options.decks);
+    MacroConstraints constraints(kit, setup, runner, options.decks);
 
     ComposeOptions compose;
     compose.case_folder = options.case_folder;
     compose.cell_library = options.cell_library;
     compose.axes = read_macro_axes(options.case_folder / "unseen.toml");
-    Composition composition = compose_macro(compose, kit, stages, setup, log);
+    compose.data_slews = compose.axes.data_slews;
+    Composition composition = compose_macro(compose, kit, stages, constraints, setup, log);
 
     fs::create_directories(options.out);
     const std::string stem = fmt::format("{}_{}", composition.cell.name, options.corner);
     std::ofstream(options.out / (stem + ".json")) << composition_json(composition).dump(1) << "\n";
+    const fs::path liberty = views::write_macro_library(setup, composition.cell, command, options.out);
+    const fs::path stub = options.out / (composition.cell.name + ".v");
+    std::ofstream(stub) << views::verilog_stub(composition.cell, command);
+    log << fmt::format("wrote {} and {}\n", liberty.string(), stub.string());
 
     const double elapsed = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     log << fmt::format("{}: {} arcs left out\n", command, composition.left_out.size());

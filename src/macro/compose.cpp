@@ -10,6 +10,7 @@
 #include "gencase/generate.h"
 #include "kit/lef.h"
 #include "liberty/ast.h"
+#include "macro/constraints.h"
 
 namespace cibank::macro {
 
@@ -162,7 +163,7 @@ double look(const StageResult& stage, const std::string& table, double slew, dou
 }  // namespace
 
 Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, StageRunner& runner,
-                          const charlib::CornerSetup& setup, std::ostream& log)
+                          MacroConstraints& constraints, const charlib::CornerSetup& setup, std::ostream& log)
 {
     using charlib::ArcKind;
     const gencase::CellLibrary library = gencase::read_cell_library(options.cell_library);
@@ -427,7 +428,7 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
         Pin& pin = buses.at("Q").bits[k];
         const std::string storage = instance("storage", k), read_port = instance("read_port", k);
         const std::string bit_line = fmt::format("bit_line_{}", k), q = bit("Q", k);
-        pin.function = fmt::format("IQ[{}]", k);
+        pin.function = fmt::format("IQ[{}]", width - 1 - std::abs(k - d_port->bit_from));
         pin.three_state = "OE_N";
         pin.capacitance_rise = pin.capacitance_fall = model.net(q).tree.total_capacitance() + z_capacitance;
         auto data_stage = stages.results.find(stage_name(read_port + ".data"));
@@ -508,7 +509,9 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
     for (int k = 0; k < address_width; ++k) {
         Pin& pin = buses.at("AQ").bits[k];
         const std::string latch_name = instance("address_latch", k);
-        pin.function = fmt::format("IAQ[{}]", k);
+        // OpenSTA pairs the n bits of a bank from the top down with the bus's bits in their
+        // written order, so A[0] of A[0:1] is stored in IAQ[1]
+        pin.function = fmt::format("IAQ[{}]", address_width - 1 - std::abs(k - a_port->bit_from));
         struct Arc {
             std::string stage, related, net, sink, type;
         };
@@ -571,6 +574,203 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
             pin.timings.push_back(timing);
         } else {
             result.left_out.push_back(fmt::format("{}/RESET_B-SO/clear: a stage is missing", name));
+        }
+    }
+
+    // constraints: each instance's own table along its data slew at the clock slews it sees,
+    // plus the data wire, less the clock's arrival at the instance
+    {
+        const std::vector<double>& data_axis = options.data_slews;
+        Batch batch;
+        struct Use {
+            std::string pin;                   // macro pin: D[2], WE, SI, SE, RESET_B, A[1]
+            std::string related;               // CLK or ALE
+            std::string timing_type;           // setup_rising, ...
+            std::string table;                 // rise_constraint or fall_constraint
+            std::string net, sink;             // the data wire to the instance's pin
+            int clock = -2;                    // -1 the clock gate, -2 the scan bit, k storage_k; -3 a latch
+            std::string gate_sink;             // a latch: its GATE pin on the ALE net
+            bool along = true;
+            std::size_t job = 0;
+        };
+        std::vector<Use> uses;
+        const double narrow = options.one_clock_slew;
+
+        // the clock slew range an instance sees, one slew where it is narrower than `narrow`
+        auto clock_range = [&](int which) {
+            std::vector<double> slews;
+            for (const auto& [slew, point] : clock)
+                slews.push_back(which == -1 ? point.slew_gate : which == -2 ? point.slew_scan : point.slew_flop[which]);
+            double low = *std::min_element(slews.begin(), slews.end());
+            double high = *std::max_element(slews.begin(), slews.end());
+            if (high - low < narrow)
+                low = high = (low + high) / 2;
+            return std::pair<double, double>(low, high);
+        };
+        auto seeds = [&](const std::string& net, const std::string& sink) {
+            std::vector<double> values;
+            for (double slew : data_axis)
+                values.push_back(wire(net, sink, slew).slew);
+            return values;
+        };
+        auto pi_of = [&](const std::string& net) {
+            const rc::PiModel& pi = model.net(net).pi;
+            return PiLoad{pi.c1, pi.resistance, pi.c2};
+        };
+        auto add_along = [&](const std::string& instance_name, const std::string& cell_name,
+                             const std::map<std::string, PiLoad>& loads, int which, const std::string& pin,
+                             const std::string& cell_pin, const std::string& timing_type, const std::string& table,
+                             const std::string& net) {
+            const std::string sink = instance_name + ":" + cell_pin;
+            const auto [low, high] = clock_range(which);
+            ConstraintRequest request{cell_name, fmt::format("{}/{}-CLK/{}/{}", cell_name, cell_pin, timing_type, table),
+                                      loads, fmt::format("{}.{}", name, instance_name)};
+            batch.along_data.push_back({request, seeds(net, sink), low, high});
+            uses.push_back({pin, "CLK", timing_type, table, net, sink, which, "", true, batch.along_data.size() - 1});
+        };
+
+        const bool constraints_ok = clock_ok;
+        if (constraints_ok) {
+            for (int k = 0; k < width; ++k) {
+                const std::string storage = instance("storage", k), bit_line = fmt::format("bit_line_{}", k);
+                if (!usable({bit_line, bit("D", k)}, storage + " constraints"))
+                    continue;
+                const std::map<std::string, PiLoad> loads{{"Q", pi_of(bit_line)}};
+                for (const std::string type : {"setup_rising", "hold_rising"})
+                    for (const std::string table : {"rise_constraint", "fall_constraint"})
+                        add_along(storage, flop, loads, k, bit("D", k), "D", type, table, bit("D", k));
+                if (reset_ok)
+                    for (const std::string type : {"recovery_rising", "removal_rising"})
+                        add_along(storage, flop, loads, k, "RESET_B", "RESET_B", type, "rise_constraint", "RESET_B");
+            }
+            if (usable({"WE"}, "WE constraints")) {
+                const std::map<std::string, PiLoad> loads{{"GCLK", pi_of("word_clock")}};
+                for (const std::string type : {"setup_rising", "hold_rising"})
+                    for (const std::string table : {"rise_constraint", "fall_constraint"})
+                        add_along("clock_gate", gate, loads, -1, "WE", "GATE", type, table, "WE");
+            }
+            if (scan_ok) {
+                // Q_N is open in the block; its deck takes the least load a deck allows
+                const std::map<std::string, PiLoad> loads{{"Q", pi_of("SO")}, {"Q_N", PiLoad{0, 0, options.open_load}}};
+                struct ScanPin {
+                    std::string pin, cell_pin, net;
+                    std::vector<std::string> tables;
+                };
+                for (const ScanPin& p : {ScanPin{"WE", "D", "WE", {"rise_constraint", "fall_constraint"}},
+                                         ScanPin{"SI", "SCD", "SI", {"rise_constraint", "fall_constraint"}},
+                                         ScanPin{"SE", "SCE", "SE", {"rise_constraint", "fall_constraint"}}}) {
+                    if (!usable({p.net}, "scan_bit " + p.pin + " constraints"))
+                        continue;
+                    for (const std::string type : {"setup_rising", "hold_rising"})
+                        for (const std::string& table : p.tables)
+                            add_along("scan_bit", scan, loads, -2, p.pin, p.cell_pin, type, table, p.net);
+                }
+                if (reset_ok)
+                    for (const std::string type : {"recovery_rising", "removal_rising"})
+                        add_along("scan_bit", scan, loads, -2, "RESET_B", "RESET_B", type, "rise_constraint", "RESET_B");
+            }
+        }
+        for (int k = 0; k < address_width; ++k) {
+            const std::string latch_name = instance("address_latch", k), aq = bit("AQ", k), a = bit("A", k);
+            if (!usable({a, aq, "ALE"}, latch_name + " constraints"))
+                continue;
+            const std::map<std::string, PiLoad> loads{{"Q", pi_of(aq)}};
+            std::vector<double> gate_slews;
+            for (double slew : axes.slews)
+                gate_slews.push_back(wire("ALE", latch_name + ":GATE", slew).slew);
+            for (const std::string type : {"setup_falling", "hold_falling"})
+                for (const std::string table : {"rise_constraint", "fall_constraint"}) {
+                    ConstraintRequest request{latch, fmt::format("{}/D-GATE/{}/{}", latch, type, table), loads,
+                                              fmt::format("{}.{}", name, latch_name)};
+                    batch.tables.push_back({request, seeds(a, latch_name + ":D"), gate_slews});
+                    uses.push_back({a, "ALE", type, table, a, latch_name + ":D", -3, latch_name + ":GATE", false,
+                                    batch.tables.size() - 1});
+                }
+        }
+
+        const BatchResult solved = constraints.run(batch);
+        result.constraint_tables = solved.along_data.size() + solved.tables.size();
+        for (std::size_t j = 0; j < solved.along_data.size(); ++j) {
+            const AlongData& along = solved.along_data[j];
+            result.constraint_log.push_back(fmt::format(
+                "{}: {} data slews, clock {:.2f} to {:.2f} ps, {} bisections, {} trials, middle {:.3f} ps{}",
+                batch.along_data[j].request.tag + "/" + batch.along_data[j].request.table, along.data_slews.size(),
+                along.clock_low * 1e12, along.clock_high * 1e12, along.bisections, along.trials,
+                along.worst_middle_error * 1e12, along.miss ? ", a miss: " + along.miss_text : ""));
+            if (along.miss)
+                result.constraint_misses.push_back(batch.along_data[j].request.tag + "/" + batch.along_data[j].request.table +
+                                                   ": " + along.miss_text);
+            result.constraint_core_seconds += along.core_seconds;
+        }
+        for (std::size_t j = 0; j < solved.tables.size(); ++j) {
+            const charlib::ConstraintTable& table = solved.tables[j];
+            result.constraint_log.push_back(fmt::format("{}: {} x {} points, {} trials{}",
+                                                        batch.tables[j].request.tag + "/" + batch.tables[j].request.table,
+                                                        table.table.index_1.size(), table.table.index_2.size(),
+                                                        table.trials, table.misses.empty() ? "" : ", a miss"));
+            for (const std::string& miss : table.misses)
+                result.constraint_misses.push_back(batch.tables[j].request.tag + "/" + miss);
+            result.constraint_core_seconds += table.core_seconds;
+        }
+
+        // the composed value of one use at (constrained port slew, related port slew)
+        auto composed = [&](const Use& use, double data_slew, double related_slew) {
+            const WireDelay data = wire(use.net, use.sink, data_slew);
+            const bool setup = use.timing_type.rfind("setup", 0) == 0 || use.timing_type.rfind("recovery", 0) == 0;
+            if (!use.along) {
+                const WireDelay enable = wire("ALE", use.gate_sink, related_slew);
+                const double cell_value = solved.tables[use.job].table.interpolate(data.slew, enable.slew);
+                return setup ? cell_value + data.delay - enable.delay : cell_value - data.delay + enable.delay;
+            }
+            const ClockPoint& point = clock.at(related_slew);
+            const double arrival = use.clock == -1 ? point.arrival_gate : use.clock == -2 ? point.arrival_scan
+                                                                                          : point.arrival_flop[use.clock];
+            const double clock_slew = use.clock == -1 ? point.slew_gate : use.clock == -2 ? point.slew_scan
+                                                                                          : point.slew_flop[use.clock];
+            const AlongData& along = solved.along_data[use.job];
+            const double at_clock = along.clock_low == along.clock_high ? along.clock_low : clock_slew;
+            const double cell_value = along.value(data.slew, at_clock);
+            return setup ? cell_value + data.delay - arrival : cell_value - data.delay + arrival;
+        };
+
+        // one timing group a pin and type, the largest over the uses where several feed one pin
+        std::map<std::tuple<std::string, std::string, std::string>, std::map<std::string, std::vector<const Use*>>> groups;
+        for (const Use& use : uses)
+            groups[{use.pin, use.related, use.timing_type}][use.table].push_back(&use);
+        for (const auto& [key, tables] : groups) {
+            const auto& [pin_name, related, type] = key;
+            Timing timing;
+            timing.related_pin = related;
+            timing.timing_type = type;
+            for (const auto& [table_name, list] : tables) {
+                Table2D table;
+                table.index_1 = data_axis;
+                table.index_2 = axes.slews;
+                for (double data_slew : data_axis)
+                    for (double related_slew : axes.slews) {
+                        double largest = -1;
+                        bool first = true;
+                        for (const Use* use : list) {
+                            const double value = composed(*use, data_slew, related_slew);
+                            if (first || value > largest)
+                                largest = value;
+                            first = false;
+                        }
+                        table.values.push_back(largest);
+                    }
+                timing.tables[table_name] = table;
+            }
+            Pin* target = nullptr;
+            if (scalar.count(pin_name))
+                target = &scalar.at(pin_name);
+            else
+                for (auto& [bus_name, bus] : buses)
+                    for (std::size_t k = 0; k < bus.bits.size(); ++k)
+                        if (bit(bus_name, static_cast<int>(k)) == pin_name)
+                            target = &bus.bits[k];
+            if (!target)
+                throw Error(fmt::format("{}: constraint on {}, which is no pin", name, pin_name));
+            target->timings.push_back(timing);
         }
     }
 
@@ -651,6 +851,7 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
     cell.latch_banks.push_back({"IAQ", "IAQN", address_width, "ALE", "A"});
 
     for (const block::Port& port : description.ports) {
+        cell.port_order.push_back(port.name);
         if (port.bus)
             cell.buses.push_back(buses.at(port.name));
         else

@@ -59,6 +59,7 @@ WireDelay wire_delay(const BlockModel& model, const std::string& net, const std:
 struct MacroAxes {
     std::vector<double> slews;             // s
     std::vector<double> loads;             // F
+    std::vector<double> data_slews;        // s, constrained pins
 };
 
 // Every composed figure of one build, with what was left out and why
@@ -67,15 +68,23 @@ struct Composition {
     std::vector<std::string> left_out;     // arcs left out of the Liberty, each with its reason
     std::vector<StageResult> stages;
     std::size_t unrealisable_nets = 0;
+    std::size_t constraint_tables = 0;
+    std::vector<std::string> constraint_log;     // a line for each bisected table
+    std::vector<std::string> constraint_misses;  // tables whose rule or target missed
+    double constraint_core_seconds = 0;
 };
 
 struct ComposeOptions {
     fs::path case_folder;
     fs::path cell_library;                 // our own Liberty of the corner
     MacroAxes axes;
+    std::vector<double> data_slews;        // s, the constrained port slew axis of the constraint tables
+    double one_clock_slew = 0.5e-12;       // s, a clock slew range narrower than this is one slew, its middle
+    double open_load = 1e-16;              // F, an open output in a constraint deck
 };
 
+class MacroConstraints;
 Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, StageRunner& stages,
-                          const charlib::CornerSetup& setup, std::ostream& log);
+                          MacroConstraints& constraints, const charlib::CornerSetup& setup, std::ostream& log);
 
 }  // namespace cibank::macro

@@ -71,6 +71,7 @@ struct Cell {
     double area = 0;                       // um2, the sum of its instances' kit areas
     std::vector<Pin> pins;                 // scalar pins, in the block's port order
     std::vector<Bus> buses;                // in the block's port order
+    std::vector<std::string> port_order;   // every scalar pin and bus, as the block's module header has them
     std::vector<FfBank> ff_banks;
     std::vector<Ff> ffs;
     std::vector<LatchBank> latch_banks;
