@@ -95,6 +95,27 @@ std::string pwl_text(const std::vector<PwlPoint>& corners, bool bracketed)
     return bracketed ? "[ " + join(words, " ") + " ]" : "PWL(" + join(words, " ") + ")";
 }
 
+// The pin node keeps the near capacitance, so the push-out reference and the judging stay at the pin
+void netlist_pi(std::vector<std::string>& netlist, const std::string& name, const std::string& output,
+                std::size_t k, const std::string& node, const PiLoad& pi)
+{
+    for (double value : {pi.near, pi.resistance, pi.far})
+        if (!std::isfinite(value) || value < 0)
+            throw Error(fmt::format("{}: pi load of output {} has the value {}, every part must be finite and "
+                                    "not negative", name, output, value));
+    if (!(pi.near + pi.far > 0))
+        throw Error(fmt::format("{}: pi load of output {} has no capacitance", name, output));
+    const std::string id = fmt::format("{}_{}", lower(output), k);
+    if (!(pi.resistance > 0 && pi.far > 0)) {
+        netlist.push_back(fmt::format("CL_{} {} 0 {}", id, node, spice_number(pi.near + pi.far)));
+        return;
+    }
+    if (pi.near > 0)
+        netlist.push_back(fmt::format("CL_{} {} 0 {}", id, node, spice_number(pi.near)));
+    netlist.push_back(fmt::format("RW_{} {} far_{} {}", id, node, id, spice_number(pi.resistance)));
+    netlist.push_back(fmt::format("CF_{} far_{} 0 {}", id, id, spice_number(pi.far)));
+}
+
 }  // namespace
 
 bool judged_by_crossing(Rule rule)
@@ -235,11 +256,18 @@ std::string render_constraint_deck(const std::filesystem::path& decks_folder, co
 
         const std::string out = fmt::format("out_{}", k);
         for (const std::string& output : outputs) {
+            const std::string node = output == instance.output ? out : fmt::format("{}_{}", lower(output), k);
+            nodes[output] = node;
+            const auto pi = deck.pi_loads.find(output);
+            if (pi != deck.pi_loads.end()) {
+                if (deck.loads.count(output))
+                    throw Error(fmt::format("{}: output {} has both a capacitor and a pi load", name, output));
+                netlist_pi(netlist, name, output, k, node, pi->second);
+                continue;
+            }
             const auto load = deck.loads.find(output);
             if (load == deck.loads.end() || !(load->second > 0))
                 throw Error(fmt::format("{}: output {} has no positive load", name, output));
-            const std::string node = output == instance.output ? out : fmt::format("{}_{}", lower(output), k);
-            nodes[output] = node;
             netlist.push_back(fmt::format("CL_{}_{} {} 0 {}", lower(output), k, node, spice_number(load->second)));
         }
         if (!nodes.count(instance.output))

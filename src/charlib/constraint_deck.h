@@ -26,6 +26,14 @@ struct DeckPoint {
     double fixed_separation = 0;           // s, fixed mode
 };
 
+// An output's wire as a pi: near at the cell's pin, the resistance, far at the wire's other end.
+// A pi without resistance or without far capacitance is one capacitor of near + far at the pin.
+struct PiLoad {
+    double near = 0;                       // F
+    double resistance = 0;                 // ohm
+    double far = 0;                        // F
+};
+
 // What a deck needs besides its points
 struct DeckSetup {
     const CornerSetup* setup = nullptr;
@@ -33,6 +41,7 @@ struct DeckSetup {
     const ConstraintCase* sequence = nullptr;
     std::vector<std::string> subckt_pins;
     std::map<std::string, double> loads;   // F, on each output of the cell
+    std::map<std::string, PiLoad> pi_loads;   // outputs loaded by a wire instead, each named in one map only
     double prep_slew = 0;                  // s, slew of the power-up edges
 };
 
