@@ -498,7 +498,8 @@ public:
             return;
 
         // The split follows from the job's own points alone, because seeds run along a deck and
-        // the deck text is part of the cache key. The fewest decks each keeps the reference trials few.
+        // the deck text is part of the cache key. Each reference key takes the fewest decks of at
+        // most points_per_deck points, so that few reference trials run.
         const charlib::ConstraintCase& c = job_.sequence;
         std::map<double, std::vector<Point>> groups;
         for (const Point& point : points)
