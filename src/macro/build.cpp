@@ -9,6 +9,7 @@
 #include "kit/kit.h"
 #include "macro/constraints.h"
 #include "spice/runner.h"
+#include "reference/flat.h"
 #include "views/macro_liberty.h"
 #include "views/verilog_stub.h"
 
@@ -131,7 +132,9 @@ Composition build_macro(const MacroOptions& options, const std::string& command,
     const fs::path liberty = views::write_macro_library(setup, composition.cell, command, options.out);
     const fs::path stub = options.out / (composition.cell.name + ".v");
     std::ofstream(stub) << views::verilog_stub(composition.cell, command);
-    log << fmt::format("wrote {} and {}\n", liberty.string(), stub.string());
+    const fs::path flat = options.out / (composition.cell.name + ".sp");
+    reference::write_flat_netlist(options.case_folder, kit, options.corner, flat);
+    log << fmt::format("wrote {}, {} and {}\n", liberty.string(), stub.string(), flat.string());
 
     const double elapsed = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     log << fmt::format("{}: {} arcs left out\n", command, composition.left_out.size());
