@@ -19,7 +19,11 @@ comma = ,
 empty =
 space = $(empty) $(empty)
 
-.PHONY: setup build test cells library sample signoff cases case-check wires clean
+# the macro of CI's case at the typical corner
+MACRO_CASE = rb4x2
+MACRO_CORNER = typ
+
+.PHONY: setup build test cells library sample signoff cases case-check wires macro macro-sample macro-signoff clean
 
 setup:
 	apt-get update -qq
@@ -76,6 +80,18 @@ wires: build
 	    --cell-library $(CASE_LIBRARY) --json $(BUILD)/wires/wire_study.json --report doc/wire_study.md \
 	    --pictures wire_study --revision $$(git rev-parse --short HEAD) $(RUNS)
 	$(PLOT_PYTHON) scripts/wire_histograms.py $(BUILD)/wires/wire_study.json doc/wire_study
+
+# the macro Liberty, Verilog stub and flat netlist into $(BUILD)/<corner>/
+macro: build
+	$(BUILD)/cibank macro --kit $(KIT) --corner $(MACRO_CORNER) --case tests/cases/$(MACRO_CASE) \
+	    --cell-library lib/sg13g2_cibank_$(MACRO_CORNER).lib --out $(BUILD)/$(MACRO_CORNER) $(RUNS)
+
+# the committed copy of the macro Liberty, which signoff's [[rebuilt]] holds equal to CI's build
+macro-sample: macro
+	cp $(BUILD)/$(MACRO_CORNER)/$(MACRO_CASE)_$(MACRO_CORNER).lib lib/$(MACRO_CASE)_$(MACRO_CORNER).lib
+
+macro-signoff: macro
+	signoff run signoff/$(MACRO_CASE).toml
 
 clean:
 	rm -rf $(BUILD)

@@ -117,7 +117,11 @@ Composition build_macro(const MacroOptions& options, const std::string& command,
     const charlib::CornerSetup setup = charlib::corner_setup(kit, kit::find_corner(options.corner));
     spice::Runner runner(kit, options.runs, options.cache, options.jobs);
     StageRunner stages(kit, setup, runner, options.decks);
-    MacroConstraints constraints(kit, setup, runner, options.decks);
+    // A pi's far capacitance slows the last tenth of an output edge, so the judged window of a
+    // macro constraint is four reference delays, where the cell library's is two
+    charlib::ConstraintMethod constraint_method;
+    constraint_method.settle_factor = 4;
+    MacroConstraints constraints(kit, setup, runner, options.decks, constraint_method);
 
     ComposeOptions compose;
     compose.case_folder = options.case_folder;
@@ -125,6 +129,7 @@ Composition build_macro(const MacroOptions& options, const std::string& command,
     compose.axes = read_macro_axes(options.case_folder / "unseen.toml");
     compose.data_slews = compose.axes.data_slews;
     Composition composition = compose_macro(compose, kit, stages, constraints, setup, log);
+    log << std::flush;
 
     fs::create_directories(options.out);
     const std::string stem = fmt::format("{}_{}", composition.cell.name, options.corner);

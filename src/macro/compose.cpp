@@ -59,6 +59,20 @@ BlockModel read_block_model(const fs::path& case_folder, const gencase::CellLibr
     return model;
 }
 
+Table2D largest_table(const std::vector<Table2D>& tables)
+{
+    if (tables.empty())
+        throw Error("the largest of no tables");
+    Table2D result = tables.front();
+    for (const Table2D& table : tables) {
+        if (table.index_1 != result.index_1 || table.index_2 != result.index_2 || table.values.size() != result.values.size())
+            throw Error("the largest of tables with different axes");
+        for (std::size_t k = 0; k < table.values.size(); ++k)
+            result.values[k] = std::max(result.values[k], table.values[k]);
+    }
+    return result;
+}
+
 WireDelay wire_delay(const BlockModel& model, const std::string& net, const std::string& sink_node, double slew)
 {
     const NetModel& entry = model.net(net);
@@ -201,17 +215,24 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
         throw Error(fmt::format("{}: block.toml has no D or A bus", name));
     const int width = d_port->width(), address_width = a_port->width();
 
-    // which nets have models; an arc through a net without one is left out
-    auto usable = [&](const std::vector<std::string>& nets, const std::string& arc) {
+    // which nets have models; an arc through a net without one is left out, by its name
+    auto usable = [&](const std::vector<std::string>& nets, const std::string&) {
+        for (const std::string& net : nets)
+            if (!model.net(net).realisable)
+                return false;
+        return true;
+    };
+    auto leave_out = [&](const std::string& arc, const std::vector<std::string>& nets) {
         for (const std::string& net : nets) {
             const NetModel& entry = model.net(net);
             if (!entry.realisable) {
-                result.left_out.push_back(fmt::format("{}: net {} is unrealisable ({})", arc, net, entry.reason));
-                return false;
+                result.left_out.push_back(fmt::format("{}/{}: net {} is unrealisable ({})", name, arc, net, entry.reason));
+                return;
             }
         }
-        return true;
+        result.left_out.push_back(fmt::format("{}/{}: a stage is missing", name, arc));
     };
+    const std::vector<std::string> clock_nets = {"CLK", "clock_trunk", "word_clock"};
     auto wire = [&](const std::string& net, const std::string& sink, double slew) {
         return wire_delay(model, net, sink, slew);
     };
@@ -219,10 +240,13 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
     auto instance = [](const std::string& prefix, int k) { return fmt::format("{}_{}", prefix, k); };
 
     Stages stages;
+    // A stage into a pi is read between its slews, so its axis is refined. A last stage into an
+    // output wire runs at exactly the slews the macro's axis gives it, where it is read.
     auto request = [&](const std::string& stage, const std::string& cell, const charlib::ArcSpec& arc, StageLoad load,
                        std::vector<double> slews, std::vector<double> loads) {
+        const bool refined = !load.tree;
         stages.requests.push_back({fmt::format("{}.{}", name, stage), cell, arc, std::move(load), std::move(slews),
-                                   std::move(loads)});
+                                   std::move(loads), refined});
     };
     auto pi_stage = [&](const std::string& net) { return pi_load(model.net(net).pi); };
     auto far_load = [&](const std::string& net) { return std::vector<double>{model.net(net).pi.c2}; };
@@ -237,7 +261,7 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
         return slews;
     };
 
-    const bool clock_ok = usable({"CLK", "clock_trunk", "word_clock"}, "clock path");
+    const bool clock_ok = usable(clock_nets, "clock path");
     const bool reset_ok = usable({"RESET_B"}, "RESET_B arcs");
     const bool enable_ok = usable({"OE_N"}, "OE_N arcs");
 
@@ -459,7 +483,7 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
             }
             pin.timings.push_back(timing);
         } else {
-            result.left_out.push_back(fmt::format("{}/CLK-{}/rising_edge: a stage is missing", name, q));
+            leave_out(fmt::format("CLK-{}/rising_edge", q), {"CLK", "clock_trunk", "word_clock", bit_line, q});
         }
 
         auto clear_stage = stages.results.find(stage_name(storage + ".clear"));
@@ -481,13 +505,13 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
             timing.tables["fall_transition"] = macro_table(axes, axes.loads, [&](double s, double l) { return through(s, l, false); });
             pin.timings.push_back(timing);
         } else {
-            result.left_out.push_back(fmt::format("{}/RESET_B-{}/clear: a stage is missing", name, q));
+            leave_out(fmt::format("RESET_B-{}/clear", q), {"RESET_B", bit_line, q});
         }
 
         for (const std::string kind : {"enable", "disable"}) {
             auto stage = stages.results.find(stage_name(read_port + "." + kind));
             if (stage == stages.results.end()) {
-                result.left_out.push_back(fmt::format("{}/OE_N-{}/three_state_{}: a stage is missing", name, q, kind));
+                leave_out(fmt::format("OE_N-{}/three_state_{}", q, kind), {"OE_N", q});
                 continue;
             }
             Timing timing;
@@ -519,7 +543,7 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
                                Arc{"gate", "ALE", "ALE", latch_name + ":GATE", "rising_edge"}}) {
             auto stage = stages.results.find(stage_name(latch_name + "." + arc.stage));
             if (stage == stages.results.end()) {
-                result.left_out.push_back(fmt::format("{}/{}-AQ[{}]/{}: a stage is missing", name, arc.related, k, arc.type));
+                leave_out(fmt::format("{}-AQ[{}]/{}", arc.related, k, arc.type), {arc.net, bit("AQ", k)});
                 continue;
             }
             Timing timing;
@@ -556,7 +580,7 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
             }
             pin.timings.push_back(timing);
         } else {
-            result.left_out.push_back(fmt::format("{}/CLK-SO/rising_edge: a stage is missing", name));
+            leave_out("CLK-SO/rising_edge", {"CLK", "clock_trunk", "SO"});
         }
         auto clear_stage = stages.results.find(stage_name("scan_bit.clear"));
         if (clear_stage != stages.results.end()) {
@@ -573,7 +597,7 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
             }
             pin.timings.push_back(timing);
         } else {
-            result.left_out.push_back(fmt::format("{}/RESET_B-SO/clear: a stage is missing", name));
+            leave_out("RESET_B-SO/clear", {"RESET_B", "SO"});
         }
     }
 
@@ -630,11 +654,17 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
         };
 
         const bool constraints_ok = clock_ok;
+        if (!constraints_ok)
+            leave_out("D, WE, SI, SE and RESET_B constraints to CLK", clock_nets);
+        else if (!scan_ok)
+            leave_out("WE, SI, SE and RESET_B constraints at the scan bit", {"SO"});
         if (constraints_ok) {
             for (int k = 0; k < width; ++k) {
                 const std::string storage = instance("storage", k), bit_line = fmt::format("bit_line_{}", k);
-                if (!usable({bit_line, bit("D", k)}, storage + " constraints"))
+                if (!usable({bit_line, bit("D", k)}, storage + " constraints")) {
+                    leave_out(fmt::format("{}/setup_rising and hold_rising", bit("D", k)), {bit_line, bit("D", k)});
                     continue;
+                }
                 const std::map<std::string, PiLoad> loads{{"Q", pi_of(bit_line)}};
                 for (const std::string type : {"setup_rising", "hold_rising"})
                     for (const std::string table : {"rise_constraint", "fall_constraint"})
@@ -643,6 +673,8 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
                     for (const std::string type : {"recovery_rising", "removal_rising"})
                         add_along(storage, flop, loads, k, "RESET_B", "RESET_B", type, "rise_constraint", "RESET_B");
             }
+            if (!usable({"WE"}, "WE constraints"))
+                leave_out("WE/setup_rising and hold_rising", {"WE"});
             if (usable({"WE"}, "WE constraints")) {
                 const std::map<std::string, PiLoad> loads{{"GCLK", pi_of("word_clock")}};
                 for (const std::string type : {"setup_rising", "hold_rising"})
@@ -659,8 +691,10 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
                 for (const ScanPin& p : {ScanPin{"WE", "D", "WE", {"rise_constraint", "fall_constraint"}},
                                          ScanPin{"SI", "SCD", "SI", {"rise_constraint", "fall_constraint"}},
                                          ScanPin{"SE", "SCE", "SE", {"rise_constraint", "fall_constraint"}}}) {
-                    if (!usable({p.net}, "scan_bit " + p.pin + " constraints"))
+                    if (!usable({p.net}, "scan_bit " + p.pin + " constraints")) {
+                        leave_out(p.pin + "/setup_rising and hold_rising at the scan bit", {p.net});
                         continue;
+                    }
                     for (const std::string type : {"setup_rising", "hold_rising"})
                         for (const std::string& table : p.tables)
                             add_along("scan_bit", scan, loads, -2, p.pin, p.cell_pin, type, table, p.net);
@@ -672,8 +706,10 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
         }
         for (int k = 0; k < address_width; ++k) {
             const std::string latch_name = instance("address_latch", k), aq = bit("AQ", k), a = bit("A", k);
-            if (!usable({a, aq, "ALE"}, latch_name + " constraints"))
+            if (!usable({a, aq, "ALE"}, latch_name + " constraints")) {
+                leave_out(fmt::format("{}/setup_falling and hold_falling", a), {a, aq, "ALE"});
                 continue;
+            }
             const std::map<std::string, PiLoad> loads{{"Q", pi_of(aq)}};
             std::vector<double> gate_slews;
             for (double slew : axes.slews)
@@ -743,21 +779,17 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
             timing.related_pin = related;
             timing.timing_type = type;
             for (const auto& [table_name, list] : tables) {
-                Table2D table;
-                table.index_1 = data_axis;
-                table.index_2 = axes.slews;
-                for (double data_slew : data_axis)
-                    for (double related_slew : axes.slews) {
-                        double largest = -1;
-                        bool first = true;
-                        for (const Use* use : list) {
-                            const double value = composed(*use, data_slew, related_slew);
-                            if (first || value > largest)
-                                largest = value;
-                            first = false;
-                        }
-                        table.values.push_back(largest);
-                    }
+                std::vector<Table2D> candidates;
+                for (const Use* use : list) {
+                    Table2D table;
+                    table.index_1 = data_axis;
+                    table.index_2 = axes.slews;
+                    for (double data_slew : data_axis)
+                        for (double related_slew : axes.slews)
+                            table.values.push_back(composed(*use, data_slew, related_slew));
+                    candidates.push_back(table);
+                }
+                const Table2D table = largest_table(candidates);
                 timing.tables[table_name] = table;
             }
             Pin* target = nullptr;
@@ -814,6 +846,8 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
                 });
             }
             scalar.at("CLK").timings.push_back(timing);
+        } else {
+            leave_out("CLK/min_pulse_width", clock_nets);
         }
         if (usable({"ALE"}, "ALE pulse width")) {
             Timing timing;
@@ -827,6 +861,8 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
                 return widest;
             });
             scalar.at("ALE").timings.push_back(timing);
+        } else {
+            leave_out("ALE/min_pulse_width", {"ALE"});
         }
         if (reset_ok) {
             Timing timing;
@@ -842,6 +878,8 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
                 return widest;
             });
             scalar.at("RESET_B").timings.push_back(timing);
+        } else {
+            leave_out("RESET_B/min_pulse_width", {"RESET_B"});
         }
     }
 

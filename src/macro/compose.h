@@ -55,6 +55,10 @@ struct WireDelay {
 };
 WireDelay wire_delay(const BlockModel& model, const std::string& net, const std::string& sink_node, double slew);
 
+// Point by point the largest of tables on the same axes, as a constraint that two receivers feed
+// (WE to the clock gate and to the scan bit) or that every flop sees (RESET_B) is written
+charlib::Table2D largest_table(const std::vector<charlib::Table2D>& tables);
+
 // The macro's own axes: port slew, and the external load of the outputs
 struct MacroAxes {
     std::vector<double> slews;             // s

@@ -126,6 +126,11 @@ std::vector<double> merged_axis(std::vector<double> values, double merge)
     for (double value : values)
         if (axis.empty() || value - axis.back() >= merge)
             axis.push_back(value);
+    // the axis spans every seed, so that each one is read inside it
+    if (!values.empty() && axis.size() > 1 && values.back() > axis.back())
+        axis.back() = values.back();
+    if (!values.empty() && axis.size() == 1 && values.back() > axis.back())
+        axis.push_back(values.back());
     return axis;
 }
 
@@ -276,8 +281,9 @@ std::vector<StageResult> StageRunner::run(const std::vector<StageRequest>& reque
     std::vector<std::vector<double>> pending(n), fill(n);
     for (std::size_t s = 0; s < n; ++s) {
         fill[s] = slews[s];
-        for (std::size_t i = 0; i + 1 < slews[s].size(); ++i)
-            pending[s].push_back((slews[s][i] + slews[s][i + 1]) / 2);
+        if (requests[s].refined)
+            for (std::size_t i = 0; i + 1 < slews[s].size(); ++i)
+                pending[s].push_back((slews[s][i] + slews[s][i + 1]) / 2);
     }
 
     std::vector<StageResult> results(n);

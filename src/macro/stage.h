@@ -53,6 +53,9 @@ struct StageRequest {
     StageLoad load;
     std::vector<double> slews;             // s, the seed of the input slew axis
     std::vector<double> loads;             // F; a pi stage has one, the pi's far capacitance
+    // A refined stage's slew axis gains midpoints until interpolating in it meets the target. A
+    // stage that is only ever read at its own seed slews runs at those alone.
+    bool refined = true;
 };
 
 struct StageResult {
@@ -99,7 +102,8 @@ private:
 // Linear along the slew axis and the load axis of a stage table; outside either axis throws
 double stage_value(const charlib::Table2D& table, double slew, double load);
 
-// The seed slews sorted, with slews closer than `merge` taken as one
+// The seed slews sorted, with slews closer than `merge` taken as one; the last point is the
+// largest seed, so the axis spans them all
 std::vector<double> merged_axis(std::vector<double> values, double merge);
 
 }  // namespace cibank::macro

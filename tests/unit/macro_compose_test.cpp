@@ -1,0 +1,284 @@
+// Load networks in the stage decks, stage tables, the largest of two receivers, and what a broken
+// case does to `cibank macro`
+#include "expect_error.h"
+#include "temp_folder.h"
+#include "charlib/cells.h"
+#include "kit/kit.h"
+#include "macro/build.h"
+#include "macro/compose.h"
+#include "macro/stage.h"
+#include "spice/runner.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <fstream>
+#include <regex>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include <fmt/format.h>
+
+namespace cibank::macro {
+namespace {
+
+namespace fs = std::filesystem;
+using charlib::Table2D;
+using cibank::test::TempFolder;
+
+const fs::path source(CIBANK_SOURCE_DIR);
+const double ps = 1e-12;
+const double ff = 1e-15;
+
+void expect_error_containing(const std::function<void()>& action, const std::string& text)
+{
+    cibank::test::expect_error_containing<std::exception>(action, text);
+}
+
+std::string read_text(const fs::path& path)
+{
+    std::ifstream file(path);
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+void write_text(const fs::path& path, const std::string& text)
+{
+    std::ofstream(path) << text;
+}
+
+// load networks
+
+const std::string combinational_deck = "* deck\n"
+                                       "X1 in out vdd vss sg13g2_buf_8\n"
+                                       "CL out 0 'cload'\n"
+                                       ".end\n";
+
+TEST(AttachLoad, PiPutsItsNearCapacitanceAtThePinAndTheLoadBehindItsResistance)
+{
+    const std::string deck = attach_load(combinational_deck, pi_load({1e-14, 250, 3e-14}));
+    EXPECT_NE(deck.find("CL out 0 1e-14\n"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("RCL_pi out out_far 250\n"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("CL_far out_far 0 'cload'\n"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("X1 in out vdd vss sg13g2_buf_8\n"), std::string::npos) << deck;
+}
+
+TEST(AttachLoad, TreeMovesTheCellPinsToTheRootAndKeepsTheLoadAtThePort)
+{
+    StageLoad load;
+    load.tree = true;
+    load.elements = {{'R', "root", "t1", 5.15}, {'C', "t1", "0", 0.9 * ff}, {'R', "t1", "port", 5.15},
+                     {'C', "port", "0", 0.5 * ff}};
+    const std::string deck = attach_load(combinational_deck, load);
+    EXPECT_NE(deck.find("X1 in out_root vdd vss sg13g2_buf_8\n"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("RCL_w0 out_root out_t1 5.15\n"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("CCL_w1 out_t1 0 9e-16\n"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("RCL_w2 out_t1 out 5.15\n"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("CL out 0 'cload'\n"), std::string::npos) << deck;
+}
+
+TEST(AttachLoad, DeckWithoutALoadCapacitorOrAPiWithoutResistanceIsRefused)
+{
+    expect_error_containing([] { attach_load("* deck\nX1 in out vdd vss sg13g2_buf_8\n.end\n", pi_load({1e-15, 10, 1e-15})); },
+                            "no load capacitor");
+    expect_error_containing([] { pi_load({1e-15, 0, 1e-15}); }, "no load");
+    expect_error_containing([] { pi_load({1e-15, 10, 0}); }, "no load");
+}
+
+// stage tables
+
+TEST(StageValue, OneLoadIsLinearOffTheGridAndInTheLastInterval)
+{
+    Table2D table;
+    table.index_1 = {10 * ps, 30 * ps, 70 * ps};
+    table.index_2 = {20 * ff};
+    table.values = {100 * ps, 110 * ps, 150 * ps};
+    EXPECT_NEAR(stage_value(table, 30 * ps, 20 * ff), 110 * ps, 1e-18);
+    EXPECT_NEAR(stage_value(table, 20 * ps, 20 * ff), 105 * ps, 1e-18);
+    EXPECT_NEAR(stage_value(table, 60 * ps, 20 * ff), 140 * ps, 1e-18);
+    expect_error_containing([&] { stage_value(table, 71 * ps, 20 * ff); }, "outside");
+    expect_error_containing([&] { stage_value(table, 5 * ps, 20 * ff); }, "outside");
+    expect_error_containing([&] { stage_value(table, 30 * ps, 21 * ff); }, "one load");
+}
+
+TEST(StageValue, TwoLoadsAreBilinearOffTheGridInBothAxesAndInTheLastInterval)
+{
+    // corners all differ
+    Table2D table;
+    table.index_1 = {10 * ps, 30 * ps, 70 * ps};
+    table.index_2 = {10 * ff, 50 * ff};
+    table.values = {100 * ps, 180 * ps, 110 * ps, 200 * ps, 150 * ps, 260 * ps};
+    EXPECT_NEAR(stage_value(table, 20 * ps, 30 * ff), (100 + 180 + 110 + 200) / 4.0 * ps, 1e-18);
+    // last interval of index_1, a quarter along index_2
+    const double low = 110 + (150 - 110) * 0.75, high = 200 + (260 - 200) * 0.75;
+    EXPECT_NEAR(stage_value(table, 60 * ps, 20 * ff), (low * 0.75 + high * 0.25) * ps, 1e-18);
+    expect_error_containing([&] { stage_value(table, 20 * ps, 60 * ff); }, "outside");
+}
+
+TEST(MergedAxis, CloseSeedsAreOnePointAndTheAxisSpansThemAll)
+{
+    const std::vector<double> axis = merged_axis({50 * ps, 10 * ps, 10.2 * ps, 49.9 * ps}, 0.5 * ps);
+    ASSERT_EQ(axis.size(), 2u);
+    EXPECT_DOUBLE_EQ(axis[0], 10 * ps);
+    EXPECT_DOUBLE_EQ(axis[1], 50 * ps);
+    EXPECT_EQ(merged_axis({10 * ps, 10.6 * ps}, 0.5 * ps).size(), 2u);
+    EXPECT_EQ(merged_axis({10 * ps, 10.1 * ps}, 0.5 * ps).back(), 10.1 * ps);
+    expect_error_containing([] { merged_axis({10 * ps, -1 * ps}, 0.5 * ps); }, "not positive");
+    expect_error_containing([] { merged_axis({10 * ps, std::nan("")}, 0.5 * ps); }, "not positive");
+}
+
+// the larger of two receivers
+
+TEST(LargestTable, EachPointTakesTheLargerInEitherOrder)
+{
+    Table2D gate, scan;
+    gate.index_1 = scan.index_1 = {10 * ps, 20 * ps};
+    gate.index_2 = scan.index_2 = {30 * ps, 40 * ps};
+    gate.values = {5 * ps, -3 * ps, 7 * ps, 1 * ps};
+    scan.values = {4 * ps, -1 * ps, 9 * ps, 1 * ps};
+    const std::vector<double> expected = {5 * ps, -1 * ps, 9 * ps, 1 * ps};
+    EXPECT_EQ(largest_table({gate, scan}).values, expected);
+    EXPECT_EQ(largest_table({scan, gate}).values, expected);
+    EXPECT_EQ(largest_table({scan}).values, scan.values);
+    Table2D other = scan;
+    other.index_2 = {30 * ps, 41 * ps};
+    expect_error_containing([&] { largest_table({gate, other}); }, "different axes");
+    expect_error_containing([] { largest_table({}); }, "no tables");
+}
+
+// broken cases
+
+struct CaseCopy {
+    TempFolder folder{"cibank-macro"};
+    fs::path case_folder = folder.path() / "rb4x2";
+    fs::path out = folder.path() / "out";
+
+    CaseCopy() { fs::copy(source / "tests/cases/rb4x2", case_folder, fs::copy_options::recursive); }
+
+    MacroOptions options() const
+    {
+        MacroOptions o;
+        o.kit_name = "ihp-sg13g2";
+        o.case_folder = case_folder;
+        o.cell_library = source / "lib/sg13g2_cibank_typ.lib";
+        o.out = out;
+        o.runs = folder.path() / "runs";
+        o.cache = folder.path() / "cache";
+        o.decks = source / "decks";
+        o.jobs = 2;
+        return o;
+    }
+    bool wrote_liberty() const { return fs::exists(out / "rb4x2_typ.lib"); }
+};
+
+TEST(MacroCase, WidthThatDisagreesWithTheNetlistFailsAndWritesNoLiberty)
+{
+    CaseCopy copy;
+    const fs::path toml = copy.case_folder / "block.toml";
+    std::string text = read_text(toml);
+    const std::string from = "name = \"D\"\ndirection = \"input\"\nbit_from = 3";
+    ASSERT_NE(text.find(from), std::string::npos);
+    text.replace(text.find(from), from.size(), "name = \"D\"\ndirection = \"input\"\nbit_from = 4");
+    write_text(toml, text);
+    std::ostringstream log;
+    expect_error_containing([&] { build_macro(copy.options(), "test", log); }, "D is [3:0] in");
+    expect_error_containing([&] { build_macro(copy.options(), "test", log); }, "but [4:0] in");
+    EXPECT_FALSE(copy.wrote_liberty());
+}
+
+TEST(MacroCase, MissingWireNetFailsNamingItAndWritesNoLiberty)
+{
+    CaseCopy copy;
+    const fs::path spef = copy.case_folder / "wires.spef";
+    const std::string text = read_text(spef);
+    const std::size_t start = text.find("*D_NET OE_N ");
+    ASSERT_NE(start, std::string::npos);
+    const std::size_t end = text.find("*END", start);
+    write_text(spef, text.substr(0, start) + text.substr(end + 4));
+    std::ostringstream log;
+    expect_error_containing([&] { build_macro(copy.options(), "test", log); }, "OE_N");
+    EXPECT_FALSE(copy.wrote_liberty());
+}
+
+// Resistances of 1e-200 kilohm leave each net's second moments below the smallest double, so
+// every tree fails the realisability check, as the plan's sign fault of m2 makes them fail
+TEST(MacroCase, UnrealisableNetsLeaveTheirArcsOutByNameAndAreCounted)
+{
+    CaseCopy copy;
+    const fs::path spef = copy.case_folder / "wires.spef";
+    std::istringstream lines(read_text(spef));
+    std::string text, line;
+    bool resistors = false;
+    while (std::getline(lines, line)) {
+        if (line.rfind("*RES", 0) == 0)
+            resistors = true;
+        else if (line.rfind("*", 0) == 0)
+            resistors = false;
+        else if (resistors && !line.empty()) {
+            std::istringstream fields(line);
+            std::string index, from, to, value;
+            fields >> index >> from >> to >> value;
+            line = fmt::format("{} {} {} 1e-200", index, from, to);
+        }
+        text += line + "\n";
+    }
+    write_text(spef, text);
+
+    std::ostringstream log;
+    const Composition result = build_macro(copy.options(), "test", log);
+    EXPECT_EQ(result.unrealisable_nets, 26u);
+    EXPECT_NE(log.str().find("26 nets, 26 unrealisable"), std::string::npos) << log.str();
+    auto left_out = [&](const std::string& arc) {
+        for (const std::string& entry : result.left_out)
+            if (entry.rfind("rb4x2/" + arc + ": net ", 0) == 0 && entry.find("is unrealisable") != std::string::npos)
+                return true;
+        return false;
+    };
+    for (int k = 0; k < 4; ++k) {
+        EXPECT_TRUE(left_out(fmt::format("CLK-Q[{}]/rising_edge", k)));
+        EXPECT_TRUE(left_out(fmt::format("OE_N-Q[{}]/three_state_enable", k)));
+        EXPECT_TRUE(left_out(fmt::format("RESET_B-Q[{}]/clear", k)));
+    }
+    EXPECT_TRUE(left_out("ALE-AQ[0]/rising_edge"));
+    EXPECT_TRUE(left_out("CLK/min_pulse_width"));
+    const std::string liberty = read_text(copy.out / "rb4x2_typ.lib");
+    EXPECT_EQ(liberty.find("timing ()"), std::string::npos);
+    EXPECT_NE(liberty.find("bus (Q)"), std::string::npos);
+}
+
+// interpolating in a refined stage sweep
+
+TEST(StageSweep, InterpolationAtAnUnseenSlewAddsUnderTheTarget)
+{
+    const kit::Kit kit = kit::Kit::open("ihp-sg13g2");
+    const charlib::CornerSetup setup = charlib::corner_setup(kit, kit::find_corner("typ"));
+    TempFolder folder("cibank-stage");
+    spice::Runner runner(kit, folder.path() / "runs", folder.path() / "cache", 4);
+    StageRunner stages(kit, setup, runner, source / "decks");
+
+    // sg13g2_buf_8 into a pi of a 600 um Metal2 trunk with two clock pins
+    const rc::PiModel pi{20 * ff, 230, 40 * ff};
+    const charlib::ArcSpec& arc = charlib::find_cell_spec("sg13g2_buf_8").arcs.front();
+    StageRequest sweep{"sweep", "sg13g2_buf_8", arc, pi_load(pi), {40 * ps, 120 * ps, 400 * ps}, {pi.c2}};
+    const StageResult result = stages.run({sweep}).at(0);
+    EXPECT_LE(result.worst_midpoint_error, 1.0);
+    EXPECT_FALSE(result.miss);
+
+    // an unseen slew off every point of the axis
+    const double unseen = 187.3 * ps;
+    for (double point : result.tables.at("cell_rise").index_1)
+        ASSERT_GT(std::abs(point - unseen), 1 * ps);
+    StageRequest direct{"direct", "sg13g2_buf_8", arc, pi_load(pi), {unseen}, {pi.c2}, false};
+    const StageResult at = stages.run({direct}).at(0);
+    const double simulated = stage_value(at.tables.at("cell_rise"), unseen, pi.c2);
+    const double interpolated = stage_value(result.tables.at("cell_rise"), unseen, pi.c2);
+    std::cout << fmt::format("buf_8 into the pi at {:.1f} ps: {:.3f} ps simulated, {:.3f} ps interpolated\n",
+                             unseen / ps, simulated / ps, interpolated / ps);
+    EXPECT_LT(std::abs(simulated - interpolated), 0.2 * ps);
+    EXPECT_GT(simulated, 20 * ps);
+}
+
+}  // namespace
+}  // namespace cibank::macro

@@ -1,0 +1,63 @@
+# The macro
+
+`cibank macro` turns one case of tests/cases/ into one Liberty macro cell with bused ports, a Verilog stub and the flat netlist that `signoff` simulates against it. Every table is composed bit by bit from runs of the kit cells and from the wire models of the case's SPEF. CI builds rb4x2 at the typical corner with `make macro`:
+
+    build/cibank macro --kit ihp-sg13g2 --corner typ --case tests/cases/rb4x2 \
+        --cell-library lib/sg13g2_cibank_typ.lib --out build/typ
+
+| File | Contents |
+|---|---|
+| `build/typ/rb4x2_typ.lib` | library rb4x2_typ with the kit's typical header and the one macro cell |
+| `build/typ/rb4x2.v` | the Verilog stub, with the ports in block.v's order and the same ranges |
+| `build/typ/rb4x2.sp` | the flat netlist: every instance of block.v with the kit's transistor netlists, joined by the full RC trees of wires.sp |
+| `build/typ/rb4x2_typ.json` | every composed table, stage table and constraint run, for the tests and the report |
+
+`make macro-sample` copies the Liberty to `lib/rb4x2_typ.lib`, where it is committed, and `signoff run signoff/rb4x2.toml` holds the two equal.
+
+## Stages
+
+A macro arc is a chain of stages. A stage is one cell arc simulated with the cell library's own deck template, with the deck's load capacitor replaced by what the cell drives in the block. Inside the block that is the pi model of the net (O'Brien and Savarino, from the net's admittance moments with the sink pins' capacitances in the tree), and the stage is measured at the driver pin. The ramp two-moment metric then adds the wire from the driver pin to each sink, a delay and a sink slew (the input slew and the wire's own slew in quadrature).
+
+The last stage of an output arc drives the output wire's RC tree, from the case's SPEF, with the external load at the port end, and it is measured at the port. It runs at each load of the macro's load axis and at exactly the input slews that the macro's slew axis gives it, so the composed table reads it only at its own points. A stage into a pi is read between its points, because its input slews come from the stage before it. Its slew axis starts from those slews and gains the midpoint of every interval whose simulated midpoint differs from the linear interpolation by more than 0.2 ps in a delay, or by more than 0.5 ps or 0.25 percent in a transition, up to 24 points. A transition only feeds the next stage's input slew, which moves that stage's delay by a fraction of the change.
+
+| Stage | Cell arc | Drives |
+|---|---|---|
+| clock driver | sg13g2_buf_8 A to X | the clock trunk's pi |
+| clock gate | sg13g2_lgcp_1 CLK to GCLK, GATE at 1 | the word clock's pi |
+| storage k, clock | sg13g2_dfrbpq_1 CLK to Q | bit line k's pi |
+| storage k, clear | sg13g2_dfrbpq_1 RESET_B to Q | bit line k's pi |
+| read port k, data | sg13g2_ebufn_2 A to Z, TE_B at 0 | the tree of Q[k] and the load |
+| read port k, enable and disable | sg13g2_ebufn_2 TE_B to Z | the tree of Q[k] and the load |
+| address latch j, data and gate | sg13g2_dlhq_1 D to Q and GATE to Q | the tree of AQ[j] and the load |
+| scan bit, clock and clear | sg13g2_sdfrbp_1 CLK to Q and RESET_B to Q | the tree of SO and the load |
+
+The stages run in four batches, because the input slews of a stage come from the stage before it: the stages that ports feed, then the clock gate and the scan bit, then the storage flops, then the read ports. All the stages of a batch run their rounds together, so that the cores stay busy.
+
+## Arcs
+
+| Macro arc | Composition |
+|---|---|
+| CLK to Q[k], rising_edge | CLK wire, clock driver, trunk wire to the clock gate, clock gate, word clock wire to storage k, storage k's clock stage, bit line k's wire, read port k's data stage |
+| RESET_B to Q[k], clear | RESET_B wire to storage k, its clear stage, bit line k's wire, read port k's data stage |
+| OE_N to Q[k], three_state_enable and three_state_disable | OE_N wire to read port k, its enable or disable stage |
+| A[j] to AQ[j], combinational, and ALE to AQ[j], rising_edge | the A[j] or ALE wire, the latch's data or gate stage |
+| CLK to SO, rising_edge, and RESET_B to SO, clear | the clock path to the scan bit's CLK, or the RESET_B wire, and the scan bit's stage |
+| minimum pulse width of CLK, ALE and RESET_B | the widest that any receiver needs at its own slew, from the cell library's pulse width tables, plus the difference of the leading and trailing edges' arrivals at that receiver |
+
+Each bit's delay tables are taken at the macro's own axes: the seven slews of the kit's sg13g2_buf_8 index and the loads of the kit's sg13g2_ebufn_2 index with its first interval split in four, where the cell library's refinement of sg13g2_ebufn_2 split it. Q[k] carries its own capacitance with the read port disabled, the output wire's capacitance and sg13g2_ebufn_2's Z capacitance of the cell library. An input's capacitance is its net's total, wire and sink pins.
+
+## Constraints
+
+A constraint of the macro is the constraint of the cell instance that receives the pin, plus the data wire's delay to that instance, less the clock's arrival at it (a hold takes the opposite signs). Because the instance's push-out limit depends on what its output drives, each instance's constraint tables are bisected with its own output wire as a pi load, at the clock slews that the instance really sees, along the data slew at its pin.
+
+| Macro pin | Instances | Related pin |
+|---|---|---|
+| D[k] setup and hold | storage k's D | CLK |
+| WE setup and hold | the clock gate's GATE and the scan bit's D, the larger written at each point | CLK |
+| SI and SE setup and hold | the scan bit's SCD and SCE | CLK |
+| RESET_B recovery and removal | every storage flop and the scan bit, the worst written | CLK |
+| A[j] setup and hold | address latch j's D, two-dimensional, at ALE falling | ALE |
+
+The clock reaches every storage flop through sg13g2_buf_8 and sg13g2_lgcp_1, which regenerate the edge, so the clock slew at a flop moves by less than 0.5 ps over the whole CLK slew axis. Such a range is taken as one clock slew, its middle, and the table is bisected along the data slew there alone. The clock gate and the scan bit sit on the trunk and see a wider range, so their tables are bisected at the two ends of the range and interpolated linearly between them, and a bisection at the middle of the range, taken to 0.1 ps, must agree with the interpolation within 0.5 ps; a table that does not is a listed miss. The ends are bisected to the cell library's 0.5 ps, so up to 0.5 ps of a middle difference is the ends' own rounding. The data slew axis of every table is refined to the cell library's 1 ps target. ALE reaches the address latches through a wire and no buffer, so their tables stay two-dimensional and are refined as the cell library's are.
+
+The macro's constraint tables use the kit's four data slews of sg13g2_dfrbpq_1 with each interval's midpoint added as their constrained axis, and the macro's seven slews as the related axis.
