@@ -1,0 +1,266 @@
+// Second simulations of composed figures that signoff does not simulate as they stand: one bit's
+// D setup and the clock tree's pulse width of the committed rb4x2 Liberty, each run on the flat
+// netlist of the whole block at the composed value and either side of it
+#include "temp_folder.h"
+#include "charlib/characterise.h"
+#include "kit/kit.h"
+#include "liberty/ast.h"
+#include "reference/flat.h"
+#include "spice/deck.h"
+#include "spice/runner.h"
+
+#include <gtest/gtest.h>
+
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include <fmt/format.h>
+
+namespace cibank::macro {
+namespace {
+
+namespace fs = std::filesystem;
+using cibank::test::TempFolder;
+using spice::spice_number;
+
+const fs::path source(CIBANK_SOURCE_DIR);
+const double ps = 1e-12;
+
+struct Table {
+    std::vector<double> index_1, index_2, values;
+    double at(std::size_t i, std::size_t j) const { return values.at(i * (index_2.empty() ? 1 : index_2.size()) + j); }
+};
+
+// a constraint table of the committed macro, from the bit's own pin group or else the bus's
+Table macro_table(const std::string& bus, const std::string& pin, const std::string& timing_type,
+                  const std::string& table_name, double time_unit)
+{
+    const liberty::Group library = liberty::parse_file((source / "lib/rb4x2_typ.lib").string());
+    const liberty::Group* cell = library.find_group("cell", "rb4x2");
+    if (!cell)
+        throw std::runtime_error("lib/rb4x2_typ.lib has no cell rb4x2");
+    const liberty::Group* holder = nullptr;
+    if (bus.empty()) {
+        holder = cell->find_group("pin", pin);
+    } else {
+        const liberty::Group* group = cell->find_group("bus", bus);
+        holder = group ? group->find_group("pin", pin) : nullptr;
+        if (!holder)
+            holder = group;
+    }
+    if (!holder)
+        throw std::runtime_error("lib/rb4x2_typ.lib has no pin " + pin);
+    for (const liberty::Group* timing : holder->find_groups("timing")) {
+        if (timing->simple_value("timing_type") != timing_type)
+            continue;
+        for (const liberty::Group* found : timing->find_groups(table_name)) {
+            Table table;
+            auto numbers = [&](const std::string& name) {
+                std::vector<double> values;
+                const liberty::Attribute* attribute = found->find_attribute(name);
+                if (!attribute)
+                    return values;
+                for (const liberty::Value& row : attribute->values)
+                    for (double value : liberty::number_list(row.text))
+                        values.push_back(value * time_unit);
+                return values;
+            };
+            table.index_1 = numbers("index_1");
+            table.index_2 = numbers("index_2");
+            table.values = numbers("values");
+            return table;
+        }
+    }
+    throw std::runtime_error(fmt::format("lib/rb4x2_typ.lib has no {} {} on {}", timing_type, table_name, pin));
+}
+
+// The flat netlist of rb4x2 with every port on a source of its own. Inputs rest at 0 but for WE,
+// which is held high, and RESET_B, which is released after 100 ps so that every flop starts at 0.
+class FlatBlock {
+public:
+    FlatBlock() : kit_(kit::Kit::open("ihp-sg13g2")), setup_(charlib::corner_setup(kit_, kit::find_corner("typ")))
+    {
+        netlist_ = folder_.path() / "rb4x2.sp";
+        reference::write_flat_netlist(source / "tests/cases/rb4x2", kit_, "typ", netlist_);
+        std::ifstream file(netlist_);
+        for (std::string line; std::getline(file, line);)
+            if (line.rfind(".subckt rb4x2 ", 0) == 0) {
+                std::istringstream fields(line.substr(14));
+                for (std::string port; fields >> port;)
+                    ports_.push_back(port);
+            }
+        if (ports_.empty())
+            throw std::runtime_error("the flat netlist has no .subckt rb4x2 line");
+        runner_ = std::make_unique<spice::Runner>(kit_, folder_.path() / "runs", folder_.path() / "cache", 3);
+    }
+
+    const charlib::CornerSetup& setup() const { return setup_; }
+    double vdd() const { return setup_.vdd; }
+
+    // full-swing ramp of a port slew between the header's slew thresholds
+    double ramp(double slew) const
+    {
+        const kit::Thresholds& t = setup_.header.thresholds;
+        return charlib::ramp_time(slew, t.slew_lower_rise, t.slew_upper_rise, t.slew_derate);
+    }
+
+    // a rising edge whose 50 percent point is at `time`
+    std::string rise(double time, double slew) const
+    {
+        return fmt::format("PWL(0 0 {} 0 {} {})", spice_number(time - ramp(slew) / 2), spice_number(time + ramp(slew) / 2),
+                           spice_number(vdd()));
+    }
+
+    spice::PointResult run(const std::string& name, const std::map<std::string, std::string>& waves,
+                           const std::vector<std::pair<std::string, std::string>>& measures, double stop)
+    {
+        std::string sources, nodes, loads;
+        for (const std::string& port : ports_) {
+            std::string node = "n_";
+            for (char c : port)
+                node += std::isalnum(static_cast<unsigned char>(c)) ? static_cast<char>(std::tolower(c)) : '_';
+            if (port == "VDD" || port == "VSS") {
+                nodes += " " + std::string(port == "VDD" ? "vdd" : "vss");
+                continue;
+            }
+            nodes += " " + node;
+            auto wave = waves.find(port);
+            if (port.rfind("Q[", 0) == 0 || port.rfind("AQ[", 0) == 0 || port == "SO")
+                loads += fmt::format("C{} {} 0 5f\n", node, node);
+            else if (wave != waves.end())
+                sources += fmt::format("V{} {} 0 {}\n", node, node, wave->second);
+            else if (port == "WE")
+                sources += fmt::format("V{} {} 0 {}\n", node, node, spice_number(vdd()));
+            else if (port == "RESET_B")
+                sources += fmt::format("V{} {} 0 PWL(0 0 100p 0 131p {})\n", node, node, spice_number(vdd()));
+            else
+                sources += fmt::format("V{} {} 0 0\n", node, node);
+        }
+        std::string measure_lines;
+        spice::RunRequest request;
+        for (const auto& [measure, line] : measures) {
+            measure_lines += "meas tran " + measure + " " + line + "\n";
+            request.measures.push_back(measure);
+        }
+        std::map<std::string, std::string> fields = {
+            {"mos_section", setup_.corner.mos_section}, {"netlist", netlist_.string()},
+            {"temperature", spice_number(setup_.temperature)}, {"vdd", spice_number(vdd())},
+            {"sources", sources}, {"ports", nodes.substr(1)}, {"loads", loads}, {"step", "2p"},
+            {"stop", spice_number(stop)}, {"measures", measure_lines}};
+        request.name = name;
+        request.deck_text = spice::DeckTemplate::load(source / "tests/cases/rb4x2_check.sp.in").render(fields);
+        request.points = 1;
+        return runner_->run({request}).at(0).points.at(0);
+    }
+
+private:
+    TempFolder folder_{"cibank-flat-check"};
+    kit::Kit kit_;
+    charlib::CornerSetup setup_;
+    fs::path netlist_;
+    std::vector<std::string> ports_;
+    std::unique_ptr<spice::Runner> runner_;
+};
+
+// D[1] rising setup at the first data slew and the second CLK slew of the table. The flop's own
+// push-out rule is applied at storage_1's own pins: Q must cross half the supply by 1.1 times its
+// clock-to-Q with D far ahead, counted from its own CLK pin, and end at its new rail. 5 ps later
+// than the composed setup passes and 5 ps earlier fails, which a swapped edge or a setup off by a
+// factor of 2 would not give.
+TEST(FlatCheck, ComposedSetupOfOneBitHoldsInTheWholeBlock)
+{
+    FlatBlock block;
+    const double time_unit = block.setup().header.time_unit;
+    const Table table = macro_table("D", "D[1]", "setup_rising", "rise_constraint", time_unit);
+    ASSERT_GE(table.index_1.size(), 2u);
+    ASSERT_GE(table.index_2.size(), 2u);
+    const double data_slew = table.index_1[0], clock_slew = table.index_2[1];
+    const double setup = table.at(0, 1);
+    const double clock = 2e-9, stop = 3.5e-9, half = 0.5 * block.vdd();
+    const std::string pin = "v(xdut.storage_1_clk)", q = "v(xdut.storage_1_q)";
+
+    const spice::PointResult reference = block.run(
+        "reference", {{"CLK", block.rise(clock, clock_slew)}, {"D[1]", block.rise(clock - 1.5e-9, data_slew)}},
+        {{"t_pin", fmt::format("when {}={} rise=1", pin, spice_number(half))},
+         {"t_q", fmt::format("when {}={} rise=1", q, spice_number(half))}},
+        stop);
+    const double delay = reference.at("t_q") - reference.at("t_pin");
+    const double limit = reference.at("t_pin") + 1.1 * delay;
+    std::cout << fmt::format("D[1] setup {:.2f} ps at D slew {:.1f} ps, CLK slew {:.1f} ps; storage_1 clock to Q {:.2f} ps\n",
+                             setup / ps, data_slew / ps, clock_slew / ps, delay / ps);
+
+    auto trial = [&](double separation, const std::string& name) {
+        return block.run(name, {{"CLK", block.rise(clock, clock_slew)}, {"D[1]", block.rise(clock - separation, data_slew)}},
+                         {{"at_limit", fmt::format("find {} at={}", q, spice_number(limit))},
+                          {"at_end", fmt::format("find {} at={}", q, spice_number(stop - 0.1e-9))}},
+                         stop);
+    };
+    const spice::PointResult plus = trial(setup + 5 * ps, "plus");
+    const spice::PointResult minus = trial(setup - 5 * ps, "minus");
+    EXPECT_GE(plus.at("at_limit"), half) << "setup " << setup;
+    EXPECT_GE(plus.at("at_end"), 0.9 * block.vdd());
+    EXPECT_LT(minus.at("at_limit"), half) << "setup " << setup;
+}
+
+// The CLK high pulse at its first slew: 5 percent wider than the composed width every storage
+// flop stores D by its push-out limit, and 30 percent narrower, where signoff's own check is
+// disturbed, one of them does not.
+TEST(FlatCheck, ComposedClockPulseWidthHoldsInTheWholeBlock)
+{
+    FlatBlock block;
+    const double time_unit = block.setup().header.time_unit;
+    const Table table = macro_table("", "CLK", "min_pulse_width", "rise_constraint", time_unit);
+    ASSERT_GE(table.index_1.size(), 2u);
+    const double slew = table.index_1[0], width = table.values[0];
+    const double lead = 2e-9, stop = 4e-9, half = 0.5 * block.vdd();
+
+    auto pulse = [&](double pulse_width) {
+        const double ramp = block.ramp(slew), vdd = block.vdd();
+        return fmt::format("PWL(0 0 {} 0 {} {} {} {} {} 0)", spice_number(lead - ramp / 2), spice_number(lead + ramp / 2),
+                           spice_number(vdd), spice_number(lead + pulse_width - ramp / 2), spice_number(vdd),
+                           spice_number(lead + pulse_width + ramp / 2));
+    };
+    std::map<std::string, std::string> data;
+    for (int k = 0; k < 4; ++k)
+        data[fmt::format("D[{}]", k)] = block.rise(lead - 1e-9, slew);
+
+    // reference: a long pulse
+    std::vector<std::pair<std::string, std::string>> reference_measures;
+    for (int k = 0; k < 4; ++k) {
+        reference_measures.push_back({fmt::format("t_pin{}", k), fmt::format("when v(xdut.storage_{}_clk)={} rise=1", k, spice_number(half))});
+        reference_measures.push_back({fmt::format("t_q{}", k), fmt::format("when v(xdut.storage_{}_q)={} rise=1", k, spice_number(half))});
+    }
+    auto waves = data;
+    waves["CLK"] = pulse(1e-9);
+    const spice::PointResult reference = block.run("pulse_reference", waves, reference_measures, stop);
+
+    auto trial = [&](double pulse_width, const std::string& name) {
+        std::vector<std::pair<std::string, std::string>> measures;
+        for (int k = 0; k < 4; ++k) {
+            const double pin = reference.at(fmt::format("t_pin{}", k));
+            const double limit = pin + 1.1 * (reference.at(fmt::format("t_q{}", k)) - pin);
+            measures.push_back({fmt::format("at_limit{}", k), fmt::format("find v(xdut.storage_{}_q) at={}", k, spice_number(limit))});
+            measures.push_back({fmt::format("at_end{}", k), fmt::format("find v(xdut.storage_{}_q) at={}", k, spice_number(stop - 0.1e-9))});
+        }
+        auto trial_waves = data;
+        trial_waves["CLK"] = pulse(pulse_width);
+        return block.run(name, trial_waves, measures, stop);
+    };
+    std::cout << fmt::format("CLK high pulse {:.2f} ps at a CLK slew of {:.1f} ps\n", width / ps, slew / ps);
+    const spice::PointResult wide = trial(1.05 * width, "pulse_wide");
+    const spice::PointResult narrow = trial(0.7 * width, "pulse_narrow");
+    bool narrow_fails = false;
+    for (int k = 0; k < 4; ++k) {
+        EXPECT_GE(wide.at(fmt::format("at_limit{}", k)), half) << "storage_" << k;
+        EXPECT_GE(wide.at(fmt::format("at_end{}", k)), 0.9 * block.vdd()) << "storage_" << k;
+        if (narrow.at(fmt::format("at_limit{}", k)) < half || narrow.at(fmt::format("at_end{}", k)) < 0.9 * block.vdd())
+            narrow_fails = true;
+    }
+    EXPECT_TRUE(narrow_fails) << "every flop stored D with a pulse 30 percent narrower than " << width;
+}
+
+}  // namespace
+}  // namespace cibank::macro
