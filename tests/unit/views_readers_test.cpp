@@ -1,15 +1,14 @@
 // OpenSTA and Yosys read the macro Liberty and hold every bus in the order of the block's ports
 #include "views/macro_liberty.h"
+#include "views/bus_order.h"
 
 #include <algorithm>
-#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <map>
 #include <sstream>
 #include <string>
 
-#include <fmt/format.h>
 #include <gtest/gtest.h>
 
 #include "block/block.h"
@@ -34,45 +33,37 @@ std::string read_text(const fs::path& path)
     return text.str();
 }
 
-struct ReaderRun {
+struct ReaderOrder {
     int status = -1;
     std::string output;
     std::map<std::string, std::string> buses;   // bus name to its printed line
 };
 
-// Runs a reader from the project root with both output streams in one file
-ReaderRun run(const std::string& command, const fs::path& folder, const std::string& name)
+ReaderOrder order_of(const ReaderRun& run)
 {
-    const fs::path output = folder / (name + ".txt");
-    const std::string line = fmt::format("cd '{}' && {} > '{}' 2>&1", source.string(), command, output.string());
-    ReaderRun result;
-    result.status = std::system(line.c_str());
-    result.output = read_text(output);
-    std::istringstream lines(result.output);
-    std::string text;
-    while (std::getline(lines, text))
+    ReaderOrder result;
+    result.status = run.status;
+    for (const std::string& text : run.lines) {
+        result.output += text + "\n";
         if (text.rfind("bus ", 0) == 0) {
             const std::string bus = text.substr(4, text.find(' ', 4) - 4);
             EXPECT_TRUE(result.buses.emplace(bus, text).second) << "bus " << bus << " printed twice";
         }
+    }
     return result;
 }
 
-ReaderRun sta_order(const fs::path& liberty, const std::string& block, const fs::path& folder)
+ReaderOrder sta_order(const fs::path& liberty, const std::string& block)
 {
-    return run(fmt::format("CIBANK_LIBERTY='{}' CIBANK_BLOCK={} sta -no_init -no_splash -exit sta/bus_order.tcl",
-                           liberty.string(), block),
-               folder, "sta");
+    return order_of(run_sta_bus_order(source, liberty, block));
 }
 
-ReaderRun yosys_order(const fs::path& liberty, const std::string& block, const fs::path& folder)
+ReaderOrder yosys_order(const fs::path& liberty, const std::string& block)
 {
-    return run(fmt::format("CIBANK_LIBERTY='{}' CIBANK_BLOCK={} yosys -q -s yosys/bus_order.ys", liberty.string(),
-                           block),
-               folder, "yosys");
+    return order_of(run_yosys_bus_order(source, liberty, block));
 }
 
-void expect_no_message(const ReaderRun& run, const std::string& reader)
+void expect_no_message(const ReaderOrder& run, const std::string& reader)
 {
     for (const char* word : {"Warning", "WARNING", "Error", "ERROR"})
         EXPECT_EQ(run.output.find(word), std::string::npos) << reader << ":\n" << run.output;
@@ -144,12 +135,12 @@ TEST_F(Readers, BothReadTheMacroWithoutMessageAndHoldTheBlocksBitOrder)
 {
     const fs::path liberty = write_macro_library(setup, cell(), "views readers test", folder.path());
 
-    const ReaderRun sta = sta_order(liberty, "rbtest", folder.path());
+    const ReaderOrder sta = sta_order(liberty, "rbtest");
     EXPECT_EQ(sta.status, 0) << sta.output;
     expect_no_message(sta, "sta");
     EXPECT_EQ(sta.buses, expected_buses()) << sta.output;
 
-    const ReaderRun yosys = yosys_order(liberty, "rbtest", folder.path());
+    const ReaderOrder yosys = yosys_order(liberty, "rbtest");
     EXPECT_EQ(yosys.status, 0) << yosys.output;
     expect_no_message(yosys, "yosys");
     EXPECT_EQ(yosys.buses, expected_buses()) << yosys.output;
@@ -162,11 +153,11 @@ TEST_F(Readers, WrongDowntoFlipsYosysOrderSilently)
     const fs::path written = write_macro_library(setup, cell(), "views readers test", folder.path());
     const fs::path liberty = corrupted(written, "downto : true ;", "downto : false ;");
 
-    const ReaderRun sta = sta_order(liberty, "rbtest", folder.path());
+    const ReaderOrder sta = sta_order(liberty, "rbtest");
     EXPECT_EQ(sta.status, 0) << sta.output;
     EXPECT_EQ(sta.buses, expected_buses()) << sta.output;
 
-    const ReaderRun yosys = yosys_order(liberty, "rbtest", folder.path());
+    const ReaderOrder yosys = yosys_order(liberty, "rbtest");
     EXPECT_EQ(yosys.status, 0) << yosys.output;
     expect_no_message(yosys, "yosys");
     EXPECT_NE(yosys.buses, expected_buses());
@@ -180,11 +171,11 @@ TEST_F(Readers, WrongBitWidthStopsYosys)
     const fs::path written = write_macro_library(setup, cell(), "views readers test", folder.path());
     const fs::path liberty = corrupted(written, "bit_width : 4 ;", "bit_width : 5 ;");
 
-    const ReaderRun sta = sta_order(liberty, "rbtest", folder.path());
+    const ReaderOrder sta = sta_order(liberty, "rbtest");
     EXPECT_EQ(sta.status, 0) << sta.output;
     EXPECT_EQ(sta.buses, expected_buses()) << sta.output;
 
-    const ReaderRun yosys = yosys_order(liberty, "rbtest", folder.path());
+    const ReaderOrder yosys = yosys_order(liberty, "rbtest");
     EXPECT_NE(yosys.status, 0) << yosys.output;
     EXPECT_NE(yosys.output.find("bit_width=5"), std::string::npos) << yosys.output;
 }
@@ -195,10 +186,10 @@ TEST_F(Readers, MissingCellOrFileFailsBothScripts)
     const fs::path liberty = write_macro_library(setup, cell(), "views readers test", folder.path());
     for (const auto& [path, block] :
          {std::pair<fs::path, std::string>{liberty, "nocell"}, {folder.path() / "none.lib", "rbtest"}}) {
-        const ReaderRun sta = sta_order(path, block, folder.path());
+        const ReaderOrder sta = sta_order(path, block);
         EXPECT_NE(sta.status, 0) << sta.output;
         EXPECT_TRUE(sta.buses.empty()) << sta.output;
-        const ReaderRun yosys = yosys_order(path, block, folder.path());
+        const ReaderOrder yosys = yosys_order(path, block);
         EXPECT_NE(yosys.status, 0) << yosys.output;
         EXPECT_TRUE(yosys.buses.empty()) << yosys.output;
     }
