@@ -14,12 +14,14 @@
 #include "charlib/constraint_characteriser.h"
 #include "charlib/library.h"
 #include "charlib/pending.h"
+#include "block/block.h"
 #include "gencase/generate.h"
 #include "kit/kit.h"
 #include "reference/wire_study.h"
 #include "macro/build.h"
 #include "liberty/ast.h"
 #include "spice/runner.h"
+#include "views/bus_order.h"
 
 namespace fs = std::filesystem;
 using namespace cibank;
@@ -298,6 +300,13 @@ int main(int argc, char** argv)
     macro_command->add_option("--decks", macro_options.decks, "folder of the deck templates");
     macro_command->add_option("--jobs", macro_options.jobs, "ngspice runs at once (default: CIBANK_JOBS or the cores)");
 
+    fs::path order_case;
+    fs::path order_liberty;
+    CLI::App* order_command =
+        app.add_subcommand("bus-order", "check that OpenSTA and Yosys hold the macro's buses in the block's order");
+    order_command->add_option("--case", order_case, "case folder")->required();
+    order_command->add_option("--liberty", order_liberty, "the macro Liberty")->required();
+
     CLI11_PARSE(app, argc, argv);
 
     // the command as the files name it; the output folder is left out, so a copy written
@@ -332,6 +341,19 @@ int main(int argc, char** argv)
         }
         if (macro_command->parsed()) {
             macro::build_macro(macro_options, command, std::cout);
+            return 0;
+        }
+        if (order_command->parsed()) {
+            // run from the project root, where the scripts are
+            const block::BlockDescription description = block::read_block(order_case).description;
+            const views::BusOrderReport report =
+                views::check_bus_order(fs::current_path(), order_liberty, description.name, description);
+            for (const auto& line : report.sta_lines)
+                std::cout << "OpenSTA " << line << "\n";
+            for (const auto& line : report.yosys_lines)
+                std::cout << "Yosys   " << line << "\n";
+            std::cout << fmt::format("bus order: OpenSTA and Yosys hold every bus of {} in the order of block.toml\n",
+                                     description.name);
             return 0;
         }
         if (case_command->parsed()) {
