@@ -19,7 +19,7 @@ comma = ,
 empty =
 space = $(empty) $(empty)
 
-.PHONY: setup build test cells library sample signoff cases case-check wires clean
+.PHONY: setup build test cells library sample signoff cases case-check wires bus-order clean
 
 setup:
 	apt-get update -qq
@@ -76,6 +76,10 @@ wires: build
 	    --cell-library $(CASE_LIBRARY) --json $(BUILD)/wires/wire_study.json --report doc/wire_study.md \
 	    --pictures wire_study --revision $$(git rev-parse --short HEAD) $(RUNS)
 	$(PLOT_PYTHON) scripts/wire_histograms.py $(BUILD)/wires/wire_study.json doc/wire_study
+
+# OpenSTA and Yosys against the block's bus order, on the macro Liberty that cibank macro writes
+bus-order: build
+	$(BUILD)/cibank bus-order --case tests/cases/rb4x2 --liberty $(BUILD)/typ/rb4x2_typ.lib
 
 clean:
 	rm -rf $(BUILD)
