@@ -23,7 +23,7 @@ space = $(empty) $(empty)
 MACRO_CASE = rb4x2
 MACRO_CORNER = typ
 
-.PHONY: setup build test cells library sample signoff cases case-check wires macro macro-sample macro-signoff clean
+.PHONY: setup build test cells library sample signoff cases case-check wires macro macro-sample macro-signoff bus-order clean
 
 setup:
 	apt-get update -qq
@@ -92,6 +92,10 @@ macro-sample: macro
 
 macro-signoff: macro
 	signoff run signoff/$(MACRO_CASE).toml
+
+# OpenSTA and Yosys against the block's bus order, on the macro Liberty that cibank macro writes
+bus-order: build
+	$(BUILD)/cibank bus-order --case tests/cases/$(MACRO_CASE) --liberty $(BUILD)/$(MACRO_CORNER)/$(MACRO_CASE)_$(MACRO_CORNER).lib
 
 clean:
 	rm -rf $(BUILD)
