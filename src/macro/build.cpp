@@ -116,7 +116,8 @@ Composition build_macro(const MacroOptions& options, const std::string& command,
     const kit::Kit kit = kit::Kit::open(options.kit_name);
     const charlib::CornerSetup setup = charlib::corner_setup(kit, kit::find_corner(options.corner));
     spice::Runner runner(kit, options.runs, options.cache, options.jobs);
-    StageRunner stages(kit, setup, runner, options.decks);
+    const liberty::Group cell_library = liberty::parse_file(options.cell_library.string());
+    StageRunner stages(kit, setup, runner, options.decks, {}, {}, &cell_library);
     // A pi's far capacitance slows the last tenth of an output edge, so the judged window of a
     // macro constraint is four reference delays, where the cell library's is two
     charlib::ConstraintMethod constraint_method;

@@ -240,11 +240,11 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
     auto instance = [](const std::string& prefix, int k) { return fmt::format("{}_{}", prefix, k); };
 
     Stages stages;
-    // A stage into a pi is read between its slews, so its axis is refined. A last stage into an
-    // output wire runs at exactly the slews the macro's axis gives it, where it is read.
+    // Every stage runs at exactly the slews that the macro's axes give it, where the composition
+    // reads it. The clock path's stages are refined besides, so that a point between the macro's
+    // own reads them within the stage target.
     auto request = [&](const std::string& stage, const std::string& cell, const charlib::ArcSpec& arc, StageLoad load,
-                       std::vector<double> slews, std::vector<double> loads) {
-        const bool refined = !load.tree;
+                       std::vector<double> slews, std::vector<double> loads, bool refined = false) {
         stages.requests.push_back({fmt::format("{}.{}", name, stage), cell, arc, std::move(load), std::move(slews),
                                    std::move(loads), refined});
     };
@@ -268,7 +268,7 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
     // stages fed by ports alone
     if (clock_ok)
         request("clock_driver", buffer, find_arc(buffer, ArcKind::combinational, "A", "X"), pi_stage("clock_trunk"),
-                port_slews("CLK", "clock_driver:A"), far_load("clock_trunk"));
+                port_slews("CLK", "clock_driver:A"), far_load("clock_trunk"), true);
     for (int k = 0; k < width; ++k) {
         const std::string storage = instance("storage", k), read_port = instance("read_port", k);
         const std::string bit_line = fmt::format("bit_line_{}", k), q = bit("Q", k);
@@ -337,7 +337,7 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
             gate_slews.push_back(fall_gate.slew);
         }
         request("clock_gate", gate, find_arc(gate, ArcKind::combinational, "CLK", "GCLK"), pi_stage("word_clock"),
-                gate_slews, far_load("word_clock"));
+                gate_slews, far_load("word_clock"), true);
         if (scan_ok)
             request("scan_bit.clock", scan, find_arc(scan, ArcKind::rising_edge, "CLK", "Q"), tree_stage("SO", "SO"),
                     scan_slews, axes.loads);
@@ -367,7 +367,7 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
             for (const auto& [slew, point] : clock)
                 slews.push_back(point.slew_flop[k]);
             request(instance("storage", k) + ".clock", flop, find_arc(flop, ArcKind::rising_edge, "CLK", "Q"),
-                    pi_stage(bit_line), slews, far_load(bit_line));
+                    pi_stage(bit_line), slews, far_load(bit_line), true);
         }
         stages.run(runner, result.stages);
     }
@@ -749,13 +749,31 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
             result.constraint_core_seconds += table.core_seconds;
         }
 
+        // port slews whose sink slews through a wire are the given pin slews
+        auto port_slews_of = [&](const std::vector<double>& pin_slews, const std::string& net, const std::string& sink) {
+            const double own = rc::wire_slew(model.net(net).tree.moments(sink), model.slew_thresholds);
+            std::vector<double> slews;
+            for (double pin_slew : pin_slews) {
+                if (!(pin_slew > own))
+                    throw Error(fmt::format("{}: pin slew {} s is no sink slew of a ramp through the wire", sink, pin_slew));
+                slews.push_back(std::sqrt(pin_slew * pin_slew - own * own));
+            }
+            return slews;
+        };
+
         // the composed value of one use at (constrained port slew, related port slew)
         auto composed = [&](const Use& use, double data_slew, double related_slew) {
             const WireDelay data = wire(use.net, use.sink, data_slew);
             const bool setup = use.timing_type.rfind("setup", 0) == 0 || use.timing_type.rfind("recovery", 0) == 0;
             if (!use.along) {
                 const WireDelay enable = wire("ALE", use.gate_sink, related_slew);
-                const double cell_value = solved.tables[use.job].table.interpolate(data.slew, enable.slew);
+                const Table2D& cell_table = solved.tables[use.job].table;
+                const double at_data = std::clamp(data.slew, cell_table.index_1.front(), cell_table.index_1.back());
+                const double at_enable = std::clamp(enable.slew, cell_table.index_2.front(), cell_table.index_2.back());
+                if (std::abs(at_data - data.slew) > 1e-18 || std::abs(at_enable - enable.slew) > 1e-18)
+                    throw Error(fmt::format("{}: slews {} s and {} s are outside the bisected table", use.pin,
+                                            data.slew, enable.slew));
+                const double cell_value = cell_table.interpolate(at_data, at_enable);
                 return setup ? cell_value + data.delay - enable.delay : cell_value - data.delay + enable.delay;
             }
             const ClockPoint& point = clock.at(related_slew);
@@ -765,7 +783,11 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
                                                                                           : point.slew_flop[use.clock];
             const AlongData& along = solved.along_data[use.job];
             const double at_clock = along.clock_low == along.clock_high ? along.clock_low : clock_slew;
-            const double cell_value = along.value(data.slew, at_clock);
+            // a port slew mapped back from the axis returns to it within rounding
+            const double at_data = std::clamp(data.slew, along.data_slews.front(), along.data_slews.back());
+            if (std::abs(at_data - data.slew) > 1e-18)
+                throw Error(fmt::format("{}: data slew {} s is outside the bisected axis", use.pin, data.slew));
+            const double cell_value = along.value(at_data, at_clock);
             return setup ? cell_value + data.delay - arrival : cell_value - data.delay + arrival;
         };
 
@@ -779,13 +801,30 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
             timing.related_pin = related;
             timing.timing_type = type;
             for (const auto& [table_name, list] : tables) {
+                // The instance's refined pin slews, mapped back to port slews through the data wire,
+                // are the table's constrained axis, so that its refinement serves the macro's table.
+                // A latch's related axis is its refined GATE slews, mapped back through the ALE wire.
+                std::vector<double> index_1, index_2;
+                for (const Use* use : list) {
+                    const std::vector<double>& pin_slews =
+                        use->along ? solved.along_data[use->job].data_slews : solved.tables[use->job].table.index_1;
+                    for (double slew : port_slews_of(pin_slews, use->net, use->sink))
+                        index_1.push_back(slew);
+                    if (use->along)
+                        index_2.insert(index_2.end(), axes.slews.begin(), axes.slews.end());
+                    else
+                        for (double slew : port_slews_of(solved.tables[use->job].table.index_2, "ALE", use->gate_sink))
+                            index_2.push_back(slew);
+                }
+                index_1 = merged_axis(index_1, 1e-15);
+                index_2 = merged_axis(index_2, 1e-15);
                 std::vector<Table2D> candidates;
                 for (const Use* use : list) {
                     Table2D table;
-                    table.index_1 = data_axis;
-                    table.index_2 = axes.slews;
-                    for (double data_slew : data_axis)
-                        for (double related_slew : axes.slews)
+                    table.index_1 = index_1;
+                    table.index_2 = index_2;
+                    for (double data_slew : index_1)
+                        for (double related_slew : index_2)
                             table.values.push_back(composed(*use, data_slew, related_slew));
                     candidates.push_back(table);
                 }

@@ -140,45 +140,76 @@ AlongData along_data_rule(std::vector<double> seed_data_slews, double clock_low,
         result.simulated_points += points.size();
         return values;
     };
-    auto refine_end = [&](const std::vector<double>& seed, double clock) {
-        const charlib::Simulator1D end = [&](const std::vector<double>& slews) {
-            std::vector<Point> points;
-            for (double slew : slews)
+    // Both ends share one data slew axis. Each round simulates the midpoint of every interval not
+    // yet judged at each end, and splits every interval whose midpoint is over target at either,
+    // so the axis refines in a few rounds and the high end's values cover the low end's axis.
+    std::vector<double> clocks = {clock_low};
+    if (!one_clock(clock_low, clock_high))
+        clocks.push_back(clock_high);
+    std::vector<double> axis = seed_data_slews;
+    std::sort(axis.begin(), axis.end());
+    {
+        std::vector<Point> points;
+        for (double clock : clocks)
+            for (double slew : axis)
                 points.push_back({slew, clock});
-            return run(points, false);
-        };
-        const charlib::RefinedTable1D refined = charlib::refine_1d(seed, end, target, cap);
-        result.rounds += refined.rounds;
-        result.worst_midpoint_error = std::max(result.worst_midpoint_error, refined.worst_midpoint_error);
-        if (refined.miss)
-            misses.push_back(fmt::format("the data slew axis at a clock slew of {:.3f} ps ends at {} points with its "
-                                         "midpoint at {:.3f} ps {:.3f} times the target",
-                                         in_ps(clock), refined.table.index_1.size(), in_ps(refined.worst_midpoint),
-                                         refined.worst_midpoint_error));
-        return refined.table;
-    };
+        run(points, false);
+    }
+    std::set<std::pair<double, double>> judged;
+    double worst_ratio = 0;
+    for (;;) {
+        std::vector<std::pair<double, double>> open;
+        for (std::size_t i = 0; i + 1 < axis.size(); ++i)
+            if (!judged.count({axis[i], axis[i + 1]}))
+                open.push_back({axis[i], axis[i + 1]});
+        if (open.empty())
+            break;
+        ++result.rounds;
+        std::vector<Point> points;
+        for (double clock : clocks)
+            for (const auto& [a, b] : open)
+                points.push_back({(a + b) / 2, clock});
+        run(points, false);
 
-    // ends of the clock range
-    const charlib::Table1D low_end = refine_end(seed_data_slews, clock_low);
-    result.data_slews = low_end.index_1;
-    result.low_values = low_end.values;
+        std::vector<double> next = axis;
+        worst_ratio = 0;
+        for (const auto& [a, b] : open) {
+            const double middle = (a + b) / 2;
+            double ratio = 0;
+            double at_clock = clocks.front();
+            for (double clock : clocks) {
+                const double simulated = known.at({middle, clock});
+                const double interpolated = (known.at({a, clock}) + known.at({b, clock})) / 2;
+                const double allowed = std::max(target.relative * std::fabs(simulated), target.absolute);
+                const double r = std::fabs(simulated - interpolated) / allowed;
+                if (r > ratio) {
+                    ratio = r;
+                    at_clock = clock;
+                }
+            }
+            judged.insert({a, b});
+            worst_ratio = std::max(worst_ratio, ratio);
+            if (ratio > 1 && next.size() < cap)
+                next.push_back(middle);
+            else if (ratio > 1)
+                misses.push_back(fmt::format("the data slew axis at a clock slew of {:.3f} ps ends at {} points with "
+                                             "its midpoint at {:.3f} ps {:.3f} times the target",
+                                             in_ps(at_clock), next.size(), in_ps(middle), ratio));
+        }
+        std::sort(next.begin(), next.end());
+        axis = next;
+        result.worst_midpoint_error = worst_ratio;
+    }
+
+    result.data_slews = axis;
     result.clock_middle = clock_low;
-    if (one_clock(clock_low, clock_high)) {
-        result.high_values = low_end.values;
+    for (double slew : axis)
+        result.low_values.push_back(known.at({slew, clock_low}));
+    if (clocks.size() == 1) {
+        result.high_values = result.low_values;
     } else {
-        const charlib::Table1D high_end = refine_end(low_end.index_1, clock_high);
-        result.data_slews = high_end.index_1;
-        result.high_values = high_end.values;
-
-        std::vector<Point> added;
-        for (double slew : result.data_slews)
-            if (!known.count({slew, clock_low}))
-                added.push_back({slew, clock_low});
-        if (!added.empty())
-            run(added, false);
-        result.low_values.clear();
-        for (double slew : result.data_slews)
-            result.low_values.push_back(known.at({slew, clock_low}));
+        for (double slew : axis)
+            result.high_values.push_back(known.at({slew, clock_high}));
 
         // middle check
         result.clock_middle = (clock_low + clock_high) / 2;

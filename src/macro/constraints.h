@@ -79,10 +79,10 @@ struct AlongData {
 // Bisected values at (data slew, clock slew) points, at the middle check's resolution when middle is set
 using AlongSimulator = std::function<std::vector<double>(const std::vector<charlib::Point>& points, bool middle)>;
 
-// The rule on any simulator. refine_1d takes the data slew axis from the seed at clock_low, and
-// then from that axis at clock_high, so that the high end only adds points. The low end is then
-// simulated at the added points, and the middle of the clock range at every data slew of the
-// final axis.
+// The rule on any simulator. Both ends share one data slew axis, refined from the seed: each
+// round simulates the midpoint of every interval not yet judged at each end and splits every
+// interval whose midpoint is over target at either, up to the cap. The middle of the clock range
+// is then simulated at every data slew of the final axis.
 AlongData along_data_rule(std::vector<double> seed_data_slews, double clock_low, double clock_high,
                           const AlongSimulator& simulate, const charlib::Target& target, std::size_t cap,
                           const MiddleCheck& check);

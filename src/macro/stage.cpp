@@ -153,10 +153,99 @@ double stage_value(const Table2D& table, double slew, double load)
 }
 
 StageRunner::StageRunner(const kit::Kit& kit, charlib::CornerSetup setup, spice::Runner& runner, fs::path decks_folder,
-                         charlib::Method method, StageMethod stage_method)
+                         charlib::Method method, StageMethod stage_method, const liberty::Group* library)
     : kit_(kit), setup_(std::move(setup)), runner_(runner), decks_folder_(std::move(decks_folder)), method_(method),
-      stage_method_(stage_method)
+      stage_method_(stage_method), library_(library)
 {
+}
+
+namespace {
+
+std::vector<double> numbers(const liberty::Group& table, const std::string& name, double unit)
+{
+    const liberty::Attribute* attribute = table.find_attribute(name);
+    if (!attribute || attribute->values.empty())
+        throw Error(fmt::format("a library table has no {}", name));
+    std::vector<double> values;
+    for (const liberty::Value& row : attribute->values)
+        for (double value : liberty::number_list(row.text))
+            values.push_back(value * unit);
+    return values;
+}
+
+// bilinear, going on along the end intervals outside the grid
+double extrapolated(const std::vector<double>& x, const std::vector<double>& y, const std::vector<double>& values,
+                    double u, double v)
+{
+    if (x.size() < 2 || y.size() < 2 || values.size() != x.size() * y.size())
+        throw Error("a library table needs two points on each axis and a value for each pair");
+    auto interval = [](const std::vector<double>& axis, double at) {
+        std::size_t i = 0;
+        while (i + 2 < axis.size() && at > axis[i + 1])
+            ++i;
+        return i;
+    };
+    const std::size_t i = interval(x, u), j = interval(y, v);
+    const double a = (u - x[i]) / (x[i + 1] - x[i]), b = (v - y[j]) / (y[j + 1] - y[j]);
+    const std::size_t n = y.size();
+    const double low = values[i * n + j] * (1 - b) + values[i * n + j + 1] * b;
+    const double high = values[(i + 1) * n + j] * (1 - b) + values[(i + 1) * n + j + 1] * b;
+    return low * (1 - a) + high * a;
+}
+
+}  // namespace
+
+charlib::Calibration library_calibration(const liberty::Group& library, const std::string& cell,
+                                         const charlib::ArcSpec& arc, double slew_low, double slew_high,
+                                         double load_low, double load_high, const charlib::Method& method,
+                                         const kit::LibertyHeader& header)
+{
+    const std::string name = charlib::arc_name(cell, arc);
+    const liberty::Group* cell_group = library.find_group("cell", cell);
+    const liberty::Group* pin = cell_group ? cell_group->find_group("pin", arc.output) : nullptr;
+    if (!pin)
+        throw Error(fmt::format("{}: the cell library has no pin {}", name, arc.output));
+    const liberty::Group* timing = nullptr;
+    for (const liberty::Group* group : pin->find_groups("timing")) {
+        const liberty::Attribute* related = group->find_attribute("related_pin");
+        const liberty::Attribute* type = group->find_attribute("timing_type");
+        if (related && !related->values.empty() && related->values.front().text == arc.related_pin && type &&
+            !type->values.empty() && type->values.front().text == charlib::kind_name(arc.kind))
+            timing = group;
+    }
+    if (!timing)
+        throw Error(fmt::format("{}: the cell library has no such timing group", name));
+
+    auto sample = [&](double slew, double load) {
+        charlib::Sample values;
+        for (const std::string& table : charlib::arc_tables(arc.kind)) {
+            const liberty::Group* group = nullptr;
+            for (const liberty::Group* found : timing->find_groups(table))
+                group = found;
+            if (!group)
+                throw Error(fmt::format("{}: the cell library's timing group has no {}", name, table));
+            values[table] = extrapolated(numbers(*group, "index_1", header.time_unit),
+                                         numbers(*group, "index_2", header.capacitance_unit),
+                                         numbers(*group, "values", header.time_unit), slew, load);
+        }
+        return values;
+    };
+
+    charlib::Calibration c;
+    c.slew_low = slew_low;
+    c.slew_high = slew_high;
+    c.load_low = load_low;
+    c.load_high = load_high;
+    if (arc.kind == charlib::ArcKind::three_state_disable)
+        c.pull_resistance = method.pull_resistance;
+    const charlib::Sample fast_low = sample(slew_low, load_low), fast_high = sample(slew_low, load_high);
+    c.edge_low = charlib::sample_edge(arc.kind, fast_low, method.pull_resistance, load_low);
+    c.edge_high = charlib::sample_edge(arc.kind, fast_high, method.pull_resistance, load_high);
+    c.fast_delay_low = charlib::sample_delay(arc.kind, fast_low);
+    c.fast_delay_high = charlib::sample_delay(arc.kind, fast_high);
+    c.delay_low = charlib::sample_delay(arc.kind, sample(slew_high, load_low));
+    c.delay_high = charlib::sample_delay(arc.kind, sample(slew_high, load_high));
+    return c;
 }
 
 namespace {
@@ -239,7 +328,26 @@ std::vector<StageResult> StageRunner::run(const std::vector<StageRequest>& reque
 
     // calibration at the corners of each seed grid; a pi stage brackets its one load with twice it
     std::vector<charlib::Calibration> calibrations(n);
-    {
+    std::vector<double> network(n, 0.0);
+    for (std::size_t s = 0; s < n; ++s) {
+        const StageLoad& load = requests[s].load;
+        network[s] = load.tree ? 0.0 : load.pi.c1;
+        for (const Element& e : load.elements)
+            if (e.kind == 'C')
+                network[s] += e.value;
+    }
+    if (library_) {
+        for (std::size_t s = 0; s < n; ++s) {
+            const double low = loads[s].front();
+            const double high = loads[s].size() > 1 ? loads[s].back() : 2 * low;
+            calibrations[s] = library_calibration(*library_, requests[s].cell, requests[s].arc, slews[s].front(),
+                                                  slews[s].back(), low + network[s], high + network[s], method_,
+                                                  setup_.header);
+            // the calibration's loads are the totals, and the points give the loads alone
+            calibrations[s].load_low = low;
+            calibrations[s].load_high = high;
+        }
+    } else {
         std::vector<Job> jobs;
         for (std::size_t s = 0; s < n; ++s) {
             const double low = loads[s].front();

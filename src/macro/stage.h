@@ -13,6 +13,7 @@
 #include <vector>
 
 #include "charlib/characterise.h"
+#include "liberty/ast.h"
 #include "rc/metrics.h"
 #include "rc/tree.h"
 #include "spice/runner.h"
@@ -78,14 +79,24 @@ struct StageMethod {
     double bracket = 0.02;                 // a seed of one slew gains points this share either side
 };
 
+// Run lengths and steps of a stage from our own cell library's tables of the same arc, looked up
+// at the stage's slews and at its loads plus the network's own capacitance (a table extrapolates
+// along its end interval). The library's delays and edges stand in for the four calibration runs
+// that a cell arc makes, because the stage's cell has been characterised already.
+charlib::Calibration library_calibration(const liberty::Group& library, const std::string& cell,
+                                         const charlib::ArcSpec& arc, double slew_low, double slew_high,
+                                         double load_low, double load_high, const charlib::Method& method,
+                                         const kit::LibertyHeader& header);
+
 class StageRunner {
 public:
+    // With a cell library, every stage is calibrated from its tables; without one, by four runs
+    // at the corners of its seed grid
     StageRunner(const kit::Kit& kit, charlib::CornerSetup setup, spice::Runner& runner, fs::path decks_folder,
-                charlib::Method method = {}, StageMethod stage_method = {});
+                charlib::Method method = {}, StageMethod stage_method = {}, const liberty::Group* library = nullptr);
 
-    // Calibrates every stage at the corners of its seed grid, simulates the grid and every slew
-    // midpoint at each load, and splits intervals over target until each axis holds or reaches
-    // its cap
+    // Calibrates every stage, simulates its grid and, for a refined stage, every slew midpoint at
+    // the end loads, and splits intervals over target until each axis holds or reaches its cap
     std::vector<StageResult> run(const std::vector<StageRequest>& requests);
 
     const charlib::CornerSetup& setup() const { return setup_; }
@@ -97,6 +108,7 @@ private:
     fs::path decks_folder_;
     charlib::Method method_;
     StageMethod stage_method_;
+    const liberty::Group* library_;
 };
 
 // Linear along the slew axis and the load axis of a stage table; outside either axis throws

@@ -237,7 +237,7 @@ TEST(AlongDataRule, StraightEndsNeedOneRoundEach) {
     StandIn stand_in;
     const AlongData result = stand_in.run();
     EXPECT_EQ(result.data_slews, (std::vector<double>{20 * ps, 100 * ps, 300 * ps}));
-    EXPECT_EQ(result.rounds, 2u);
+    EXPECT_EQ(result.rounds, 1u);
     EXPECT_FALSE(result.miss) << result.miss_text;
     EXPECT_EQ(result.miss_text, "");
     ASSERT_EQ(result.middle_values.size(), 3u);
@@ -247,12 +247,14 @@ TEST(AlongDataRule, StraightEndsNeedOneRoundEach) {
         EXPECT_DOUBLE_EQ(result.high_values[k], stand_in.end(result.data_slews[k], stand_in.clock_high));
     }
 
-    // the low end, the high end, then the middle, which alone asks for the middle resolution
+    // the axis at both ends, the midpoints at both ends, then the middle, which alone asks for
+    // the middle resolution
     ASSERT_EQ(stand_in.calls.size(), 3u);
     EXPECT_FALSE(stand_in.calls[0].second);
     EXPECT_EQ(stand_in.calls[0].first.front().second, stand_in.clock_low);
+    EXPECT_EQ(stand_in.calls[0].first.back().second, stand_in.clock_high);
     EXPECT_FALSE(stand_in.calls[1].second);
-    EXPECT_EQ(stand_in.calls[1].first.front().second, stand_in.clock_high);
+    EXPECT_EQ(stand_in.calls[1].first.size(), 4u);
     EXPECT_TRUE(stand_in.calls[2].second);
     EXPECT_EQ(stand_in.calls[2].first.size(), 3u);
     EXPECT_EQ(result.simulated_points, 13u);
@@ -306,8 +308,8 @@ TEST(AlongDataRule, WorstMiddleGapInEitherOrder) {
     EXPECT_FALSE(at_equal.miss);
 }
 
-TEST(AlongDataRule, HighEndOnlyAddsPointsAndTheLowEndFollows) {
-    // a curved high end splits the last interval; the low end is bisected there afterwards
+TEST(AlongDataRule, CurvedHighEndSplitsTheSharedAxisAtBothEnds) {
+    // a curved high end splits intervals of the one axis, and the low end is bisected there too
     StandIn stand_in;
     stand_in.high_curvature = 2e8;
     const AlongData result = stand_in.run();
@@ -321,7 +323,7 @@ TEST(AlongDataRule, HighEndOnlyAddsPointsAndTheLowEndFollows) {
     EXPECT_EQ(result.middle_values.size(), result.data_slews.size());
     EXPECT_FALSE(result.miss) << result.miss_text;
 
-    // the low end's own points are never asked for twice
+    // no point is asked for twice
     std::set<Point> asked;
     for (const auto& [points, middle] : stand_in.calls) {
         if (middle)
@@ -347,7 +349,9 @@ TEST(AlongDataRule, OneClockSlewHasNoMiddle) {
     stand_in.clock_high = stand_in.clock_low + 0.5e-15;
     const AlongData result = along_data_rule({20 * ps, 300 * ps}, stand_in.clock_low, stand_in.clock_high,
                                              stand_in.simulator(), {0, 1 * ps}, 16, MiddleCheck{});
-    ASSERT_EQ(stand_in.calls.size(), 1u);
+    // the axis, then its midpoints, at the one clock slew
+    ASSERT_EQ(stand_in.calls.size(), 2u);
+    EXPECT_EQ(stand_in.calls[1].first.size(), 1u);
     EXPECT_TRUE(result.middle_values.empty());
     EXPECT_FALSE(result.miss);
     EXPECT_EQ(result.low_values, result.high_values);

@@ -18,7 +18,11 @@
 
 A macro arc is a chain of stages. A stage is one cell arc simulated with the cell library's own deck template, with the deck's load capacitor replaced by what the cell drives in the block. Inside the block that is the pi model of the net (O'Brien and Savarino, from the net's admittance moments with the sink pins' capacitances in the tree), and the stage is measured at the driver pin. The ramp two-moment metric then adds the wire from the driver pin to each sink, a delay and a sink slew (the input slew and the wire's own slew in quadrature).
 
-The last stage of an output arc drives the output wire's RC tree, from the case's SPEF, with the external load at the port end, and it is measured at the port. It runs at each load of the macro's load axis and at exactly the input slews that the macro's slew axis gives it, so the composed table reads it only at its own points. A stage into a pi is read between its points, because its input slews come from the stage before it. Its slew axis starts from those slews and gains the midpoint of every interval whose simulated midpoint differs from the linear interpolation by more than 0.2 ps in a delay, or by more than 0.5 ps or 0.25 percent in a transition, up to 24 points. A transition only feeds the next stage's input slew, which moves that stage's delay by a fraction of the change.
+The last stage of an output arc drives the output wire's RC tree, from the case's SPEF, with the external load at the port end, and it is measured at the port. It runs at each load of the macro's load axis.
+
+Every stage runs at exactly the input slews that the macro's slew axis gives it, so the composed tables read each stage only at its own points. The stages of the clock path (the clock driver, the clock gate and each storage flop's clock stage) are refined besides, so that a composition between the macro's points reads them within a stated error. Their slew axis gains the midpoint of every interval whose simulated midpoint differs from the linear interpolation by more than 0.2 ps in a delay, or by more than 0.5 ps or 0.25 percent in a transition, up to 24 points. A transition only feeds the next stage's input slew, which moves that stage's delay by a fraction of the change. `StageSweep.InterpolationAtAnUnseenSlewAddsUnderTheTarget` simulates sg13g2_buf_8 into a pi at a slew off its refined axis and holds the interpolated delay to the simulated one within 0.2 ps.
+
+Run lengths and internal steps come from the cell library's own tables of the same arc, looked up at the stage's slews and at its load plus the network's capacitance, where a cell arc of the library calibrates by four runs.
 
 | Stage | Cell arc | Drives |
 |---|---|---|
