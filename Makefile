@@ -23,7 +23,7 @@ space = $(empty) $(empty)
 MACRO_CASE = rb4x2
 MACRO_CORNER = typ
 
-.PHONY: setup build test cells library sample signoff cases case-check wires macro macro-sample macro-signoff bus-order clean
+.PHONY: setup build tool test cells library sample signoff cases case-check wires macro macro-sample macro-signoff bus-order clean
 
 setup:
 	apt-get update -qq
@@ -32,6 +32,14 @@ setup:
 build:
 	cmake -S . -B $(BUILD) -G Ninja -DCMAKE_BUILD_TYPE=RelWithDebInfo
 	cmake --build $(BUILD) -j $(JOBS)
+
+# the cibank executable alone, in its own CMake folder when TOOL_BUILD names one. A fault copy of
+# the project compiles there, because the copied CMake cache names the original source folder,
+# and it still finds the clean run's ngspice cache under $(BUILD).
+TOOL_BUILD ?= $(BUILD)
+tool:
+	cmake -S . -B $(TOOL_BUILD) -G Ninja -DCMAKE_BUILD_TYPE=RelWithDebInfo
+	cmake --build $(TOOL_BUILD) -j $(JOBS) --target cibank
 
 test: build
 	ctest --test-dir $(BUILD) -j $(JOBS) --output-on-failure
@@ -82,8 +90,8 @@ wires: build
 	$(PLOT_PYTHON) scripts/wire_histograms.py $(BUILD)/wires/wire_study.json doc/wire_study
 
 # the macro Liberty, Verilog stub and flat netlist into $(BUILD)/<corner>/
-macro: build
-	$(BUILD)/cibank macro --kit $(KIT) --corner $(MACRO_CORNER) --case tests/cases/$(MACRO_CASE) \
+macro: tool
+	$(TOOL_BUILD)/cibank macro --kit $(KIT) --corner $(MACRO_CORNER) --case tests/cases/$(MACRO_CASE) \
 	    --cell-library lib/sg13g2_cibank_$(MACRO_CORNER).lib --out $(BUILD)/$(MACRO_CORNER) $(RUNS)
 
 # the committed copy of the macro Liberty, which signoff's [[rebuilt]] holds equal to CI's build
@@ -94,8 +102,8 @@ macro-signoff: macro
 	signoff run signoff/$(MACRO_CASE).toml
 
 # OpenSTA and Yosys against the block's bus order, on the macro Liberty that cibank macro writes
-bus-order: build
-	$(BUILD)/cibank bus-order --case tests/cases/$(MACRO_CASE) --liberty $(BUILD)/$(MACRO_CORNER)/$(MACRO_CASE)_$(MACRO_CORNER).lib
+bus-order: tool
+	$(TOOL_BUILD)/cibank bus-order --case tests/cases/$(MACRO_CASE) --liberty $(BUILD)/$(MACRO_CORNER)/$(MACRO_CASE)_$(MACRO_CORNER).lib
 
 clean:
 	rm -rf $(BUILD)

@@ -58,7 +58,12 @@ keep.
        case-check`` prints the margins of rb4x2, whose least pair (bits 1 and 2) is 21.42 ps, and
        ``FaultMargin.Rb4x2PairMarginHoldsToNgspice`` rebuilds that margin from ngspice runs of the
        three nets within 1 ps. ``GenCase.RefusesACaseUnderAMarginOrWithAnUnrealisableNet`` holds
-       the refusal just past each limit.
+       the refusal just past each limit. ``tests/faults/downto.patch`` inverts ``bit_pin_name``,
+       the one mapping from bit index to pin group that the writer's order check also uses, and is
+       the ``[[fault]]`` entry of ``signoff/rb4x2.toml``, whose build remakes the macro from the
+       copied cache. ``DowntoFault.PatchedCopyWritesBitZeroOnTheTopBitWithoutAnError`` compiles a
+       patched copy of the writer and shows that it writes bit 0's tables on the top bit with no
+       error from the order check.
        Until the macro exists the margin is the wire part of D setup. The mapping patch and its
        fault entry come with the macro (``plan:macro:rb4x2``, ``plan:fault:downto``).
    * - 4
@@ -86,7 +91,14 @@ keep.
      - high
      - Constraints that feed the macro are run per bit with the bit's own bit-line pi on Q, at
        the clock slew the bit sees.
-     - Not built yet (``plan:constraints``, ``plan:macro:rb4x2``, ``plan:reference``).
+     - Built: every constraint of the macro is bisected per instance with its own output wire's
+       pi (``MacroConstraintsKit.FlopSetupWithAPiAndWithACapacitor`` bisects one flop setup with a
+       pi and with a capacitor of the same total), along the data slew at the clock slews that the
+       instance sees (``AlongDataRule.*``). Stage sweeps are held to 0.2 ps by
+       ``StageSweep.InterpolationAtAnUnseenSlewAddsUnderTheTarget``.
+       ``FlatCheck.ComposedSetupOfOneBitHoldsInTheWholeBlock`` runs the flat block 5 ps either side
+       of D[1]'s committed setup. The reference rows at unseen points are not built yet
+       (``plan:reference``).
    * - 7
      - D2M as the product metric, while internal wires see slow ramps, and ln 9 where the 20 and
        80 percent thresholds need ln 4.
@@ -134,7 +146,10 @@ keep.
      - high
      - WE setup and hold are composed for both receivers, each with its own WE wire and clock
        delay, and the larger is written at each point. The reference checks both receivers.
-     - Not built yet (``plan:macro:rb4x2``, ``plan:reference``). The rule stands in those rows.
+     - Built: the clock gate's GATE and the scan bit's D are each bisected with their own WE wire
+       and clock arrival, and ``largest_table`` writes the larger at each point
+       (``LargestTable.EachPointTakesTheLargerInEitherOrder``, with the larger table in either
+       place). The reference's WE rows are not built yet (``plan:reference``).
    * - 13
      - No reset timing on the macro: no clear arc from RESET_B, no recovery or removal, and no
        minimum pulse width on CLK, ALE or RESET_B.
@@ -143,8 +158,12 @@ keep.
        macro, each RESET_B constraint from the worst flop, with reference figures and bounds.
      - The cells are built: the clear and preset arcs (``IdealFlop.ClearTakesTheSlowerClockLevel``
        in ``tests/unit/charlib_clocked_measure_test.cpp``), and recovery, removal and the pulse
-       widths of CLK, GATE and RESET_B in the cell library, judged by ``signoff``. The macro's
-       part is not built yet (``plan:arcs:clear``).
+       widths of CLK, GATE and RESET_B in the cell library, judged by ``signoff``. The macro has
+       RESET_B to Q[k] and SO clear, RESET_B recovery and removal from the worst flop, and the
+       pulse widths of CLK, ALE and RESET_B, which ``signoff run signoff/rb4x2.toml`` simulates
+       where it finds an input sequence. ``FlatCheck.ComposedClockPulseWidthHoldsInTheWholeBlock``
+       runs the flat block at the composed CLK high pulse and 30 percent under it. Their reference
+       figures are not built yet (``plan:reference``).
    * - 14
      - The push-out rule has no meaning for a latch, whose closing edge starts no Q transition,
        or for a disabled clock gate, whose glitch has no normal edge.
@@ -155,8 +174,8 @@ keep.
      - Built in the cell runs: ``IdealConstraint.HeldValueAtTheLimit`` and
        ``IdealConstraint.GlitchHeightAtTheLimit`` in ``tests/unit/charlib_constraint_ideal_test.cpp``
        and ``ConstraintCases.RulesOfTheLatchAndTheClockGate`` in
-       ``tests/unit/charlib_constraint_test.cpp``. The reference runs come with the macro
-       (``plan:reference``).
+       ``tests/unit/charlib_constraint_test.cpp``. The macro's per-instance bisections use the same
+       sequences and rules. The reference runs are not built yet (``plan:reference``).
    * - 15
      - The plan let a class of arcs take a bound up to twice the stated one, so an arc 8 percent
        off could ship under a 10 percent class bound.
@@ -185,9 +204,11 @@ keep.
        the composed value plus and minus the bound, and the full bisection belongs to
        ``make study``. The cell library's constraint tables leave CI: ``make library`` builds
        them, and CI rebuilds a fixed sample of delay, slew and capacitance arcs.
-     - ``.ci/run`` prints the measured core-minutes of every stage. The macro, the reference and
-       the fault copies are not built yet (``plan:macro:rb4x2``, ``plan:reference``,
-       ``plan:fault:*``).
+     - ``.ci/run`` prints the measured core-minutes of every stage, and the macro's stage runs and
+       constraints apart. The downto fault's build compiles ``cibank`` alone in a CMake folder of
+       its own (the copied CMake cache names the original source folder) and remakes the macro
+       from the copied ngspice cache. The reference and the other fault copies are not built yet
+       (``plan:reference``, ``plan:fault:*``).
    * - 18
      - The 5 ps step rule was to be decided by a bisection at 1 ps, the setting that aborted with
        ``Timestep too small`` in 12 of 25 single-flop runs, so nearly every CI run would fail.
@@ -219,8 +240,10 @@ keep.
        that reverses the ascending bus writes the same text and no read-back sees it.
      - medium
      - The cut case is rb2x2, so both bus orders keep two bits.
-     - ``tests/cases/rb2x2`` is written by ``make cases`` with D[1:0] and A[0:1]. The bus-order
-       check comes with the macro (``plan:macro:rb4x2``).
+     - ``tests/cases/rb2x2`` is written by ``make cases`` with D[1:0] and A[0:1]. CI's
+       ``make bus-order`` holds the order that OpenSTA and Yosys read from the built rb4x2 macro to
+       block.toml, and ``BusOrder.*`` in ``tests/unit/views_bus_order_test.cpp`` fails it on a
+       wrong downto, a reversed range in either direction and a missing bus.
    * - 21
      - Both 0.5 ps decisions sat on a 0.5 ps result grid, where a shift of 0.99 ps becomes 0.5 or
        1.0, so a case just past the limit cannot be written.

@@ -48,11 +48,6 @@ MacroAxes read_macro_axes(const fs::path& unseen_file)
         if (k + 1 < data.size())
             axes.data_slews.push_back((data[k] + data[k + 1]) / 2);
     }
-    const std::vector<double> loads = axis("delay_load_ff", 1e-15);
-    axes.loads.push_back(loads[0]);
-    for (int k = 1; k < 4; ++k)
-        axes.loads.push_back(loads[0] + k * (loads[1] - loads[0]) / 4);
-    axes.loads.insert(axes.loads.end(), loads.begin() + 1, loads.end());
     return axes;
 }
 
@@ -94,6 +89,7 @@ nlohmann::json composition_json(const Composition& composition)
     json["constraint_log"] = composition.constraint_log;
     json["constraint_misses"] = composition.constraint_misses;
     json["constraint_core_seconds"] = composition.constraint_core_seconds;
+    json["stage_core_seconds"] = composition.stage_core_seconds;
     for (const Pin& pin : cell.pins)
         json["pins"].push_back(pin_json(pin));
     for (const Bus& bus : cell.buses)
@@ -146,9 +142,15 @@ Composition build_macro(const MacroOptions& options, const std::string& command,
     log << fmt::format("{}: {} arcs left out\n", command, composition.left_out.size());
     for (const std::string& line : composition.left_out)
         log << "  left out " << line << "\n";
-    log << fmt::format("stage runs: {} simulated ({} points), {} from the cache, {:.1f} s simulated, {:.1f} s wall on {} jobs\n",
+    for (const std::string& line : composition.constraint_log)
+        log << "  constraint " << line << "\n";
+    for (const std::string& line : composition.constraint_misses)
+        log << "  constraint miss " << line << "\n";
+    log << fmt::format("ngspice: {} runs simulated ({} points), {} from the cache, {:.1f} s simulated, {:.1f} s wall on {} jobs\n",
                        runner.simulated_runs(), runner.simulated_points(), runner.cached_runs(),
                        runner.simulated_seconds(), elapsed, runner.jobs());
+    log << fmt::format("core-minutes: stage runs {:.2f}, constraints {:.2f}\n", composition.stage_core_seconds / 60,
+                       composition.constraint_core_seconds / 60);
     return composition;
 }
 

@@ -23,9 +23,8 @@ struct MacroOptions {
     std::size_t jobs = 0;
 };
 
-// The macro's axes: the port slews of the case's seed axes, its load axis with the first
-// interval split in four, where the cell library's refinement of sg13g2_ebufn_2 split it, and the
-// data slew axis of the constraints with the midpoint of each interval added
+// The macro's axes: the port slews of the case's seed axes, and the data slew axis of the
+// constraints with the midpoint of each interval added
 MacroAxes read_macro_axes(const fs::path& unseen_file);
 
 // Composes the block and writes the build's files; returns the composition

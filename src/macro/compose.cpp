@@ -3,6 +3,8 @@
 #include <algorithm>
 #include <cmath>
 #include <functional>
+#include <limits>
+#include <set>
 
 #include <fmt/format.h>
 
@@ -73,6 +75,47 @@ Table2D largest_table(const std::vector<Table2D>& tables)
     return result;
 }
 
+std::vector<double> refine_composed(std::vector<double> axis, const std::function<std::vector<double>(double)>& values,
+                                    double target, std::size_t cap)
+{
+    if (axis.size() < 2 || !std::is_sorted(axis.begin(), axis.end()))
+        throw Error("a composed axis needs two ascending points");
+    if (!(target > 0))
+        throw Error(fmt::format("composed target {} s is not positive", target));
+    std::map<double, std::vector<double>> known;
+    auto at = [&](double x) -> const std::vector<double>& {
+        auto found = known.find(x);
+        if (found == known.end())
+            found = known.emplace(x, values(x)).first;
+        return found->second;
+    };
+    std::set<std::pair<double, double>> judged;
+    for (;;) {
+        std::vector<double> added;
+        for (std::size_t i = 0; i + 1 < axis.size(); ++i) {
+            const double a = axis[i], b = axis[i + 1];
+            if (judged.count({a, b}))
+                continue;
+            judged.insert({a, b});
+            const double middle = (a + b) / 2;
+            const std::vector<double>& low = at(a);
+            const std::vector<double>& high = at(b);
+            const std::vector<double>& mid = at(middle);
+            if (low.size() != mid.size() || high.size() != mid.size())
+                throw Error("a composed column changed its length");
+            bool over = false;
+            for (std::size_t k = 0; k < mid.size(); ++k)
+                over = over || std::abs(mid[k] - (low[k] + high[k]) / 2) > target;
+            if (over && axis.size() + added.size() < cap)
+                added.push_back(middle);
+        }
+        if (added.empty())
+            return axis;
+        axis.insert(axis.end(), added.begin(), added.end());
+        std::sort(axis.begin(), axis.end());
+    }
+}
+
 WireDelay wire_delay(const BlockModel& model, const std::string& net, const std::string& sink_node, double slew)
 {
     const NetModel& entry = model.net(net);
@@ -128,6 +171,30 @@ charlib::Table1D liberty_pulse(const liberty::Group& library, const std::string&
         }
     }
     throw Error(fmt::format("the cell library has no {} pulse width of {}/{}", table, cell, pin));
+}
+
+// index_2 of the cell_rise table of one timing group of our own library
+std::vector<double> library_load_axis(const liberty::Group& library, const std::string& cell, const std::string& pin,
+                                      const std::string& related, const std::string& timing_type, double unit)
+{
+    const liberty::Group* group = library.find_group("cell", cell);
+    const liberty::Group* p = group ? group->find_group("pin", pin) : nullptr;
+    if (!p)
+        throw Error(fmt::format("the cell library has no pin {} of {}", pin, cell));
+    for (const liberty::Group* timing : p->find_groups("timing")) {
+        const liberty::Attribute* r = timing->find_attribute("related_pin");
+        const liberty::Attribute* t = timing->find_attribute("timing_type");
+        if (!r || r->values.empty() || r->values.front().text != related || !t || t->values.empty() ||
+            t->values.front().text != timing_type)
+            continue;
+        for (const liberty::Group* table : timing->find_groups("cell_rise")) {
+            const liberty::Attribute* index = table->find_attribute("index_2");
+            if (!index || index->values.empty())
+                break;
+            return gencase::scaled(liberty::number_list(index->values.front().text), unit);
+        }
+    }
+    throw Error(fmt::format("the cell library has no cell_rise of {}/{} from {} ({})", cell, pin, related, timing_type));
 }
 
 // a table over the macro's axes, filled point by point
@@ -186,8 +253,8 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
     const block::BlockDescription& description = model.block.description;
     const MacroAxes& axes = options.axes;
     const std::string& name = description.name;
-    if (axes.slews.size() < 2 || axes.loads.size() < 2)
-        throw Error("the macro's axes need two points each");
+    if (axes.slews.size() < 2)
+        throw Error("the macro's slew axis needs two points");
 
     Composition result;
     result.unrealisable_nets = model.unrealisable.size();
@@ -214,6 +281,12 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
     if (!d_port || !a_port)
         throw Error(fmt::format("{}: block.toml has no D or A bus", name));
     const int width = d_port->width(), address_width = a_port->width();
+
+    // each output's loads are the cell library's refined load axis of the cell that drives it
+    const double capacitance_unit = setup.header.capacitance_unit;
+    const std::vector<double> q_loads = library_load_axis(cell_liberty, port_cell, "Z", "A", "combinational", capacitance_unit);
+    const std::vector<double> aq_loads = library_load_axis(cell_liberty, latch, "Q", "D", "combinational", capacitance_unit);
+    const std::vector<double> so_loads = library_load_axis(cell_liberty, scan, "Q", "CLK", "rising_edge", capacitance_unit);
 
     // which nets have models; an arc through a net without one is left out, by its name
     auto usable = [&](const std::vector<std::string>& nets, const std::string&) {
@@ -278,24 +351,24 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
         if (enable_ok && usable({q}, read_port + " enable")) {
             const std::vector<double> slews = port_slews("OE_N", read_port + ":TE_B");
             request(read_port + ".enable", port_cell, find_arc(port_cell, ArcKind::three_state_enable, "TE_B", "Z"),
-                    tree_stage(q, q), slews, axes.loads);
+                    tree_stage(q, q), slews, q_loads);
             request(read_port + ".disable", port_cell, find_arc(port_cell, ArcKind::three_state_disable, "TE_B", "Z"),
-                    tree_stage(q, q), slews, axes.loads);
+                    tree_stage(q, q), slews, q_loads);
         }
     }
     for (int k = 0; k < address_width; ++k) {
         const std::string latch_name = instance("address_latch", k), aq = bit("AQ", k), a = bit("A", k);
         if (usable({a, aq}, latch_name + " D"))
             request(latch_name + ".data", latch, find_arc(latch, ArcKind::combinational, "D", "Q"), tree_stage(aq, aq),
-                    port_slews(a, latch_name + ":D"), axes.loads);
+                    port_slews(a, latch_name + ":D"), aq_loads);
         if (usable({"ALE", aq}, latch_name + " GATE"))
             request(latch_name + ".gate", latch, find_arc(latch, ArcKind::rising_edge, "GATE", "Q"), tree_stage(aq, aq),
-                    port_slews("ALE", latch_name + ":GATE"), axes.loads);
+                    port_slews("ALE", latch_name + ":GATE"), aq_loads);
     }
     const bool scan_ok = usable({"SO"}, "scan_bit arcs");
     if (scan_ok && reset_ok)
         request("scan_bit.clear", scan, find_arc(scan, ArcKind::clear, "RESET_B", "Q"), tree_stage("SO", "SO"),
-                port_slews("RESET_B", "scan_bit:RESET_B"), axes.loads);
+                port_slews("RESET_B", "scan_bit:RESET_B"), so_loads);
     stages.run(runner, result.stages);
 
     // the clock path, rising, as each port slew sees it
@@ -307,58 +380,62 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
         double fall_gate = 0, fall_slew_gate = 0, fall_scan = 0, fall_slew_scan = 0;
         std::vector<double> fall_flop, fall_slew_flop;
     };
-    std::map<double, ClockPoint> clock;
-    if (clock_ok) {
+    // The rising and falling clock at every receiver for one CLK port slew, from the clock path's
+    // refined stages, so that it holds between the macro's slews too. The flops' values need the
+    // clock gate's stage.
+    auto clock_at = [&](double slew) {
+        ClockPoint point;
         const StageResult& driver = stages.at(stage_name("clock_driver"));
         const double trunk_load = model.net("clock_trunk").pi.c2;
-        std::vector<double> gate_slews, scan_slews;
-        for (double slew : axes.slews) {
-            const WireDelay in = wire("CLK", "clock_driver:A", slew);
-            const double delay = look(driver, "cell_rise", in.slew, trunk_load);
-            const double out = look(driver, "rise_transition", in.slew, trunk_load);
+        const WireDelay in = wire("CLK", "clock_driver:A", slew);
+        for (const bool rise : {true, false}) {
+            const double delay = look(driver, rise ? "cell_rise" : "cell_fall", in.slew, trunk_load);
+            const double out = look(driver, rise ? "rise_transition" : "fall_transition", in.slew, trunk_load);
             const WireDelay to_gate = wire("clock_trunk", "clock_gate:CLK", out);
             const WireDelay to_scan = wire("clock_trunk", "scan_bit:CLK", out);
-            ClockPoint& point = clock[slew];
-            point.arrival_gate = in.delay + delay + to_gate.delay;
-            point.slew_gate = to_gate.slew;
-            point.arrival_scan = in.delay + delay + to_scan.delay;
-            point.slew_scan = to_scan.slew;
-            gate_slews.push_back(to_gate.slew);
-            scan_slews.push_back(to_scan.slew);
+            (rise ? point.arrival_gate : point.fall_gate) = in.delay + delay + to_gate.delay;
+            (rise ? point.slew_gate : point.fall_slew_gate) = to_gate.slew;
+            (rise ? point.arrival_scan : point.fall_scan) = in.delay + delay + to_scan.delay;
+            (rise ? point.slew_scan : point.fall_slew_scan) = to_scan.slew;
+        }
+        auto gate_stage = stages.results.find(stage_name("clock_gate"));
+        if (gate_stage == stages.results.end())
+            return point;
+        const double word_load = model.net("word_clock").pi.c2;
+        const double delay = look(gate_stage->second, "cell_rise", point.slew_gate, word_load);
+        const double out = look(gate_stage->second, "rise_transition", point.slew_gate, word_load);
+        const double fall_delay = look(gate_stage->second, "cell_fall", point.fall_slew_gate, word_load);
+        const double fall_out = look(gate_stage->second, "fall_transition", point.fall_slew_gate, word_load);
+        for (int k = 0; k < width; ++k) {
+            const WireDelay to_flop = wire("word_clock", instance("storage", k) + ":CLK", out);
+            point.arrival_flop.push_back(point.arrival_gate + delay + to_flop.delay);
+            point.slew_flop.push_back(to_flop.slew);
+            const WireDelay fall_flop = wire("word_clock", instance("storage", k) + ":CLK", fall_out);
+            point.fall_flop.push_back(point.fall_gate + fall_delay + fall_flop.delay);
+            point.fall_slew_flop.push_back(fall_flop.slew);
+        }
+        return point;
+    };
 
-            const double fall_delay = look(driver, "cell_fall", in.slew, trunk_load);
-            const double fall_out = look(driver, "fall_transition", in.slew, trunk_load);
-            const WireDelay fall_gate = wire("clock_trunk", "clock_gate:CLK", fall_out);
-            const WireDelay fall_scan = wire("clock_trunk", "scan_bit:CLK", fall_out);
-            point.fall_gate = in.delay + fall_delay + fall_gate.delay;
-            point.fall_slew_gate = fall_gate.slew;
-            point.fall_scan = in.delay + fall_delay + fall_scan.delay;
-            point.fall_slew_scan = fall_scan.slew;
-            gate_slews.push_back(fall_gate.slew);
+    std::map<double, ClockPoint> clock;
+    if (clock_ok) {
+        std::vector<double> gate_slews, scan_slews;
+        for (double slew : axes.slews) {
+            const ClockPoint point = clock_at(slew);
+            clock[slew] = point;
+            gate_slews.push_back(point.slew_gate);
+            gate_slews.push_back(point.fall_slew_gate);
+            scan_slews.push_back(point.slew_scan);
         }
         request("clock_gate", gate, find_arc(gate, ArcKind::combinational, "CLK", "GCLK"), pi_stage("word_clock"),
                 gate_slews, far_load("word_clock"), true);
         if (scan_ok)
             request("scan_bit.clock", scan, find_arc(scan, ArcKind::rising_edge, "CLK", "Q"), tree_stage("SO", "SO"),
-                    scan_slews, axes.loads);
+                    scan_slews, so_loads);
         stages.run(runner, result.stages);
 
-        const StageResult& gate_stage = stages.at(stage_name("clock_gate"));
-        const double word_load = model.net("word_clock").pi.c2;
-        for (auto& [slew, point] : clock) {
-            const double delay = look(gate_stage, "cell_rise", point.slew_gate, word_load);
-            const double out = look(gate_stage, "rise_transition", point.slew_gate, word_load);
-            const double fall_delay = look(gate_stage, "cell_fall", point.fall_slew_gate, word_load);
-            const double fall_out = look(gate_stage, "fall_transition", point.fall_slew_gate, word_load);
-            for (int k = 0; k < width; ++k) {
-                const WireDelay to_flop = wire("word_clock", instance("storage", k) + ":CLK", out);
-                point.arrival_flop.push_back(point.arrival_gate + delay + to_flop.delay);
-                point.slew_flop.push_back(to_flop.slew);
-                const WireDelay fall_flop = wire("word_clock", instance("storage", k) + ":CLK", fall_out);
-                point.fall_flop.push_back(point.fall_gate + fall_delay + fall_flop.delay);
-                point.fall_slew_flop.push_back(fall_flop.slew);
-            }
-        }
+        for (auto& [slew, point] : clock)
+            point = clock_at(slew);
         for (int k = 0; k < width; ++k) {
             const std::string bit_line = fmt::format("bit_line_{}", k);
             if (!usable({bit_line}, instance("storage", k) + " clock to Q"))
@@ -394,7 +471,7 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
         const std::string q = bit("Q", k);
         if (!read_slews[k].empty() && usable({q}, instance("read_port", k) + " data"))
             request(instance("read_port", k) + ".data", port_cell, find_arc(port_cell, ArcKind::combinational, "A", "Z"),
-                    tree_stage(q, q), read_slews[k], axes.loads);
+                    tree_stage(q, q), read_slews[k], q_loads);
     }
     stages.run(runner, result.stages);
 
@@ -478,8 +555,8 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
                     return point.arrival_flop[k] + flop_delay + line.delay +
                            look(data_stage->second, delay_table, line.slew, load);
                 };
-                timing.tables[delay_table] = macro_table(axes, axes.loads, [&](double s, double l) { return through(s, l, true); });
-                timing.tables[slew_table] = macro_table(axes, axes.loads, [&](double s, double l) { return through(s, l, false); });
+                timing.tables[delay_table] = macro_table(axes, q_loads, [&](double s, double l) { return through(s, l, true); });
+                timing.tables[slew_table] = macro_table(axes, q_loads, [&](double s, double l) { return through(s, l, false); });
             }
             pin.timings.push_back(timing);
         } else {
@@ -501,8 +578,8 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
                     return look(data_stage->second, "fall_transition", line.slew, load);
                 return in.delay + flop_delay + line.delay + look(data_stage->second, "cell_fall", line.slew, load);
             };
-            timing.tables["cell_fall"] = macro_table(axes, axes.loads, [&](double s, double l) { return through(s, l, true); });
-            timing.tables["fall_transition"] = macro_table(axes, axes.loads, [&](double s, double l) { return through(s, l, false); });
+            timing.tables["cell_fall"] = macro_table(axes, q_loads, [&](double s, double l) { return through(s, l, true); });
+            timing.tables["fall_transition"] = macro_table(axes, q_loads, [&](double s, double l) { return through(s, l, false); });
             pin.timings.push_back(timing);
         } else {
             leave_out(fmt::format("RESET_B-{}/clear", q), {"RESET_B", bit_line, q});
@@ -520,7 +597,7 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
             timing.timing_sense = kind == "enable" ? "negative_unate" : "positive_unate";
             for (const auto& [table, values] : stage->second.tables) {
                 const bool delay = table == "cell_rise" || table == "cell_fall";
-                timing.tables[table] = macro_table(axes, axes.loads, [&, table = table](double s, double l) {
+                timing.tables[table] = macro_table(axes, q_loads, [&, table = table](double s, double l) {
                     const WireDelay in = wire("OE_N", read_port + ":TE_B", s);
                     return (delay ? in.delay : 0.0) + look(stage->second, table, in.slew, l);
                 });
@@ -552,7 +629,7 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
             timing.timing_sense = arc.type == "combinational" ? "positive_unate" : "non_unate";
             for (const auto& [table, values] : stage->second.tables) {
                 const bool delay = table == "cell_rise" || table == "cell_fall";
-                timing.tables[table] = macro_table(axes, axes.loads, [&, table = table](double s, double l) {
+                timing.tables[table] = macro_table(axes, aq_loads, [&, table = table](double s, double l) {
                     const WireDelay in = wire(arc.net, arc.sink, s);
                     return (delay ? in.delay : 0.0) + look(stage->second, table, in.slew, l);
                 });
@@ -573,7 +650,7 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
             timing.timing_sense = "non_unate";
             for (const auto& [table, values] : clock_stage->second.tables) {
                 const bool delay = table == "cell_rise" || table == "cell_fall";
-                timing.tables[table] = macro_table(axes, axes.loads, [&, table = table](double s, double l) {
+                timing.tables[table] = macro_table(axes, so_loads, [&, table = table](double s, double l) {
                     const ClockPoint& point = clock.at(s);
                     return (delay ? point.arrival_scan : 0.0) + look(clock_stage->second, table, point.slew_scan, l);
                 });
@@ -590,7 +667,7 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
             timing.timing_sense = "positive_unate";
             for (const auto& [table, values] : clear_stage->second.tables) {
                 const bool delay = table == "cell_rise" || table == "cell_fall";
-                timing.tables[table] = macro_table(axes, axes.loads, [&, table = table](double s, double l) {
+                timing.tables[table] = macro_table(axes, so_loads, [&, table = table](double s, double l) {
                     const WireDelay in = wire("RESET_B", "scan_bit:RESET_B", s);
                     return (delay ? in.delay : 0.0) + look(clear_stage->second, table, in.slew, l);
                 });
@@ -600,6 +677,8 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
             leave_out("RESET_B-SO/clear", {"RESET_B", "SO"});
         }
     }
+
+    result.stage_core_seconds = runner.simulated_seconds();
 
     // constraints: each instance's own table along its data slew at the clock slews it sees,
     // plus the data wire, less the clock's arrival at the instance
@@ -724,7 +803,9 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
                 }
         }
 
+        const double before = runner.simulated_seconds();
         const BatchResult solved = constraints.run(batch);
+        result.constraint_core_seconds = runner.simulated_seconds() - before;
         result.constraint_tables = solved.along_data.size() + solved.tables.size();
         for (std::size_t j = 0; j < solved.along_data.size(); ++j) {
             const AlongData& along = solved.along_data[j];
@@ -736,7 +817,6 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
             if (along.miss)
                 result.constraint_misses.push_back(batch.along_data[j].request.tag + "/" + batch.along_data[j].request.table +
                                                    ": " + along.miss_text);
-            result.constraint_core_seconds += along.core_seconds;
         }
         for (std::size_t j = 0; j < solved.tables.size(); ++j) {
             const charlib::ConstraintTable& table = solved.tables[j];
@@ -746,7 +826,6 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
                                                         table.trials, table.misses.empty() ? "" : ", a miss"));
             for (const std::string& miss : table.misses)
                 result.constraint_misses.push_back(batch.tables[j].request.tag + "/" + miss);
-            result.constraint_core_seconds += table.core_seconds;
         }
 
         // port slews whose sink slews through a wire are the given pin slews
@@ -776,7 +855,7 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
                 const double cell_value = cell_table.interpolate(at_data, at_enable);
                 return setup ? cell_value + data.delay - enable.delay : cell_value - data.delay + enable.delay;
             }
-            const ClockPoint& point = clock.at(related_slew);
+            const ClockPoint point = clock_at(related_slew);
             const double arrival = use.clock == -1 ? point.arrival_gate : use.clock == -2 ? point.arrival_scan
                                                                                           : point.arrival_flop[use.clock];
             const double clock_slew = use.clock == -1 ? point.slew_gate : use.clock == -2 ? point.slew_scan
@@ -818,6 +897,22 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
                 }
                 index_1 = merged_axis(index_1, 1e-15);
                 index_2 = merged_axis(index_2, 1e-15);
+
+                // the CLK axis of a flop's table gains composed midpoints where its interpolation
+                // misses the target, since the clock stages hold between the macro's slews
+                auto largest_at = [&](double data_slew, double related_slew) {
+                    double largest = -std::numeric_limits<double>::infinity();
+                    for (const Use* use : list)
+                        largest = std::max(largest, composed(*use, data_slew, related_slew));
+                    return largest;
+                };
+                if (list.front()->along)
+                    index_2 = refine_composed(index_2, [&](double related_slew) {
+                        std::vector<double> column;
+                        for (double data_slew : index_1)
+                            column.push_back(largest_at(data_slew, related_slew));
+                        return column;
+                    }, options.constraint_target, options.axis_cap);
                 std::vector<Table2D> candidates;
                 for (const Use* use : list) {
                     Table2D table;
@@ -849,10 +944,13 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
     // widens the pulse by (a path whose trailing edge is slower widens it)
     {
         const double time_unit = setup.header.time_unit;
+        // each pulse table's slew axis gains composed midpoints where its interpolation misses
+        // the constraint target
         auto pulse_table = [&](const std::function<double(double)>& width_at) {
             charlib::Table1D table;
-            table.index_1 = axes.slews;
-            for (double slew : axes.slews)
+            table.index_1 = refine_composed(axes.slews, [&](double slew) { return std::vector<double>{width_at(slew)}; },
+                                            options.constraint_target, options.axis_cap);
+            for (double slew : table.index_1)
                 table.values.push_back(width_at(slew));
             return table;
         };
@@ -869,7 +967,7 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
                 const charlib::Table1D scan_pulse = liberty_pulse(cell_liberty, scan, "CLK", table, time_unit);
                 const charlib::Table1D flop_pulse = liberty_pulse(cell_liberty, flop, "CLK", table, time_unit);
                 timing.pulses[table] = pulse_table([&](double slew) {
-                    const ClockPoint& p = clock.at(slew);
+                    const ClockPoint p = clock_at(slew);
                     // leading minus trailing arrival, which the port pulse must cover
                     auto need = [&](const charlib::Table1D& pulse, double rise, double fall, double rise_slew,
                                     double fall_slew) {

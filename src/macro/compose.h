@@ -8,6 +8,7 @@
 #pragma once
 
 #include <filesystem>
+#include <functional>
 #include <map>
 #include <ostream>
 #include <string>
@@ -59,10 +60,16 @@ WireDelay wire_delay(const BlockModel& model, const std::string& net, const std:
 // (WE to the clock gate and to the scan bit) or that every flop sees (RESET_B) is written
 charlib::Table2D largest_table(const std::vector<charlib::Table2D>& tables);
 
+// Splits every interval of an axis whose midpoint, composed afresh by `values`, differs from the
+// linear interpolation of its ends by more than `target` in any value, until none does or the axis
+// holds `cap` points. The values at a point are computed once.
+std::vector<double> refine_composed(std::vector<double> axis, const std::function<std::vector<double>(double)>& values,
+                                    double target, std::size_t cap);
+
 // The macro's own axes: port slew, and the external load of the outputs
+// Each output's load axis is the cell library's refined load axis of its driving cell.
 struct MacroAxes {
     std::vector<double> slews;             // s
-    std::vector<double> loads;             // F
     std::vector<double> data_slews;        // s, constrained pins
 };
 
@@ -75,7 +82,8 @@ struct Composition {
     std::size_t constraint_tables = 0;
     std::vector<std::string> constraint_log;     // a line for each bisected table
     std::vector<std::string> constraint_misses;  // tables whose rule or target missed
-    double constraint_core_seconds = 0;
+    double constraint_core_seconds = 0;    // ngspice seconds of the constraint runs that were not cached
+    double stage_core_seconds = 0;         // ngspice seconds of the stage runs that were not cached
 };
 
 struct ComposeOptions {
@@ -85,6 +93,8 @@ struct ComposeOptions {
     std::vector<double> data_slews;        // s, the constrained port slew axis of the constraint tables
     double one_clock_slew = 0.5e-12;       // s, a clock slew range narrower than this is one slew, its middle
     double open_load = 1e-16;              // F, an open output in a constraint deck
+    double constraint_target = 1e-12;      // s, composed midpoints of the constraint and pulse tables' slew axes
+    std::size_t axis_cap = 16;
 };
 
 class MacroConstraints;

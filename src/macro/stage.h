@@ -100,6 +100,8 @@ public:
     std::vector<StageResult> run(const std::vector<StageRequest>& requests);
 
     const charlib::CornerSetup& setup() const { return setup_; }
+    // ngspice seconds of the runner's runs that were not cached, stages and anything else alike
+    double simulated_seconds() const { return runner_.simulated_seconds(); }
 
 private:
     const kit::Kit& kit_;

@@ -282,3 +282,47 @@ TEST(StageSweep, InterpolationAtAnUnseenSlewAddsUnderTheTarget)
 
 }  // namespace
 }  // namespace cibank::macro
+
+namespace cibank::macro {
+namespace {
+
+// composed midpoints of a table axis
+
+TEST(RefineComposed, StraightColumnsKeepTheAxis)
+{
+    const std::vector<double> axis = {0, 1, 3};
+    int calls = 0;
+    const auto refined = refine_composed(axis, [&](double x) { ++calls; return std::vector<double>{2 * x + 1, -x}; }, 0.01, 16);
+    EXPECT_EQ(refined, axis);
+    EXPECT_EQ(calls, 5);
+}
+
+TEST(RefineComposed, CurvatureSplitsItsIntervalAtEitherEnd)
+{
+    // a bend just past the target in the first interval, or in the last
+    const double target = 0.01;
+    auto bend_first = [&](double x) { return std::vector<double>{x < 1 ? 4 * (target + 0.001) * x * (1 - x) : 0.0}; };
+    auto bend_last = [&](double x) { return std::vector<double>{x > 2 ? 4 * (target + 0.001) * (x - 2) * (3 - x) : 0.0}; };
+    const auto first = refine_composed({0, 1, 2, 3}, bend_first, target, 16);
+    const auto last = refine_composed({0, 1, 2, 3}, bend_last, target, 16);
+    EXPECT_EQ(first.size(), 5u);
+    EXPECT_DOUBLE_EQ(first[1], 0.5);
+    EXPECT_EQ(last.size(), 5u);
+    EXPECT_DOUBLE_EQ(last[3], 2.5);
+
+    // just under the target splits nothing
+    auto under = [&](double x) { return std::vector<double>{x < 1 ? 4 * (target - 0.001) * x * (1 - x) : 0.0}; };
+    EXPECT_EQ(refine_composed({0, 1, 2, 3}, under, target, 16).size(), 4u);
+}
+
+TEST(RefineComposed, StopsAtTheCapAndRefusesABadAxis)
+{
+    auto curved = [](double x) { return std::vector<double>{x * x}; };
+    EXPECT_EQ(refine_composed({0, 1}, curved, 1e-9, 6).size(), 6u);
+    EXPECT_THROW(refine_composed({1}, curved, 0.1, 16), std::exception);
+    EXPECT_THROW(refine_composed({1, 0}, curved, 0.1, 16), std::exception);
+    EXPECT_THROW(refine_composed({0, 1}, curved, 0, 16), std::exception);
+}
+
+}  // namespace
+}  // namespace cibank::macro

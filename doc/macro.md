@@ -48,7 +48,7 @@ The stages run in four batches, because the input slews of a stage come from the
 | CLK to SO, rising_edge, and RESET_B to SO, clear | the clock path to the scan bit's CLK, or the RESET_B wire, and the scan bit's stage |
 | minimum pulse width of CLK, ALE and RESET_B | the widest that any receiver needs at its own slew, from the cell library's pulse width tables, plus the difference of the leading and trailing edges' arrivals at that receiver |
 
-Each bit's delay tables are taken at the macro's own axes: the seven slews of the kit's sg13g2_buf_8 index and the loads of the kit's sg13g2_ebufn_2 index with its first interval split in four, where the cell library's refinement of sg13g2_ebufn_2 split it. Q[k] carries its own capacitance with the read port disabled, the output wire's capacitance and sg13g2_ebufn_2's Z capacitance of the cell library. An input's capacitance is its net's total, wire and sink pins.
+Each bit's delay tables are taken at the macro's own axes: the seven slews of the kit's sg13g2_buf_8 index, and for each output the load axis that the cell library's refinement gave the cell driving it (sg13g2_ebufn_2 A to Z for Q, sg13g2_dlhq_1 D to Q for AQ, sg13g2_sdfrbp_1 CLK to Q for SO). These axes are not refined by composed midpoints, because a point between them needs new runs of the last stage; that stands in `signoff/pending`. Q[k] carries its own capacitance with the read port disabled, the output wire's capacitance and sg13g2_ebufn_2's Z capacitance of the cell library. An input's capacitance is its net's total, wire and sink pins.
 
 ## Constraints
 
@@ -64,4 +64,8 @@ A constraint of the macro is the constraint of the cell instance that receives t
 
 The clock reaches every storage flop through sg13g2_buf_8 and sg13g2_lgcp_1, which regenerate the edge, so the clock slew at a flop moves by less than 0.5 ps over the whole CLK slew axis. Such a range is taken as one clock slew, its middle, and the table is bisected along the data slew there alone. The clock gate and the scan bit sit on the trunk and see a wider range, so their tables are bisected at the two ends of the range and interpolated linearly between them, and a bisection at the middle of the range, taken to 0.1 ps, must agree with the interpolation within 0.5 ps; a table that does not is a listed miss. The ends are bisected to the cell library's 0.5 ps, so up to 0.5 ps of a middle difference is the ends' own rounding. The data slew axis of every table is refined to the cell library's 1 ps target. ALE reaches the address latches through a wire and no buffer, so their tables stay two-dimensional and are refined as the cell library's are.
 
-The macro's constraint tables use the kit's four data slews of sg13g2_dfrbpq_1 with each interval's midpoint added as their constrained axis, and the macro's seven slews as the related axis.
+Each instance's table is seeded with the port slews of the kit's four data slews of sg13g2_dfrbpq_1, each interval's midpoint added, as they arrive at its pin. The refined pin slews, mapped back through the data wire to the port slews that give them, are the constrained axis of the macro's table, so that the refinement serves the table that the macro publishes. The related axis is the macro's seven CLK slews, or a latch's refined GATE slews mapped back through the ALE wire. Where two instances feed one macro pin (WE), or every flop (RESET_B), the table takes the union of their axes and the larger value at each point.
+
+The CLK axis of a flop's table, and the slew axis of each pulse width table, gain composed midpoints wherever the linear interpolation misses the constraint target of 1 ps. That costs no run, because the clock stages are refined and the clock gate's and scan bit's tables are interpolated in clock slew already. It matters because sg13g2_buf_8's delay bends over the top interval of the CLK axis (1263 to 2507 ps), by several picoseconds at its midpoint.
+
+A macro constraint's judged window is four reference delays after the later test edge, where the cell library's is two, because the cells' outputs now carry their nets. A weak output settles slowly into such a load: sg13g2_lgcp_1 into the word clock's pi (111.8 fF in all) reached only 1.04 V of 1.2 V two reference delays after the edge, so no separation passed the end-level condition and its GATE setup could not be bisected.
