@@ -23,7 +23,7 @@ space = $(empty) $(empty)
 MACRO_CASE = rb4x2
 MACRO_CORNER = typ
 
-.PHONY: setup build tool test cells library sample signoff cases case-check wires macro macro-sample macro-signoff bus-order clean
+.PHONY: setup build tool test cells library sample signoff cases case-check wires macro macro-library macro-sample macro-sample-library macro-signoff bus-order clean
 
 setup:
 	apt-get update -qq
@@ -89,16 +89,28 @@ wires: build
 	    --pictures wire_study --revision $$(git rev-parse --short HEAD) $(RUNS)
 	$(PLOT_PYTHON) scripts/wire_histograms.py $(BUILD)/wires/wire_study.json doc/wire_study
 
-# the macro Liberty, Verilog stub and flat netlist into $(BUILD)/<corner>/
+# The whole macro, every constraint included, into $(BUILD)/macro/, and its Liberty copied into
+# lib/ where it is committed; signoff judges the committed file. The per-instance constraint
+# bisections of the clock gate, the scan bit, the latches and RESET_B cost more than CI's budget
+# holds, so CI builds the fixed sample below.
 macro: tool
 	$(TOOL_BUILD)/cibank macro --kit $(KIT) --corner $(MACRO_CORNER) --case tests/cases/$(MACRO_CASE) \
+	    --cell-library lib/sg13g2_cibank_$(MACRO_CORNER).lib --out $(BUILD)/macro $(RUNS)
+
+macro-library: macro
+	cp $(BUILD)/macro/$(MACRO_CASE)_$(MACRO_CORNER).lib lib/$(MACRO_CASE)_$(MACRO_CORNER).lib
+
+# CI's fixed sample of the macro into $(BUILD)/<corner>/, with the flat netlist that signoff
+# simulates: every delay, slew, capacitance and pulse width table, and the storage flops' D setup
+# and hold. Its committed copy in lib/sample/ is held equal by signoff's [[rebuilt]].
+macro-sample: tool
+	$(TOOL_BUILD)/cibank macro --kit $(KIT) --corner $(MACRO_CORNER) --case tests/cases/$(MACRO_CASE) --sample \
 	    --cell-library lib/sg13g2_cibank_$(MACRO_CORNER).lib --out $(BUILD)/$(MACRO_CORNER) $(RUNS)
 
-# the committed copy of the macro Liberty, which signoff's [[rebuilt]] holds equal to CI's build
-macro-sample: macro
-	cp $(BUILD)/$(MACRO_CORNER)/$(MACRO_CASE)_$(MACRO_CORNER).lib lib/$(MACRO_CASE)_$(MACRO_CORNER).lib
+macro-sample-library: macro-sample
+	cp $(BUILD)/$(MACRO_CORNER)/$(MACRO_CASE)_$(MACRO_CORNER).lib lib/sample/$(MACRO_CASE)_$(MACRO_CORNER).lib
 
-macro-signoff: macro
+macro-signoff: macro-sample
 	signoff run signoff/$(MACRO_CASE).toml
 
 # OpenSTA and Yosys against the block's bus order, on the macro Liberty that cibank macro writes

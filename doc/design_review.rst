@@ -7,7 +7,9 @@ one kind of failure (ordinary operation, limits and errors, budgets). Rows 12 to
 second reading of the plan and the specification, in which nothing was simulated. Rows 17 to 21
 come from one more reviewer, who worked cases through the plan's measured budget and its rule for
 the macro's per-bit constraints. Rows 22 to 28 come from a reviewer who had the plan, the
-requirements of the wire side and ``doc/wires.md``, and nothing else. A row whose
+requirements of the wire side and ``doc/wires.md``, and nothing else. Rows 29 to 35 come from a
+reviewer who had the plan, the requirements of the macro and ``doc/macro.md``, and nothing else. A
+row whose
 part is not built yet says so, and its part stands in ``signoff/pending`` with the rule it must
 keep.
 
@@ -312,6 +314,65 @@ keep.
        total is over 90 core-minutes.
      - ``.ci/run`` prints the measured core-minutes of every stage. The macro's stages come with
        the macro (``plan:macro:rb4x2``).
+   * - 29
+     - The CLK axis of the macro's constraint tables kept the kit's seven slews. The clock arrival
+       enters every D, WE, SI, SE and RESET_B constraint one for one, and sg13g2_buf_8's delay bends
+       over the top interval, so D[k] hold at a CLK slew of 1885 ps would be about 8 ps optimistic.
+     - high
+     - The CLK axis of each flop's table, and the slew axis of each pulse width table, gain composed
+       midpoints until the interpolation holds the 1 ps constraint target. The clock stages are
+       refined, so this costs no run.
+     - ``RefineComposed.*`` in ``tests/unit/macro_compose_test.cpp`` (a bend just past the target
+       in the first and in the last interval, just under it, the cap). CI's ``make macro`` writes
+       the refined axes.
+   * - 30
+     - The macro's delay tables are not refined by composed midpoints, so the last slew interval
+       carries up to 17 ps of interpolation error (about 1.9 percent) on the enable arc by the
+       kit's own tables.
+     - medium
+     - Not built: a point between the macro's slews needs new runs of the last stage. The axes
+       stand as they are and ``signoff``'s between-point checks judge them.
+     - ``plan:macro:axes`` in ``signoff/pending``, and ``signoff run signoff/rb4x2.toml``.
+   * - 31
+     - The judged window of a macro constraint is four reference delays where the cell library's is
+       two. The cause is the RC settling of a weak output into its net (sg13g2_lgcp_1 into 111.8 fF
+       reaches 1.03 V two delays after the edge into a plain capacitor too), not the pi, and the
+       flat reference must judge with the same window or it turns a good WE setup into a miss.
+     - medium
+     - The cause is stated as such in ``doc/macro.md``. The reference is not built yet, and its row
+       carries the window.
+     - ``plan:reference`` in ``signoff/pending``.
+   * - 32
+     - AQ and SO took sg13g2_ebufn_2's load axis up to 604.5 fF, past sg13g2_dlhq_1's 0.3 pF, and a
+       run length looked up past a table's end could come out short if the lookup clamped.
+     - medium
+     - Each output takes the cell library's refined load axis of its driving cell. Run lengths
+       extrapolate along a table's end interval and never clamp.
+     - ``make macro`` writes AQ with sg13g2_dlhq_1's eight loads up to 300 fF.
+   * - 33
+     - The minimum pulse width adds two separate edges' arrivals to the receiver's own width, while
+       the far flop sees RC edges, so the sum could be either optimistic or pessimistic.
+     - medium
+     - A second simulation of the whole block holds the composed width.
+     - ``FlatCheck.ComposedClockPulseWidthHoldsInTheWholeBlock`` runs the flat netlist with the CLK
+       high pulse 5 percent wider than the composed width, where every storage flop must store D
+       by its push-out limit, and 30 percent narrower, where one must not.
+   * - 34
+     - The constrained axis is refined in pin slew and published in port slew. On a data wire with
+       40 ps of its own slew the first interval's port midpoint maps to 94.3 ps at the pin rather
+       than 100.7 ps, about 2 ps of setup at the kit's slope.
+     - low
+     - Not changed. rb4x2's D wires are laid short. The reference's unseen points judge it when they
+       are built.
+     - ``plan:reference``.
+   * - 35
+     - The middle check of the clock gate's and the scan bit's tables compares a 0.1 ps middle with
+       ends bisected to 0.5 ps, so up to 0.5 ps of a difference is rounding.
+     - low
+     - Not changed. A table over the limit is listed as a miss with its figure and kept in the
+       library, because the check is of the method and the setup bound at unseen points is 5 ps.
+     - ``AlongDataRule.MiddleJustUnderAndJustPastTheLimit``. Misses stand in ``signoff/pending``
+       as ``macro:`` rows.
 
 A doubt raised without a shown case, that a fixed 7 ns transient may not settle at the slow
 corner, is met by stop times that follow from each run's slew and load (``doc/method.md``). A

@@ -42,12 +42,7 @@ MacroAxes read_macro_axes(const fs::path& unseen_file)
     };
     MacroAxes axes;
     axes.slews = axis("delay_slew_ps", 1e-12);
-    const std::vector<double> data = axis("data_slew_ps", 1e-12);
-    for (std::size_t k = 0; k < data.size(); ++k) {
-        axes.data_slews.push_back(data[k]);
-        if (k + 1 < data.size())
-            axes.data_slews.push_back((data[k] + data[k + 1]) / 2);
-    }
+    axes.data_slews = axis("data_slew_ps", 1e-12);
     return axes;
 }
 
@@ -125,6 +120,7 @@ Composition build_macro(const MacroOptions& options, const std::string& command,
     compose.cell_library = options.cell_library;
     compose.axes = read_macro_axes(options.case_folder / "unseen.toml");
     compose.data_slews = compose.axes.data_slews;
+    compose.sample = options.sample;
     Composition composition = compose_macro(compose, kit, stages, constraints, setup, log);
     log << std::flush;
 

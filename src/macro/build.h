@@ -21,10 +21,11 @@ struct MacroOptions {
     fs::path cache = "build/cache";
     fs::path decks = "decks";
     std::size_t jobs = 0;
+    bool sample = false;                   // CI's fixed sample (ComposeOptions::sample)
 };
 
-// The macro's axes: the port slews of the case's seed axes, and the data slew axis of the
-// constraints with the midpoint of each interval added
+// The macro's axes: the port slews and the constraint tables' seed data slews of the case's seed
+// axes, which come from the kit
 MacroAxes read_macro_axes(const fs::path& unseen_file);
 
 // Composes the block and writes the build's files; returns the composition

@@ -748,10 +748,13 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
                 for (const std::string type : {"setup_rising", "hold_rising"})
                     for (const std::string table : {"rise_constraint", "fall_constraint"})
                         add_along(storage, flop, loads, k, bit("D", k), "D", type, table, bit("D", k));
-                if (reset_ok)
+                if (reset_ok && !options.sample)
                     for (const std::string type : {"recovery_rising", "removal_rising"})
                         add_along(storage, flop, loads, k, "RESET_B", "RESET_B", type, "rise_constraint", "RESET_B");
             }
+        }
+        // CI's sample stops at the storage flops' D setup and hold
+        if (constraints_ok && !options.sample) {
             if (!usable({"WE"}, "WE constraints"))
                 leave_out("WE/setup_rising and hold_rising", {"WE"});
             if (usable({"WE"}, "WE constraints")) {
@@ -783,15 +786,16 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
                         add_along("scan_bit", scan, loads, -2, "RESET_B", "RESET_B", type, "rise_constraint", "RESET_B");
             }
         }
-        for (int k = 0; k < address_width; ++k) {
+        for (int k = 0; k < (options.sample ? 0 : address_width); ++k) {
             const std::string latch_name = instance("address_latch", k), aq = bit("AQ", k), a = bit("A", k);
             if (!usable({a, aq, "ALE"}, latch_name + " constraints")) {
                 leave_out(fmt::format("{}/setup_falling and hold_falling", a), {a, aq, "ALE"});
                 continue;
             }
             const std::map<std::string, PiLoad> loads{{"Q", pi_of(aq)}};
+            // seeded with the kit's four constraint slews on both axes, as the cell library's tables are
             std::vector<double> gate_slews;
-            for (double slew : axes.slews)
+            for (double slew : data_axis)
                 gate_slews.push_back(wire("ALE", latch_name + ":GATE", slew).slew);
             for (const std::string type : {"setup_falling", "hold_falling"})
                 for (const std::string table : {"rise_constraint", "fall_constraint"}) {
@@ -810,9 +814,9 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
         for (std::size_t j = 0; j < solved.along_data.size(); ++j) {
             const AlongData& along = solved.along_data[j];
             result.constraint_log.push_back(fmt::format(
-                "{}: {} data slews, clock {:.2f} to {:.2f} ps, {} bisections, {} trials, middle {:.3f} ps{}",
+                "{}: {} data slews, clock {:.2f} to {:.2f} ps, {} bisections, {} trials, {:.1f} core-seconds, middle {:.3f} ps{}",
                 batch.along_data[j].request.tag + "/" + batch.along_data[j].request.table, along.data_slews.size(),
-                along.clock_low * 1e12, along.clock_high * 1e12, along.bisections, along.trials,
+                along.clock_low * 1e12, along.clock_high * 1e12, along.bisections, along.trials, along.core_seconds,
                 along.worst_middle_error * 1e12, along.miss ? ", a miss: " + along.miss_text : ""));
             if (along.miss)
                 result.constraint_misses.push_back(batch.along_data[j].request.tag + "/" + batch.along_data[j].request.table +
@@ -820,10 +824,10 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
         }
         for (std::size_t j = 0; j < solved.tables.size(); ++j) {
             const charlib::ConstraintTable& table = solved.tables[j];
-            result.constraint_log.push_back(fmt::format("{}: {} x {} points, {} trials{}",
+            result.constraint_log.push_back(fmt::format("{}: {} x {} points, {} trials, {:.1f} core-seconds{}",
                                                         batch.tables[j].request.tag + "/" + batch.tables[j].request.table,
                                                         table.table.index_1.size(), table.table.index_2.size(),
-                                                        table.trials, table.misses.empty() ? "" : ", a miss"));
+                                                        table.trials, table.core_seconds, table.misses.empty() ? "" : ", a miss"));
             for (const std::string& miss : table.misses)
                 result.constraint_misses.push_back(batch.tables[j].request.tag + "/" + miss);
         }

@@ -93,6 +93,9 @@ struct ComposeOptions {
     std::vector<double> data_slews;        // s, the constrained port slew axis of the constraint tables
     double one_clock_slew = 0.5e-12;       // s, a clock slew range narrower than this is one slew, its middle
     double open_load = 1e-16;              // F, an open output in a constraint deck
+    // CI's fixed sample: every delay, slew, capacitance and pulse width table, and of the
+    // constraints the storage flops' D setup and hold alone
+    bool sample = false;
     double constraint_target = 1e-12;      // s, composed midpoints of the constraint and pulse tables' slew axes
     std::size_t axis_cap = 16;
 };

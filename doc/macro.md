@@ -64,7 +64,7 @@ A constraint of the macro is the constraint of the cell instance that receives t
 
 The clock reaches every storage flop through sg13g2_buf_8 and sg13g2_lgcp_1, which regenerate the edge, so the clock slew at a flop moves by less than 0.5 ps over the whole CLK slew axis. Such a range is taken as one clock slew, its middle, and the table is bisected along the data slew there alone. The clock gate and the scan bit sit on the trunk and see a wider range, so their tables are bisected at the two ends of the range and interpolated linearly between them, and a bisection at the middle of the range, taken to 0.1 ps, must agree with the interpolation within 0.5 ps; a table that does not is a listed miss. The ends are bisected to the cell library's 0.5 ps, so up to 0.5 ps of a middle difference is the ends' own rounding. The data slew axis of every table is refined to the cell library's 1 ps target. ALE reaches the address latches through a wire and no buffer, so their tables stay two-dimensional and are refined as the cell library's are.
 
-Each instance's table is seeded with the port slews of the kit's four data slews of sg13g2_dfrbpq_1, each interval's midpoint added, as they arrive at its pin. The refined pin slews, mapped back through the data wire to the port slews that give them, are the constrained axis of the macro's table, so that the refinement serves the table that the macro publishes. The related axis is the macro's seven CLK slews, or a latch's refined GATE slews mapped back through the ALE wire. Where two instances feed one macro pin (WE), or every flop (RESET_B), the table takes the union of their axes and the larger value at each point.
+Each instance's table is seeded with the kit's four constraint slews of sg13g2_dfrbpq_1 as port slews, as they arrive at its pin, and a latch's table with the same four on both axes. The refined pin slews, mapped back through the data wire to the port slews that give them, are the constrained axis of the macro's table, so that the refinement serves the table that the macro publishes. The related axis is the macro's seven CLK slews, or a latch's refined GATE slews mapped back through the ALE wire. Where two instances feed one macro pin (WE), or every flop (RESET_B), the table takes the union of their axes and the larger value at each point.
 
 The CLK axis of a flop's table, and the slew axis of each pulse width table, gain composed midpoints wherever the linear interpolation misses the constraint target of 1 ps. That costs no run, because the clock stages are refined and the clock gate's and scan bit's tables are interpolated in clock slew already. It matters because sg13g2_buf_8's delay bends over the top interval of the CLK axis (1263 to 2507 ps), by several picoseconds at its midpoint.
 
