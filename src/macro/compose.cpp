@@ -197,6 +197,20 @@ std::vector<double> library_load_axis(const liberty::Group& library, const std::
     throw Error(fmt::format("the cell library has no cell_rise of {}/{} from {} ({})", cell, pin, related, timing_type));
 }
 
+// A receiver's pulse width at its own slew. The wire's own slew can take that slew past the cell
+// table's last point, and then the end interval goes on, as STA tools take a Liberty table.
+double pulse_at(const charlib::Table1D& table, double slew)
+{
+    const std::vector<double>& x = table.index_1;
+    if (x.size() < 2 || table.values.size() != x.size())
+        throw Error("a pulse width table needs two points and a value for each");
+    if (slew >= x.front() && slew <= x.back())
+        return table.interpolate(slew);
+    const std::size_t i = slew < x.front() ? 0 : x.size() - 2;
+    const double t = (slew - x[i]) / (x[i + 1] - x[i]);
+    return (1 - t) * table.values[i] + t * table.values[i + 1];
+}
+
 // a table over the macro's axes, filled point by point
 Table2D macro_table(const MacroAxes& axes, const std::vector<double>& index_2,
                     const std::function<double(double, double)>& value)
@@ -529,7 +543,7 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
         Pin& pin = buses.at("Q").bits[k];
         const std::string storage = instance("storage", k), read_port = instance("read_port", k);
         const std::string bit_line = fmt::format("bit_line_{}", k), q = bit("Q", k);
-        pin.function = fmt::format("IQ[{}]", width - 1 - std::abs(k - d_port->bit_from));
+
         pin.three_state = "OE_N";
         pin.capacitance_rise = pin.capacitance_fall = model.net(q).tree.total_capacitance() + z_capacitance;
         auto data_stage = stages.results.find(stage_name(read_port + ".data"));
@@ -610,9 +624,7 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
     for (int k = 0; k < address_width; ++k) {
         Pin& pin = buses.at("AQ").bits[k];
         const std::string latch_name = instance("address_latch", k);
-        // OpenSTA pairs the n bits of a bank from the top down with the bus's bits in their
-        // written order, so A[0] of A[0:1] is stored in IAQ[1]
-        pin.function = fmt::format("IAQ[{}]", address_width - 1 - std::abs(k - a_port->bit_from));
+
         struct Arc {
             std::string stage, related, net, sink, type;
         };
@@ -976,7 +988,7 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
                     auto need = [&](const charlib::Table1D& pulse, double rise, double fall, double rise_slew,
                                     double fall_slew) {
                         const double shrink = high ? rise - fall : fall - rise;
-                        return pulse.interpolate(std::max(rise_slew, fall_slew)) + shrink;
+                        return pulse_at(pulse, std::max(rise_slew, fall_slew)) + shrink;
                     };
                     double widest = need(gate_pulse, p.arrival_gate, p.fall_gate, p.slew_gate, p.fall_slew_gate);
                     widest = std::max(widest, need(scan_pulse, p.arrival_scan, p.fall_scan, p.slew_scan, p.fall_slew_scan));
@@ -998,7 +1010,7 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
             timing.pulses["rise_constraint"] = pulse_table([&](double slew) {
                 double widest = 0;
                 for (int k = 0; k < address_width; ++k)
-                    widest = std::max(widest, pulse.interpolate(wire("ALE", instance("address_latch", k) + ":GATE", slew).slew));
+                    widest = std::max(widest, pulse_at(pulse, wire("ALE", instance("address_latch", k) + ":GATE", slew).slew));
                 return widest;
             });
             scalar.at("ALE").timings.push_back(timing);
@@ -1012,9 +1024,9 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
             const charlib::Table1D flop_pulse = liberty_pulse(cell_liberty, flop, "RESET_B", "fall_constraint", time_unit);
             const charlib::Table1D scan_pulse = liberty_pulse(cell_liberty, scan, "RESET_B", "fall_constraint", time_unit);
             timing.pulses["fall_constraint"] = pulse_table([&](double slew) {
-                double widest = scan_pulse.interpolate(wire("RESET_B", "scan_bit:RESET_B", slew).slew);
+                double widest = pulse_at(scan_pulse, wire("RESET_B", "scan_bit:RESET_B", slew).slew);
                 for (int k = 0; k < width; ++k)
-                    widest = std::max(widest, flop_pulse.interpolate(
+                    widest = std::max(widest, pulse_at(flop_pulse, 
                                                   wire("RESET_B", instance("storage", k) + ":RESET_B", slew).slew));
                 return widest;
             });
@@ -1024,7 +1036,9 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
         }
     }
 
-    // storage functions
+    // storage functions; the outputs read the banks as whole buses
+    buses.at("Q").function = "IQ";
+    buses.at("AQ").function = "IAQ";
     cell.ff_banks.push_back({"IQ", "IQN", width, "CLK", "(D & WE) | (IQ & !WE)", "!RESET_B"});
     cell.ffs.push_back({"IS", "ISN", "CLK", "(SE & SI) | (!SE & WE)", "!RESET_B"});
     cell.latch_banks.push_back({"IAQ", "IAQN", address_width, "ALE", "A"});

@@ -46,6 +46,10 @@ struct Bus {
     int bit_from = 0;
     int bit_to = 0;
     bool downto = true;
+    // A function of the whole bus, a bank's variable (IQ), written on the bus group. OpenSTA pairs
+    // a bank's bits with the bus's bits by position and signoff by index, so a per-bit function
+    // naming one bank bit reads differently in the two on an ascending bus; the bus-level one does not.
+    std::string function;
     std::vector<Pin> bits;                 // by the block's bit index
 };
 

@@ -324,6 +324,7 @@ public:
             Group& bus_group = group.add_group("bus", {Value{bus.name, false}});
             bus_group.add_simple("bus_type", type_name(bus));
             bus_group.add_simple("direction", bus.direction);
+            add_expression(bus_group, "function", bus.function);
             const auto bits = written_bits(bus);
             const bool shared = bits_agree(bus);
             if (shared)
@@ -452,6 +453,14 @@ void check_macro_cell(const macro::Cell& cell)
     // bus ranges and the order the bits will be written in
     for (const auto& bus : cell.buses) {
         const std::string where = fmt::format("cell {} bus {}", cell.name, bus.name);
+        if (!bus.function.empty()) {
+            if (bus.direction == "input")
+                throw Error(fmt::format("{}: an input bus has no function", where));
+            for (const auto& bit : bus.bits)
+                if (!bit.function.empty())
+                    throw Error(fmt::format("{}: a bus function and a function of its own bit", where));
+            written_expression(cell, bus.function, where + " function");
+        }
         const int width = std::abs(bus.bit_from - bus.bit_to) + 1;
         if (static_cast<int>(bus.bits.size()) != width)
             throw Error(fmt::format("{}: bit_width {} (bit_from {}, bit_to {}) differs from its {} bits in the model",

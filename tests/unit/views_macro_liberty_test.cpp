@@ -433,3 +433,39 @@ TEST_F(Grouping, TextDifferencesSplitTheBus)
 
 }  // namespace
 }  // namespace cibank::views
+
+namespace cibank::views {
+namespace {
+
+// a bank read as a whole bus is written on the bus group, never beside a function of one bit
+
+TEST(BusFunction, IsWrittenOnTheBusGroupAndRefusedBesideABitsOwnOrOnAnInput)
+{
+    macro::Cell cell = test::synthetic_cell(3, 0, 0, 1);
+    for (auto& bus : cell.buses) {
+        if (bus.direction != "output")
+            continue;
+        bus.function = "I" + bus.name;
+        for (auto& bit : bus.bits)
+            bit.function.clear();
+    }
+    const kit::Kit kit = kit::Kit::open("ihp-sg13g2");
+    const charlib::CornerSetup setup = charlib::corner_setup(kit, kit::find_corner("typ"));
+    const std::string text = liberty::write(macro_library(setup, cell, "test"));
+    EXPECT_NE(text.find("bus_type : bus_AQ ;\n      direction : output ;\n      function : \"IAQ\" ;"), std::string::npos) << text;
+
+    macro::Cell both = cell;
+    for (auto& bus : both.buses)
+        if (bus.name == "AQ")
+            bus.bits.front().function = "IAQ[1]";
+    EXPECT_THROW(check_macro_cell(both), Error);
+
+    macro::Cell input = cell;
+    for (auto& bus : input.buses)
+        if (bus.direction == "input")
+            bus.function = "X";
+    EXPECT_THROW(check_macro_cell(input), Error);
+}
+
+}  // namespace
+}  // namespace cibank::views
