@@ -95,7 +95,7 @@ wires: build
 # holds, so CI builds the fixed sample below.
 macro: tool
 	$(TOOL_BUILD)/cibank macro --kit $(KIT) --corner $(MACRO_CORNER) --case tests/cases/$(MACRO_CASE) \
-	    --cell-library lib/sg13g2_cibank_$(MACRO_CORNER).lib --out $(BUILD)/macro $(RUNS)
+	    --cell-library lib/sg13g2_cibank_$(MACRO_CORNER).lib --pending signoff/pending --out $(BUILD)/macro $(RUNS)
 
 macro-library: macro
 	cp $(BUILD)/macro/$(MACRO_CASE)_$(MACRO_CORNER).lib lib/$(MACRO_CASE)_$(MACRO_CORNER).lib
@@ -105,7 +105,7 @@ macro-library: macro
 # and hold. Its committed copy in lib/sample/ is held equal by signoff's [[rebuilt]].
 macro-sample: tool
 	$(TOOL_BUILD)/cibank macro --kit $(KIT) --corner $(MACRO_CORNER) --case tests/cases/$(MACRO_CASE) --sample \
-	    --cell-library lib/sg13g2_cibank_$(MACRO_CORNER).lib --out $(BUILD)/$(MACRO_CORNER) $(RUNS)
+	    --cell-library lib/sg13g2_cibank_$(MACRO_CORNER).lib --pending signoff/pending --out $(BUILD)/$(MACRO_CORNER) $(RUNS)
 
 macro-sample-library: macro-sample
 	cp $(BUILD)/$(MACRO_CORNER)/$(MACRO_CASE)_$(MACRO_CORNER).lib lib/sample/$(MACRO_CASE)_$(MACRO_CORNER).lib

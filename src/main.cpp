@@ -299,6 +299,7 @@ int main(int argc, char** argv)
     macro_command->add_option("--cache", macro_options.cache, "folder of the result cache");
     macro_command->add_option("--decks", macro_options.decks, "folder of the deck templates");
     macro_command->add_option("--jobs", macro_options.jobs, "ngspice runs at once (default: CIBANK_JOBS or the cores)");
+    macro_command->add_option("--pending", macro_options.pending, "pending list whose macro: rows name arcs left out");
     macro_command->add_flag("--sample", macro_options.sample,
                             "CI's fixed sample: every delay, slew, capacitance and pulse width table, and of the "
                             "constraints the storage flops' D setup and hold alone");

@@ -8,6 +8,7 @@
 
 #include "kit/kit.h"
 #include "macro/constraints.h"
+#include "macro/leave_out.h"
 #include "spice/runner.h"
 #include "reference/flat.h"
 #include "views/macro_liberty.h"
@@ -85,6 +86,12 @@ nlohmann::json composition_json(const Composition& composition)
     json["constraint_misses"] = composition.constraint_misses;
     json["constraint_core_seconds"] = composition.constraint_core_seconds;
     json["stage_core_seconds"] = composition.stage_core_seconds;
+    for (const auto& [slew, flops] : composition.flop_clock) {
+        nlohmann::json entry = {{"clock_slew", slew}};
+        for (const auto& [arrival, at_pin] : flops)
+            entry["flops"].push_back({{"arrival", arrival}, {"slew", at_pin}});
+        json["flop_clock"].push_back(entry);
+    }
     for (const Pin& pin : cell.pins)
         json["pins"].push_back(pin_json(pin));
     for (const Bus& bus : cell.buses)
@@ -124,9 +131,35 @@ Composition build_macro(const MacroOptions& options, const std::string& command,
     Composition composition = compose_macro(compose, kit, stages, constraints, setup, log);
     log << std::flush;
 
+    // every composed table, those left out below included
     fs::create_directories(options.out);
+    const nlohmann::json composed = composition_json(composition);
+
+    // arcs that signoff found outside their bounds stand in the pending list and leave the library
+    if (!options.pending.empty()) {
+        const std::vector<LeftOut> rows = read_left_out(options.pending, options.corner, composition.cell.name);
+        // the sample builds the storage flops' D setup and hold alone of the constraints
+        const std::vector<std::string> absent = options.sample
+                                                    ? std::vector<std::string>{"recovery_rising", "removal_rising",
+                                                                               "setup_falling", "hold_falling"}
+                                                    : std::vector<std::string>{};
+        std::vector<LeftOut> applicable;
+        for (const LeftOut& row : rows) {
+            const bool storage_constraint = row.pin.rfind("D[", 0) == 0;
+            const bool constraint = row.timing_type.find("setup") != std::string::npos ||
+                                    row.timing_type.find("hold") != std::string::npos;
+            if (options.sample && constraint && !storage_constraint)
+                continue;
+            applicable.push_back(row);
+        }
+        for (const std::string& key : remove_left_out(composition.cell, applicable, absent))
+            composition.left_out.push_back(key + ": listed in " + options.pending.string());
+    }
+
     const std::string stem = fmt::format("{}_{}", composition.cell.name, options.corner);
-    std::ofstream(options.out / (stem + ".json")) << composition_json(composition).dump(1) << "\n";
+    nlohmann::json written = composed;
+    written["left_out"] = composition.left_out;
+    std::ofstream(options.out / (stem + ".json")) << written.dump(1) << "\n";
     const fs::path liberty = views::write_macro_library(setup, composition.cell, command, options.out);
     const fs::path stub = options.out / (composition.cell.name + ".v");
     std::ofstream(stub) << views::verilog_stub(composition.cell, command);

@@ -22,6 +22,7 @@ struct MacroOptions {
     fs::path decks = "decks";
     std::size_t jobs = 0;
     bool sample = false;                   // CI's fixed sample (ComposeOptions::sample)
+    fs::path pending;                      // its macro:<corner>/<block>/ rows name arcs left out
 };
 
 // The macro's axes: the port slews and the constraint tables' seed data slews of the case's seed

@@ -448,8 +448,11 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
                     scan_slews, so_loads);
         stages.run(runner, result.stages);
 
-        for (auto& [slew, point] : clock)
+        for (auto& [slew, point] : clock) {
             point = clock_at(slew);
+            for (int k = 0; k < width; ++k)
+                result.flop_clock[slew].push_back({point.arrival_flop[k], point.slew_flop[k]});
+        }
         for (int k = 0; k < width; ++k) {
             const std::string bit_line = fmt::format("bit_line_{}", k);
             if (!usable({bit_line}, instance("storage", k) + " clock to Q"))

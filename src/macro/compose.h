@@ -84,6 +84,8 @@ struct Composition {
     std::vector<std::string> constraint_misses;  // tables whose rule or target missed
     double constraint_core_seconds = 0;    // ngspice seconds of the constraint runs that were not cached
     double stage_core_seconds = 0;         // ngspice seconds of the stage runs that were not cached
+    // the rising clock's arrival and slew at each storage flop's CLK pin, for each CLK port slew
+    std::map<double, std::vector<std::pair<double, double>>> flop_clock;
 };
 
 struct ComposeOptions {

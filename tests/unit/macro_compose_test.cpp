@@ -6,6 +6,7 @@
 #include "kit/kit.h"
 #include "macro/build.h"
 #include "macro/compose.h"
+#include "macro/leave_out.h"
 #include "macro/stage.h"
 #include "spice/runner.h"
 
@@ -322,6 +323,98 @@ TEST(RefineComposed, StopsAtTheCapAndRefusesABadAxis)
     EXPECT_THROW(refine_composed({1}, curved, 0.1, 16), std::exception);
     EXPECT_THROW(refine_composed({1, 0}, curved, 0.1, 16), std::exception);
     EXPECT_THROW(refine_composed({0, 1}, curved, 0, 16), std::exception);
+}
+
+}  // namespace
+}  // namespace cibank::macro
+
+
+namespace cibank::macro {
+namespace {
+
+// arcs left out by their pending rows
+
+Cell two_pin_cell()
+{
+    Cell cell;
+    cell.name = "rb4x2";
+    Pin clk;
+    clk.name = "CLK";
+    Timing pulse;
+    pulse.related_pin = "CLK";
+    pulse.timing_type = "min_pulse_width";
+    pulse.pulses["rise_constraint"] = charlib::Table1D{{1e-12, 2e-12}, {3e-12, 4e-12}};
+    pulse.pulses["fall_constraint"] = charlib::Table1D{{1e-12, 2e-12}, {5e-12, 6e-12}};
+    clk.timings.push_back(pulse);
+    cell.pins.push_back(clk);
+    Bus d;
+    d.name = "D";
+    d.bits.resize(2);
+    for (int k = 0; k < 2; ++k) {
+        d.bits[k].name = fmt::format("D[{}]", k);
+        for (const char* type : {"setup_rising", "hold_rising"}) {
+            Timing t;
+            t.related_pin = "CLK";
+            t.timing_type = type;
+            t.tables["rise_constraint"] = Table2D{};
+            d.bits[k].timings.push_back(t);
+        }
+    }
+    cell.buses.push_back(d);
+    return cell;
+}
+
+fs::path pending_file(const TempFolder& folder, const std::string& rows)
+{
+    const fs::path path = folder.path() / "pending";
+    write_text(path, "# rows\nplan:other   not built\n" + rows);
+    return path;
+}
+
+TEST(LeaveOut, RowsRemoveTheirGroupOrTableAndNothingElse)
+{
+    TempFolder folder;
+    const fs::path pending = pending_file(folder, "macro:typ/rb4x2/D[1]/CLK/setup_rising   D[1] setup 12 ps short\n"
+                                                  "macro:typ/rb4x2/CLK/CLK/min_pulse_width/fall_constraint   low pulse short\n"
+                                                  "macro:typ/rb2x2/D[0]/CLK/hold_rising   another block\n");
+    const std::vector<LeftOut> rows = read_left_out(pending, "typ", "rb4x2");
+    ASSERT_EQ(rows.size(), 2u);
+    EXPECT_EQ(rows[1].table, "fall_constraint");
+    Cell cell = two_pin_cell();
+    const std::vector<std::string> removed = remove_left_out(cell, rows, {});
+    EXPECT_EQ(removed.size(), 2u);
+    EXPECT_EQ(cell.buses[0].bits[1].timings.size(), 1u);
+    EXPECT_EQ(cell.buses[0].bits[1].timings[0].timing_type, "hold_rising");
+    EXPECT_EQ(cell.buses[0].bits[0].timings.size(), 2u);
+    ASSERT_EQ(cell.pins[0].timings.size(), 1u);
+    EXPECT_EQ(cell.pins[0].timings[0].pulses.count("fall_constraint"), 0u);
+    EXPECT_EQ(cell.pins[0].timings[0].pulses.count("rise_constraint"), 1u);
+
+    // both tables of the pulse group gone leaves no group
+    Cell again = two_pin_cell();
+    remove_left_out(again, {{"a", "CLK", "CLK", "min_pulse_width", "rise_constraint"},
+                            {"b", "CLK", "CLK", "min_pulse_width", "fall_constraint"}}, {});
+    EXPECT_TRUE(again.pins[0].timings.empty());
+}
+
+TEST(LeaveOut, RowNamingNothingFailsUnlessTheBuildNeverMakesIt)
+{
+    Cell cell = two_pin_cell();
+    expect_error_containing([&] { remove_left_out(cell, {{"k", "D[2]", "CLK", "setup_rising", ""}}, {}); }, "names no timing group");
+    expect_error_containing([&] { remove_left_out(cell, {{"k", "D[0]", "CLK", "recovery_rising", ""}}, {}); }, "names no timing group");
+    EXPECT_TRUE(remove_left_out(cell, {{"k", "D[0]", "CLK", "recovery_rising", ""}}, {"recovery_rising"}).empty());
+}
+
+TEST(LeaveOut, GarbledOrReasonlessRowsAndAMissingListFail)
+{
+    TempFolder folder;
+    expect_error_containing([&] { read_left_out(pending_file(folder, "macro:typ/rb4x2/D[1]/CLK   short\n"), "typ", "rb4x2"); },
+                            "is not macro:");
+    expect_error_containing([&] { read_left_out(pending_file(folder, "macro:typ/rb4x2/D[1]//setup_rising   x\n"), "typ", "rb4x2"); },
+                            "is not macro:");
+    expect_error_containing([&] { read_left_out(pending_file(folder, "macro:typ/rb4x2/D[1]/CLK/setup_rising\n"), "typ", "rb4x2"); },
+                            "has no reason");
+    expect_error_containing([&] { read_left_out(folder.path() / "none", "typ", "rb4x2"); }, "is missing");
 }
 
 }  // namespace

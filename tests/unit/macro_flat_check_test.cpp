@@ -165,44 +165,75 @@ private:
     std::unique_ptr<spice::Runner> runner_;
 };
 
-// D[1] rising setup at the first data slew and the second CLK slew of the table. The flop's own
-// push-out rule is applied at storage_1's own pins: Q must cross half the supply by 1.1 times its
-// clock-to-Q with D far ahead, counted from its own CLK pin, and end at its new rail. 5 ps later
-// than the composed setup passes and 5 ps earlier fails, which a swapped edge or a setup off by a
-// factor of 2 would not give.
-TEST(FlatCheck, ComposedSetupOfOneBitHoldsInTheWholeBlock)
+// D[1] setup at the first data slew and the second CLK slew of the table. The flop's own push-out
+// rule is applied at storage_1's own pins: Q must cross half the supply by 1.1 times its clock to
+// Q with D far ahead, counted from its own CLK pin, and end at its new rail. 5 ps later than the
+// composed setup passes and 5 ps earlier fails, which a swapped edge or a setup off by a factor of
+// 2 would not give. A falling setup first stores 1 with a CLK pulse 1 ns before the measured edge.
+void setup_check(bool rise)
 {
     FlatBlock block;
     const double time_unit = block.setup().header.time_unit;
-    const Table table = macro_table("D", "D[1]", "setup_rising", "rise_constraint", time_unit);
+    const Table table = macro_table("D", "D[1]", "setup_rising", rise ? "rise_constraint" : "fall_constraint", time_unit);
     ASSERT_GE(table.index_1.size(), 2u);
     ASSERT_GE(table.index_2.size(), 2u);
     const double data_slew = table.index_1[0], clock_slew = table.index_2[1];
     const double setup = table.at(0, 1);
-    const double clock = 2e-9, stop = 3.5e-9, half = 0.5 * block.vdd();
+    const double clock = 2e-9, stop = 3.5e-9, half = 0.5 * block.vdd(), vdd = block.vdd();
     const std::string pin = "v(xdut.storage_1_clk)", q = "v(xdut.storage_1_q)";
+    const std::string direction = rise ? "rise" : "fall";
+
+    auto ramp = [&](double slew) { return block.ramp(slew); };
+    auto clock_wave = [&]() {
+        if (rise)
+            return block.rise(clock, clock_slew);
+        const double r = ramp(clock_slew);
+        return fmt::format("PWL(0 0 {} 0 {} {} {} {} {} 0 {} 0 {} {})", spice_number(0.8e-9 - r / 2),
+                           spice_number(0.8e-9 + r / 2), spice_number(vdd), spice_number(1.3e-9 - r / 2), spice_number(vdd),
+                           spice_number(1.3e-9 + r / 2), spice_number(clock - r / 2), spice_number(clock + r / 2),
+                           spice_number(vdd));
+    };
+    auto data_wave = [&](double at) {
+        if (rise)
+            return block.rise(at, data_slew);
+        const double r = ramp(data_slew);
+        return fmt::format("PWL(0 {2} {0} {2} {1} 0)", spice_number(at - r / 2), spice_number(at + r / 2), spice_number(vdd));
+    };
 
     const spice::PointResult reference = block.run(
-        "reference", {{"CLK", block.rise(clock, clock_slew)}, {"D[1]", block.rise(clock - 1.5e-9, data_slew)}},
-        {{"t_pin", fmt::format("when {}={} rise=1", pin, spice_number(half))},
-         {"t_q", fmt::format("when {}={} rise=1", q, spice_number(half))}},
+        std::string("reference_") + direction, {{"CLK", clock_wave()}, {"D[1]", data_wave(clock - 0.5e-9)}},
+        {{"t_pin", fmt::format("when {}={} rise={}", pin, spice_number(half), rise ? 1 : 2)},
+         {"t_q", fmt::format("when {}={} {}=1", q, spice_number(half), direction)}},
         stop);
     const double delay = reference.at("t_q") - reference.at("t_pin");
     const double limit = reference.at("t_pin") + 1.1 * delay;
-    std::cout << fmt::format("D[1] setup {:.2f} ps at D slew {:.1f} ps, CLK slew {:.1f} ps; storage_1 clock to Q {:.2f} ps\n",
-                             setup / ps, data_slew / ps, clock_slew / ps, delay / ps);
+    std::cout << fmt::format("D[1] setup {} {:.2f} ps at D slew {:.1f} ps, CLK slew {:.1f} ps; storage_1 clock to Q {:.2f} ps, "
+                             "its CLK pin {:.2f} ps after the port\n",
+                             direction, setup / ps, data_slew / ps, clock_slew / ps, delay / ps,
+                             (reference.at("t_pin") - clock) / ps);
 
     auto trial = [&](double separation, const std::string& name) {
-        return block.run(name, {{"CLK", block.rise(clock, clock_slew)}, {"D[1]", block.rise(clock - separation, data_slew)}},
+        return block.run(name + "_" + direction, {{"CLK", clock_wave()}, {"D[1]", data_wave(clock - separation)}},
                          {{"at_limit", fmt::format("find {} at={}", q, spice_number(limit))},
                           {"at_end", fmt::format("find {} at={}", q, spice_number(stop - 0.1e-9))}},
                          stop);
     };
     const spice::PointResult plus = trial(setup + 5 * ps, "plus");
     const spice::PointResult minus = trial(setup - 5 * ps, "minus");
-    EXPECT_GE(plus.at("at_limit"), half) << "setup " << setup;
-    EXPECT_GE(plus.at("at_end"), 0.9 * block.vdd());
-    EXPECT_LT(minus.at("at_limit"), half) << "setup " << setup;
+    auto past = [&](double volts) { return rise ? volts >= half : volts <= half; };
+    EXPECT_TRUE(past(plus.at("at_limit"))) << "setup " << setup << ", Q " << plus.at("at_limit") << " V";
+    EXPECT_TRUE(rise ? plus.at("at_end") >= 0.9 * vdd : plus.at("at_end") <= 0.1 * vdd);
+    EXPECT_FALSE(past(minus.at("at_limit"))) << "setup " << setup << ", Q " << minus.at("at_limit") << " V";
+}
+
+TEST(FlatCheck, ComposedRisingSetupOfOneBitHoldsInTheWholeBlock)
+{
+    setup_check(true);
+}
+
+TEST(FlatCheck, ComposedFallingSetupOfOneBitHoldsInTheWholeBlock)
+{
+    setup_check(false);
 }
 
 // The CLK high pulse at its first slew: 5 percent wider than the composed width every storage

@@ -12,7 +12,7 @@
 | `build/typ/rb4x2.sp` | the flat netlist: every instance of block.v with the kit's transistor netlists, joined by the full RC trees of wires.sp |
 | `build/typ/rb4x2_typ.json` | every composed table, stage table and constraint run, for the tests and the report |
 
-`make macro-sample` copies the Liberty to `lib/rb4x2_typ.lib`, where it is committed, and `signoff run signoff/rb4x2.toml` holds the two equal.
+`make macro` writes the whole macro into `build/macro/` and `make macro-library` copies its Liberty to `lib/rb4x2_typ.lib`, where it is committed and where `signoff run signoff/rb4x2.toml` judges it. The per-instance constraint bisections cost far more than CI's budget, so CI builds a fixed sample with `make macro-sample` (`--sample`): every delay, slew, capacitance and pulse width table and, of the constraints, the storage flops' D setup and hold. It writes the flat netlist that `signoff` simulates into `build/typ/`, and `signoff`'s `[[rebuilt]]` holds the sample equal to its committed copy in `lib/sample/`. The downto fault's build remakes the sample with the patched writer from the copied cache and puts it where the judged Liberty stands, so that D[k] setup and the arcs on Q[k] read the swapped bits.
 
 ## Stages
 
@@ -47,6 +47,8 @@ The stages run in four batches, because the input slews of a stage come from the
 | A[j] to AQ[j], combinational, and ALE to AQ[j], rising_edge | the A[j] or ALE wire, the latch's data or gate stage |
 | CLK to SO, rising_edge, and RESET_B to SO, clear | the clock path to the scan bit's CLK, or the RESET_B wire, and the scan bit's stage |
 | minimum pulse width of CLK, ALE and RESET_B | the widest that any receiver needs at its own slew, from the cell library's pulse width tables, plus the difference of the leading and trailing edges' arrivals at that receiver |
+
+Q and AQ read their banks (`ff_bank (IQ, IQN, 4)` and `latch_bank (IAQ, IAQN, 2)`) by a function on the bus group, `IQ` and `IAQ`. A function on each bit naming one bank bit reads differently in the two tools on an ascending bus: with `IAQ[1]` on AQ[0] OpenSTA reports a latch arc from A[0] and `signoff` expects one from A[1], and with `IAQ[0]` OpenSTA makes the arc combinational. With the bus-level function both read A[0] to AQ[0].
 
 Each bit's delay tables are taken at the macro's own axes: the seven slews of the kit's sg13g2_buf_8 index, and for each output the load axis that the cell library's refinement gave the cell driving it (sg13g2_ebufn_2 A to Z for Q, sg13g2_dlhq_1 D to Q for AQ, sg13g2_sdfrbp_1 CLK to Q for SO). These axes are not refined by composed midpoints, because a point between them needs new runs of the last stage; that stands in `signoff/pending`. Q[k] carries its own capacitance with the read port disabled, the output wire's capacitance and sg13g2_ebufn_2's Z capacitance of the cell library. An input's capacitance is its net's total, wire and sink pins.
 
