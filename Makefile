@@ -102,10 +102,12 @@ macro-library: macro
 
 # CI's fixed sample of the macro into $(BUILD)/<corner>/, with the flat netlist that signoff
 # simulates: every delay, slew, capacitance and pulse width table, and the storage flops' D setup
-# and hold. Its committed copy in lib/sample/ is held equal by signoff's [[rebuilt]].
+# and hold. Its committed copy in lib/sample/ is held equal by signoff's [[rebuilt]]. The sample
+# keeps the arcs that the pending list leaves out of the macro, so that the tests can hold them to
+# the flat netlist.
 macro-sample: tool
 	$(TOOL_BUILD)/cibank macro --kit $(KIT) --corner $(MACRO_CORNER) --case tests/cases/$(MACRO_CASE) --sample \
-	    --cell-library lib/sg13g2_cibank_$(MACRO_CORNER).lib --pending signoff/pending --out $(BUILD)/$(MACRO_CORNER) $(RUNS)
+	    --cell-library lib/sg13g2_cibank_$(MACRO_CORNER).lib --out $(BUILD)/$(MACRO_CORNER) $(RUNS)
 
 macro-sample-library: macro-sample
 	cp $(BUILD)/$(MACRO_CORNER)/$(MACRO_CASE)_$(MACRO_CORNER).lib lib/sample/$(MACRO_CASE)_$(MACRO_CORNER).lib

@@ -8,8 +8,8 @@ second reading of the plan and the specification, in which nothing was simulated
 come from one more reviewer, who worked cases through the plan's measured budget and its rule for
 the macro's per-bit constraints. Rows 22 to 28 come from a reviewer who had the plan, the
 requirements of the wire side and ``doc/wires.md``, and nothing else. Rows 29 to 35 come from a
-reviewer who had the plan, the requirements of the macro and ``doc/macro.md``, and nothing else. A
-row whose
+reviewer who had the plan, the requirements of the macro and ``doc/macro.md``, and nothing else,
+and rows 36 to 38 from the runs of the macro that followed. A row whose
 part is not built yet says so, and its part stands in ``signoff/pending`` with the rule it must
 keep.
 
@@ -373,6 +373,37 @@ keep.
        library, because the check is of the method and the setup bound at unseen points is 5 ps.
      - ``AlongDataRule.MiddleJustUnderAndJustPastTheLimit``. Misses stand in ``signoff/pending``
        as ``macro:`` rows.
+   * - 36
+     - The macro's per-instance constraint bisections cost 325 core-minutes for rb4x2 (``make macro``
+       at typ: the two latches 194, the scan bit 86, the clock gate 17, the four storage flops about
+       28), against 20 to 30 in the plan's budget, and ``signoff`` on the macro with the downto fault
+       took 105 core-minutes of CPU on a loaded machine. The plan's next cut, rb2x2, keeps both
+       latches, the scan bit and the clock gate, so it saves less than a tenth of that.
+     - high
+     - The whole macro is built by ``make macro`` and committed, and ``signoff`` judges the committed
+       file, as it does the cell library. CI builds a fixed sample with ``make macro-sample``: every
+       delay, slew, capacitance and pulse width table, and the storage flops' D setup and hold. The
+       downto fault targets one enable arc, so its copy re-simulates one item.
+     - ``.ci/run`` prints the core-minutes of the sample's stage runs and constraints, and of
+       ``signoff`` with the fault. Any overrun of the 90 core-minutes stands in ``signoff/pending``.
+   * - 37
+     - A per-bit composed setup sums the clock path's stages, whose wire loads take the flops' pin
+       capacitances from the cell library at one state. In the flat block the clock reaches
+       storage_1 5.1 ps earlier than composed with every flop at 0, and 13.6 ps earlier after bit 1
+       stores a 1, so D[1]'s setup is optimistic past the 5 ps bound.
+     - high
+     - Not fixed. The D[k] setup tables are left out of the macro and listed, the hold tables (on the
+       safe side by as much) stay. A fix needs the clock path's arrival bounded over the flops' states.
+     - ``FlatCheck.ComposedRisingSetupOfOneBitHoldsInTheWholeBlock`` and
+       ``FlatCheck.ComposedFallingSetupOfOneBitHoldsInTheWholeBlock``, each a listed miss.
+   * - 38
+     - A bank's bits pair with a bus's bits by position in OpenSTA and by index in ``signoff``, so a
+       per-bit function naming one bank bit reads differently in the two on the ascending A and AQ,
+       and ``signoff``'s logic check failed AQ[0] and AQ[1].
+     - high
+     - Q and AQ read their banks by a bus-level function (``IQ``, ``IAQ``), which both read alike.
+     - ``BusFunction.IsWrittenOnTheBusGroupAndRefusedBesideABitsOwnOrOnAnInput``, and ``signoff``'s
+       logic check on the macro.
 
 A doubt raised without a shown case, that a fixed 7 ns transient may not settle at the slow
 corner, is met by stop times that follow from each run's slew and load (``doc/method.md``). A

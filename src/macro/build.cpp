@@ -138,21 +138,7 @@ Composition build_macro(const MacroOptions& options, const std::string& command,
     // arcs that signoff found outside their bounds stand in the pending list and leave the library
     if (!options.pending.empty()) {
         const std::vector<LeftOut> rows = read_left_out(options.pending, options.corner, composition.cell.name);
-        // the sample builds the storage flops' D setup and hold alone of the constraints
-        const std::vector<std::string> absent = options.sample
-                                                    ? std::vector<std::string>{"recovery_rising", "removal_rising",
-                                                                               "setup_falling", "hold_falling"}
-                                                    : std::vector<std::string>{};
-        std::vector<LeftOut> applicable;
-        for (const LeftOut& row : rows) {
-            const bool storage_constraint = row.pin.rfind("D[", 0) == 0;
-            const bool constraint = row.timing_type.find("setup") != std::string::npos ||
-                                    row.timing_type.find("hold") != std::string::npos;
-            if (options.sample && constraint && !storage_constraint)
-                continue;
-            applicable.push_back(row);
-        }
-        for (const std::string& key : remove_left_out(composition.cell, applicable, absent))
+        for (const std::string& key : remove_left_out(composition.cell, rows, {}))
             composition.left_out.push_back(key + ": listed in " + options.pending.string());
     }
 

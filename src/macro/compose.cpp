@@ -914,8 +914,8 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
                         for (double slew : port_slews_of(solved.tables[use->job].table.index_2, "ALE", use->gate_sink))
                             index_2.push_back(slew);
                 }
-                index_1 = merged_axis(index_1, 1e-15);
-                index_2 = merged_axis(index_2, 1e-15);
+                index_1 = merged_axis(index_1, options.axis_merge);
+                index_2 = merged_axis(index_2, options.axis_merge);
 
                 // the CLK axis of a flop's table gains composed midpoints where its interpolation
                 // misses the target, since the clock stages hold between the macro's slews

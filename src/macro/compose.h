@@ -100,6 +100,9 @@ struct ComposeOptions {
     bool sample = false;
     double constraint_target = 1e-12;      // s, composed midpoints of the constraint and pulse tables' slew axes
     std::size_t axis_cap = 16;
+    // slews of two instances' axes closer than this are one point of the macro's table, which
+    // Liberty's written precision would otherwise show as a repeated index value
+    double axis_merge = 0.5e-12;
 };
 
 class MacroConstraints;

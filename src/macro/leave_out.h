@@ -22,8 +22,8 @@ std::vector<LeftOut> read_left_out(const std::filesystem::path& pending, const s
                                    const std::string& block);
 
 // Removes each listed timing group or table, and a group left without a table, and returns the
-// keys it removed. A key that names nothing in the cell throws, unless `absent_allowed` says the
-// build never makes that timing type (CI's sample makes few constraints).
+// keys it removed. A key that names nothing in the cell throws, unless `absent_allowed` names its
+// timing type as one the build never makes.
 std::vector<std::string> remove_left_out(Cell& cell, const std::vector<LeftOut>& rows,
                                          const std::vector<std::string>& absent_allowed);
 

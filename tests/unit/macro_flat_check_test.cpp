@@ -1,6 +1,7 @@
 // Second simulations of composed figures that signoff does not simulate as they stand: one bit's
-// D setup and the clock tree's pulse width of the committed rb4x2 Liberty, each run on the flat
-// netlist of the whole block at the composed value and either side of it
+// D setup and the clock tree's pulse width of CI's committed sample of rb4x2, each run on the flat
+// netlist of the whole block at the composed value and either side of it. The sample keeps arcs
+// that the macro leaves out; a check of such an arc is a listed miss, which must still miss.
 #include "temp_folder.h"
 #include "charlib/characterise.h"
 #include "kit/kit.h"
@@ -38,10 +39,10 @@ struct Table {
 Table macro_table(const std::string& bus, const std::string& pin, const std::string& timing_type,
                   const std::string& table_name, double time_unit)
 {
-    const liberty::Group library = liberty::parse_file((source / "lib/rb4x2_typ.lib").string());
+    const liberty::Group library = liberty::parse_file((source / "lib/sample/rb4x2_typ.lib").string());
     const liberty::Group* cell = library.find_group("cell", "rb4x2");
     if (!cell)
-        throw std::runtime_error("lib/rb4x2_typ.lib has no cell rb4x2");
+        throw std::runtime_error("lib/sample/rb4x2_typ.lib has no cell rb4x2");
     const liberty::Group* holder = nullptr;
     if (bus.empty()) {
         holder = cell->find_group("pin", pin);
@@ -52,7 +53,7 @@ Table macro_table(const std::string& bus, const std::string& pin, const std::str
             holder = group;
     }
     if (!holder)
-        throw std::runtime_error("lib/rb4x2_typ.lib has no pin " + pin);
+        throw std::runtime_error("lib/sample/rb4x2_typ.lib has no pin " + pin);
     for (const liberty::Group* timing : holder->find_groups("timing")) {
         if (timing->simple_value("timing_type") != timing_type)
             continue;
@@ -74,7 +75,34 @@ Table macro_table(const std::string& bus, const std::string& pin, const std::str
             return table;
         }
     }
-    throw std::runtime_error(fmt::format("lib/rb4x2_typ.lib has no {} {} on {}", timing_type, table_name, pin));
+    throw std::runtime_error(fmt::format("lib/sample/rb4x2_typ.lib has no {} {} on {}", timing_type, table_name, pin));
+}
+
+// True when signoff/pending leaves the arc out of the macro, so that its check is a listed miss
+bool listed_miss(const std::string& key)
+{
+    std::ifstream file(source / "signoff/pending");
+    if (!file)
+        throw std::runtime_error("signoff/pending is missing");
+    for (std::string line; std::getline(file, line);) {
+        std::istringstream words(line);
+        std::string first;
+        if ((words >> first) && (first == key || key.rfind(first + "/", 0) == 0))
+            return true;
+    }
+    return false;
+}
+
+// A check that holds passes; a listed miss must still miss, so that its row comes off the list
+// once the arc passes
+void expect_holds_unless_listed(bool holds, const std::string& key, const std::string& what)
+{
+    if (listed_miss(key)) {
+        std::cout << "listed miss " << key << ": " << what << "\n";
+        EXPECT_FALSE(holds) << key << " stands in signoff/pending but its check holds: " << what;
+    } else {
+        EXPECT_TRUE(holds) << what;
+    }
 }
 
 // The flat netlist of rb4x2 with every port on a source of its own. Inputs rest at 0 but for WE,
@@ -221,9 +249,13 @@ void setup_check(bool rise)
     const spice::PointResult plus = trial(setup + 5 * ps, "plus");
     const spice::PointResult minus = trial(setup - 5 * ps, "minus");
     auto past = [&](double volts) { return rise ? volts >= half : volts <= half; };
-    EXPECT_TRUE(past(plus.at("at_limit"))) << "setup " << setup << ", Q " << plus.at("at_limit") << " V";
-    EXPECT_TRUE(rise ? plus.at("at_end") >= 0.9 * vdd : plus.at("at_end") <= 0.1 * vdd);
-    EXPECT_FALSE(past(minus.at("at_limit"))) << "setup " << setup << ", Q " << minus.at("at_limit") << " V";
+    const bool holds = past(plus.at("at_limit")) &&
+                       (rise ? plus.at("at_end") >= 0.9 * vdd : plus.at("at_end") <= 0.1 * vdd) &&
+                       !past(minus.at("at_limit"));
+    expect_holds_unless_listed(holds, "macro:typ/rb4x2/D[1]/CLK/setup_rising",
+                               fmt::format("D[1] setup {} {:.2f} ps; Q {:.3f} V at the limit 5 ps later, {:.3f} V 5 ps "
+                                           "earlier",
+                                           direction, setup / ps, plus.at("at_limit"), minus.at("at_limit")));
 }
 
 TEST(FlatCheck, ComposedRisingSetupOfOneBitHoldsInTheWholeBlock)
@@ -283,14 +315,17 @@ TEST(FlatCheck, ComposedClockPulseWidthHoldsInTheWholeBlock)
     std::cout << fmt::format("CLK high pulse {:.2f} ps at a CLK slew of {:.1f} ps\n", width / ps, slew / ps);
     const spice::PointResult wide = trial(1.05 * width, "pulse_wide");
     const spice::PointResult narrow = trial(0.7 * width, "pulse_narrow");
-    bool narrow_fails = false;
+    bool narrow_fails = false, wide_holds = true;
     for (int k = 0; k < 4; ++k) {
-        EXPECT_GE(wide.at(fmt::format("at_limit{}", k)), half) << "storage_" << k;
-        EXPECT_GE(wide.at(fmt::format("at_end{}", k)), 0.9 * block.vdd()) << "storage_" << k;
+        if (wide.at(fmt::format("at_limit{}", k)) < half || wide.at(fmt::format("at_end{}", k)) < 0.9 * block.vdd())
+            wide_holds = false;
         if (narrow.at(fmt::format("at_limit{}", k)) < half || narrow.at(fmt::format("at_end{}", k)) < 0.9 * block.vdd())
             narrow_fails = true;
     }
-    EXPECT_TRUE(narrow_fails) << "every flop stored D with a pulse 30 percent narrower than " << width;
+    expect_holds_unless_listed(wide_holds && narrow_fails, "macro:typ/rb4x2/CLK/CLK/min_pulse_width/rise_constraint",
+                               fmt::format("CLK high pulse {:.2f} ps: every flop stores D 5 percent wider {}, one fails "
+                                           "30 percent narrower {}",
+                                           width / ps, wide_holds ? "yes" : "no", narrow_fails ? "yes" : "no"));
 }
 
 }  // namespace

@@ -71,3 +71,14 @@ Each instance's table is seeded with the kit's four constraint slews of sg13g2_d
 The CLK axis of a flop's table, and the slew axis of each pulse width table, gain composed midpoints wherever the linear interpolation misses the constraint target of 1 ps. That costs no run, because the clock stages are refined and the clock gate's and scan bit's tables are interpolated in clock slew already. It matters because sg13g2_buf_8's delay bends over the top interval of the CLK axis (1263 to 2507 ps), by several picoseconds at its midpoint.
 
 A macro constraint's judged window is four reference delays after the later test edge, where the cell library's is two, because the cells' outputs now carry their nets. A weak output settles slowly into such a load: sg13g2_lgcp_1 into the word clock's pi (111.8 fF in all) reached only 1.04 V of 1.2 V two reference delays after the edge, so no separation passed the end-level condition and its GATE setup could not be bisected.
+
+## What the macro leaves out
+
+An arc that `signoff` or our own second simulations find outside its bound is left out of `lib/rb4x2_typ.lib` by a row `macro:<corner>/<block>/<pin>/<related_pin>/<timing_type>` in `signoff/pending`, which `cibank macro --pending` reads. A row that names no timing group of the build stops it. CI's sample keeps those arcs, so that the tests can hold them to the flat netlist, where each check of a listed arc must still miss until its row comes off.
+
+| Left out | Why |
+|---|---|
+| CLK min_pulse_width | each receiver's width comes from the cell library's runs at 1 fF rather than with its own net; `signoff` finds the low pulse too short and `FlatCheck.ComposedClockPulseWidthHoldsInTheWholeBlock` the high pulse |
+| D[k] setup_rising | the composed clock arrival at the flops is later than in the flat block by 5.1 to 13.6 ps, by the data the flops hold, so the composed setup is optimistic past the 5 ps bound (`FlatCheck.Composed*SetupOfOneBitHoldsInTheWholeBlock`) |
+
+The same clock arrival makes the D[k] hold tables pessimistic by as much. They stay in the macro, because `signoff` finds them long enough, and no second simulation measures their error yet.

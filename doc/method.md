@@ -125,6 +125,10 @@ The largest internal step of a constraint deck is 5 ps, unless the class's step 
 
 Two constraint figures are held to a plain transient deck whose edge times the test writes in as numbers, in the unit tests `KitConstraint.SetupOfTheFlopHoldsInAPlainDeck` and `KitConstraint.HighPulseOfTheClockGateHoldsInAPlainDeck`: the D rising setup of sg13g2_dfrbpq_1 with D and CLK slews of 60 ps, and the CLK high pulse width of sg13g2_lgcp_1 at a CLK slew of 60 ps, both at typ. Each test bisects the point with the constraint deck, measures the reference delay again in the plain deck, and then places the edges 1 ps either side of the bisected value: 1 ps wider passes the rule and 1 ps narrower fails it. `signoff` re-simulates the flop's setup itself, but it finds no allowed input sequence for the clock gate's CLK pulse, so the plain deck is the only second simulation of that table.
 
+### Constraints of the macro
+
+The macro's constraints use the same sequences, rules and bisection per cell instance, with two differences (the macro document, section Constraints): each output carries its own net's pi instead of the 1 fF load, and the judged window is four reference delays after the later test edge instead of two, because a weak output settles slowly into its net.
+
 ## Grid refinement
 
 Each arc starts from the kit's own index values for that timing group (seven slews and seven loads). Every round simulates the grid and the midpoints of every interval: the edge midpoints along each axis and the cell centres. At each midpoint, the simulated value is compared with the value interpolated from the grid (linear along a grid line, bilinear at a centre). The target is 2.5 percent of the simulated value or 1 ps, whichever is larger, which is half the sign-off bound of 5 percent or 2 ps.
