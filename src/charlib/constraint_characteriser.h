@@ -2,6 +2,7 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <memory>
 #include <set>
 #include <string>
@@ -9,11 +10,16 @@
 
 #include "charlib/characterise.h"
 #include "charlib/constraint.h"
+#include "charlib/constraint_deck.h"
 #include "kit/kit.h"
 #include "liberty/ast.h"
 #include "spice/runner.h"
 
 namespace cibank::charlib {
+
+// Bilinear interpolation of the bisected values around a point, the seed of its bisection; false
+// when the four corners around it are not all known
+bool interpolated_seed(const std::map<Point, BisectionPoint>& store, const Point& point, double& seed);
 
 class ConstraintCharacteriser {
 public:

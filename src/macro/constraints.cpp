@@ -4,6 +4,8 @@
 // known so far, else by extrapolation along their deck.
 #include "macro/constraints.h"
 
+#include "charlib/constraint_characteriser.h"
+
 #include <algorithm>
 #include <cctype>
 #include <cmath>
@@ -438,39 +440,6 @@ double axis_of(const ConstraintCase& c, const Point& point)
     return c.trigger_constrained ? point.second : point.first;
 }
 
-bool interpolated_seed(const std::map<Point, BisectionPoint>& store, const Point& point, double& seed)
-{
-    std::set<double> xs, ys;
-    for (const auto& entry : store) {
-        xs.insert(entry.first.first);
-        ys.insert(entry.first.second);
-    }
-    auto bracket = [](const std::set<double>& values, double v, double& low, double& high) {
-        auto above = values.lower_bound(v);
-        if (above == values.end())
-            return false;
-        high = *above;
-        if (*above == v) {
-            low = v;
-            return true;
-        }
-        if (above == values.begin())
-            return false;
-        low = *std::prev(above);
-        return true;
-    };
-    double x0, x1, y0, y1;
-    if (!bracket(xs, point.first, x0, x1) || !bracket(ys, point.second, y0, y1))
-        return false;
-    for (const Point& corner : {Point{x0, y0}, Point{x1, y0}, Point{x0, y1}, Point{x1, y1}})
-        if (!store.count(corner))
-            return false;
-    const double tx = x1 > x0 ? (point.first - x0) / (x1 - x0) : 0;
-    const double ty = y1 > y0 ? (point.second - y0) / (y1 - y0) : 0;
-    seed = (1 - tx) * (1 - ty) * store.at({x0, y0}).value + tx * (1 - ty) * store.at({x1, y0}).value +
-           (1 - tx) * ty * store.at({x0, y1}).value + tx * ty * store.at({x1, y1}).value;
-    return true;
-}
 
 std::size_t reference_trials(const ConstraintCase& c, const std::vector<DeckPoint>& points)
 {
@@ -663,7 +632,7 @@ private:
             if (!middle && job_.step != method_.transient.coarse_step && coarse != job_.coarse.end()) {
                 deck_point.seed = coarse->second.value;
                 deck_point.seed_given = true;
-            } else if (interpolated_seed(job_.store, point, value)) {
+            } else if (charlib::interpolated_seed(job_.store, point, value)) {
                 deck_point.seed = value;
                 deck_point.seed_given = true;
             }
