@@ -143,7 +143,8 @@ public:
     }
 
     spice::PointResult run(const std::string& name, const std::map<std::string, std::string>& waves,
-                           const std::vector<std::pair<std::string, std::string>>& measures, double stop)
+                           const std::vector<std::pair<std::string, std::string>>& measures, double stop,
+                           const std::map<std::string, double>& output_loads = {})
     {
         std::string sources, nodes, loads;
         for (const std::string& port : ports_) {
@@ -156,8 +157,11 @@ public:
             }
             nodes += " " + node;
             auto wave = waves.find(port);
-            if (port.rfind("Q[", 0) == 0 || port.rfind("AQ[", 0) == 0 || port == "SO")
-                loads += fmt::format("C{} {} 0 5f\n", node, node);
+            if (port.rfind("Q[", 0) == 0 || port.rfind("AQ[", 0) == 0 || port == "SO") {
+                auto load = output_loads.find(port);
+                loads += fmt::format("C{} {} 0 {}\n", node, node,
+                                     load == output_loads.end() ? std::string("5f") : spice_number(load->second));
+            }
             else if (wave != waves.end())
                 sources += fmt::format("V{} {} 0 {}\n", node, node, wave->second);
             else if (port == "WE")
@@ -266,6 +270,53 @@ TEST(FlatCheck, ComposedRisingSetupOfOneBitHoldsInTheWholeBlock)
 TEST(FlatCheck, ComposedFallingSetupOfOneBitHoldsInTheWholeBlock)
 {
     setup_check(false);
+}
+
+// CLK to Q[1] falling, which signoff finds no input sequence for. A 1 is stored, D[1] falls well
+// after that edge's hold, and the next CLK edge is timed at the ports against the table at its
+// second slew and third load, within the arcs' bound of 5 percent or 2 ps.
+TEST(FlatCheck, ClockToQFallOfOneBitHoldsInTheWholeBlock)
+{
+    FlatBlock block;
+    const double time_unit = block.setup().header.time_unit;
+    const liberty::Group library = liberty::parse_file((source / "lib/rb4x2_typ.lib").string());
+    const liberty::Group* bus = library.find_group("cell", "rb4x2")->find_group("bus", "Q");
+    ASSERT_NE(bus, nullptr);
+    const liberty::Group* pin = bus->find_group("pin", "Q[1]");
+    ASSERT_NE(pin, nullptr);
+    const liberty::Group* table = nullptr;
+    for (const liberty::Group* timing : pin->find_groups("timing"))
+        if (timing->simple_value("timing_type") == "rising_edge")
+            for (const liberty::Group* found : timing->find_groups("cell_fall"))
+                table = found;
+    ASSERT_NE(table, nullptr);
+    auto numbers = [&](const std::string& name) {
+        std::vector<double> values;
+        for (const liberty::Value& row : table->find_attribute(name)->values)
+            for (double value : liberty::number_list(row.text))
+                values.push_back(value);
+        return values;
+    };
+    const std::vector<double> slews = numbers("index_1"), loads = numbers("index_2"), values = numbers("values");
+    const double slew = slews.at(1) * time_unit;
+    const double load = loads.at(2) * block.setup().header.capacitance_unit;
+    const double expected = values.at(1 * loads.size() + 2) * time_unit;
+
+    const double vdd = block.vdd(), half = 0.5 * vdd, r = block.ramp(slew);
+    const std::string clock = fmt::format("PWL(0 0 {} 0 {} {} {} {} {} 0 {} 0 {} {})", spice_number(1e-9 - r / 2),
+                                          spice_number(1e-9 + r / 2), spice_number(vdd), spice_number(2e-9 - r / 2),
+                                          spice_number(vdd), spice_number(2e-9 + r / 2), spice_number(3e-9 - r / 2),
+                                          spice_number(3e-9 + r / 2), spice_number(vdd));
+    const std::string data = fmt::format("PWL(0 {0} 2.2n {0} 2.23n 0)", spice_number(vdd));
+    const spice::PointResult run = block.run(
+        "clock_to_q_fall", {{"CLK", clock}, {"D[1]", data}},
+        {{"t_clk", fmt::format("when v(n_clk)={} rise=2", spice_number(half))},
+         {"t_q", fmt::format("when v(n_q_1_)={} fall=1", spice_number(half))}},
+        5e-9, {{"Q[1]", load}});
+    const double simulated = run.at("t_q") - run.at("t_clk");
+    std::cout << fmt::format("CLK to Q[1] fall at {:.1f} ps and {:.2f} fF: table {:.2f} ps, flat block {:.2f} ps\n",
+                             slew / ps, load * 1e15, expected / ps, simulated / ps);
+    EXPECT_LE(std::abs(expected - simulated), std::max(0.05 * std::abs(simulated), 2 * ps));
 }
 
 // The CLK high pulse at its first slew: 5 percent wider than the composed width every storage
