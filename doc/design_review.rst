@@ -383,9 +383,11 @@ keep.
      - The whole macro is built by ``make macro`` and committed, and ``signoff`` judges the committed
        file, as it does the cell library. CI builds a fixed sample with ``make macro-sample``: every
        delay, slew, capacitance and pulse width table, and the storage flops' D setup and hold. The
-       downto fault targets one enable arc, so its copy re-simulates one item.
+       downto fault names one item, so its copy re-simulates that item alone, which still took
+       ``signoff`` about 27 minutes of wall time. CI stays over its budget, and the overrun stands
+       in ``signoff/pending``.
      - ``.ci/run`` prints the core-minutes of the sample's stage runs and constraints, and of
-       ``signoff`` with the fault. Any overrun of the 90 core-minutes stands in ``signoff/pending``.
+       ``signoff`` with the fault. ``budget:ci`` in ``signoff/pending``.
    * - 37
      - A per-bit composed setup sums the clock path's stages, whose wire loads take the flops' pin
        capacitances from the cell library at one state. In the flat block the clock reaches
