@@ -17,6 +17,7 @@
 #include "block/block.h"
 #include "gencase/generate.h"
 #include "kit/kit.h"
+#include "reference/bench.h"
 #include "reference/wire_study.h"
 #include "macro/build.h"
 #include "liberty/ast.h"
@@ -311,6 +312,28 @@ int main(int argc, char** argv)
     order_command->add_option("--case", order_case, "case folder")->required();
     order_command->add_option("--liberty", order_liberty, "the macro Liberty")->required();
 
+    reference::ReferenceOptions reference_options;
+    CLI::App* reference_command = app.add_subcommand(
+        "reference", "hold the macro's Liberty to flat runs of the block at the unseen points; prints name = value lines");
+    reference_command->add_option("--kit", reference_options.kit_name, "kit name")->required();
+    reference_command->add_option("--corner", reference_options.corner, "corner name, as in the corner table");
+    reference_command->add_option("--case", reference_options.case_folder, "case folder")->required();
+    reference_command->add_option("--liberty", reference_options.liberty, "the judged macro Liberty")->required();
+    reference_command->add_option("--netlist", reference_options.netlist, "the flat netlist, or a file including it (default: written from the case)");
+    reference_command->add_option("--header", reference_options.header,
+                                  "models and corner of every deck (default: written from the kit)");
+    reference_command->add_option("--cell-library", reference_options.cell_library, "our cell library of the corner")
+        ->required();
+    reference_command->add_option("--pending", reference_options.pending, "pending list whose macro: rows leave arcs out");
+    reference_command->add_option("--work", reference_options.work, "folder of the runs and the written header");
+    reference_command->add_option("--cache", reference_options.cache, "folder of the result cache");
+    reference_command->add_option("--decks", reference_options.decks, "folder of the deck templates");
+    reference_command->add_option("--jobs", reference_options.jobs, "ngspice runs at once (default: CIBANK_JOBS or the cores)");
+    reference_command->add_option("--benches", reference_options.benches, "benches to run, in order")
+        ->required()
+        ->delimiter(',');
+    reference_command->add_flag("--sample", reference_options.sample, "CI's fixed sample: one unseen point a bench");
+
     CLI11_PARSE(app, argc, argv);
 
     // the command as the files name it; the output folder is left out, so a copy written
@@ -345,6 +368,10 @@ int main(int argc, char** argv)
         }
         if (macro_command->parsed()) {
             macro::build_macro(macro_options, command, std::cout);
+            return 0;
+        }
+        if (reference_command->parsed()) {
+            reference::run_reference(reference_options, std::cout, std::cerr);
             return 0;
         }
         if (order_command->parsed()) {

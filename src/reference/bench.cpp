@@ -1,0 +1,1395 @@
+// The reference bench. Every bench simulates the flat netlist of the whole block, with each input
+// port on a source of its own and each output port loaded at the point, so that one transient
+// times every bit at once, each with its own data source. Delay benches run the same edge in a few
+// side states (what the other bits do, or the clock's level) and judge the slowest; constraint
+// benches run each table value plus and minus the bound and judge the pair at each storage cell's
+// own pins.
+#include "reference/bench.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <functional>
+#include <memory>
+#include <tuple>
+#include <fstream>
+#include <sstream>
+
+#include <fmt/format.h>
+#include <toml++/toml.hpp>
+
+#include "block/block.h"
+#include "charlib/cells.h"
+#include "charlib/characterise.h"
+#include "gencase/cell_library.h"
+#include "gencase/generate.h"
+#include "gencase/wires.h"
+#include "kit/kit.h"
+#include "liberty/ast.h"
+#include "rc/spef.h"
+#include "reference/flat.h"
+#include "rc/tree.h"
+#include "spice/deck.h"
+#include "spice/runner.h"
+
+namespace cibank::reference {
+
+namespace {
+
+constexpr double ps = 1e-12;
+constexpr double ns = 1e-9;
+constexpr double arc_bound_relative = 0.05;
+constexpr double arc_bound_absolute = 2e-12;
+constexpr double constraint_bound = 5e-12;     // each side of a constraint pair
+constexpr double side_ramp = 30e-12;           // full-swing ramp of every edge that is not timed
+constexpr double settle_factor = 5;            // expected delays waited after a timed edge
+constexpr double window_delays = 4;            // a constraint's judged window, in reference delays
+constexpr double push_out = 1.1;               // the push-out limit, in reference delays
+constexpr double end_share = 0.1;              // end level within this share of the supply
+constexpr double pull_resistance = 20e3;       // disable pull, as in the cell library's disable arc
+constexpr double move_fraction = 0.1;          // disable: share of the swing the output must move
+constexpr double hold_resistance = 1e3;        // enable: bus pull holding the output at the rail it leaves
+constexpr double enable_float_time = 200e-12;  // enable: from the pull's release to the enable edge
+
+using spice::spice_number;
+
+std::string lower(std::string text)
+{
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+    return text;
+}
+
+// ngspice node of a port of the testbench
+std::string port_node(const std::string& port)
+{
+    std::string node = "p_";
+    for (char c : port)
+        node += std::isalnum(static_cast<unsigned char>(c)) ? static_cast<char>(std::tolower(c)) : '_';
+    return node;
+}
+
+// a node inside the block, a cell pin such as storage_1:CLK
+std::string pin_node(const std::string& instance, const std::string& pin)
+{
+    return "xdut." + lower(gencase::spice_name(instance + ":" + pin));
+}
+
+// a piecewise-linear source: a start level and edges, each a 50 percent time, a level and a ramp
+struct Wave {
+    double start = 0;
+    struct Edge {
+        double time, level, ramp;
+    };
+    std::vector<Edge> edges;
+
+    Wave& to(double time, double level, double ramp)
+    {
+        edges.push_back({time, level, ramp});
+        return *this;
+    }
+
+    std::string pwl() const
+    {
+        if (edges.empty())
+            return spice_number(start);
+        std::string text = "PWL(0 " + spice_number(start);
+        double last = 0, level = start;
+        for (const Edge& edge : edges) {
+            const double begin = edge.time - edge.ramp / 2, end = edge.time + edge.ramp / 2;
+            if (!(begin > last))
+                throw ReferenceError(fmt::format("edges of a testbench source overlap at {:.1f} ps", begin / ps));
+            text += fmt::format(" {} {} {} {}", spice_number(begin), spice_number(level), spice_number(end),
+                                spice_number(edge.level));
+            last = end;
+            level = edge.level;
+        }
+        return text + ")";
+    }
+};
+
+struct Measure {
+    std::string name, line;
+};
+
+}  // namespace
+
+// --- unseen points
+
+gencase::UnseenPoints read_unseen(const fs::path& file)
+{
+    if (!fs::is_regular_file(file))
+        throw ReferenceError(fmt::format("{} is missing", file.string()));
+    toml::table table;
+    try {
+        table = toml::parse_file(file.string());
+    } catch (const toml::parse_error& error) {
+        throw ReferenceError(fmt::format("{}: {}", file.string(), error.description()));
+    }
+    auto positive = [&](const toml::node* node, const std::string& what) {
+        const auto value = node ? node->value<double>() : std::nullopt;
+        if (!value || !(*value > 0) || !std::isfinite(*value))
+            throw ReferenceError(fmt::format("{}: {} is missing or not a positive number", file.string(), what));
+        return *value;
+    };
+    auto axis = [&](const char* key, double unit) {
+        const toml::array* values = table["axes"][key].as_array();
+        if (!values || values->size() < 2)
+            throw ReferenceError(fmt::format("{}: [axes] {} is missing or shorter than two points", file.string(), key));
+        std::vector<double> result;
+        for (const auto& value : *values)
+            result.push_back(positive(&value, fmt::format("a value of [axes] {}", key)) * unit);
+        if (!std::is_sorted(result.begin(), result.end()))
+            throw ReferenceError(fmt::format("{}: [axes] {} is not ascending", file.string(), key));
+        return result;
+    };
+    gencase::UnseenPoints points;
+    points.axes.delay_slew = axis("delay_slew_ps", ps);
+    points.axes.delay_load = axis("delay_load_ff", 1e-15);
+    points.axes.data_slew = axis("data_slew_ps", ps);
+    points.axes.clock_slew = axis("clock_slew_ps", ps);
+
+    auto read_points = [&](const char* key, const char* first, double first_unit, const char* second,
+                           double second_unit) {
+        std::vector<gencase::UnseenPoint> result;
+        const toml::array* entries = table[key].as_array();
+        if (!entries || entries->empty())
+            throw ReferenceError(fmt::format("{}: no [[{}]] point", file.string(), key));
+        for (std::size_t i = 0; i < entries->size(); ++i) {
+            const toml::table* entry = (*entries)[i].as_table();
+            if (!entry)
+                throw ReferenceError(fmt::format("{}: [[{}]] entry {} is not a table", file.string(), key, i + 1));
+            gencase::UnseenPoint point;
+            const auto place = (*entry)["place"].value<std::string>();
+            if (!place || place->empty())
+                throw ReferenceError(fmt::format("{}: [[{}]] entry {} has no place", file.string(), key, i + 1));
+            point.place = *place;
+            point.first = positive(entry->get(first), fmt::format("{} of [[{}]] entry {}", first, key, i + 1)) * first_unit;
+            point.second =
+                positive(entry->get(second), fmt::format("{} of [[{}]] entry {}", second, key, i + 1)) * second_unit;
+            for (const auto& [name, value] : *entry)
+                if (name != "place" && name != first && name != second)
+                    throw ReferenceError(fmt::format("{}: [[{}]] entry {} has an unknown key {}", file.string(), key,
+                                                     i + 1, std::string(name.str())));
+            result.push_back(point);
+        }
+        return result;
+    };
+    points.delay = read_points("delay", "slew_ps", ps, "load_ff", 1e-15);
+    points.constraint = read_points("constraint", "data_slew_ps", ps, "clock_slew_ps", ps);
+    return points;
+}
+
+// --- judging
+
+double percent_of_bound(double table, double simulated)
+{
+    if (!std::isfinite(table) || !std::isfinite(simulated))
+        throw ReferenceError("a table or simulated value is not a finite number");
+    const double bound = std::max(arc_bound_relative * std::abs(simulated), arc_bound_absolute);
+    return 100 * std::abs(table - simulated) / bound;
+}
+
+StateJudgement judge_states(double table, const std::vector<double>& simulated)
+{
+    if (simulated.empty())
+        throw ReferenceError("an arc judged with no simulated side state");
+    StateJudgement judgement;
+    judgement.table = table;
+    judgement.slowest = *std::max_element(simulated.begin(), simulated.end());
+    judgement.fastest = *std::min_element(simulated.begin(), simulated.end());
+    judgement.slowest_percent = percent_of_bound(table, judgement.slowest);
+    judgement.fastest_percent = percent_of_bound(table, judgement.fastest);
+    return judgement;
+}
+
+void Worst::add(double value, const std::string& place)
+{
+    if (!std::isfinite(value))
+        throw ReferenceError(fmt::format("{}: the figure is not a finite number", place));
+    if (value > percent) {
+        percent = value;
+        where = place;
+    }
+}
+
+std::string PairOutcome::miss() const
+{
+    if (separates())
+        return "";
+    if (!safe_works && !unsafe_fails)
+        return "both sides";
+    return safe_works ? "the unsafe side works" : "the safe side fails";
+}
+
+bool captured(bool rise, double q_at_limit, double q_at_end, double vdd)
+{
+    if (!std::isfinite(q_at_limit) || !std::isfinite(q_at_end) || !(vdd > 0))
+        throw ReferenceError("a captured-value check with a level that is not a finite number");
+    const double half = vdd / 2;
+    if (rise)
+        return q_at_limit >= half && q_at_end >= (1 - end_share) * vdd;
+    return q_at_limit <= half && q_at_end <= end_share * vdd;
+}
+
+// --- the judged Liberty
+
+std::string MacroTables::key(const std::string& pin, const std::string& related, const std::string& timing_type,
+                             const std::string& table)
+{
+    std::string text = pin + "/" + related + "/" + timing_type;
+    return table.empty() ? text : text + "/" + table;
+}
+
+const charlib::Table2D* MacroTables::table(const std::string& pin, const std::string& related,
+                                           const std::string& timing_type, const std::string& table_name) const
+{
+    const auto found = tables.find(key(pin, related, timing_type, table_name));
+    return found == tables.end() ? nullptr : &found->second;
+}
+
+const charlib::Table1D* MacroTables::pulse(const std::string& pin, const std::string& table_name) const
+{
+    const auto found = pulses.find(key(pin, pin, "min_pulse_width", table_name));
+    return found == pulses.end() ? nullptr : &found->second;
+}
+
+bool MacroTables::has(const std::string& pin, const std::string& related, const std::string& timing_type) const
+{
+    return timings.count(key(pin, related, timing_type)) > 0;
+}
+
+namespace {
+
+double unit_of(const liberty::Group& library, const fs::path& file)
+{
+    const std::string text = lower(library.simple_value("time_unit"));
+    if (text == "1ns")
+        return 1e-9;
+    if (text == "1ps")
+        return 1e-12;
+    throw ReferenceError(fmt::format("{}: time_unit {} is not 1ns or 1ps", file.string(), text));
+}
+
+double capacitance_unit_of(const liberty::Group& library, const fs::path& file)
+{
+    const liberty::Attribute* attribute = library.find_attribute("capacitive_load_unit");
+    if (!attribute || attribute->values.size() != 2)
+        throw ReferenceError(fmt::format("{}: capacitive_load_unit is missing", file.string()));
+    const double count = std::stod(attribute->values[0].text);
+    const std::string unit = lower(attribute->values[1].text);
+    if (unit == "pf")
+        return count * 1e-12;
+    if (unit == "ff")
+        return count * 1e-15;
+    throw ReferenceError(fmt::format("{}: capacitive_load_unit {} is not pf or ff", file.string(), unit));
+}
+
+std::vector<double> numbers(const liberty::Group& group, const std::string& name, double unit, const fs::path& file)
+{
+    const liberty::Attribute* attribute = group.find_attribute(name);
+    if (!attribute)
+        throw ReferenceError(fmt::format("{}: a {} table has no {}", file.string(), group.type, name));
+    std::vector<double> values;
+    for (const liberty::Value& row : attribute->values)
+        for (double value : liberty::number_list(row.text))
+            values.push_back(value * unit);
+    return values;
+}
+
+void read_timings(MacroTables& tables, const liberty::Group& holder, const std::string& pin, bool override_bus,
+                  const fs::path& file)
+{
+    for (const liberty::Group* timing : holder.find_groups("timing")) {
+        const std::string related = timing->simple_value("related_pin");
+        const std::string type = timing->simple_value("timing_type");
+        const std::string name = MacroTables::key(pin, related, type);
+        if (!override_bus && tables.timings.count(name))
+            continue;
+        tables.timings.insert(name);
+        const bool constraint = type.find("setup") == 0 || type.find("hold") == 0 || type.find("recovery") == 0 ||
+                                type.find("removal") == 0;
+        for (const auto& item : timing->items) {
+            const liberty::Group* table = std::get_if<liberty::Group>(&item);
+            if (!table)
+                continue;
+            const std::string key = MacroTables::key(pin, related, type, table->type);
+            if (type == "min_pulse_width") {
+                charlib::Table1D pulse;
+                pulse.index_1 = numbers(*table, "index_1", tables.time_unit, file);
+                pulse.values = numbers(*table, "values", tables.time_unit, file);
+                tables.pulses[key] = pulse;
+                continue;
+            }
+            charlib::Table2D values;
+            values.index_1 = numbers(*table, "index_1", tables.time_unit, file);
+            values.index_2 = numbers(*table, "index_2", constraint ? tables.time_unit : tables.capacitance_unit, file);
+            values.values = numbers(*table, "values", tables.time_unit, file);
+            if (values.values.size() != values.index_1.size() * values.index_2.size())
+                throw ReferenceError(fmt::format("{}: table {} holds {} values for a {} by {} grid", file.string(), key,
+                                                 values.values.size(), values.index_1.size(), values.index_2.size()));
+            tables.tables[key] = values;
+        }
+    }
+}
+
+}  // namespace
+
+MacroTables read_macro_tables(const fs::path& liberty_file, const std::string& cell_name)
+{
+    if (!fs::is_regular_file(liberty_file))
+        throw ReferenceError(fmt::format("{} is missing", liberty_file.string()));
+    liberty::Group library;
+    try {
+        library = liberty::parse_file(liberty_file.string());
+    } catch (const liberty::Error& error) {
+        throw ReferenceError(error.what());
+    }
+    const liberty::Group* cell = library.find_group("cell", cell_name);
+    if (!cell)
+        throw ReferenceError(fmt::format("{} has no cell {}", liberty_file.string(), cell_name));
+    MacroTables tables;
+    tables.cell = cell_name;
+    tables.time_unit = unit_of(library, liberty_file);
+    tables.capacitance_unit = capacitance_unit_of(library, liberty_file);
+    for (const liberty::Group* pin : cell->find_groups("pin"))
+        read_timings(tables, *pin, pin->name(), true, liberty_file);
+    for (const liberty::Group* bus : cell->find_groups("bus")) {
+        std::vector<std::string> bits;
+        for (const liberty::Group* pin : bus->find_groups("pin")) {
+            read_timings(tables, *pin, pin->name(), true, liberty_file);
+            bits.push_back(pin->name());
+        }
+        // a bus's own timing serves every bit that has no timing of that kind in its pin group
+        for (const std::string& bit : bits)
+            read_timings(tables, *bus, bit, false, liberty_file);
+    }
+    return tables;
+}
+
+std::set<std::string> listed_timings(const fs::path& pending, const std::string& corner, const std::string& block)
+{
+    std::set<std::string> listed;
+    if (pending.empty())
+        return listed;
+    std::ifstream file(pending);
+    if (!file)
+        throw ReferenceError(fmt::format("{} is missing", pending.string()));
+    const std::string prefix = "macro:" + corner + "/" + block + "/";
+    for (std::string line; std::getline(file, line);) {
+        std::istringstream words(line);
+        std::string key;
+        if (!(words >> key) || key.rfind(prefix, 0) != 0)
+            continue;
+        std::vector<std::string> parts;
+        std::istringstream rest(key.substr(prefix.size()));
+        for (std::string part; std::getline(rest, part, '/');)
+            parts.push_back(part);
+        if (parts.size() < 3)
+            throw ReferenceError(fmt::format("{}: row {} names no pin, related pin and timing type", pending.string(), key));
+        listed.insert(MacroTables::key(parts[0], parts[1], parts[2]));
+    }
+    return listed;
+}
+
+std::vector<std::string> implied_timings(int data_bits, int address_bits)
+{
+    std::vector<std::string> arcs;
+    for (int k = 0; k < data_bits; ++k) {
+        const std::string q = fmt::format("Q[{}]", k), d = fmt::format("D[{}]", k);
+        for (const char* arc : {"CLK/rising_edge", "RESET_B/clear", "OE_N/three_state_enable", "OE_N/three_state_disable"})
+            arcs.push_back(q + "/" + arc);
+        arcs.push_back(d + "/CLK/setup_rising");
+        arcs.push_back(d + "/CLK/hold_rising");
+    }
+    for (int j = 0; j < address_bits; ++j) {
+        const std::string a = fmt::format("A[{}]", j), aq = fmt::format("AQ[{}]", j);
+        arcs.push_back(aq + "/" + a + "/combinational");
+        arcs.push_back(aq + "/ALE/rising_edge");
+        arcs.push_back(a + "/ALE/setup_falling");
+        arcs.push_back(a + "/ALE/hold_falling");
+    }
+    for (const char* pin : {"WE", "SI", "SE"}) {
+        arcs.push_back(std::string(pin) + "/CLK/setup_rising");
+        arcs.push_back(std::string(pin) + "/CLK/hold_rising");
+    }
+    arcs.push_back("SO/CLK/rising_edge");
+    arcs.push_back("SO/RESET_B/clear");
+    arcs.push_back("RESET_B/CLK/recovery_rising");
+    arcs.push_back("RESET_B/CLK/removal_rising");
+    for (const char* pin : {"CLK", "ALE", "RESET_B"})
+        arcs.push_back(std::string(pin) + "/" + pin + "/min_pulse_width");
+    return arcs;
+}
+
+double mapped_load(double load, const std::vector<double>& seed_axis, const std::vector<double>& own_axis)
+{
+    if (seed_axis.empty() || own_axis.empty() || !(seed_axis.back() > 0))
+        throw ReferenceError("a load mapped between empty axes");
+    return load * own_axis.back() / seed_axis.back();
+}
+
+const std::vector<std::string>& bench_names()
+{
+    static const std::vector<std::string> names = {"structure", "clock", "clear", "enable", "disable", "latch",
+                                                   "setup", "hold"};
+    return names;
+}
+
+// --- the benches
+
+namespace {
+
+struct Point {
+    std::size_t index = 0;
+    std::string place;
+    double first = 0, second = 0;
+};
+
+class Bench {
+public:
+    Bench(const ReferenceOptions& options, std::ostream& out, std::ostream& log)
+        : options_(options), out_(out), log_(log), kit_(kit::Kit::open(options.kit_name)),
+          setup_(charlib::corner_setup(kit_, kit::find_corner(options.corner))),
+          block_(block::read_block(options.case_folder)),
+          points_(read_unseen(options.case_folder / "unseen.toml"))
+    {
+        name_ = block_.description.name;
+        for (const block::Port& port : block_.netlist.ports) {
+            for (int bit : port.bits())
+                ports_.push_back(port.bit_name(bit));
+            if (port.name == "D")
+                data_bits_ = port.width();
+            if (port.name == "A")
+                address_bits_ = port.width();
+        }
+        if (data_bits_ == 0 || address_bits_ == 0)
+            throw ReferenceError(fmt::format("case {} has no D or A bus", options.case_folder.string()));
+        fs::create_directories(options.work);
+        netlist_ = options.netlist;
+        if (netlist_.empty()) {
+            netlist_ = options.work / (name_ + ".sp");
+            write_flat_netlist(options.case_folder, kit_, options.corner, netlist_);
+        }
+        if (!fs::is_regular_file(netlist_))
+            throw ReferenceError(fmt::format("the flat netlist {} is missing", netlist_.string()));
+        tables_ = read_macro_tables(options.liberty, name_);
+        listed_ = listed_timings(options.pending, setup_.corner.name, name_);
+
+        header_ = options.header;
+        if (header_.empty()) {
+            header_ = options.work / "header.spice";
+            std::ofstream file(header_);
+            file << fmt::format("* models and corner {} of the reference\n.lib {} {}\n.temp {}\n", setup_.corner.name,
+                                kit_.corner_library().string(), setup_.corner.mos_section,
+                                spice_number(setup_.temperature));
+            if (!file)
+                throw ReferenceError(fmt::format("cannot write {}", header_.string()));
+        }
+        if (!fs::is_regular_file(header_))
+            throw ReferenceError(fmt::format("the header {} is missing", header_.string()));
+        deck_ = std::make_unique<spice::DeckTemplate>(spice::DeckTemplate::load(options.decks / "reference.sp.in"));
+        pull_deck_ =
+            std::make_unique<spice::DeckTemplate>(spice::DeckTemplate::load(options.decks / "reference_pull.sp.in"));
+        runner_ = std::make_unique<spice::Runner>(kit_, options.work / "runs", options.cache, options.jobs);
+        vdd_ = setup_.vdd;
+        const kit::Thresholds& t = setup_.header.thresholds;
+        lower_ = t.slew_lower_rise * vdd_;
+        upper_ = t.slew_upper_rise * vdd_;
+        half_ = t.input_rise * vdd_;
+        output_half_ = t.output_rise * vdd_;
+    }
+
+    void run(const std::string& bench)
+    {
+        if (bench == "structure")
+            structure();
+        else if (bench == "clock")
+            clock();
+        else if (bench == "clear")
+            clear();
+        else if (bench == "enable")
+            enable();
+        else if (bench == "disable")
+            disable();
+        else if (bench == "latch")
+            latch();
+        else if (bench == "setup")
+            constraint_pairs(true);
+        else if (bench == "hold")
+            constraint_pairs(false);
+        else
+            throw ReferenceError(fmt::format("no bench {}; the benches are structure, clock, clear, enable, disable, "
+                                             "latch, setup and hold",
+                                             bench));
+    }
+
+private:
+    // the points a bench runs: every unseen point, or CI's fixed one
+    std::vector<Point> delay_points() const { return choose(points_.delay, 0); }
+    std::vector<Point> constraint_points() const { return choose(points_.constraint, 1); }
+
+    std::vector<Point> choose(const std::vector<gencase::UnseenPoint>& all, std::size_t sample) const
+    {
+        std::vector<Point> chosen;
+        for (std::size_t i = 0; i < all.size(); ++i)
+            if (!options_.sample || i == sample)
+                chosen.push_back({i, all[i].place, all[i].first, all[i].second});
+        if (chosen.empty())
+            throw ReferenceError("the case has no unseen point for the sample");
+        return chosen;
+    }
+
+    double ramp(double slew) const
+    {
+        const kit::Thresholds& t = setup_.header.thresholds;
+        return charlib::ramp_time(slew, t.slew_lower_rise, t.slew_upper_rise, t.slew_derate);
+    }
+
+    std::string bit(const std::string& bus, int k) const { return fmt::format("{}[{}]", bus, k); }
+
+    bool listed(const std::string& pin, const std::string& related, const std::string& type) const
+    {
+        return listed_.count(MacroTables::key(pin, related, type)) > 0;
+    }
+
+    // a table of an arc the bench judges: a listed arc gives nullptr, a missing one stops the run
+    const charlib::Table2D* arc_table(const std::string& pin, const std::string& related, const std::string& type,
+                                      const std::string& table) const
+    {
+        if (listed(pin, related, type))
+            return nullptr;
+        const charlib::Table2D* found = tables_.table(pin, related, type, table);
+        if (!found)
+            throw ReferenceError(fmt::format("{} has no {} table of {} to {} {}, and signoff/pending does not leave it out",
+                                             options_.liberty.string(), table, related, pin, type));
+        return found;
+    }
+
+    // the load a point puts on an output: the point's own where the output's axis ends as the seed axis does
+    double output_load(const std::string& pin, const std::string& related, const std::string& type, double load) const
+    {
+        const charlib::Table2D* table = tables_.table(pin, related, type, "cell_rise");
+        if (!table)
+            table = tables_.table(pin, related, type, "cell_fall");
+        if (!table)
+            return load;
+        return mapped_load(load, points_.axes.delay_load, table->index_2);
+    }
+
+    spice::PointResult simulate(const std::string& run_name, const std::map<std::string, Wave>& waves,
+                                const std::map<std::string, double>& loads, const std::string& extra,
+                                const std::vector<Measure>& measures, double stop)
+    {
+        std::string sources, nodes, load_lines = extra;
+        for (const std::string& port : ports_) {
+            const std::string node = port_node(port);
+            nodes += " " + node;
+            const auto wave = waves.find(port);
+            const auto load = loads.find(port);
+            if (wave != waves.end())
+                sources += fmt::format("V{} {} 0 {}\n", node, node, wave->second.pwl());
+            else if (load != loads.end())
+                load_lines += fmt::format("C{} {} 0 {}\n", node, node, spice_number(load->second));
+            else
+                throw ReferenceError(fmt::format("testbench {} leaves port {} with no source or load", run_name, port));
+        }
+        nodes += " vdd vss";
+        std::string measure_lines;
+        spice::RunRequest request;
+        for (const Measure& measure : measures) {
+            if (measure.name.empty()) {
+                measure_lines += measure.line + "\n";
+                continue;
+            }
+            measure_lines += "meas tran " + measure.name + " " + measure.line + "\n";
+            request.measures.push_back(measure.name);
+        }
+        const std::map<std::string, std::string> fields = {
+            {"name", run_name}, {"header", fs::absolute(header_).string()},
+            {"netlist", fs::absolute(netlist_).string()}, {"vdd", spice_number(vdd_)},
+            {"sources", sources}, {"ports", nodes.substr(1)}, {"block", name_}, {"loads", load_lines},
+            {"step", spice_number(options_.step)}, {"stop", spice_number(stop)}, {"measures", measure_lines}};
+        request.name = run_name;
+        request.deck_text = deck_->render(fields);
+        request.points = 1;
+        pending_.push_back(request);
+        return {};
+    }
+
+    // runs every deck queued by simulate at once
+    std::vector<spice::PointResult> flush()
+    {
+        std::vector<spice::RunRequest> requests;
+        requests.swap(pending_);
+        std::vector<spice::PointResult> results;
+        for (const spice::RunResult& result : runner_->run(requests))
+            results.push_back(result.points.at(0));
+        return results;
+    }
+
+    // edges of a timed arc
+    std::vector<Measure> edge_measures(const std::string& tag, const std::string& input, bool input_rise,
+                                       const std::string& output, bool output_rise, double after)
+    {
+        const std::string td = spice_number(after);
+        const std::string in = input_rise ? "rise" : "fall", out = output_rise ? "rise" : "fall";
+        std::vector<Measure> measures;
+        measures.push_back({"tin_" + tag, fmt::format("when v({})={} {}=1 td={}", input, spice_number(half_), in, td)});
+        measures.push_back(
+            {"tout_" + tag, fmt::format("when v({})={} {}=1 td={}", output, spice_number(output_half_), out, td)});
+        const double first = output_rise ? lower_ : upper_, second = output_rise ? upper_ : lower_;
+        measures.push_back({"slew_" + tag, fmt::format("trig v({0}) val={1} {3}=1 td={4} targ v({0}) val={2} {3}=1 td={4}",
+                                                       output, spice_number(first), spice_number(second), out, td)});
+        return measures;
+    }
+
+    // simulated values of one arc table in one side state, keyed by "<pin>/<related>/<type>/<table>@<point>"
+    void record(const std::string& pin, const std::string& related, const std::string& type, const std::string& table,
+                const Point& point, double value)
+    {
+        simulated_[MacroTables::key(pin, related, type, table) + "@" + std::to_string(point.index)].push_back(value);
+    }
+
+    // The figures of one class: every bit's worst slowest-state error over the points and tables,
+    // with the fastest state's beside it
+    void judge_class(const std::string& figure, const std::vector<std::string>& pins, const std::string& related,
+                     const std::string& type, const std::vector<std::string>& table_names,
+                     const std::vector<Point>& points, const std::function<double(const std::string&, const Point&)>& load)
+    {
+        for (const std::string& pin : pins) {
+            if (listed(pin, related, type)) {
+                log_ << fmt::format("{} to {} {} is left out by signoff/pending and not judged\n", related, pin, type);
+                continue;
+            }
+            Worst slowest, fastest;
+            for (const Point& point : points)
+                for (const std::string& name : table_names) {
+                    const charlib::Table2D* table = arc_table(pin, related, type, name);
+                    const auto found =
+                        simulated_.find(MacroTables::key(pin, related, type, name) + "@" + std::to_string(point.index));
+                    if (found == simulated_.end())
+                        throw ReferenceError(fmt::format("{} {} to {} at unseen point {} was not simulated", type, related,
+                                                         pin, point.index + 1));
+                    const double x = point.first, y = load(pin, point);
+                    double value = 0;
+                    try {
+                        value = table->interpolate(x, y);
+                    } catch (const charlib::Error& error) {
+                        throw ReferenceError(fmt::format("{} {} to {} {}: {}", type, related, pin, name, error.what()));
+                    }
+                    const StateJudgement judged = judge_states(value, found->second);
+                    const std::string where = fmt::format("{} at point {} ({:.1f} ps, {:.2f} fF): table {:.2f} ps, "
+                                                          "slowest {:.2f} ps, fastest {:.2f} ps",
+                                                          name, point.index + 1, x / ps, y * 1e15, value / ps,
+                                                          judged.slowest / ps, judged.fastest / ps);
+                    slowest.add(judged.slowest_percent, where);
+                    fastest.add(judged.fastest_percent, where);
+                }
+            std::string name = figure + "_";
+            for (char c : lower(pin))
+                if (c != '[' && c != ']')
+                    name += c;
+            log_ << fmt::format("{}: worst {:.1f} percent of the bound, {}\n", name, slowest.percent, slowest.where);
+            out_ << fmt::format("{}_pct = {:.3f}\n", name, slowest.percent);
+            out_ << fmt::format("{}_fastest_pct = {:.3f}\n", name, fastest.percent);
+        }
+    }
+
+    std::vector<std::string> bus_bits(const std::string& bus, int width) const
+    {
+        std::vector<std::string> bits;
+        for (int k = 0; k < width; ++k)
+            bits.push_back(bit(bus, k));
+        return bits;
+    }
+
+    // the block at rest: every input held, outputs loaded
+    std::map<std::string, Wave> rest_waves() const
+    {
+        std::map<std::string, Wave> waves;
+        for (const std::string& port : ports_)
+            if (port.rfind("Q[", 0) != 0 && port.rfind("AQ[", 0) != 0 && port != "SO")
+                waves[port] = Wave{};
+        waves["RESET_B"].to(reset_release, vdd_, side_ramp);
+        waves["WE"].start = vdd_;
+        return waves;
+    }
+
+    std::map<std::string, double> loads_at(const Point& point) const
+    {
+        std::map<std::string, double> loads;
+        for (int k = 0; k < data_bits_; ++k)
+            loads[bit("Q", k)] = output_load(bit("Q", k), "CLK", "rising_edge", point.second);
+        for (int j = 0; j < address_bits_; ++j)
+            loads[bit("AQ", j)] = output_load(bit("AQ", j), "ALE", "rising_edge", point.second);
+        loads["SO"] = output_load("SO", "CLK", "rising_edge", point.second);
+        return loads;
+    }
+
+    // the largest table value of the arcs a testbench times at a point, delay and transition
+    double expected(const std::vector<std::tuple<std::string, std::string, std::string>>& arcs, double slew,
+                    const std::map<std::string, double>& loads) const
+    {
+        double largest = 0;
+        for (const auto& [pin, related, type] : arcs)
+            for (const char* name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
+                const charlib::Table2D* table = tables_.table(pin, related, type, name);
+                if (!table)
+                    continue;
+                const double x = std::clamp(slew, table->index_1.front(), table->index_1.back());
+                const double y = std::clamp(loads.at(pin), table->index_2.front(), table->index_2.back());
+                largest = std::max(largest, table->interpolate(x, y));
+            }
+        if (!(largest > 0))
+            throw ReferenceError("no table gives an expected delay for a testbench");
+        return largest;
+    }
+
+    // time for the block to settle after an untimed clock edge at a point's loads
+    double settle_time(const std::map<std::string, double>& loads) const
+    {
+        std::vector<std::tuple<std::string, std::string, std::string>> arcs;
+        for (int k = 0; k < data_bits_; ++k)
+            arcs.emplace_back(bit("Q", k), "CLK", "rising_edge");
+        arcs.emplace_back("SO", "CLK", "rising_edge");
+        return 0.5 * ns + 2 * expected(arcs, points_.axes.delay_slew.front(), loads);
+    }
+
+    // --- structure
+
+    void structure()
+    {
+        const gencase::CellLibrary library = gencase::read_cell_library(options_.cell_library);
+        const rc::SpefFile wires = rc::read_spef(options_.case_folder / "wires.spef");
+        std::size_t unrealisable = 0;
+        for (const block::Net& net : block::block_nets(block_.netlist, library.output_pins)) {
+            const std::map<std::string, double> pins = gencase::sink_pin_capacitance(net, block_.netlist, library);
+            const rc::RcTree tree = rc::RcTree::from_net(wires.net(net.name), net.driver.node(), pins);
+            const rc::Realisability check = rc::check_realisable(tree);
+            if (!check.realisable) {
+                ++unrealisable;
+                log_ << fmt::format("net {} is not realisable: {}\n", net.name, check.reason);
+            }
+        }
+        std::size_t missing = 0;
+        for (const std::string& arc : implied_timings(data_bits_, address_bits_)) {
+            if (tables_.timings.count(arc) || listed_.count(arc))
+                continue;
+            ++missing;
+            log_ << fmt::format("the block implies {}, which {} lacks\n", arc, options_.liberty.string());
+        }
+        out_ << fmt::format("unrealisable_nets = {}\n", unrealisable);
+        out_ << fmt::format("missing_arcs = {}\n", missing);
+    }
+
+    // --- clock to Q[k] and to SO
+
+    // Four side states: every bit rising, every bit falling, and the even and the odd bits rising
+    // while the others fall. CI's sample runs the last two, which give every bit both edges.
+    struct Pattern {
+        std::string name;
+        std::function<bool(int)> rises;
+    };
+
+    std::vector<Pattern> patterns() const
+    {
+        std::vector<Pattern> all = {{"even", [](int k) { return k % 2 == 0; }},
+                                    {"odd", [](int k) { return k % 2 == 1; }}};
+        if (!options_.sample) {
+            all.push_back({"all_rise", [](int) { return true; }});
+            all.push_back({"all_fall", [](int) { return false; }});
+        }
+        return all;
+    }
+
+    void clock()
+    {
+        const std::vector<Point> points = delay_points();
+        struct Run {
+            Point point;
+            Pattern pattern;
+        };
+        std::vector<Run> runs;
+        for (const Point& point : points)
+            for (const Pattern& pattern : patterns()) {
+                const std::map<std::string, double> loads = loads_at(point);
+                const double t1 = 0.4 * ns, t2 = t1 + settle_time(loads);
+                std::map<std::string, Wave> waves = rest_waves();
+                waves["SE"].start = vdd_;
+                waves["CLK"].to(t1, vdd_, side_ramp).to(t1 + 0.5 * ns, 0, side_ramp).to(t2, vdd_, ramp(point.first));
+                std::vector<Measure> measures;
+                const double after = t2 - ramp(point.first);
+                for (int k = 0; k < data_bits_; ++k) {
+                    const bool rise = pattern.rises(k);
+                    waves[bit("D", k)].start = rise ? 0 : vdd_;
+                    waves[bit("D", k)].to(t1 + data_change, rise ? vdd_ : 0, side_ramp);
+                    for (Measure& m : edge_measures(fmt::format("q{}", k), port_node("CLK"), true,
+                                                    port_node(bit("Q", k)), rise, after))
+                        measures.push_back(m);
+                }
+                const bool scan_rise = pattern.rises(0);
+                waves["SI"].start = scan_rise ? 0 : vdd_;
+                waves["SI"].to(t1 + data_change, scan_rise ? vdd_ : 0, side_ramp);
+                for (Measure& m : edge_measures("so", port_node("CLK"), true, port_node("SO"), scan_rise, after))
+                    measures.push_back(m);
+                std::vector<std::tuple<std::string, std::string, std::string>> arcs;
+                for (int k = 0; k < data_bits_; ++k)
+                    arcs.emplace_back(bit("Q", k), "CLK", "rising_edge");
+                arcs.emplace_back("SO", "CLK", "rising_edge");
+                const double stop = t2 + ramp(point.first) + settle_factor * expected(arcs, point.first, loads);
+                simulate(fmt::format("clock.p{}.{}", point.index + 1, pattern.name), waves, loads, "", measures, stop);
+                runs.push_back({point, pattern});
+            }
+        const std::vector<spice::PointResult> results = flush();
+        for (std::size_t r = 0; r < runs.size(); ++r) {
+            const spice::PointResult& result = results[r];
+            auto take = [&](const std::string& pin, const std::string& tag, bool rise) {
+                const double delay = result.at("tout_" + tag) - result.at("tin_" + tag);
+                record(pin, "CLK", "rising_edge", rise ? "cell_rise" : "cell_fall", runs[r].point, delay);
+                record(pin, "CLK", "rising_edge", rise ? "rise_transition" : "fall_transition", runs[r].point,
+                       result.at("slew_" + tag));
+            };
+            for (int k = 0; k < data_bits_; ++k)
+                take(bit("Q", k), fmt::format("q{}", k), runs[r].pattern.rises(k));
+            take("SO", "so", runs[r].pattern.rises(0));
+        }
+        const auto load = [&](const std::string& pin, const Point& point) {
+            return output_load(pin, "CLK", "rising_edge", point.second);
+        };
+        const std::vector<std::string> all = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+        judge_class("clock", bus_bits("Q", data_bits_), "CLK", "rising_edge", all, points, load);
+        judge_class("clock", {"SO"}, "CLK", "rising_edge", all, points, load);
+    }
+
+    // --- RESET_B to Q[k] and to SO, with CLK low and with CLK high
+
+    void clear()
+    {
+        const std::vector<Point> points = delay_points();
+        std::vector<Point> runs;
+        for (const Point& point : points)
+            for (const bool clock_high : {false, true}) {
+                const std::map<std::string, double> loads = loads_at(point);
+                const double t1 = 0.4 * ns, t2 = t1 + settle_time(loads);
+                std::map<std::string, Wave> waves = rest_waves();
+                waves["RESET_B"].to(t2, 0, ramp(point.first));
+                waves["CLK"].to(t1, vdd_, side_ramp);
+                if (!clock_high)
+                    waves["CLK"].to(t1 + 0.5 * ns, 0, side_ramp);
+                waves["SE"].start = vdd_;
+                waves["SI"].start = vdd_;
+                std::vector<Measure> measures;
+                const double after = t2 - ramp(point.first);
+                for (int k = 0; k < data_bits_; ++k) {
+                    waves[bit("D", k)].start = vdd_;
+                    for (Measure& m :
+                         edge_measures(fmt::format("q{}", k), port_node("RESET_B"), false, port_node(bit("Q", k)), false, after))
+                        measures.push_back(m);
+                }
+                for (Measure& m : edge_measures("so", port_node("RESET_B"), false, port_node("SO"), false, after))
+                    measures.push_back(m);
+                std::vector<std::tuple<std::string, std::string, std::string>> arcs;
+                for (int k = 0; k < data_bits_; ++k)
+                    arcs.emplace_back(bit("Q", k), "RESET_B", "clear");
+                arcs.emplace_back("SO", "RESET_B", "clear");
+                const double stop = t2 + ramp(point.first) + settle_factor * expected(arcs, point.first, loads);
+                simulate(fmt::format("clear.p{}.clock_{}", point.index + 1, clock_high ? "high" : "low"), waves, loads,
+                         "", measures, stop);
+                runs.push_back(point);
+            }
+        const std::vector<spice::PointResult> results = flush();
+        for (std::size_t r = 0; r < runs.size(); ++r) {
+            auto take = [&](const std::string& pin, const std::string& tag) {
+                record(pin, "RESET_B", "clear", "cell_fall", runs[r],
+                       results[r].at("tout_" + tag) - results[r].at("tin_" + tag));
+                record(pin, "RESET_B", "clear", "fall_transition", runs[r], results[r].at("slew_" + tag));
+            };
+            for (int k = 0; k < data_bits_; ++k)
+                take(bit("Q", k), fmt::format("q{}", k));
+            take("SO", "so");
+        }
+        const auto load = [&](const std::string& pin, const Point& point) {
+            return output_load(pin, "RESET_B", "clear", point.second);
+        };
+        judge_class("clear", bus_bits("Q", data_bits_), "RESET_B", "clear", {"cell_fall", "fall_transition"}, points,
+                    load);
+        judge_class("clear", {"SO"}, "RESET_B", "clear", {"cell_fall", "fall_transition"}, points, load);
+    }
+
+    // --- OE_N to Q[k], enable
+
+    // Each bit first drives its output to the rail it will leave, OE_N disables the read ports, the
+    // flops take the new data, and a bus pull holds each output where it was until shortly before
+    // OE_N enables them again, as the cell library's enable arc does.
+    void enable()
+    {
+        const std::vector<Point> points = delay_points();
+        struct Run {
+            Point point;
+            Pattern pattern;
+        };
+        std::vector<Run> runs;
+        for (const Point& point : points)
+            for (const Pattern& pattern : patterns()) {
+                const std::map<std::string, double> loads = loads_at(point);
+                const double settle = settle_time(loads);
+                const double t1 = 0.4 * ns, t_disable = t1 + settle, t_capture = t_disable + 0.3 * ns;
+                const double t_release = t_capture + settle, t2 = t_release + side_ramp + enable_float_time;
+                std::map<std::string, Wave> waves = rest_waves();
+                waves["OE_N"].to(t_disable, vdd_, side_ramp).to(t2, 0, ramp(point.first));
+                waves["CLK"]
+                    .to(t1, vdd_, side_ramp)
+                    .to(t1 + 0.5 * ns, 0, side_ramp)
+                    .to(t_capture, vdd_, side_ramp)
+                    .to(t_capture + 0.5 * ns, 0, side_ramp);
+                std::string extra = fmt::format("VHOLD hold 0 PWL(0 0 {} 0 {} 1 {} 1 {} 0)",
+                                                spice_number(t_disable - 0.2 * ns), spice_number(t_disable - 0.17 * ns),
+                                                spice_number(t_release - side_ramp / 2),
+                                                spice_number(t_release + side_ramp / 2)) +
+                                    "\n";
+                std::vector<Measure> measures;
+                const double after = t2 - ramp(point.first);
+                for (int k = 0; k < data_bits_; ++k) {
+                    const bool rise = pattern.rises(k);
+                    waves[bit("D", k)].start = rise ? 0 : vdd_;
+                    waves[bit("D", k)].to(t1 + data_change, rise ? vdd_ : 0, side_ramp);
+                    const std::string q = port_node(bit("Q", k));
+                    // the pull toward the rail the output leaves
+                    extra += fmt::format("BH{0} {0} 0 I='v(hold)*(v({0})-{1})/{2}'\n", q, rise ? "0" : spice_number(vdd_),
+                                         spice_number(hold_resistance));
+                    for (Measure& m : edge_measures(fmt::format("q{}", k), port_node("OE_N"), false, q, rise, after))
+                        measures.push_back(m);
+                }
+                std::vector<std::tuple<std::string, std::string, std::string>> arcs;
+                for (int k = 0; k < data_bits_; ++k)
+                    arcs.emplace_back(bit("Q", k), "OE_N", "three_state_enable");
+                const double stop = t2 + ramp(point.first) + settle_factor * expected(arcs, point.first, loads);
+                simulate(fmt::format("enable.p{}.{}", point.index + 1, pattern.name), waves, loads, extra, measures, stop);
+                runs.push_back({point, pattern});
+            }
+        const std::vector<spice::PointResult> results = flush();
+        for (std::size_t r = 0; r < runs.size(); ++r)
+            for (int k = 0; k < data_bits_; ++k) {
+                const std::string tag = fmt::format("q{}", k);
+                const bool rise = runs[r].pattern.rises(k);
+                record(bit("Q", k), "OE_N", "three_state_enable", rise ? "cell_rise" : "cell_fall", runs[r].point,
+                       results[r].at("tout_" + tag) - results[r].at("tin_" + tag));
+                record(bit("Q", k), "OE_N", "three_state_enable", rise ? "rise_transition" : "fall_transition",
+                       runs[r].point, results[r].at("slew_" + tag));
+            }
+        const auto load = [&](const std::string& pin, const Point& point) {
+            return output_load(pin, "OE_N", "three_state_enable", point.second);
+        };
+        judge_class("enable", bus_bits("Q", data_bits_), "OE_N", "three_state_enable",
+                    {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}, points, load);
+    }
+
+    // --- OE_N to Q[k], disable
+
+    // Each output is driven against a pull to the other rail when OE_N disables it. The delay is
+    // the time until the output has moved 10 percent of the swing, less the time the pull alone
+    // needs, which a second deck of the disabled read ports with their own output trees gives; the
+    // transition is the pulled output's, between the slew thresholds. This is the cell library's
+    // definition of the disable arc.
+    void disable()
+    {
+        const std::vector<Point> points = delay_points();
+        struct Run {
+            Point point;
+            Pattern pattern;
+            double t2;
+            std::map<std::string, double> loads;
+        };
+        std::vector<Run> runs;
+        for (const Point& point : points)
+            for (const Pattern& pattern : patterns()) {
+                const std::map<std::string, double> loads = loads_at(point);
+                const double t1 = 0.4 * ns, t2 = t1 + settle_time(loads);
+                std::map<std::string, Wave> waves = rest_waves();
+                waves["CLK"].to(t1, vdd_, side_ramp).to(t1 + 0.5 * ns, 0, side_ramp);
+                waves["OE_N"].to(t2, vdd_, ramp(point.first));
+                std::string extra;
+                std::vector<Measure> measures;
+                const double before = t2 - ramp(point.first) / 2 - 1 * ps;
+                measures.push_back({"tin", fmt::format("when v({})={} rise=1 td={}", port_node("OE_N"), spice_number(half_),
+                                                       spice_number(before))});
+                for (int k = 0; k < data_bits_; ++k) {
+                    // a bit that holds 0 is pulled up and gives cell_rise
+                    const bool holds_one = !pattern.rises(k);
+                    waves[bit("D", k)].start = holds_one ? vdd_ : 0;
+                    const std::string q = port_node(bit("Q", k));
+                    extra += fmt::format("RP{0} {0} {1} {2}\n", q, holds_one ? "0" : "vdd", spice_number(pull_resistance));
+                    measures.push_back({fmt::format("held_q{}", k), fmt::format("find v({}) at={}", q, spice_number(before))});
+                    const std::string direction = holds_one ? "fall" : "rise";
+                    const double first = holds_one ? upper_ : lower_, second = holds_one ? lower_ : upper_;
+                    measures.push_back({fmt::format("slew_q{}", k),
+                                        fmt::format("trig v({0}) val={1} {3}=1 td={4} targ v({0}) val={2} {3}=1 td={4}", q,
+                                                    spice_number(first), spice_number(second), direction,
+                                                    spice_number(before))});
+                }
+                std::vector<std::tuple<std::string, std::string, std::string>> arcs;
+                for (int k = 0; k < data_bits_; ++k)
+                    arcs.emplace_back(bit("Q", k), "OE_N", "three_state_disable");
+                const double stop = t2 + ramp(point.first) + 2 * expected(arcs, point.first, loads);
+                // the moved levels are measured after the held ones are known, in the same run
+                simulate(fmt::format("disable.p{}.{}", point.index + 1, pattern.name), waves, loads, extra,
+                         with_moves(measures, pattern, before), stop);
+                runs.push_back({point, pattern, t2, loads});
+            }
+        const std::vector<spice::PointResult> results = flush();
+
+        // the pull alone, from each output's held level
+        for (std::size_t r = 0; r < runs.size(); ++r) {
+            std::string circuits;
+            std::vector<Measure> measures;
+            double longest = 0;
+            for (int k = 0; k < data_bits_; ++k) {
+                const bool holds_one = !runs[r].pattern.rises(k);
+                const double held = results[r].at(fmt::format("held_q{}", k));
+                const double target = holds_one ? held - move_fraction * vdd_ : held + move_fraction * vdd_;
+                const std::string z = fmt::format("z{}", k), m = fmt::format("m{}", k);
+                circuits += charlib::instance_line(fmt::format("XP{}", k), read_port_cell(),
+                                                   read_port_pins(), {{"A", "0"}, {"TE_B", "hi"}, {"Z", z}}) +
+                            "\n";
+                circuits += fmt::format("XW{} {} {} {}\n", k, z, m, gencase::wire_subcircuit(bit("Q", k)));
+                circuits += fmt::format("RP{0} {0} {1} {2}\n", m, holds_one ? "0" : "vdd", spice_number(pull_resistance));
+                circuits += fmt::format("CL{0} {0} 0 {1}\n", m, spice_number(runs[r].loads.at(bit("Q", k))));
+                circuits += fmt::format(".ic v({})={}\n", m, spice_number(held));
+                measures.push_back({fmt::format("pull_q{}", k), fmt::format("when v({})={} {}=1", m, spice_number(target),
+                                                                             holds_one ? "fall" : "rise")});
+                const double total = runs[r].loads.at(bit("Q", k)) + 100e-15;
+                longest = std::max(longest, pull_resistance * total);
+            }
+            spice::RunRequest request;
+            request.name = fmt::format("disable.p{}.{}.pull", runs[r].point.index + 1, runs[r].pattern.name);
+            std::string measure_lines;
+            for (const Measure& measure : measures) {
+                measure_lines += "meas tran " + measure.name + " " + measure.line + "\n";
+                request.measures.push_back(measure.name);
+            }
+            request.deck_text = pull_deck_->render({{"name", request.name},
+                                                    {"header", fs::absolute(header_).string()},
+                                                    {"netlist", fs::absolute(netlist_).string()},
+                                                    {"vdd", spice_number(vdd_)},
+                                                    {"circuits", circuits},
+                                                    {"step", spice_number(options_.step)},
+                                                    {"stop", spice_number(longest)},
+                                                    {"measures", measure_lines}});
+            request.points = 1;
+            pending_.push_back(request);
+        }
+        const std::vector<spice::PointResult> pulls = flush();
+        for (std::size_t r = 0; r < runs.size(); ++r)
+            for (int k = 0; k < data_bits_; ++k) {
+                const bool holds_one = !runs[r].pattern.rises(k);
+                const double moved = results[r].at(fmt::format("moved_q{}", k)) - results[r].at("tin");
+                const double pull = pulls[r].at(fmt::format("pull_q{}", k));
+                record(bit("Q", k), "OE_N", "three_state_disable", holds_one ? "cell_fall" : "cell_rise", runs[r].point,
+                       moved - pull);
+                record(bit("Q", k), "OE_N", "three_state_disable", holds_one ? "fall_transition" : "rise_transition",
+                       runs[r].point, results[r].at(fmt::format("slew_q{}", k)));
+            }
+        const auto load = [&](const std::string& pin, const Point& point) {
+            return output_load(pin, "OE_N", "three_state_disable", point.second);
+        };
+        judge_class("disable", bus_bits("Q", data_bits_), "OE_N", "three_state_disable",
+                    {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}, points, load);
+    }
+
+    // the move of each output by 10 percent of the swing from its held level, found in the deck
+    std::vector<Measure> with_moves(std::vector<Measure> measures, const Pattern& pattern, double before)
+    {
+        for (int k = 0; k < data_bits_; ++k) {
+            const bool holds_one = !pattern.rises(k);
+            const std::string q = port_node(bit("Q", k));
+            measures.push_back({"", fmt::format("let target_q{0} = held_q{0} {1} {2}", k, holds_one ? "-" : "+",
+                                                spice_number(move_fraction * vdd_))});
+            measures.push_back({fmt::format("moved_q{}", k), fmt::format("when v({})=$&target_q{} {}=1 td={}", q, k,
+                                                                         holds_one ? "fall" : "rise",
+                                                                         spice_number(before))});
+        }
+        return measures;
+    }
+
+    std::string read_port_cell() const { return block_.description.cells.at("read_port"); }
+    std::vector<std::string> read_port_pins() const
+    {
+        return charlib::read_subckt_pins(kit_.cell_spice(), read_port_cell());
+    }
+
+    // --- A[j] to AQ[j] while ALE is high, and ALE to AQ[j]
+
+    // ALE is high, A[j] moves and AQ[j] follows; ALE then closes, A[j] moves back, and ALE opens
+    // again, so that AQ[j] follows the gate in the other direction.
+    void latch()
+    {
+        const std::vector<Point> points = delay_points();
+        struct Run {
+            Point point;
+            Pattern pattern;
+        };
+        std::vector<Run> runs;
+        for (const Point& point : points)
+            for (const Pattern& pattern : patterns()) {
+                std::map<std::string, double> loads = loads_at(point);
+                std::vector<std::tuple<std::string, std::string, std::string>> data_arcs, gate_arcs;
+                for (int j = 0; j < address_bits_; ++j) {
+                    data_arcs.emplace_back(bit("AQ", j), bit("A", j), "combinational");
+                    gate_arcs.emplace_back(bit("AQ", j), "ALE", "rising_edge");
+                }
+                const double t2 = 1 * ns;
+                const double t_close = t2 + ramp(point.first) + settle_factor * expected(data_arcs, point.first, loads);
+                const double t_open = t_close + 0.5 * ns;
+                std::map<std::string, Wave> waves = rest_waves();
+                waves["ALE"].start = vdd_;
+                waves["ALE"].to(t_close, 0, side_ramp).to(t_open, vdd_, ramp(point.first));
+                std::vector<Measure> measures;
+                for (int j = 0; j < address_bits_; ++j) {
+                    const bool rise = pattern.rises(j);
+                    waves[bit("A", j)].start = rise ? 0 : vdd_;
+                    waves[bit("A", j)].to(t2, rise ? vdd_ : 0, ramp(point.first)).to(t_close + 0.2 * ns, rise ? 0 : vdd_,
+                                                                                      side_ramp);
+                    const std::string aq = port_node(bit("AQ", j));
+                    for (Measure& m : edge_measures(fmt::format("a{}", j), port_node(bit("A", j)), rise, aq, rise,
+                                                    t2 - ramp(point.first)))
+                        measures.push_back(m);
+                    for (Measure& m : edge_measures(fmt::format("g{}", j), port_node("ALE"), true, aq, !rise,
+                                                    t_open - ramp(point.first)))
+                        measures.push_back(m);
+                }
+                const double stop = t_open + ramp(point.first) + settle_factor * expected(gate_arcs, point.first, loads);
+                simulate(fmt::format("latch.p{}.{}", point.index + 1, pattern.name), waves, loads, "", measures, stop);
+                runs.push_back({point, pattern});
+            }
+        const std::vector<spice::PointResult> results = flush();
+        for (std::size_t r = 0; r < runs.size(); ++r)
+            for (int j = 0; j < address_bits_; ++j) {
+                const bool rise = runs[r].pattern.rises(j);
+                const std::string aq = bit("AQ", j), a = fmt::format("a{}", j), g = fmt::format("g{}", j);
+                record(aq, bit("A", j), "combinational", rise ? "cell_rise" : "cell_fall", runs[r].point,
+                       results[r].at("tout_" + a) - results[r].at("tin_" + a));
+                record(aq, bit("A", j), "combinational", rise ? "rise_transition" : "fall_transition", runs[r].point,
+                       results[r].at("slew_" + a));
+                record(aq, "ALE", "rising_edge", rise ? "cell_fall" : "cell_rise", runs[r].point,
+                       results[r].at("tout_" + g) - results[r].at("tin_" + g));
+                record(aq, "ALE", "rising_edge", rise ? "fall_transition" : "rise_transition", runs[r].point,
+                       results[r].at("slew_" + g));
+            }
+        const std::vector<std::string> all = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+        for (int j = 0; j < address_bits_; ++j) {
+            const std::string aq = bit("AQ", j);
+            judge_class("latch_data", {aq}, bit("A", j), "combinational", all, points, [&](const std::string& pin, const Point& p) {
+                return output_load(pin, bit("A", j), "combinational", p.second);
+            });
+        }
+        judge_class("latch_gate", bus_bits("AQ", address_bits_), "ALE", "rising_edge", all, points,
+                    [&](const std::string& pin, const Point& p) { return output_load(pin, "ALE", "rising_edge", p.second); });
+    }
+
+    // --- D[k] setup and hold to CLK, as pairs
+
+    // A setup captures the new D, so the flop holds its complement before the edge; a hold must
+    // keep the old D, so the flop holds the complement of the old one. Each bit's data edge sits
+    // at its own table value plus or minus the bound, every bit in one transient.
+    void constraint_pairs(bool setup)
+    {
+        const std::string type = setup ? "setup_rising" : "hold_rising";
+        const std::vector<Point> points = constraint_points();
+        struct Case {
+            Point point;
+            bool data_rise;
+            std::vector<double> values;        // table value of each bit, nan where the arc is left out
+        };
+        std::vector<Case> cases;
+        for (const Point& point : points)
+            for (const bool data_rise : {true, false}) {
+                Case c{point, data_rise, {}};
+                for (int k = 0; k < data_bits_; ++k) {
+                    const charlib::Table2D* table =
+                        arc_table(bit("D", k), "CLK", type, data_rise ? "rise_constraint" : "fall_constraint");
+                    c.values.push_back(table ? lookup(*table, point, bit("D", k)) : std::nan(""));
+                }
+                if (std::all_of(c.values.begin(), c.values.end(), [](double v) { return std::isnan(v); }))
+                    continue;
+                cases.push_back(c);
+            }
+        if (cases.empty()) {
+            log_ << fmt::format("every D {} arc is left out by signoff/pending; no pair is run\n", type);
+            for (int k = 0; k < data_bits_; ++k)
+                log_ << fmt::format("{} {} is left out and not judged\n", bit("D", k), type);
+            return;
+        }
+
+        // every edge of the first capture has ended by t_free; the measured edge t2 leaves room for
+        // a data edge far ahead of it, which gives each flop's own clock to Q
+        const double t1 = 0.4 * ns, t_free = t1 + data_change + 0.3 * ns;
+        auto far_of = [&](const Case& c) { return 1 * ns + ramp(c.point.first); };
+        auto edge_of = [&](const Case& c) {
+            return std::max(t_free + far_of(c) + ramp(c.point.first) / 2, t_free + ramp(c.point.second) / 2) + 0.1 * ns;
+        };
+        auto stored_before = [&](bool data_rise) { return setup ? !data_rise : data_rise; };
+        auto q_rises = [&](bool data_rise) { return setup ? data_rise : !data_rise; };
+        auto waves_for = [&](const Case& c, const std::vector<double>& separations) {
+            std::map<std::string, Wave> waves = rest_waves();
+            const bool before = stored_before(c.data_rise);
+            const double t2 = edge_of(c), data_ramp = ramp(c.point.first);
+            waves["CLK"].to(t1, vdd_, side_ramp).to(t1 + 0.3 * ns, 0, side_ramp).to(t2, vdd_, ramp(c.point.second));
+            for (int k = 0; k < data_bits_; ++k) {
+                Wave& d = waves[bit("D", k)];
+                const double old_level = c.data_rise ? 0 : vdd_, new_level = c.data_rise ? vdd_ : 0;
+                // the stored state from the first edge, then D at the old level, then the tested edge
+                d.start = before ? vdd_ : 0;
+                if ((before ? vdd_ : 0) != old_level)
+                    d.to(t1 + data_change, old_level, side_ramp);
+                const double at = setup ? t2 - separations[k] : t2 + separations[k];
+                d.to(at, new_level, data_ramp);
+            }
+            return waves;
+        };
+
+        // reference runs: D far from the edge, each flop's own clock to Q
+        for (const Case& c : cases) {
+            const double t2 = edge_of(c), far = far_of(c);
+            std::vector<double> separations(data_bits_, far);
+            std::vector<Measure> measures;
+            for (int k = 0; k < data_bits_; ++k) {
+                const std::string storage = fmt::format("storage_{}", k);
+                measures.push_back({fmt::format("pin{}", k), fmt::format("when v({})={} rise=1 td={}",
+                                                                          pin_node(storage, "CLK"), spice_number(half_),
+                                                                          spice_number(t2 - ramp(c.point.second)))});
+                measures.push_back({fmt::format("q{}", k), fmt::format("when v({})={} {}=1 td={}", pin_node(storage, "Q"),
+                                                                        spice_number(output_half_),
+                                                                        q_rises(c.data_rise) ? "rise" : "fall",
+                                                                        spice_number(t2 - ramp(c.point.second)))});
+            }
+            simulate(fmt::format("{}.p{}.{}.reference", setup ? "setup" : "hold", c.point.index + 1,
+                                 c.data_rise ? "rise" : "fall"),
+                     waves_for(c, separations), loads_for_constraints(), "", measures, t2 + far + 4 * ns);
+        }
+        const std::vector<spice::PointResult> references = flush();
+
+        // the pairs
+        struct Judged {
+            std::vector<double> limit, end;
+        };
+        std::vector<Judged> windows;
+        for (std::size_t i = 0; i < cases.size(); ++i) {
+            const Case& c = cases[i];
+            const double t2 = edge_of(c), far = far_of(c);
+            Judged judged;
+            double stop = 0;
+            for (int k = 0; k < data_bits_; ++k) {
+                const double pin = references[i].at(fmt::format("pin{}", k));
+                const double delay = references[i].at(fmt::format("q{}", k)) - pin;
+                judged.limit.push_back(pin + push_out * delay);
+                const double later_edge = setup ? t2 : t2 + std::max(0.0, std::isnan(c.values[k]) ? 0 : c.values[k]);
+                judged.end.push_back(later_edge + window_delays * delay);
+                stop = std::max(stop, judged.end.back());
+            }
+            windows.push_back(judged);
+            for (const double side : {+1.0, -1.0}) {
+                std::vector<double> separations;
+                for (int k = 0; k < data_bits_; ++k)
+                    separations.push_back(std::isnan(c.values[k]) ? far : c.values[k] + side * constraint_bound);
+                std::vector<Measure> measures;
+                for (int k = 0; k < data_bits_; ++k) {
+                    const std::string q = pin_node(fmt::format("storage_{}", k), "Q");
+                    measures.push_back({fmt::format("at_limit{}", k), fmt::format("find v({}) at={}", q,
+                                                                                   spice_number(judged.limit[k]))});
+                    measures.push_back({fmt::format("at_end{}", k), fmt::format("find v({}) at={}", q,
+                                                                                 spice_number(judged.end[k]))});
+                }
+                simulate(fmt::format("{}.p{}.{}.{}", setup ? "setup" : "hold", c.point.index + 1,
+                                     c.data_rise ? "rise" : "fall", side > 0 ? "safe" : "unsafe"),
+                         waves_for(c, separations), loads_for_constraints(), "", measures, stop + 0.1 * ns);
+            }
+        }
+        const std::vector<spice::PointResult> pairs = flush();
+        std::vector<int> failed(data_bits_, 0), judged_pairs(data_bits_, 0);
+        for (std::size_t i = 0; i < cases.size(); ++i)
+            for (int k = 0; k < data_bits_; ++k) {
+                if (std::isnan(cases[i].values[k]))
+                    continue;
+                const bool rise = q_rises(cases[i].data_rise);
+                PairOutcome outcome;
+                outcome.safe_works = captured(rise, pairs[2 * i].at(fmt::format("at_limit{}", k)),
+                                              pairs[2 * i].at(fmt::format("at_end{}", k)), vdd_);
+                outcome.unsafe_fails = !captured(rise, pairs[2 * i + 1].at(fmt::format("at_limit{}", k)),
+                                                 pairs[2 * i + 1].at(fmt::format("at_end{}", k)), vdd_);
+                ++judged_pairs[k];
+                if (!outcome.separates()) {
+                    ++failed[k];
+                    log_ << fmt::format("{} {} {} at point {}: {:.2f} ps does not separate, {}\n", bit("D", k), type,
+                                        cases[i].data_rise ? "rise" : "fall", cases[i].point.index + 1,
+                                        cases[i].values[k] / ps, outcome.miss());
+                }
+            }
+        for (int k = 0; k < data_bits_; ++k) {
+            if (judged_pairs[k] == 0) {
+                log_ << fmt::format("{} {} is left out by signoff/pending and not judged\n", bit("D", k), type);
+                continue;
+            }
+            out_ << fmt::format("{}_d_{}_failed_pairs = {}\n", setup ? "setup" : "hold", k, failed[k]);
+        }
+    }
+
+    double lookup(const charlib::Table2D& table, const Point& point, const std::string& pin) const
+    {
+        try {
+            return table.interpolate(point.first, point.second);
+        } catch (const charlib::Error& error) {
+            throw ReferenceError(fmt::format("{} at unseen point {}: {}", pin, point.index + 1, error.what()));
+        }
+    }
+
+    std::map<std::string, double> loads_for_constraints() const
+    {
+        std::map<std::string, double> loads;
+        for (int k = 0; k < data_bits_; ++k)
+            loads[bit("Q", k)] = 5e-15;
+        for (int j = 0; j < address_bits_; ++j)
+            loads[bit("AQ", j)] = 5e-15;
+        loads["SO"] = 5e-15;
+        return loads;
+    }
+
+    static constexpr double reset_release = 0.1e-9;
+    // a data port moves this long after an untimed clock edge at the port, past the clock tree's
+    // insertion delay and the flops' hold
+    static constexpr double data_change = 1.2e-9;
+
+    const ReferenceOptions& options_;
+    std::ostream& out_;
+    std::ostream& log_;
+    kit::Kit kit_;
+    charlib::CornerSetup setup_;
+    block::Block block_;
+    gencase::UnseenPoints points_;
+    std::string name_;
+    std::vector<std::string> ports_;
+    int data_bits_ = 0, address_bits_ = 0;
+    MacroTables tables_;
+    std::set<std::string> listed_;
+    fs::path header_, netlist_;
+    std::unique_ptr<spice::DeckTemplate> deck_, pull_deck_;
+    std::unique_ptr<spice::Runner> runner_;
+    std::vector<spice::RunRequest> pending_;
+    std::map<std::string, std::vector<double>> simulated_;
+    double vdd_ = 0, lower_ = 0, upper_ = 0, half_ = 0, output_half_ = 0;
+};
+
+}  // namespace
+
+void run_reference(const ReferenceOptions& options, std::ostream& out, std::ostream& log)
+{
+    if (options.benches.empty())
+        throw ReferenceError("no bench is named");
+    std::ostringstream figures;
+    Bench bench(options, figures, log);
+    for (const std::string& name : options.benches)
+        bench.run(name);
+    // nothing is printed until every bench has run, so a run that stops prints no figure
+    out << figures.str();
+}
+
+}  // namespace cibank::reference

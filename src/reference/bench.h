@@ -1,0 +1,117 @@
+// cibank reference: the macro's Liberty held to flat runs of the whole block at the unseen points
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <optional>
+#include <ostream>
+#include <set>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "charlib/constraint.h"
+#include "charlib/table2d.h"
+#include "gencase/unseen.h"
+
+namespace cibank::reference {
+
+namespace fs = std::filesystem;
+
+struct ReferenceError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// The points of unseen.toml in SI units. A missing or garbled file, key or value throws
+// ReferenceError naming the file.
+gencase::UnseenPoints read_unseen(const fs::path& file);
+
+// The error of a table value against a simulated one in percent of the arcs' bound, 5 percent of
+// the simulated value or 2 ps, whichever is larger
+double percent_of_bound(double table, double simulated);
+
+// One arc table judged at one point over the side states that were simulated. The slowest state
+// (largest simulated value) is the gated one; the fastest is printed beside it.
+struct StateJudgement {
+    double table = 0;
+    double slowest = 0, fastest = 0;          // simulated, s
+    double slowest_percent = 0, fastest_percent = 0;
+};
+StateJudgement judge_states(double table, const std::vector<double>& simulated);
+
+// Worst of several judgements, with where it was found; ties keep the first
+struct Worst {
+    double percent = -1;
+    std::string where;
+    void add(double value, const std::string& place);
+    bool empty() const { return percent < 0; }
+};
+
+// A constraint pair: the flat block at the table value plus and minus the bound. The safe side
+// must work and the unsafe side must fail; a pair that does not separate is a miss.
+struct PairOutcome {
+    bool safe_works = false;
+    bool unsafe_fails = false;
+    bool separates() const { return safe_works && unsafe_fails; }
+    std::string miss() const;                 // "" when it separates, else the side or sides that failed
+};
+
+// The flip-flop rule at a storage cell's own pins: Q crosses half the supply in the captured
+// direction by `limit` and ends within 10 percent of its new rail at the window's end
+bool captured(bool rise, double q_at_limit, double q_at_end, double vdd);
+
+// A table of the judged Liberty in SI units
+struct MacroTables {
+    std::string cell;
+    double time_unit = 0, capacitance_unit = 0;
+    // pin (a scalar pin or a bus bit such as Q[1]), related pin, timing type, table name
+    std::map<std::string, charlib::Table2D> tables;
+    std::map<std::string, charlib::Table1D> pulses;
+    std::set<std::string> timings;            // "pin/related/timing_type"
+
+    static std::string key(const std::string& pin, const std::string& related, const std::string& timing_type,
+                           const std::string& table = "");
+    const charlib::Table2D* table(const std::string& pin, const std::string& related, const std::string& timing_type,
+                                  const std::string& table_name) const;
+    const charlib::Table1D* pulse(const std::string& pin, const std::string& table_name) const;
+    bool has(const std::string& pin, const std::string& related, const std::string& timing_type) const;
+};
+// Reads one macro cell. A bit's own pin group takes precedence over its bus group's timing.
+MacroTables read_macro_tables(const fs::path& liberty, const std::string& cell);
+
+// Arcs left out of the macro by `macro:<corner>/<block>/<pin>/<related>/<timing_type>` rows
+std::set<std::string> listed_timings(const fs::path& pending, const std::string& corner, const std::string& block);
+
+// Every timing group that the block implies: "pin/related/timing_type"
+std::vector<std::string> implied_timings(int data_bits, int address_bits);
+
+// Linear lookup of a delay point's load on an output whose load axis ends elsewhere than the
+// seed axis: the load is scaled by the ratio of the two axes' last points
+double mapped_load(double load, const std::vector<double>& seed_axis, const std::vector<double>& own_axis);
+
+struct ReferenceOptions {
+    std::string kit_name;
+    std::string corner = "typ";
+    fs::path case_folder;
+    fs::path liberty;                         // the judged macro
+    fs::path netlist;                         // the flat netlist, or a file that includes it; written when empty
+    fs::path header;                          // models and corner; written into the work folder when empty
+    fs::path cell_library;                    // pin capacitances for the realisability check
+    fs::path pending;                         // its macro: rows leave arcs out
+    fs::path work = "build/reference";
+    fs::path cache = "build/cache";
+    fs::path decks = "decks";
+    std::size_t jobs = 0;
+    std::vector<std::string> benches;         // clock, clear, enable, disable, latch, structure, setup, hold
+    bool sample = false;                      // CI's fixed sample: one point a bench
+    double step = 2e-12;                      // most internal step of a flat run
+};
+
+// Runs the named benches and prints one "name = value" line a figure to out. A figure that
+// cannot be measured throws ReferenceError; nothing is printed for it.
+void run_reference(const ReferenceOptions& options, std::ostream& out, std::ostream& log);
+
+// The bench names in the order they run
+const std::vector<std::string>& bench_names();
+
+}  // namespace cibank::reference
