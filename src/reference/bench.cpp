@@ -221,6 +221,16 @@ std::string PairOutcome::miss() const
     return safe_works ? "the unsafe side works" : "the safe side fails";
 }
 
+PairOutcome judge_pair(double table_value, const std::function<bool(double)>& works)
+{
+    if (!std::isfinite(table_value))
+        throw ReferenceError("a constraint pair at a table value that is not a finite number");
+    PairOutcome outcome;
+    outcome.safe_works = works(table_value + constraint_bound);
+    outcome.unsafe_fails = !works(table_value - constraint_bound);
+    return outcome;
+}
+
 bool captured(bool rise, double q_at_limit, double q_at_end, double vdd)
 {
     if (!std::isfinite(q_at_limit) || !std::isfinite(q_at_end) || !(vdd > 0))
@@ -1311,11 +1321,12 @@ private:
                 if (std::isnan(cases[i].values[k]))
                     continue;
                 const bool rise = q_rises(cases[i].data_rise);
-                PairOutcome outcome;
-                outcome.safe_works = captured(rise, pairs[2 * i].at(fmt::format("at_limit{}", k)),
-                                              pairs[2 * i].at(fmt::format("at_end{}", k)), vdd_);
-                outcome.unsafe_fails = !captured(rise, pairs[2 * i + 1].at(fmt::format("at_limit{}", k)),
-                                                 pairs[2 * i + 1].at(fmt::format("at_end{}", k)), vdd_);
+                const double value = cases[i].values[k];
+                const PairOutcome outcome = judge_pair(value, [&](double separation) {
+                    // the safe run holds the value plus the bound, the unsafe one the value less it
+                    const spice::PointResult& run = pairs[2 * i + (separation > value ? 0 : 1)];
+                    return captured(rise, run.at(fmt::format("at_limit{}", k)), run.at(fmt::format("at_end{}", k)), vdd_);
+                });
                 ++judged_pairs[k];
                 if (!outcome.separates()) {
                     ++failed[k];

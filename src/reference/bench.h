@@ -2,6 +2,7 @@
 #pragma once
 
 #include <filesystem>
+#include <functional>
 #include <map>
 #include <optional>
 #include <ostream>
@@ -55,6 +56,10 @@ struct PairOutcome {
     bool separates() const { return safe_works && unsafe_fails; }
     std::string miss() const;                 // "" when it separates, else the side or sides that failed
 };
+
+// The pair at a table value: `works` tells whether the block works at a separation, and the
+// pair runs it at the value plus and minus the bound of 5 ps
+PairOutcome judge_pair(double table_value, const std::function<bool(double)>& works);
 
 // The flip-flop rule at a storage cell's own pins: Q crosses half the supply in the captured
 // direction by `limit` and ends within 10 percent of its new rail at the window's end
