@@ -1243,7 +1243,7 @@ private:
             std::map<std::string, Wave> waves = rest_waves();
             const bool before = stored_before(c.data_rise);
             const double t2 = edge_of(c), data_ramp = ramp(c.point.first);
-            waves["CLK"].to(t1, vdd_, side_ramp).to(t1 + 0.3 * ns, 0, side_ramp).to(t2, vdd_, ramp(c.point.second));
+            waves["CLK"].to(t1, vdd_, side_ramp).to(t1 + 0.5 * ns, 0, side_ramp).to(t2, vdd_, ramp(c.point.second));
             for (int k = 0; k < data_bits_; ++k) {
                 Wave& d = waves[bit("D", k)];
                 const double old_level = c.data_rise ? 0 : vdd_, new_level = c.data_rise ? vdd_ : 0;
