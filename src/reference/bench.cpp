@@ -482,6 +482,10 @@ public:
         }
         if (!fs::is_regular_file(netlist_))
             throw ReferenceError(fmt::format("the flat netlist {} is missing", netlist_.string()));
+        if (!defines_block(netlist_, 1))
+            throw ReferenceError(fmt::format("the flat netlist {} defines no subcircuit {}, itself or in a file it "
+                                             "includes",
+                                             netlist_.string(), name_));
         tables_ = read_macro_tables(options.liberty, name_);
         listed_ = listed_timings(options.pending, setup_.corner.name, name_);
 
@@ -507,6 +511,31 @@ public:
         upper_ = t.slew_upper_rise * vdd_;
         half_ = t.input_rise * vdd_;
         output_half_ = t.output_rise * vdd_;
+    }
+
+    // true when the file, or a file it includes down to `depth` levels, opens `.subckt <block>`
+    bool defines_block(const fs::path& file, int depth) const
+    {
+        std::ifstream in(file);
+        if (!in)
+            throw ReferenceError(fmt::format("cannot read {}", file.string()));
+        const std::string opening = ".subckt " + lower(name_) + " ";
+        for (std::string line; std::getline(in, line);) {
+            const std::string text = lower(line);
+            if (text.rfind(opening, 0) == 0)
+                return true;
+            if (depth > 0 && text.rfind(".include", 0) == 0) {
+                std::string included = line.substr(8);
+                included.erase(0, included.find_first_not_of(" \t\"'"));
+                included.erase(included.find_last_not_of(" \t\"'\r") + 1);
+                fs::path path = included;
+                if (path.is_relative())
+                    path = file.parent_path() / path;
+                if (fs::is_regular_file(path) && defines_block(path, depth - 1))
+                    return true;
+            }
+        }
+        return false;
     }
 
     void run(const std::string& bench)
