@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 KIT = ihp-sg13g2
 # the cell library's fixed sample that CI rebuilds: delay, slew and capacitance arcs at typ
 SAMPLE_CELLS = sg13g2_buf_8,sg13g2_dlhq_1,sg13g2_lgcp_1
-PACKAGES = cmake ninja-build g++ libgtest-dev libtomlplusplus-dev nlohmann-json3-dev libcli11-dev \
+PACKAGES = cmake ninja-build g++ ccache libgtest-dev libtomlplusplus-dev nlohmann-json3-dev libcli11-dev \
            libfmt-dev libssl-dev libeigen3-dev time python3-matplotlib
 RUNS = --runs $(BUILD)/runs --cache $(BUILD)/cache
 # the cases of the plan, each with the seed it was generated with
@@ -15,6 +15,11 @@ SEED = 1
 CASE_LIBRARY = lib/sg13g2_cibank_typ.lib
 # matplotlib comes from Debian's python3-matplotlib, for the system's Python
 PLOT_PYTHON = /usr/bin/python3
+# The compiler cache lives in the build folder and keys on paths relative to the project, so that a
+# fault's copy of the project, which signoff makes with the build folder, compiles from it
+export CCACHE_DIR ?= $(CURDIR)/$(BUILD)/ccache
+export CCACHE_BASEDIR = $(CURDIR)
+export CCACHE_NOHASHDIR = true
 comma = ,
 empty =
 space = $(empty) $(empty)
@@ -23,7 +28,7 @@ space = $(empty) $(empty)
 MACRO_CASE = rb4x2
 MACRO_CORNER = typ
 
-.PHONY: setup build tool test cells library sample signoff cases case-check wires macro macro-library macro-sample macro-sample-library macro-signoff bus-order clean
+.PHONY: setup build tool test cells library sample signoff cases case-check wires macro macro-library macro-sample macro-sample-library macro-signoff bus-order reference reference-listed clean
 
 setup:
 	apt-get update -qq
@@ -35,7 +40,9 @@ build:
 
 # the cibank executable alone, in its own CMake folder when TOOL_BUILD names one. A fault copy of
 # the project compiles there, because the copied CMake cache names the original source folder,
-# and it still finds the clean run's ngspice cache under $(BUILD).
+# and it still finds the clean run's ngspice cache and compiler cache under $(BUILD). The compiler
+# cache rewrites paths relative to the compiling folder, so that folder must lie as deep as
+# $(BUILD) does (build-fault, not build/fault) for the copy's compiles to hit.
 TOOL_BUILD ?= $(BUILD)
 tool:
 	cmake -S . -B $(TOOL_BUILD) -G Ninja -DCMAKE_BUILD_TYPE=RelWithDebInfo
@@ -118,6 +125,20 @@ macro-signoff: macro-sample
 # OpenSTA and Yosys against the block's bus order, on the macro Liberty that cibank macro writes
 bus-order: tool
 	$(TOOL_BUILD)/cibank bus-order --case tests/cases/$(MACRO_CASE) --liberty $(BUILD)/$(MACRO_CORNER)/$(MACRO_CASE)_$(MACRO_CORNER).lib
+
+# The reference at every unseen point: every bench on the committed macro, with the flat netlist
+# written from the case. CI runs its fixed sample through signoff/rb4x2.toml instead.
+REFERENCE_BENCHES = structure,clock,clear,enable,disable,latch,setup,hold
+REFERENCE = $(TOOL_BUILD)/cibank reference --kit $(KIT) --corner $(MACRO_CORNER) --case tests/cases/$(MACRO_CASE) \
+    --cell-library lib/sg13g2_cibank_$(MACRO_CORNER).lib --cache $(BUILD)/cache --benches $(REFERENCE_BENCHES)
+reference: tool
+	$(REFERENCE) --liberty lib/$(MACRO_CASE)_$(MACRO_CORNER).lib --pending signoff/pending --work $(BUILD)/reference
+
+# The arcs that signoff/pending leaves out of the macro, measured on CI's committed sample, which
+# keeps them: the figures that their rows quote
+reference-listed: tool
+	$(REFERENCE) --liberty lib/sample/$(MACRO_CASE)_$(MACRO_CORNER).lib --work $(BUILD)/reference-listed \
+	    --benches disable,setup,hold
 
 clean:
 	rm -rf $(BUILD)
