@@ -3,10 +3,10 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <fstream>
 #include <map>
 #include <set>
-#include <sstream>
 #include <system_error>
 #include <vector>
 
@@ -15,16 +15,11 @@
 #include "block/block.h"
 #include "charlib/cells.h"
 #include "gencase/wires.h"
+#include "reference/wire_files.h"
 
 namespace cibank::reference {
 
 namespace {
-
-struct WireSubcircuit {
-    std::string name;
-    std::vector<std::string> pins;
-    std::string text;                        // from its .subckt line to its .ends line
-};
 
 std::string lower(std::string text)
 {
@@ -40,65 +35,17 @@ std::string joined(const std::vector<std::string>& words)
     return text;
 }
 
-// subcircuits of wires.sp in file order; a .subckt line may go on in + lines
-std::vector<WireSubcircuit> read_wire_subcircuits(const fs::path& wires_file)
+// one net's total of one quantity in both wire files
+void hold_totals(const std::string& net, const std::string& quantity, const std::string& unit, const PrintedSum& spice,
+                 const fs::path& spice_file, const PrintedSum& spef, const fs::path& spef_file)
 {
-    std::ifstream in(wires_file);
-    if (!in)
-        throw FlatError(fmt::format("cannot read {}", wires_file.string()));
-
-    std::vector<std::string> lines;
-    for (std::string line; std::getline(in, line);)
-        lines.push_back(line);
-
-    std::vector<WireSubcircuit> subcircuits;
-    std::set<std::string> names;
-    for (std::size_t i = 0; i < lines.size(); ++i) {
-        std::istringstream words(lines[i]);
-        std::string keyword, name;
-        words >> keyword >> name;
-        keyword = lower(keyword);
-        if (keyword == ".ends")
-            throw FlatError(fmt::format("{} line {}: .ends with no .subckt", wires_file.string(), i + 1));
-        if (keyword != ".subckt")
-            continue;
-        if (name.empty())
-            throw FlatError(fmt::format("{} line {}: .subckt with no name", wires_file.string(), i + 1));
-        if (!names.insert(name).second)
-            throw FlatError(fmt::format("{} line {}: subcircuit {} is defined twice", wires_file.string(), i + 1, name));
-
-        WireSubcircuit subcircuit;
-        subcircuit.name = name;
-        for (std::string pin; words >> pin;)
-            subcircuit.pins.push_back(pin);
-        subcircuit.text = lines[i] + "\n";
-        std::size_t k = i + 1;
-        for (; k < lines.size() && !lines[k].empty() && lines[k][0] == '+'; ++k) {
-            std::istringstream more(lines[k].substr(1));
-            for (std::string pin; more >> pin;)
-                subcircuit.pins.push_back(pin);
-            subcircuit.text += lines[k] + "\n";
-        }
-        bool ended = false;
-        for (; k < lines.size(); ++k) {
-            std::istringstream body(lines[k]);
-            std::string first;
-            body >> first;
-            first = lower(first);
-            if (first == ".subckt")
-                break;
-            subcircuit.text += lines[k] + "\n";
-            if (first == ".ends") {
-                ended = true;
-                break;
-            }
-        }
-        if (!ended)
-            throw FlatError(fmt::format("{} line {}: subcircuit {} has no .ends", wires_file.string(), i + 1, name));
-        subcircuits.push_back(std::move(subcircuit));
-        i = k;
-    }
-    return subcircuits;
+    if (sums_agree(spice, spef))
+        return;
+    throw FlatError(fmt::format("net {}: the total {} is {:.15g} {} in {} and {:.15g} {} in {}, {:.3g} {} apart, more than "
+                                "the {:.3g} {} that their printed digits allow",
+                                net, quantity, spice.total, unit, spice_file.string(), spef.total, unit,
+                                spef_file.string(), std::fabs(spice.total - spef.total), unit,
+                                spice.tolerance() + spef.tolerance(), unit));
 }
 
 // ngspice folds case, so two names that differ only in case are one node or one instance
@@ -123,6 +70,10 @@ std::string build_netlist(const fs::path& case_folder, const kit::Kit& kit, cons
     if (!fs::is_regular_file(wires_file))
         throw FlatError(fmt::format("{} is missing", wires_file.string()));
     const std::vector<WireSubcircuit> wires = read_wire_subcircuits(wires_file);
+    const fs::path spef_file = case_folder / "wires.spef";
+    if (!fs::is_regular_file(spef_file))
+        throw FlatError(fmt::format("{} is missing", spef_file.string()));
+    const std::map<std::string, WireTotals> spef = read_spef_totals(spef_file);
 
     // cells: output pins for the net graph, subcircuit pins from the kit
     std::map<std::string, std::set<std::string>> output_pins;
@@ -199,6 +150,18 @@ std::string build_netlist(const fs::path& case_folder, const kit::Kit& kit, cons
                                         subcircuit, net.name, wires_file.string(), joined(pins), expected.front(),
                                         joined({expected.begin() + 1, expected.end()})));
 
+        check_wire_tree(*found, wires_file);
+
+        // the tree against the SPEF twin that the models read
+        const auto twin = spef.find(net.name);
+        if (twin == spef.end())
+            throw FlatError(fmt::format("net {} has the wire subcircuit {} in {} but no *D_NET in {}", net.name,
+                                        subcircuit, wires_file.string(), spef_file.string()));
+        hold_totals(net.name, "resistance", "ohm", found->totals.resistance, wires_file, twin->second.resistance,
+                    spef_file);
+        hold_totals(net.name, "capacitance", "F", found->totals.capacitance, wires_file, twin->second.capacitance,
+                    spef_file);
+
         std::vector<std::string> line{"xwire_" + gencase::spice_name(net.name)};
         claim(instances_taken, line.front(), "instance");
         for (const std::string& pin : pins)
@@ -207,6 +170,10 @@ std::string build_netlist(const fs::path& case_folder, const kit::Kit& kit, cons
         wire_lines += joined(line) + "\n";
         used.insert(subcircuit);
     }
+    for (const auto& twin : spef)
+        if (std::none_of(nets.begin(), nets.end(), [&](const block::Net& net) { return net.name == twin.first; }))
+            throw FlatError(fmt::format("net {} of {} is no net of {}", twin.first, spef_file.string(),
+                                        (case_folder / "block.v").string()));
     for (const WireSubcircuit& wire : wires) {
         if (!used.count(wire.name))
             throw FlatError(fmt::format("wire subcircuit {} in {} is no net of {}", wire.name, wires_file.string(),

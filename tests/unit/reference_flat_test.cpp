@@ -1,4 +1,5 @@
 #include "reference/flat.h"
+#include "reference/wire_files.h"
 
 #include <fstream>
 #include <regex>
@@ -40,7 +41,7 @@ class EditedCase {
 public:
     EditedCase()
     {
-        for (const char* name : {"block.toml", "block.v", "wires.sp"})
+        for (const char* name : {"block.toml", "block.v", "wires.sp", "wires.spef"})
             fs::copy_file(rb4x2 / name, path() / name);
     }
     const fs::path& path() const { return folder_.path(); }
@@ -291,6 +292,13 @@ TEST(FlatNetlist, MissingWiresFails)
     expect_failure(edited, "wires.sp is missing");
 }
 
+TEST(FlatNetlist, MissingSpefFails)
+{
+    EditedCase edited;
+    fs::remove(edited.path() / "wires.spef");
+    expect_failure(edited, "wires.spef is missing");
+}
+
 TEST(FlatNetlist, MissingBlockFails)
 {
     EditedCase edited;
@@ -321,6 +329,184 @@ TEST(FlatNetlist, CornerOutsideTheCaseOrKitFails)
     const kit::Kit kit = kit::Kit::open("ihp-sg13g2");
     expect_error_containing<FlatError>([&] { flat_netlist(rb4x2, kit, "typ_1p50V"); }, "case rb4x2 has no corner typ_1p50V");
     expect_error_containing<FlatError>([&] { flat_netlist(rb4x2, kit, "nocorner"); }, "nocorner");
+}
+
+TEST(FlatNetlist, GarbageElementLineFails)
+{
+    EditedCase edited;
+    edited.replace("wires.sp", "R1 CLK n1 5.15\n", "R1 garbage\n");
+    expect_failure(edited, "wires.sp line 6: subcircuit wire_CLK: resistor R1 needs two nodes and a value, not 'R1 garbage'");
+}
+
+TEST(FlatNetlist, ElementLinesOutsideTheWritersFormFail)
+{
+    const std::vector<std::pair<std::string, std::string>> cases = {
+        {"L1 CLK n1 1n", "wires.sp line 6: subcircuit wire_CLK: 'L1 CLK n1 1n' is no resistor or capacitor"},
+        {"R1 CLK n1 n2 5.15", "wires.sp line 6: subcircuit wire_CLK: resistor R1 needs two nodes and a value"},
+        {"R1 CLK n1", "wires.sp line 6: subcircuit wire_CLK: resistor R1 needs two nodes and a value"},
+        {"R1 CLK n1 5.15.2", "wires.sp line 6: subcircuit wire_CLK: the value '5.15.2' of resistor R1 is not a SPICE number"},
+        {"R1 CLK n1 -5.15", "wires.sp line 6: subcircuit wire_CLK: resistor R1 is -5.15 ohm"},
+        {"R1 CLK n9 5.15", "wires.sp line 5: subcircuit wire_CLK: node clock_driver_A is joined to the driver pin CLK by no resistor"},
+        {"R1 CLK 0 5.15", "wires.sp line 6: subcircuit wire_CLK: resistor R1 runs to ground"},
+        {"R1 CLK n1 5.15\nR3 CLK clock_driver_A 5.15",
+         "wires.sp line 10: subcircuit wire_CLK: resistor R2 from n1 to clock_driver_A closes a loop"},
+        {"R1 CLK n1 5.15\nC1a n1 0 1f", "wires.sp line 8: subcircuit wire_CLK: capacitor C1a is defined twice"},
+        {"R1 CLK n1 5.15\nC9 CLK n1 1f", "wires.sp line 7: subcircuit wire_CLK: capacitor C9 from CLK to n1 has not one node"},
+        {"R1 CLK n1 5.15\nC9 n7 0 1f", "wires.sp line 7: subcircuit wire_CLK: node n7 is joined to the driver pin CLK"},
+        {"R1 CLK n1 5.15\n.param x=1", "wires.sp line 7: subcircuit wire_CLK: '.param x=1' is no resistor or capacitor"},
+    };
+    for (const auto& [line, message] : cases) {
+        EditedCase edited;
+        edited.replace("wires.sp", "R1 CLK n1 5.15", line);
+        expect_failure(edited, message);
+    }
+    {
+        EditedCase edited;
+        edited.replace("wires.sp", "\n* net CLK:", "\nR9 CLK n1 5.15\n* net CLK:");
+        expect_failure(edited, "wires.sp line 4: 'R9 CLK n1 5.15' stands outside any subcircuit");
+    }
+    {
+        EditedCase edited;
+        edited.replace("wires.sp", "C2b clock_driver_A 0 4.651e-16\n.ends\n", "C2b clock_driver_A 0 4.651e-16\n.ends wire_D_0\n");
+        expect_failure(edited, "wires.sp line 12: subcircuit wire_CLK ends with '.ends wire_D_0'");
+    }
+}
+
+// comment lines, end-of-line comments, + continuations and scale suffixes as a SPICE deck may hold them
+TEST(FlatNetlist, ElementLinesInOtherSpiceFormsPass)
+{
+    EditedCase edited;
+    edited.replace("wires.sp", "R1 CLK n1 5.15\n", "r1 CLK n1\n* the value follows\n+ 5150mohm ; milliohms\n");
+    edited.replace("wires.sp", "C1a CLK 0 4.651e-16\n", "C1a 0 CLK 0.4651fF $ femtofarads\n");
+    edited.replace("wires.sp", "C1b n1 0 4.651e-16\n", "  C1b N1 0 465.1E-18 // attofarads\n");
+    const kit::Kit kit = kit::Kit::open("ihp-sg13g2");
+    const std::string text = flat_netlist(edited.path(), kit, "typ");
+    EXPECT_NE(text.find("+ 5150mohm ; milliohms\nC1a 0 CLK 0.4651fF $ femtofarads\n"), std::string::npos);
+}
+
+TEST(FlatNetlist, SpiceNumbers)
+{
+    EXPECT_DOUBLE_EQ(spice_number("5.15").value(), 5.15);
+    EXPECT_DOUBLE_EQ(spice_number("0.93f").value(), 0.93e-15);
+    EXPECT_DOUBLE_EQ(spice_number("1e-15").value(), 1e-15);
+    EXPECT_DOUBLE_EQ(spice_number("4.651e-16").value(), 4.651e-16);
+    EXPECT_DOUBLE_EQ(spice_number("2MEG").value(), 2e6);
+    EXPECT_DOUBLE_EQ(spice_number("2m").value(), 2e-3);
+    EXPECT_DOUBLE_EQ(spice_number("1mil").value(), 25.4e-6);
+    EXPECT_DOUBLE_EQ(spice_number("3kohm").value(), 3e3);
+    EXPECT_DOUBLE_EQ(spice_number("5ohm").value(), 5);
+    EXPECT_DOUBLE_EQ(spice_number("1F").value(), 1e-15);
+    EXPECT_DOUBLE_EQ(spice_number("-1.5p").value(), -1.5e-12);
+    EXPECT_DOUBLE_EQ(spice_number(".5u").value(), 0.5e-6);
+    for (const char* word : {"", "garbage", "5.15.2", "1e", "5,1", "5.15f2", "f", "1e-1.5", "nan", "inf"})
+        EXPECT_FALSE(spice_number(word)) << word;
+}
+
+TEST(FlatNetlist, CapacitanceTotalAgainstSpefFails)
+{
+    EditedCase edited;
+    edited.replace("wires.sp", "C1a CLK 0 4.651e-16", "C1a CLK 0 4.652e-16");
+    expect_failure(edited, "net CLK: the total capacitance is 1.8605e-15 F in");
+}
+
+TEST(FlatNetlist, ResistanceTotalAgainstSpefFails)
+{
+    EditedCase edited;
+    edited.replace("wires.sp", "R1 CLK n1 5.15", "R1 CLK n1 5.16");
+    expect_failure(edited, "net CLK: the total resistance is 10.31 ohm in");
+}
+
+// CLK's two resistors are printed to 1e-11 ohm in wires.sp and to 1e-14 kohm in wires.spef, so
+// their totals may be 2e-11 ohm apart; one unit of the twelfth digit either side of that limit
+TEST(FlatNetlist, TotalsHoldWithinThePrintedDigits)
+{
+    const kit::Kit kit = kit::Kit::open("ihp-sg13g2");
+    {
+        EditedCase edited;
+        edited.replace("wires.sp", "R1 CLK n1 5.15", "R1 CLK n1 5.15000000002");
+        EXPECT_NO_THROW(flat_netlist(edited.path(), kit, "typ"));
+    }
+    {
+        EditedCase edited;
+        edited.replace("wires.sp", "R1 CLK n1 5.15", "R1 CLK n1 5.15000000003");
+        expect_failure(edited, "net CLK: the total resistance is 10.30000000003 ohm in");
+    }
+}
+
+TEST(FlatNetlist, NetMissingFromSpefFails)
+{
+    EditedCase edited;
+    std::string text = read(edited.path() / "wires.spef");
+    const std::size_t from = text.find("*D_NET CLK ");
+    ASSERT_NE(from, std::string::npos);
+    text.erase(from, text.find("*END\n", from) + 5 - from);
+    write(edited.path() / "wires.spef", text);
+    expect_failure(edited, "net CLK has the wire subcircuit wire_CLK in");
+}
+
+TEST(FlatNetlist, SpefNetOfNoBlockNetFails)
+{
+    EditedCase edited;
+    edited.replace("wires.spef", "*D_NET CLK ", "*D_NET spare 1\n*CONN\n*CAP\n1 spare:1 1\n*RES\n1 spare:1 spare:2 0.001\n*END\n\n*D_NET CLK ");
+    expect_failure(edited, "net spare of");
+}
+
+TEST(FlatNetlist, GarbledSpefFails)
+{
+    const std::vector<std::pair<std::string, std::string>> cases = {
+        {"*R_UNIT 1 KOHMS", "wires.spef line 15: unknown *R_UNIT unit 'KOHMS'"},
+        {"*R_UNIT 0 KOHM", "wires.spef line 15: the *R_UNIT multiplier 0 is not positive"},
+        {"*R_UNIT KOHM", "wires.spef line 15: '*R_UNIT KOHM' is not a multiplier and a unit"},
+        {"*R_UNIT 1 KOHM\n*R_UNIT 1 KOHM", "wires.spef line 16: a second *R_UNIT line"},
+        {"*L_UNIT 1 HENRY", "wires.spef line 18: the header has no *R_UNIT line"},
+    };
+    for (const auto& [line, message] : cases) {
+        EditedCase edited;
+        edited.replace("wires.spef", "*R_UNIT 1 KOHM", line);
+        expect_failure(edited, message);
+    }
+    const std::vector<std::pair<std::pair<std::string, std::string>, std::string>> net_cases = {
+        {{"1 CLK CLK:1 0.00515", "1 CLK CLK:1 0.00515x"}, "wires.spef line 27: '0.00515x' is not a number"},
+        {{"1 CLK CLK:1 0.00515", "1 CLK 0.00515"}, "wires.spef line 27: '1 CLK 0.00515' is not a resistor of net CLK"},
+        {{"2 CLK:1 0.9302", "2 CLK:1 clock_driver:A 0.9302"}, "wires.spef line 24: coupling capacitor 2 of net CLK"},
+        {{"*RES\n1 CLK CLK:1", "*RES\n*END\n1 CLK CLK:1"}, "wires.spef line 28: '1 CLK CLK:1 0.00515' stands outside"},
+        {{"*END\n\n*D_NET clock_trunk", "\n*D_NET clock_trunk"}, "*D_NET clock_trunk before the *END of net CLK"},
+        {{"*CONN\n*P CLK I", "*CONN\n*P CLK I\n*R_NET x"}, "wires.spef line 21: '*R_NET x' is not read in net CLK"},
+    };
+    for (const auto& [edit, message] : net_cases) {
+        EditedCase edited;
+        edited.replace("wires.spef", edit.first, edit.second);
+        expect_failure(edited, message);
+    }
+}
+
+// a SPEF whose resistances were written in ohms under the kilohm unit reads a thousandth of them
+TEST(FlatNetlist, SpefInTheWrongResistanceUnitFails)
+{
+    EditedCase edited;
+    edited.replace("wires.spef", "*R_UNIT 1 KOHM", "*R_UNIT 1 OHM");
+    expect_failure(edited, "the total resistance is");
+}
+
+// Q[0] is four 10 um segments: 5.15 ohm and 0.4651 fF at each end of each
+TEST(FlatNetlist, OneNetsTotalsHoldToAHandSumOfItsLines)
+{
+    const std::vector<WireSubcircuit> wires = read_wire_subcircuits(rb4x2 / "wires.sp");
+    const auto wire = std::find_if(wires.begin(), wires.end(), [](const WireSubcircuit& w) { return w.name == "wire_Q_0"; });
+    ASSERT_NE(wire, wires.end());
+    EXPECT_EQ(wire->totals.resistance.count, 4);
+    EXPECT_EQ(wire->totals.capacitance.count, 8);
+    EXPECT_NEAR(wire->totals.resistance.total, 5.15 + 5.15 + 5.15 + 5.15, 1e-12);
+    EXPECT_NEAR(wire->totals.capacitance.total, 8 * 4.651e-16, 1e-27);
+
+    const std::map<std::string, WireTotals> spef = read_spef_totals(rb4x2 / "wires.spef");
+    ASSERT_EQ(spef.count("Q[0]"), 1u);
+    const WireTotals& net = spef.at("Q[0]");
+    EXPECT_EQ(net.resistance.count, 4);
+    EXPECT_EQ(net.capacitance.count, 5);
+    EXPECT_NEAR(net.resistance.total, (0.00515 + 0.00515 + 0.00515 + 0.00515) * 1e3, 1e-12);
+    EXPECT_NEAR(net.capacitance.total, (0.4651 + 0.9302 + 0.9302 + 0.9302 + 0.4651) * 1e-15, 1e-27);
+    EXPECT_EQ(spef.size(), wires.size());
 }
 
 }  // namespace

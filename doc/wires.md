@@ -29,7 +29,7 @@ The storage flops sit in one column, bit 0 nearest the clock gate. Their rows ar
 
 Every straight piece is split into equal segments of at most 10 um. A segment is one resistor with half its capacitance at each end. The per-micron values come from the kit's technology LEF at the layer's minimum width: `RESISTANCE RPERSQ` over the width, and `CAPACITANCE CPERSQDIST` times the width plus twice `EDGECAPACITANCE`. Metal2 gives 0.515 ohm and 0.09302 fF per um, so a 10 um segment is 5.15 ohm and 0.93 fF. The LEF has one set of values, which every corner uses.
 
-wires.spef and wires.sp are written from the same segments by two writers that share nothing else. The SPEF writer sums each node's capacitance and writes kilohms and femtofarads. The SPICE writer writes each segment's resistor and two capacitors in ohms and farads. A reader that took the SPEF's kilohms as ohms would therefore move the models and leave ngspice where it was.
+wires.spef and wires.sp are written from the same segments by two writers that share nothing else. The SPEF writer sums each node's capacitance and writes kilohms and femtofarads. The SPICE writer writes each segment's resistor and two capacitors in ohms and farads. A reader that took the SPEF's kilohms as ohms would therefore move the models and leave ngspice where it was. Before the flat netlist of a block is written, every element line of wires.sp is parsed and each net's total resistance and capacitance is compared with its section of wires.spef. The totals may differ only by the rounding of the twelve significant digits that both writers print, a few parts in 10^11. The reference reads these totals with a small SPEF reader of its own, so a fault planted in the models' reader leaves the flat netlist on the true trees.
 
 ## Fault margins
 
