@@ -227,6 +227,21 @@ TEST(MacroCase, UnrealisableNetsLeaveTheirArcsOutByNameAndAreCounted)
     }
     write_text(spef, text);
 
+    // the same resistances in wires.sp, so the flat netlist still matches its SPEF twin
+    const fs::path wires = copy.case_folder / "wires.sp";
+    std::istringstream spice_lines(read_text(wires));
+    std::string spice;
+    while (std::getline(spice_lines, line)) {
+        if (line.rfind("R", 0) == 0) {
+            std::istringstream fields(line);
+            std::string name, from, to;
+            fields >> name >> from >> to;
+            line = fmt::format("{} {} {} 1e-197", name, from, to);
+        }
+        spice += line + "\n";
+    }
+    write_text(wires, spice);
+
     std::ostringstream log;
     const Composition result = build_macro(copy.options(), "test", log);
     EXPECT_EQ(result.unrealisable_nets, 26u);

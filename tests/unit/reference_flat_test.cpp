@@ -480,7 +480,7 @@ TEST(FlatNetlist, GarbledSpefFails)
     }
 }
 
-// a SPEF whose resistances were written in ohms under the kilohm unit reads a thousandth of them
+// under *R_UNIT 1 OHM each printed resistance reads as a thousandth of its tree segment
 TEST(FlatNetlist, SpefInTheWrongResistanceUnitFails)
 {
     EditedCase edited;
