@@ -59,6 +59,16 @@ std::string lower(std::string text)
     return text;
 }
 
+// a pin as figure names hold it: Q[1] gives q1
+std::string figure_tag(const std::string& pin)
+{
+    std::string tag;
+    for (char c : lower(pin))
+        if (c != '[' && c != ']')
+            tag += c;
+    return tag;
+}
+
 // ngspice node of a port of the testbench
 std::string port_node(const std::string& port)
 {
@@ -724,10 +734,7 @@ private:
                     slowest.add(judged.slowest_percent, where);
                     fastest.add(judged.fastest_percent, where);
                 }
-            std::string name = figure + "_";
-            for (char c : lower(pin))
-                if (c != '[' && c != ']')
-                    name += c;
+            const std::string name = figure + "_" + figure_tag(pin);
             log_ << fmt::format("{}: worst {:.1f} percent of the bound, {}\n", name, slowest.percent, slowest.where);
             out_ << fmt::format("{}_pct = {:.3f}\n", name, slowest.percent);
             out_ << fmt::format("{}_fastest_pct = {:.3f}\n", name, fastest.percent);
@@ -1225,14 +1232,25 @@ private:
                     [&](const std::string& pin, const Point& p) { return output_load(pin, "ALE", "rising_edge", p.second); });
     }
 
-    // --- D[k] setup and hold to CLK, as pairs
+    // --- D[k] and SI setup and hold to CLK, as pairs
+
+    // A data pin and the flop that receives it, whose own pins judge the pair
+    struct Receiver {
+        std::string port, instance;
+    };
 
     // A setup captures the new D, so the flop holds its complement before the edge; a hold must
-    // keep the old D, so the flop holds the complement of the old one. Each bit's data edge sits
-    // at its own table value plus or minus the bound, every bit in one transient.
+    // keep the old D, so the flop holds the complement of the old one. Each receiver's data edge
+    // sits at its own table value plus or minus the bound, every receiver in one transient. SE is
+    // high, so that the scan bit takes SI.
     void constraint_pairs(bool setup)
     {
         const std::string type = setup ? "setup_rising" : "hold_rising";
+        std::vector<Receiver> receivers;
+        for (int k = 0; k < data_bits_; ++k)
+            receivers.push_back({bit("D", k), fmt::format("storage_{}", k)});
+        receivers.push_back({"SI", "scan_bit"});
+        const int count = static_cast<int>(receivers.size());
         const std::vector<Point> points = constraint_points();
         struct Case {
             Point point;
@@ -1243,19 +1261,17 @@ private:
         for (const Point& point : points)
             for (const bool data_rise : {true, false}) {
                 Case c{point, data_rise, {}};
-                for (int k = 0; k < data_bits_; ++k) {
+                for (const Receiver& receiver : receivers) {
                     const charlib::Table2D* table =
-                        arc_table(bit("D", k), "CLK", type, data_rise ? "rise_constraint" : "fall_constraint");
-                    c.values.push_back(table ? lookup(*table, point, bit("D", k)) : std::nan(""));
+                        arc_table(receiver.port, "CLK", type, data_rise ? "rise_constraint" : "fall_constraint");
+                    c.values.push_back(table ? lookup(*table, point, receiver.port) : std::nan(""));
                 }
                 if (std::all_of(c.values.begin(), c.values.end(), [](double v) { return std::isnan(v); }))
                     continue;
                 cases.push_back(c);
             }
         if (cases.empty()) {
-            log_ << fmt::format("every D {} arc is left out by signoff/pending; no pair is run\n", type);
-            for (int k = 0; k < data_bits_; ++k)
-                log_ << fmt::format("{} {} is left out and not judged\n", bit("D", k), type);
+            log_ << fmt::format("every {} arc is left out by signoff/pending; no pair is run\n", type);
             return;
         }
 
@@ -1270,11 +1286,12 @@ private:
         auto q_rises = [&](bool data_rise) { return setup ? data_rise : !data_rise; };
         auto waves_for = [&](const Case& c, const std::vector<double>& separations) {
             std::map<std::string, Wave> waves = rest_waves();
+            waves["SE"].start = vdd_;
             const bool before = stored_before(c.data_rise);
             const double t2 = edge_of(c), data_ramp = ramp(c.point.first);
             waves["CLK"].to(t1, vdd_, side_ramp).to(t1 + 0.5 * ns, 0, side_ramp).to(t2, vdd_, ramp(c.point.second));
-            for (int k = 0; k < data_bits_; ++k) {
-                Wave& d = waves[bit("D", k)];
+            for (int k = 0; k < count; ++k) {
+                Wave& d = waves[receivers[k].port];
                 const double old_level = c.data_rise ? 0 : vdd_, new_level = c.data_rise ? vdd_ : 0;
                 // the stored state from the first edge, then D at the old level, then the tested edge
                 d.start = before ? vdd_ : 0;
@@ -1289,10 +1306,10 @@ private:
         // reference runs: D far from the edge, each flop's own clock to Q
         for (const Case& c : cases) {
             const double t2 = edge_of(c), far = far_of(c);
-            std::vector<double> separations(data_bits_, far);
+            std::vector<double> separations(count, far);
             std::vector<Measure> measures;
-            for (int k = 0; k < data_bits_; ++k) {
-                const std::string storage = fmt::format("storage_{}", k);
+            for (int k = 0; k < count; ++k) {
+                const std::string storage = receivers[k].instance;
                 measures.push_back({fmt::format("pin{}", k), fmt::format("when v({})={} rise=1 td={}",
                                                                           pin_node(storage, "CLK"), spice_number(half_),
                                                                           spice_number(t2 - ramp(c.point.second)))});
@@ -1317,7 +1334,7 @@ private:
             const double t2 = edge_of(c), far = far_of(c);
             Judged judged;
             double stop = 0;
-            for (int k = 0; k < data_bits_; ++k) {
+            for (int k = 0; k < count; ++k) {
                 const double pin = references[i].at(fmt::format("pin{}", k));
                 const double delay = references[i].at(fmt::format("q{}", k)) - pin;
                 judged.limit.push_back(pin + push_out * delay);
@@ -1328,11 +1345,11 @@ private:
             windows.push_back(judged);
             for (const double side : {+1.0, -1.0}) {
                 std::vector<double> separations;
-                for (int k = 0; k < data_bits_; ++k)
+                for (int k = 0; k < count; ++k)
                     separations.push_back(std::isnan(c.values[k]) ? far : c.values[k] + side * constraint_bound);
                 std::vector<Measure> measures;
-                for (int k = 0; k < data_bits_; ++k) {
-                    const std::string q = pin_node(fmt::format("storage_{}", k), "Q");
+                for (int k = 0; k < count; ++k) {
+                    const std::string q = pin_node(receivers[k].instance, "Q");
                     measures.push_back({fmt::format("at_limit{}", k), fmt::format("find v({}) at={}", q,
                                                                                    spice_number(judged.limit[k]))});
                     measures.push_back({fmt::format("at_end{}", k), fmt::format("find v({}) at={}", q,
@@ -1344,9 +1361,9 @@ private:
             }
         }
         const std::vector<spice::PointResult> pairs = flush();
-        std::vector<int> failed(data_bits_, 0), judged_pairs(data_bits_, 0);
+        std::vector<int> failed(count, 0), judged_pairs(count, 0);
         for (std::size_t i = 0; i < cases.size(); ++i)
-            for (int k = 0; k < data_bits_; ++k) {
+            for (int k = 0; k < count; ++k) {
                 if (std::isnan(cases[i].values[k]))
                     continue;
                 const bool rise = q_rises(cases[i].data_rise);
@@ -1359,17 +1376,18 @@ private:
                 ++judged_pairs[k];
                 if (!outcome.separates()) {
                     ++failed[k];
-                    log_ << fmt::format("{} {} {} at point {}: {:.2f} ps does not separate, {}\n", bit("D", k), type,
+                    log_ << fmt::format("{} {} {} at point {}: {:.2f} ps does not separate, {}\n", receivers[k].port, type,
                                         cases[i].data_rise ? "rise" : "fall", cases[i].point.index + 1,
                                         cases[i].values[k] / ps, outcome.miss());
                 }
             }
-        for (int k = 0; k < data_bits_; ++k) {
+        for (int k = 0; k < count; ++k) {
             if (judged_pairs[k] == 0) {
-                log_ << fmt::format("{} {} is left out by signoff/pending and not judged\n", bit("D", k), type);
+                log_ << fmt::format("{} {} is left out by signoff/pending and not judged\n", receivers[k].port, type);
                 continue;
             }
-            out_ << fmt::format("{}_d_{}_failed_pairs = {}\n", setup ? "setup" : "hold", k, failed[k]);
+            out_ << fmt::format("{}_{}_failed_pairs = {}\n", setup ? "setup" : "hold", figure_tag(receivers[k].port),
+                                failed[k]);
         }
     }
 
