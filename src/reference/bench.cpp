@@ -354,6 +354,10 @@ void read_timings(MacroTables& tables, const liberty::Group& holder, const std::
 
 }  // namespace
 
+namespace {
+MacroTables read_cell_tables(const liberty::Group& library, const fs::path& liberty_file, const std::string& cell_name);
+}  // namespace
+
 MacroTables read_macro_tables(const fs::path& liberty_file, const std::string& cell_name)
 {
     if (!fs::is_regular_file(liberty_file))
@@ -361,9 +365,16 @@ MacroTables read_macro_tables(const fs::path& liberty_file, const std::string& c
     liberty::Group library;
     try {
         library = liberty::parse_file(liberty_file.string());
+        return read_cell_tables(library, liberty_file, cell_name);
     } catch (const liberty::Error& error) {
         throw ReferenceError(error.what());
     }
+}
+
+namespace {
+
+MacroTables read_cell_tables(const liberty::Group& library, const fs::path& liberty_file, const std::string& cell_name)
+{
     const liberty::Group* cell = library.find_group("cell", cell_name);
     if (!cell)
         throw ReferenceError(fmt::format("{} has no cell {}", liberty_file.string(), cell_name));
@@ -374,10 +385,23 @@ MacroTables read_macro_tables(const fs::path& liberty_file, const std::string& c
     for (const liberty::Group* pin : cell->find_groups("pin"))
         read_timings(tables, *pin, pin->name(), true, liberty_file);
     for (const liberty::Group* bus : cell->find_groups("bus")) {
+        // every bit of the bus's type, whether or not it has a pin group of its own
+        const std::string type_name = bus->simple_value("bus_type");
+        const liberty::Group* type = library.find_group("type", type_name);
+        if (!type)
+            type = cell->find_group("type", type_name);
+        if (!type)
+            throw ReferenceError(fmt::format("{}: bus {} names the type {}, which is not defined", liberty_file.string(),
+                                             bus->name(), type_name));
+        const int from = static_cast<int>(type->number("bit_from")), to = static_cast<int>(type->number("bit_to"));
         std::vector<std::string> bits;
+        for (int i = std::min(from, to); i <= std::max(from, to); ++i)
+            bits.push_back(fmt::format("{}[{}]", bus->name(), i));
         for (const liberty::Group* pin : bus->find_groups("pin")) {
+            if (std::find(bits.begin(), bits.end(), pin->name()) == bits.end())
+                throw ReferenceError(fmt::format("{}: pin {} is no bit of bus {}", liberty_file.string(), pin->name(),
+                                                 bus->name()));
             read_timings(tables, *pin, pin->name(), true, liberty_file);
-            bits.push_back(pin->name());
         }
         // a bus's own timing serves every bit that has no timing of that kind in its pin group
         for (const std::string& bit : bits)
@@ -385,6 +409,8 @@ MacroTables read_macro_tables(const fs::path& liberty_file, const std::string& c
     }
     return tables;
 }
+
+}  // namespace
 
 std::set<std::string> listed_timings(const fs::path& pending, const std::string& corner, const std::string& block)
 {
@@ -801,6 +827,15 @@ private:
         return 0.5 * ns + 2 * expected(arcs, points_.axes.delay_slew.front(), loads);
     }
 
+    // From the first, untimed capture to the next timed edge of the given slew: the block has
+    // settled, the clock pulse and the data change are over, and the timed edge's ramp starts
+    // after them
+    double after_first_capture(double slew, const std::map<std::string, double>& loads) const
+    {
+        return std::max({settle_time(loads), clock_high + side_ramp + ramp(slew) / 2 + 0.2 * ns,
+                         data_change + side_ramp + 1 * ns});
+    }
+
     // --- structure
 
     void structure()
@@ -859,10 +894,10 @@ private:
         for (const Point& point : points)
             for (const Pattern& pattern : patterns()) {
                 const std::map<std::string, double> loads = loads_at(point);
-                const double t1 = 0.4 * ns, t2 = t1 + settle_time(loads);
+                const double t1 = 0.4 * ns, t2 = t1 + after_first_capture(point.first, loads);
                 std::map<std::string, Wave> waves = rest_waves();
                 waves["SE"].start = vdd_;
-                waves["CLK"].to(t1, vdd_, side_ramp).to(t1 + 0.5 * ns, 0, side_ramp).to(t2, vdd_, ramp(point.first));
+                waves["CLK"].to(t1, vdd_, side_ramp).to(t1 + clock_high, 0, side_ramp).to(t2, vdd_, ramp(point.first));
                 std::vector<Measure> measures;
                 const double after = t2 - ramp(point.first);
                 for (int k = 0; k < data_bits_; ++k) {
@@ -914,14 +949,14 @@ private:
         const std::vector<Point> points = delay_points();
         std::vector<Point> runs;
         for (const Point& point : points)
-            for (const bool clock_high : {false, true}) {
+            for (const bool clock_stays_high : {false, true}) {
                 const std::map<std::string, double> loads = loads_at(point);
-                const double t1 = 0.4 * ns, t2 = t1 + settle_time(loads);
+                const double t1 = 0.4 * ns, t2 = t1 + after_first_capture(point.first, loads);
                 std::map<std::string, Wave> waves = rest_waves();
                 waves["RESET_B"].to(t2, 0, ramp(point.first));
                 waves["CLK"].to(t1, vdd_, side_ramp);
-                if (!clock_high)
-                    waves["CLK"].to(t1 + 0.5 * ns, 0, side_ramp);
+                if (!clock_stays_high)
+                    waves["CLK"].to(t1 + clock_high, 0, side_ramp);
                 waves["SE"].start = vdd_;
                 waves["SI"].start = vdd_;
                 std::vector<Measure> measures;
@@ -939,7 +974,7 @@ private:
                     arcs.emplace_back(bit("Q", k), "RESET_B", "clear");
                 arcs.emplace_back("SO", "RESET_B", "clear");
                 const double stop = t2 + ramp(point.first) + settle_factor * expected(arcs, point.first, loads);
-                simulate(fmt::format("clear.p{}.clock_{}", point.index + 1, clock_high ? "high" : "low"), waves, loads,
+                simulate(fmt::format("clear.p{}.clock_{}", point.index + 1, clock_stays_high ? "high" : "low"), waves, loads,
                          "", measures, stop);
                 runs.push_back(point);
             }
@@ -979,15 +1014,16 @@ private:
             for (const Pattern& pattern : patterns()) {
                 const std::map<std::string, double> loads = loads_at(point);
                 const double settle = settle_time(loads);
-                const double t1 = 0.4 * ns, t_disable = t1 + settle, t_capture = t_disable + 0.3 * ns;
+                const double t1 = 0.4 * ns, t_disable = t1 + after_first_capture(side_ramp, loads);
+                const double t_capture = t_disable + 0.3 * ns;
                 const double t_release = t_capture + settle, t2 = t_release + side_ramp + enable_float_time;
                 std::map<std::string, Wave> waves = rest_waves();
                 waves["OE_N"].to(t_disable, vdd_, side_ramp).to(t2, 0, ramp(point.first));
                 waves["CLK"]
                     .to(t1, vdd_, side_ramp)
-                    .to(t1 + 0.5 * ns, 0, side_ramp)
+                    .to(t1 + clock_high, 0, side_ramp)
                     .to(t_capture, vdd_, side_ramp)
-                    .to(t_capture + 0.5 * ns, 0, side_ramp);
+                    .to(t_capture + clock_high, 0, side_ramp);
                 std::string extra = fmt::format("VHOLD hold 0 PWL(0 0 {} 0 {} 1 {} 1 {} 0)",
                                                 spice_number(t_disable - 0.2 * ns), spice_number(t_disable - 0.17 * ns),
                                                 spice_number(t_release - side_ramp / 2),
@@ -1050,9 +1086,9 @@ private:
         for (const Point& point : points)
             for (const Pattern& pattern : patterns()) {
                 const std::map<std::string, double> loads = loads_at(point);
-                const double t1 = 0.4 * ns, t2 = t1 + settle_time(loads);
+                const double t1 = 0.4 * ns, t2 = t1 + after_first_capture(point.first, loads);
                 std::map<std::string, Wave> waves = rest_waves();
-                waves["CLK"].to(t1, vdd_, side_ramp).to(t1 + 0.5 * ns, 0, side_ramp);
+                waves["CLK"].to(t1, vdd_, side_ramp).to(t1 + clock_high, 0, side_ramp);
                 waves["OE_N"].to(t2, vdd_, ramp(point.first));
                 std::string extra;
                 std::vector<Measure> measures;
@@ -1084,7 +1120,8 @@ private:
             }
         const std::vector<spice::PointResult> results = flush();
 
-        // the pull alone, from each output's held level
+        // the pull alone, from each output's held level, each read port's A at that level as the
+        // cell library's pull-alone instance has it
         for (std::size_t r = 0; r < runs.size(); ++r) {
             std::string circuits;
             std::vector<Measure> measures;
@@ -1095,7 +1132,7 @@ private:
                 const double target = holds_one ? held - move_fraction * vdd_ : held + move_fraction * vdd_;
                 const std::string z = fmt::format("z{}", k), m = fmt::format("m{}", k);
                 circuits += charlib::instance_line(fmt::format("XP{}", k), read_port_cell(),
-                                                   read_port_pins(), {{"A", "0"}, {"TE_B", "hi"}, {"Z", z}}) +
+                                                   read_port_pins(), {{"A", holds_one ? "hi" : "0"}, {"TE_B", "hi"}, {"Z", z}}) +
                             "\n";
                 circuits += fmt::format("XW{} {} {} {}\n", k, z, m, gencase::wire_subcircuit(bit("Q", k)));
                 circuits += fmt::format("RP{0} {0} {1} {2}\n", m, holds_one ? "0" : "vdd", spice_number(pull_resistance));
@@ -1289,7 +1326,7 @@ private:
             waves["SE"].start = vdd_;
             const bool before = stored_before(c.data_rise);
             const double t2 = edge_of(c), data_ramp = ramp(c.point.first);
-            waves["CLK"].to(t1, vdd_, side_ramp).to(t1 + 0.5 * ns, 0, side_ramp).to(t2, vdd_, ramp(c.point.second));
+            waves["CLK"].to(t1, vdd_, side_ramp).to(t1 + clock_high, 0, side_ramp).to(t2, vdd_, ramp(c.point.second));
             for (int k = 0; k < count; ++k) {
                 Wave& d = waves[receivers[k].port];
                 const double old_level = c.data_rise ? 0 : vdd_, new_level = c.data_rise ? vdd_ : 0;
@@ -1338,8 +1375,9 @@ private:
                 const double pin = references[i].at(fmt::format("pin{}", k));
                 const double delay = references[i].at(fmt::format("q{}", k)) - pin;
                 judged.limit.push_back(pin + push_out * delay);
-                const double later_edge = setup ? t2 : t2 + std::max(0.0, std::isnan(c.values[k]) ? 0 : c.values[k]);
-                judged.end.push_back(later_edge + window_delays * delay);
+                // the later test edge, at the flop's own clock pin or at the data port
+                const double data_edge = setup ? 0 : t2 + (std::isnan(c.values[k]) ? far : c.values[k]);
+                judged.end.push_back(std::max(pin, data_edge) + window_delays * delay);
                 stop = std::max(stop, judged.end.back());
             }
             windows.push_back(judged);
@@ -1412,9 +1450,12 @@ private:
     }
 
     static constexpr double reset_release = 0.1e-9;
-    // a data port moves this long after an untimed clock edge at the port, past the clock tree's
-    // insertion delay and the flops' hold
-    static constexpr double data_change = 1.2e-9;
+    // An untimed clock pulse is high this long at the port, so that the word clock reaches the
+    // rail at every flop: a 300 ps pulse reached 0.51 V at storage_0's CLK pin. A data port moves
+    // this long after an untimed clock edge, past the clock tree's insertion delay, the pulse and
+    // the flops' hold.
+    static constexpr double clock_high = 1e-9;
+    static constexpr double data_change = 1.6e-9;
 
     const ReferenceOptions& options_;
     std::ostream& out_;
@@ -1443,9 +1484,15 @@ void run_reference(const ReferenceOptions& options, std::ostream& out, std::ostr
     if (options.benches.empty())
         throw ReferenceError("no bench is named");
     std::ostringstream figures;
-    Bench bench(options, figures, log);
-    for (const std::string& name : options.benches)
-        bench.run(name);
+    try {
+        Bench bench(options, figures, log);
+        for (const std::string& name : options.benches)
+            bench.run(name);
+    } catch (const ReferenceError&) {
+        throw;
+    } catch (const std::exception& error) {
+        throw ReferenceError(error.what());
+    }
     // nothing is printed until every bench has run, so a run that stops prints no figure
     out << figures.str();
 }
