@@ -270,6 +270,24 @@ bool bits_agree(const macro::Bus& bus)
     return true;
 }
 
+std::string type_name(const macro::Bus& bus)
+{
+    return "bus_" + bus.name;
+}
+
+// The array type of a bus, written at the library level where OpenSTA and Yosys look for it
+Group bus_type(const macro::Bus& bus)
+{
+    Group type{"type", {Value{type_name(bus), false}}, {}};
+    type.add_simple("base_type", "array");
+    type.add_simple("data_type", "bit");
+    type.add_simple("bit_width", std::to_string(bus.bits.size()));
+    type.add_simple("bit_from", std::to_string(bus.bit_from));
+    type.add_simple("bit_to", std::to_string(bus.bit_to));
+    type.add_simple("downto", bus.downto ? "true" : "false");
+    return type;
+}
+
 class CellWriter {
 public:
     CellWriter(const charlib::CornerSetup& setup, const macro::Cell& cell)
@@ -301,17 +319,6 @@ public:
                                                           Value{std::to_string(bank.bits), false}});
             add_expression(latch, "enable", bank.enable);
             add_expression(latch, "data_in", bank.data_in);
-        }
-
-        // one array type a bus
-        for (const auto& bus : cell_.buses) {
-            Group& type = group.add_group("type", {Value{type_name(bus), false}});
-            type.add_simple("base_type", "array");
-            type.add_simple("data_type", "bit");
-            type.add_simple("bit_width", std::to_string(bus.bits.size()));
-            type.add_simple("bit_from", std::to_string(bus.bit_from));
-            type.add_simple("bit_to", std::to_string(bus.bit_to));
-            type.add_simple("downto", bus.downto ? "true" : "false");
         }
 
         for (const auto& pin : cell_.pins) {
@@ -346,8 +353,6 @@ public:
     const charlib::TableTemplates& templates() const { return templates_; }
 
 private:
-    static std::string type_name(const macro::Bus& bus) { return "bus_" + bus.name; }
-
     void add_expression(Group& group, const std::string& attribute, const std::string& expression)
     {
         if (expression.empty())
@@ -525,6 +530,8 @@ liberty::Group macro_library(const charlib::CornerSetup& setup, const macro::Cel
                     command, cell.name, setup.corner.name, setup.corner.mos_section, setup.corner.liberty_stem));
     for (const Group& group : writer.templates().groups())
         library.items.push_back(group);
+    for (const auto& bus : cell.buses)
+        library.items.push_back(bus_type(bus));
     library.items.push_back(std::move(cell_group));
     return library;
 }

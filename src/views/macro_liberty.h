@@ -39,7 +39,7 @@ constexpr double capacitance_floor = 1e-18;   // F, pin capacitances and load ax
 void check_macro_cell(const macro::Cell& cell);
 
 // Library <block>_<corner>: the kit's header as the cell library carries it, our own table
-// templates and the one macro cell. Bus bits named in Timing::related_pin, Pin::function,
+// templates, one array type a bus (bus_D for bus D) and the one macro cell. Bus bits named in Timing::related_pin, Pin::function,
 // Pin::three_state and the storage groups are given by the block's bit index (A[1]) and are
 // written through bit_pin_name; every other name stands as it is. A bank variable's bit keeps
 // Liberty's numbering of the bank. `command` is the command line that made the library.

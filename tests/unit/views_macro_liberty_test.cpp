@@ -1,6 +1,7 @@
 // The macro Liberty of a made-up register bank: bit names, checks, bus grouping and round trip
 #include "views/macro_liberty.h"
 
+#include <algorithm>
 #include <filesystem>
 #include <fstream>
 #include <functional>
@@ -10,6 +11,7 @@
 #include <vector>
 
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 #include <gtest/gtest.h>
 
 #include "charlib/library.h"
@@ -187,17 +189,18 @@ TEST_F(MacroLiberty, HeaderIsTheCellLibrarysAndTheNameIsBlockAndCorner)
 
 TEST_F(MacroLiberty, BusTypesAndStorage)
 {
+    const liberty::Group library = macro_library(setup, rb4x2_cell(), command);
     const liberty::Group group = cell_group(rb4x2_cell());
     EXPECT_EQ(group.simple_value("area"), "123.5");
 
-    const liberty::Group& data_type = child(group, "type", "bus_D");
+    const liberty::Group& data_type = child(library, "type", "bus_D");
     EXPECT_EQ(data_type.simple_value("base_type"), "array");
     EXPECT_EQ(data_type.simple_value("data_type"), "bit");
     EXPECT_EQ(data_type.simple_value("bit_width"), "4");
     EXPECT_EQ(data_type.simple_value("bit_from"), "3");
     EXPECT_EQ(data_type.simple_value("bit_to"), "0");
     EXPECT_EQ(data_type.simple_value("downto"), "true");
-    const liberty::Group& address_type = child(group, "type", "bus_A");
+    const liberty::Group& address_type = child(library, "type", "bus_A");
     EXPECT_EQ(address_type.simple_value("bit_width"), "2");
     EXPECT_EQ(address_type.simple_value("bit_from"), "0");
     EXPECT_EQ(address_type.simple_value("bit_to"), "1");
@@ -221,6 +224,96 @@ TEST_F(MacroLiberty, BusTypesAndStorage)
     EXPECT_EQ(latch->names.at(2).text, "2");
     EXPECT_EQ(latch->simple_value("data_in"), "A");
     EXPECT_EQ(group.find_groups("ff").at(0)->simple_value("next_state"), "SI");
+}
+
+// Faults of a library's bus types: a type group inside a cell, and a bus_type that names no
+// library-level type group, or none that stands between the table templates and the cell
+std::vector<std::string> bus_type_faults(const liberty::Group& library)
+{
+    std::vector<std::string> faults;
+    std::vector<std::string> types;
+    bool after_cell = false;
+    bool template_after_type = false;
+    for (const liberty::Item& item : library.items) {
+        const auto* group = std::get_if<liberty::Group>(&item);
+        if (!group)
+            continue;
+        if (group->type == "cell")
+            after_cell = true;
+        if (group->type == "lu_table_template" && !types.empty())
+            template_after_type = true;
+        if (group->type == "type") {
+            types.push_back(group->name());
+            if (after_cell)
+                faults.push_back("type " + group->name() + " follows a cell");
+        }
+    }
+    if (template_after_type)
+        faults.push_back("an lu_table_template follows a type");
+
+    const std::vector<const liberty::Group*> cells = library.find_groups("cell");
+    if (cells.empty())
+        faults.push_back("no cell");
+    for (const liberty::Group* cell : cells) {
+        for (const liberty::Group* type : cell->find_groups("type"))
+            faults.push_back("type " + type->name() + " inside cell " + cell->name());
+        const std::vector<const liberty::Group*> buses = cell->find_groups("bus");
+        if (buses.empty())
+            faults.push_back("no bus in cell " + cell->name());
+        for (const liberty::Group* bus : buses) {
+            const liberty::Attribute* attribute = bus->find_attribute("bus_type");
+            if (!attribute || attribute->complex || attribute->values.size() != 1) {
+                faults.push_back("bus " + bus->name() + " has no simple bus_type");
+                continue;
+            }
+            const std::string type = attribute->values.front().text;
+            if (std::find(types.begin(), types.end(), type) == types.end())
+                faults.push_back("bus " + bus->name() + " names bus_type " + type + ", which is no library type");
+        }
+    }
+    return faults;
+}
+
+// the written library with `from` replaced by `to` once, then parsed
+liberty::Group edited(const std::string& text, const std::string& from, const std::string& to)
+{
+    std::string copy = text;
+    const std::size_t found = copy.find(from);
+    if (found == std::string::npos)
+        throw Error("no '" + from + "' in the written library");
+    copy.replace(found, from.size(), to);
+    return liberty::parse(copy, "edited library");
+}
+
+TEST_F(MacroLiberty, BusTypesStandAtTheLibraryLevelAloneAndEveryBusNamesOne)
+{
+    for (const macro::Cell& cell : {rb4x2_cell(), test::synthetic_cell(0, 3, 1, 0)}) {
+        const liberty::Group library = macro_library(setup, cell, command);
+        EXPECT_TRUE(bus_type_faults(library).empty()) << fmt::format("{}", fmt::join(bus_type_faults(library), "; "));
+        EXPECT_TRUE(library.find_group("cell", cell.name)->find_groups("type").empty());
+        EXPECT_EQ(library.find_groups("type").size(), cell.buses.size());
+    }
+
+    // the check of this test finds a type written inside the cell and a bus_type of no type
+    const std::string text = liberty::write(macro_library(setup, rb4x2_cell(), command));
+    const std::size_t type_start = text.find("  type (bus_D) {");
+    ASSERT_NE(type_start, std::string::npos);
+    const std::size_t type_end = text.find("  }\n", type_start) + 4;
+    const std::string type_text = text.substr(type_start, type_end - type_start);
+    std::string inside = text;
+    inside.erase(type_start, type_text.size());
+    const std::size_t cell_body = inside.find("{\n", inside.find("  cell (rbtest)")) + 2;
+    inside.insert(cell_body, type_text);
+    const std::vector<std::string> moved = bus_type_faults(liberty::parse(inside, "type inside the cell"));
+    EXPECT_NE(std::find(moved.begin(), moved.end(), "type bus_D inside cell rbtest"), moved.end())
+        << fmt::format("{}", fmt::join(moved, "; "));
+    EXPECT_NE(std::find(moved.begin(), moved.end(), "bus D names bus_type bus_D, which is no library type"),
+              moved.end());
+
+    const std::vector<std::string> renamed = bus_type_faults(edited(text, "bus_type : bus_A ;", "bus_type : bus_B ;"));
+    EXPECT_EQ(renamed, (std::vector<std::string>{"bus A names bus_type bus_B, which is no library type"}));
+    const std::vector<std::string> missing = bus_type_faults(edited(text, "bus_type : bus_Q ;", ""));
+    EXPECT_EQ(missing, (std::vector<std::string>{"bus Q has no simple bus_type"}));
 }
 
 TEST_F(MacroLiberty, ThreeStateQWithDisableTransitionsAndPulseWidths)

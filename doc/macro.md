@@ -50,6 +50,8 @@ The stages run in four batches, because the input slews of a stage come from the
 
 Q and AQ read their banks (`ff_bank (IQ, IQN, 4)` and `latch_bank (IAQ, IAQN, 2)`) by a function on the bus group, `IQ` and `IAQ`. A function on each bit naming one bank bit reads differently in the two tools on an ascending bus: with `IAQ[1]` on AQ[0] OpenSTA reports a latch arc from A[0] and `signoff` expects one from A[1], and with `IAQ[0]` OpenSTA makes the arc combinational. With the bus-level function both read A[0] to AQ[0].
 
+Each bus has its array type (`type (bus_D)` with its bit_width, bit_from, bit_to and downto) at the library level, between the table templates and the cell, where OpenSTA and Yosys both read it.
+
 Each bit's delay tables are taken at the macro's own axes: the seven slews of the kit's sg13g2_buf_8 index, and for each output the load axis that the cell library's refinement gave the cell driving it (sg13g2_ebufn_2 A to Z for Q, sg13g2_dlhq_1 D to Q for AQ, sg13g2_sdfrbp_1 CLK to Q for SO). These axes are not refined by composed midpoints, because a point between them needs new runs of the last stage; that stands in `signoff/pending`. Q[k] carries its own capacitance with the read port disabled, the output wire's capacitance and sg13g2_ebufn_2's Z capacitance of the cell library. An input's capacitance is its net's total, wire and sink pins.
 
 ## Constraints
