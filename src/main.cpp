@@ -15,10 +15,10 @@
 #include "charlib/library.h"
 #include "charlib/pending.h"
 #include "block/block.h"
+#include "commands/macro.h"
 #include "gencase/generate.h"
 #include "kit/kit.h"
 #include "reference/wire_study.h"
-#include "macro/build.h"
 #include "liberty/ast.h"
 #include "spice/runner.h"
 #include "views/bus_order.h"
@@ -288,7 +288,7 @@ int main(int argc, char** argv)
     wires_command->add_option("--pictures", picture_folder, "folder of the histograms, relative to the report");
     wires_command->add_option("--revision", revision, "revision of the sources, named in the report");
 
-    macro::MacroOptions macro_options;
+    commands::MacroOptions macro_options;
     CLI::App* macro_command = app.add_subcommand("macro", "compose one block at one corner into its macro Liberty");
     macro_command->add_option("--kit", macro_options.kit_name, "kit name")->required();
     macro_command->add_option("--corner", macro_options.corner, "corner name, as in the corner table");
@@ -344,7 +344,7 @@ int main(int argc, char** argv)
             return 0;
         }
         if (macro_command->parsed()) {
-            macro::build_macro(macro_options, command, std::cout);
+            commands::build_macro(macro_options, command, std::cout);
             return 0;
         }
         if (order_command->parsed()) {

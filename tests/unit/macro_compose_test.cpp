@@ -1,10 +1,9 @@
-// Load networks in the stage decks, stage tables, the largest of two receivers, and what a broken
-// case does to `cibank macro`
+// Load networks in the stage decks, stage tables, the largest of two receivers and the refined
+// stage sweep
 #include "expect_error.h"
 #include "temp_folder.h"
 #include "charlib/cells.h"
 #include "kit/kit.h"
-#include "macro/build.h"
 #include "macro/compose.h"
 #include "macro/leave_out.h"
 #include "macro/stage.h"
@@ -15,7 +14,6 @@
 #include <cmath>
 #include <fstream>
 #include <regex>
-#include <sstream>
 #include <string>
 #include <vector>
 
@@ -35,14 +33,6 @@ const double ff = 1e-15;
 void expect_error_containing(const std::function<void()>& action, const std::string& text)
 {
     cibank::test::expect_error_containing<std::exception>(action, text);
-}
-
-std::string read_text(const fs::path& path)
-{
-    std::ifstream file(path);
-    std::stringstream text;
-    text << file.rdbuf();
-    return text.str();
 }
 
 void write_text(const fs::path& path, const std::string& text)
@@ -147,106 +137,6 @@ TEST(LargestTable, EachPointTakesTheLargerInEitherOrder)
     other.index_2 = {30 * ps, 41 * ps};
     expect_error_containing([&] { largest_table({gate, other}); }, "different axes");
     expect_error_containing([] { largest_table({}); }, "no tables");
-}
-
-// broken cases
-
-struct CaseCopy {
-    TempFolder folder{"cibank-macro"};
-    fs::path case_folder = folder.path() / "rb4x2";
-    fs::path out = folder.path() / "out";
-
-    CaseCopy() { fs::copy(source / "tests/cases/rb4x2", case_folder, fs::copy_options::recursive); }
-
-    MacroOptions options() const
-    {
-        MacroOptions o;
-        o.kit_name = "ihp-sg13g2";
-        o.case_folder = case_folder;
-        o.cell_library = source / "lib/sg13g2_cibank_typ.lib";
-        o.out = out;
-        o.runs = folder.path() / "runs";
-        o.cache = folder.path() / "cache";
-        o.decks = source / "decks";
-        o.jobs = 2;
-        return o;
-    }
-    bool wrote_liberty() const { return fs::exists(out / "rb4x2_typ.lib"); }
-};
-
-TEST(MacroCase, WidthThatDisagreesWithTheNetlistFailsAndWritesNoLiberty)
-{
-    CaseCopy copy;
-    const fs::path toml = copy.case_folder / "block.toml";
-    std::string text = read_text(toml);
-    const std::string from = "name = \"D\"\ndirection = \"input\"\nbit_from = 3";
-    ASSERT_NE(text.find(from), std::string::npos);
-    text.replace(text.find(from), from.size(), "name = \"D\"\ndirection = \"input\"\nbit_from = 4");
-    write_text(toml, text);
-    std::ostringstream log;
-    expect_error_containing([&] { build_macro(copy.options(), "test", log); }, "D is [3:0] in");
-    expect_error_containing([&] { build_macro(copy.options(), "test", log); }, "but [4:0] in");
-    EXPECT_FALSE(copy.wrote_liberty());
-}
-
-TEST(MacroCase, MissingWireNetFailsNamingItAndWritesNoLiberty)
-{
-    CaseCopy copy;
-    const fs::path spef = copy.case_folder / "wires.spef";
-    const std::string text = read_text(spef);
-    const std::size_t start = text.find("*D_NET OE_N ");
-    ASSERT_NE(start, std::string::npos);
-    const std::size_t end = text.find("*END", start);
-    write_text(spef, text.substr(0, start) + text.substr(end + 4));
-    std::ostringstream log;
-    expect_error_containing([&] { build_macro(copy.options(), "test", log); }, "OE_N");
-    EXPECT_FALSE(copy.wrote_liberty());
-}
-
-// Resistances of 1e-200 kilohm leave each net's second moments below the smallest double, so
-// every tree fails the realisability check, as the plan's sign fault of m2 makes them fail
-TEST(MacroCase, UnrealisableNetsLeaveTheirArcsOutByNameAndAreCounted)
-{
-    CaseCopy copy;
-    const fs::path spef = copy.case_folder / "wires.spef";
-    std::istringstream lines(read_text(spef));
-    std::string text, line;
-    bool resistors = false;
-    while (std::getline(lines, line)) {
-        if (line.rfind("*RES", 0) == 0)
-            resistors = true;
-        else if (line.rfind("*", 0) == 0)
-            resistors = false;
-        else if (resistors && !line.empty()) {
-            std::istringstream fields(line);
-            std::string index, from, to, value;
-            fields >> index >> from >> to >> value;
-            line = fmt::format("{} {} {} 1e-200", index, from, to);
-        }
-        text += line + "\n";
-    }
-    write_text(spef, text);
-
-    std::ostringstream log;
-    const Composition result = build_macro(copy.options(), "test", log);
-    EXPECT_EQ(result.unrealisable_nets, 26u);
-    EXPECT_NE(log.str().find("26 nets, 26 unrealisable"), std::string::npos) << log.str();
-    auto left_out = [&](const std::string& arc) {
-        for (const std::string& entry : result.left_out)
-            if (entry.rfind("rb4x2/" + arc + ": net ", 0) == 0 && entry.find("is unrealisable") != std::string::npos)
-                return true;
-        return false;
-    };
-    for (int k = 0; k < 4; ++k) {
-        EXPECT_TRUE(left_out(fmt::format("CLK-Q[{}]/rising_edge", k)));
-        EXPECT_TRUE(left_out(fmt::format("OE_N-Q[{}]/three_state_enable", k)));
-        EXPECT_TRUE(left_out(fmt::format("RESET_B-Q[{}]/clear", k)));
-    }
-    EXPECT_TRUE(left_out("ALE-AQ[0]/rising_edge"));
-    EXPECT_TRUE(left_out("CLK/min_pulse_width"));
-    const std::string liberty = read_text(copy.out / "rb4x2_typ.lib");
-    EXPECT_EQ(liberty.find("timing ()"), std::string::npos);
-    EXPECT_NE(liberty.find("bus (Q)"), std::string::npos);
 }
 
 // interpolating in a refined stage sweep

@@ -9,7 +9,9 @@
 
 #include "macro/compose.h"
 
-namespace cibank::macro {
+namespace cibank::commands {
+
+namespace fs = std::filesystem;
 
 struct MacroOptions {
     std::string kit_name;
@@ -25,14 +27,12 @@ struct MacroOptions {
     fs::path pending;                      // its macro:<corner>/<block>/ rows name arcs left out
 };
 
-// The macro's axes: the port slews and the constraint tables' seed data slews of the case's seed
-// axes, which come from the kit
-MacroAxes read_macro_axes(const fs::path& unseen_file);
-
-// Composes the block and writes the build's files; returns the composition
-Composition build_macro(const MacroOptions& options, const std::string& command, std::ostream& log);
+// Composes the block and writes the build's files (Liberty, Verilog stub, flat netlist and the
+// JSON of composition_json); returns the composition. Every file's text is made before any is
+// written, so a build that throws writes none.
+macro::Composition build_macro(const MacroOptions& options, const std::string& command, std::ostream& log);
 
 // Every composed table and stage of a build, for the report and the tests
-nlohmann::json composition_json(const Composition& composition);
+nlohmann::json composition_json(const macro::Composition& composition);
 
-}  // namespace cibank::macro
+}  // namespace cibank::commands

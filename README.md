@@ -42,8 +42,9 @@ Wire resistance and capacitance use the technology LEF's single set of values at
 | src/rc | SPEF reader and writer, RC trees, moments, realisability check, Elmore, D2M, ramp metric, slews and pi |
 | src/gencase | the case table, floorplan and routes, the two wire writers, unseen points, fault margins, `cibank gen-case` |
 | src/reference | the wire study, `cibank wires`, and the flat netlist of a block |
-| src/macro | stage runs, per-bit constraint bisections and the composition of the macro, `cibank macro` |
+| src/macro | stage runs, per-bit constraint bisections, the macro's axes and the composition of the macro |
 | src/views | the macro Liberty writer with its bus order checks, the Verilog stub, `cibank bus-order` |
+| src/commands | the commands that join the other modules, so far `cibank macro`, which composes the block and writes its Liberty, Verilog stub, flat netlist and JSON |
 | src/liberty | Liberty syntax tree, parser and writer |
 | src/spice | deck templates, runner pool, result cache, measure parser, the tran lines of every deck |
 | src/charlib | cell specifications, delay arcs, constraint bisection, grid refinement, cell library writer |

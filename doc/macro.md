@@ -12,6 +12,8 @@
 | `build/typ/rb4x2.sp` | the flat netlist: every instance of block.v with the kit's transistor netlists, joined by the full RC trees of wires.sp |
 | `build/typ/rb4x2_typ.json` | every composed table, stage table and constraint run, for the tests and the report |
 
+The text of all four files is made before any of them is written, so a build that stops at a check of the Liberty writer or of the flat netlist writes none of them.
+
 `make macro` writes the whole macro into `build/macro/` and `make macro-library` copies its Liberty to `lib/rb4x2_typ.lib`, where it is committed and where `signoff run signoff/rb4x2.toml` judges it. The per-instance constraint bisections cost far more than CI's budget, so CI builds a fixed sample with `make macro-sample` (`--sample`): every delay, slew, capacitance and pulse width table and, of the constraints, the storage flops' D setup and hold. It writes the flat netlist that `signoff` simulates into `build/typ/`, and `signoff`'s `[[rebuilt]]` holds the sample equal to its committed copy in `lib/sample/`. The downto fault's build remakes the sample with the patched writer from the copied cache and puts it where the judged Liberty stands, so that D[k] setup and the arcs on Q[k] read the swapped bits.
 
 ## Stages
