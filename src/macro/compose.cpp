@@ -257,6 +257,75 @@ double look(const StageResult& stage, const std::string& table, double slew, dou
 
 }  // namespace
 
+ClockPoint clock_point(const BlockModel& model, const StageResult& driver, const StageResult* gate, int width,
+                       double slew)
+{
+    ClockPoint point;
+    const double trunk_load = model.net("clock_trunk").pi.c2;
+    const WireDelay in = wire_delay(model, "CLK", "clock_driver:A", slew);
+    for (const bool rise : {true, false}) {
+        const double delay = look(driver, rise ? "cell_rise" : "cell_fall", in.slew, trunk_load);
+        const double out = look(driver, rise ? "rise_transition" : "fall_transition", in.slew, trunk_load);
+        const WireDelay to_gate = wire_delay(model, "clock_trunk", "clock_gate:CLK", out);
+        const WireDelay to_scan = wire_delay(model, "clock_trunk", "scan_bit:CLK", out);
+        (rise ? point.arrival_gate : point.fall_gate) = in.delay + delay + to_gate.delay;
+        (rise ? point.slew_gate : point.fall_slew_gate) = to_gate.slew;
+        (rise ? point.arrival_scan : point.fall_scan) = in.delay + delay + to_scan.delay;
+        (rise ? point.slew_scan : point.fall_slew_scan) = to_scan.slew;
+    }
+    if (!gate)
+        return point;
+    const double word_load = model.net("word_clock").pi.c2;
+    const double delay = look(*gate, "cell_rise", point.slew_gate, word_load);
+    const double out = look(*gate, "rise_transition", point.slew_gate, word_load);
+    const double fall_delay = look(*gate, "cell_fall", point.fall_slew_gate, word_load);
+    const double fall_out = look(*gate, "fall_transition", point.fall_slew_gate, word_load);
+    for (int k = 0; k < width; ++k) {
+        const std::string sink = fmt::format("storage_{}:CLK", k);
+        const WireDelay to_flop = wire_delay(model, "word_clock", sink, out);
+        point.arrival_flop.push_back(point.arrival_gate + delay + to_flop.delay);
+        point.slew_flop.push_back(to_flop.slew);
+        const WireDelay fall_flop = wire_delay(model, "word_clock", sink, fall_out);
+        point.fall_flop.push_back(point.fall_gate + fall_delay + fall_flop.delay);
+        point.fall_slew_flop.push_back(fall_flop.slew);
+    }
+    return point;
+}
+
+ArcValue clock_to_q(const BlockModel& model, const ClockPoint& point, int k, const StageResult& flop,
+                    const StageResult& read_port, bool rise, double load)
+{
+    const std::string delay_table = rise ? "cell_rise" : "cell_fall";
+    const std::string slew_table = rise ? "rise_transition" : "fall_transition";
+    const std::string bit_line = fmt::format("bit_line_{}", k);
+    const double bit_load = model.net(bit_line).pi.c2;
+    const double flop_delay = look(flop, delay_table, point.slew_flop[k], bit_load);
+    const double flop_slew = look(flop, slew_table, point.slew_flop[k], bit_load);
+    const WireDelay line = wire_delay(model, bit_line, fmt::format("read_port_{}:A", k), flop_slew);
+    ArcValue value;
+    value.delay = point.arrival_flop[k] + flop_delay + line.delay + look(read_port, delay_table, line.slew, load);
+    value.transition = look(read_port, slew_table, line.slew, load);
+    return value;
+}
+
+double along_constraint(const BlockModel& model, const AlongData& along, const ClockPoint& point, int receiver,
+                        bool setup, const std::string& pin, const std::string& net, const std::string& sink,
+                        double data_slew)
+{
+    const WireDelay data = wire_delay(model, net, sink, data_slew);
+    const double arrival = receiver == -1 ? point.arrival_gate : receiver == -2 ? point.arrival_scan
+                                                                                : point.arrival_flop.at(receiver);
+    const double clock_slew = receiver == -1 ? point.slew_gate : receiver == -2 ? point.slew_scan
+                                                                                : point.slew_flop.at(receiver);
+    const double at_clock = along.clock_low == along.clock_high ? along.clock_low : clock_slew;
+    // a port slew mapped back from the axis returns to it within rounding
+    const double at_data = std::clamp(data.slew, along.data_slews.front(), along.data_slews.back());
+    if (std::abs(at_data - data.slew) > 1e-18)
+        throw Error(fmt::format("{}: data slew {} s is outside the bisected axis", pin, data.slew));
+    const double cell_value = along.value(at_data, at_clock);
+    return setup ? cell_value + data.delay - arrival : cell_value - data.delay + arrival;
+}
+
 Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, StageRunner& runner,
                           MacroConstraints& constraints, const charlib::CornerSetup& setup, std::ostream& log)
 {
@@ -385,50 +454,13 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
                 port_slews("RESET_B", "scan_bit:RESET_B"), so_loads);
     stages.run(runner, result.stages);
 
-    // the clock path, rising, as each port slew sees it
-    struct ClockPoint {
-        double arrival_gate = 0, slew_gate = 0;        // at clock_gate:CLK
-        double arrival_scan = 0, slew_scan = 0;        // at scan_bit:CLK
-        std::vector<double> arrival_flop, slew_flop;   // at storage_k:CLK
-        // the falling edge, for the pulse widths
-        double fall_gate = 0, fall_slew_gate = 0, fall_scan = 0, fall_slew_scan = 0;
-        std::vector<double> fall_flop, fall_slew_flop;
-    };
     // The rising and falling clock at every receiver for one CLK port slew, from the clock path's
     // refined stages, so that it holds between the macro's slews too. The flops' values need the
     // clock gate's stage.
     auto clock_at = [&](double slew) {
-        ClockPoint point;
-        const StageResult& driver = stages.at(stage_name("clock_driver"));
-        const double trunk_load = model.net("clock_trunk").pi.c2;
-        const WireDelay in = wire("CLK", "clock_driver:A", slew);
-        for (const bool rise : {true, false}) {
-            const double delay = look(driver, rise ? "cell_rise" : "cell_fall", in.slew, trunk_load);
-            const double out = look(driver, rise ? "rise_transition" : "fall_transition", in.slew, trunk_load);
-            const WireDelay to_gate = wire("clock_trunk", "clock_gate:CLK", out);
-            const WireDelay to_scan = wire("clock_trunk", "scan_bit:CLK", out);
-            (rise ? point.arrival_gate : point.fall_gate) = in.delay + delay + to_gate.delay;
-            (rise ? point.slew_gate : point.fall_slew_gate) = to_gate.slew;
-            (rise ? point.arrival_scan : point.fall_scan) = in.delay + delay + to_scan.delay;
-            (rise ? point.slew_scan : point.fall_slew_scan) = to_scan.slew;
-        }
         auto gate_stage = stages.results.find(stage_name("clock_gate"));
-        if (gate_stage == stages.results.end())
-            return point;
-        const double word_load = model.net("word_clock").pi.c2;
-        const double delay = look(gate_stage->second, "cell_rise", point.slew_gate, word_load);
-        const double out = look(gate_stage->second, "rise_transition", point.slew_gate, word_load);
-        const double fall_delay = look(gate_stage->second, "cell_fall", point.fall_slew_gate, word_load);
-        const double fall_out = look(gate_stage->second, "fall_transition", point.fall_slew_gate, word_load);
-        for (int k = 0; k < width; ++k) {
-            const WireDelay to_flop = wire("word_clock", instance("storage", k) + ":CLK", out);
-            point.arrival_flop.push_back(point.arrival_gate + delay + to_flop.delay);
-            point.slew_flop.push_back(to_flop.slew);
-            const WireDelay fall_flop = wire("word_clock", instance("storage", k) + ":CLK", fall_out);
-            point.fall_flop.push_back(point.fall_gate + fall_delay + fall_flop.delay);
-            point.fall_slew_flop.push_back(fall_flop.slew);
-        }
-        return point;
+        return clock_point(model, stages.at(stage_name("clock_driver")),
+                           gate_stage == stages.results.end() ? nullptr : &gate_stage->second, width, slew);
     };
 
     std::map<double, ClockPoint> clock;
@@ -560,20 +592,13 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
             timing.timing_type = "rising_edge";
             timing.timing_sense = "non_unate";
             for (const bool rise : {true, false}) {
-                const std::string delay_table = rise ? "cell_rise" : "cell_fall";
-                const std::string slew_table = rise ? "rise_transition" : "fall_transition";
-                auto through = [&](double slew, double load, bool delay) {
-                    const ClockPoint& point = clock.at(slew);
-                    const double flop_delay = look(clock_stage->second, delay_table, point.slew_flop[k], bit_load);
-                    const double flop_slew = look(clock_stage->second, slew_table, point.slew_flop[k], bit_load);
-                    const WireDelay line = wire(bit_line, port_sink, flop_slew);
-                    if (!delay)
-                        return look(data_stage->second, slew_table, line.slew, load);
-                    return point.arrival_flop[k] + flop_delay + line.delay +
-                           look(data_stage->second, delay_table, line.slew, load);
+                auto through = [&](double slew, double load) {
+                    return clock_to_q(model, clock.at(slew), k, clock_stage->second, data_stage->second, rise, load);
                 };
-                timing.tables[delay_table] = macro_table(axes, q_loads, [&](double s, double l) { return through(s, l, true); });
-                timing.tables[slew_table] = macro_table(axes, q_loads, [&](double s, double l) { return through(s, l, false); });
+                timing.tables[rise ? "cell_rise" : "cell_fall"] =
+                    macro_table(axes, q_loads, [&](double s, double l) { return through(s, l).delay; });
+                timing.tables[rise ? "rise_transition" : "fall_transition"] =
+                    macro_table(axes, q_loads, [&](double s, double l) { return through(s, l).transition; });
             }
             pin.timings.push_back(timing);
         } else {
@@ -861,9 +886,9 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
 
         // the composed value of one use at (constrained port slew, related port slew)
         auto composed = [&](const Use& use, double data_slew, double related_slew) {
-            const WireDelay data = wire(use.net, use.sink, data_slew);
             const bool setup = use.timing_type.rfind("setup", 0) == 0 || use.timing_type.rfind("recovery", 0) == 0;
             if (!use.along) {
+                const WireDelay data = wire(use.net, use.sink, data_slew);
                 const WireDelay enable = wire("ALE", use.gate_sink, related_slew);
                 const Table2D& cell_table = solved.tables[use.job].table;
                 const double at_data = std::clamp(data.slew, cell_table.index_1.front(), cell_table.index_1.back());
@@ -874,19 +899,8 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
                 const double cell_value = cell_table.interpolate(at_data, at_enable);
                 return setup ? cell_value + data.delay - enable.delay : cell_value - data.delay + enable.delay;
             }
-            const ClockPoint point = clock_at(related_slew);
-            const double arrival = use.clock == -1 ? point.arrival_gate : use.clock == -2 ? point.arrival_scan
-                                                                                          : point.arrival_flop[use.clock];
-            const double clock_slew = use.clock == -1 ? point.slew_gate : use.clock == -2 ? point.slew_scan
-                                                                                          : point.slew_flop[use.clock];
-            const AlongData& along = solved.along_data[use.job];
-            const double at_clock = along.clock_low == along.clock_high ? along.clock_low : clock_slew;
-            // a port slew mapped back from the axis returns to it within rounding
-            const double at_data = std::clamp(data.slew, along.data_slews.front(), along.data_slews.back());
-            if (std::abs(at_data - data.slew) > 1e-18)
-                throw Error(fmt::format("{}: data slew {} s is outside the bisected axis", use.pin, data.slew));
-            const double cell_value = along.value(at_data, at_clock);
-            return setup ? cell_value + data.delay - arrival : cell_value - data.delay + arrival;
+            return along_constraint(model, solved.along_data[use.job], clock_at(related_slew), use.clock, setup, use.pin,
+                                    use.net, use.sink, data_slew);
         };
 
         // one timing group a pin and type, the largest over the uses where several feed one pin

@@ -56,6 +56,42 @@ struct WireDelay {
 };
 WireDelay wire_delay(const BlockModel& model, const std::string& net, const std::string& sink_node, double slew);
 
+// The clock path, rising and falling, at each receiver for one CLK port slew
+struct ClockPoint {
+    double arrival_gate = 0, slew_gate = 0;        // at clock_gate:CLK
+    double arrival_scan = 0, slew_scan = 0;        // at scan_bit:CLK
+    std::vector<double> arrival_flop, slew_flop;   // at storage_k:CLK
+    // the falling edge, for the pulse widths
+    double fall_gate = 0, fall_slew_gate = 0, fall_scan = 0, fall_slew_scan = 0;
+    std::vector<double> fall_flop, fall_slew_flop;
+};
+
+// The clock at every receiver from the clock driver's stage into the trunk and the clock gate's
+// stage into the word clock, each read at its pi's far capacitance. Without the gate's stage the
+// flops' values stay empty.
+ClockPoint clock_point(const BlockModel& model, const StageResult& driver, const StageResult* gate, int width,
+                       double slew);
+
+// A composed output arc at one port slew and load
+struct ArcValue {
+    double delay = 0;                      // s, from the related port
+    double transition = 0;                 // s, at the output port
+};
+
+// CLK to Q[k] for one output edge: the clock's arrival at storage_k, the flop's clock stage into
+// bit_line_k, that wire to read_port_k:A, and the read port's data stage into Q[k] and its load
+ArcValue clock_to_q(const BlockModel& model, const ClockPoint& point, int k, const StageResult& flop,
+                    const StageResult& read_port, bool rise, double load);
+
+// A constraint at a macro pin from an instance's own table along its data slew, at one port slew
+// of the data pin. The data wire adds to a setup or recovery and the clock's arrival at the
+// instance takes from it, and a hold or removal is the reverse. The receiver is -1 for the clock
+// gate, -2 for the scan bit and k for storage_k.
+struct AlongData;
+double along_constraint(const BlockModel& model, const AlongData& along, const ClockPoint& point, int receiver,
+                        bool setup, const std::string& pin, const std::string& net, const std::string& sink,
+                        double data_slew);
+
 // Point by point the largest of tables on the same axes, as a constraint that two receivers feed
 // (WE to the clock gate and to the scan bit) or that every flop sees (RESET_B) is written
 charlib::Table2D largest_table(const std::vector<charlib::Table2D>& tables);
