@@ -18,7 +18,7 @@
 #include "commands/macro.h"
 #include "gencase/generate.h"
 #include "kit/kit.h"
-#include "reference/bench.h"
+#include "commands/reference.h"
 #include "reference/wire_study.h"
 #include "liberty/ast.h"
 #include "spice/runner.h"
@@ -371,7 +371,7 @@ int main(int argc, char** argv)
             return 0;
         }
         if (reference_command->parsed()) {
-            reference::run_reference(reference_options, std::cout, std::cerr);
+            commands::run_reference(reference_options, std::cout, std::cerr);
             return 0;
         }
         if (order_command->parsed()) {

@@ -122,6 +122,8 @@ Composition build_macro(const MacroOptions& options, const std::string& command,
     const auto start = std::chrono::steady_clock::now();
     const kit::Kit kit = kit::Kit::open(options.kit_name);
     const charlib::CornerSetup setup = charlib::corner_setup(kit, kit::find_corner(options.corner));
+    // the flat netlist first, so that a garbled wires.sp stops the build before any run
+    const std::string flat_text = reference::flat_netlist(options.case_folder, kit, options.corner);
     spice::Runner runner(kit, options.runs, options.cache, options.jobs);
     const liberty::Group cell_library = liberty::parse_file(options.cell_library.string());
     macro::StageRunner stages(kit, setup, runner, options.decks, {}, {}, &cell_library);
@@ -159,8 +161,7 @@ Composition build_macro(const MacroOptions& options, const std::string& command,
     const OutputFile liberty{options.out / (composition.cell.name + "_" + setup.corner.name + ".lib"),
                              liberty::write(views::macro_library(setup, composition.cell, command))};
     const OutputFile stub{options.out / (composition.cell.name + ".v"), views::verilog_stub(composition.cell, command)};
-    const OutputFile flat{options.out / (composition.cell.name + ".sp"),
-                          reference::flat_netlist(options.case_folder, kit, options.corner)};
+    const OutputFile flat{options.out / (composition.cell.name + ".sp"), flat_text};
     write_files(options.out, {json, liberty, stub, flat});
     log << fmt::format("wrote {}, {} and {}\n", liberty.path.string(), stub.path.string(), flat.path.string());
 

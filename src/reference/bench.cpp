@@ -574,6 +574,13 @@ public:
         return false;
     }
 
+    // ngspice runs of this bench and their summed time, one thread each
+    std::string cost() const
+    {
+        return fmt::format("{} ngspice runs, {:.1f} core-minutes, {} from the cache", runner_->simulated_runs(),
+                           runner_->simulated_seconds() / 60, runner_->cached_runs());
+    }
+
     void run(const std::string& bench)
     {
         if (bench == "structure")
@@ -1488,6 +1495,7 @@ void run_reference(const ReferenceOptions& options, std::ostream& out, std::ostr
         Bench bench(options, figures, log);
         for (const std::string& name : options.benches)
             bench.run(name);
+        log << "cibank reference: " << bench.cost() << "\n";
     } catch (const ReferenceError&) {
         throw;
     } catch (const std::exception& error) {
