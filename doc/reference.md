@@ -1,0 +1,42 @@
+# The reference
+
+`cibank reference` holds the macro's Liberty to flat transistor-level runs of the whole block, at the case's unseen points (unseen.toml), which no table, fit or refinement used. The flat netlist is the one `signoff` simulates: every instance of block.v with the kit's transistor netlist, joined by the full RC trees of wires.sp. A testbench puts every input port on a source of its own and loads every output port, so one transient times every bit at once, each bit with its own data source.
+
+    build/cibank reference --kit ihp-sg13g2 --case tests/cases/rb4x2 --liberty lib/rb4x2_typ.lib \
+        --cell-library lib/sg13g2_cibank_typ.lib --pending signoff/pending --benches clock,enable
+
+The command prints one `name = value` line a figure on standard output and its log on standard error. Nothing is printed until every named bench has run, so a run that stops (a failed ngspice run, a measure that finds no crossing, a table the Liberty lacks) prints no figure and exits non-zero with the deck's path in the message. The deck templates are decks/reference.sp.in and decks/reference_pull.sp.in. Each includes a header with the models and corner, and the flat netlist. Under `signoff` those are `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`; run alone, the command writes a header from the kit's corner and the flat netlist from the case into its work folder.
+
+## Benches
+
+| Bench | Arcs | Side states | Figures |
+|---|---|---|---|
+| structure | none simulated | | `unrealisable_nets`, `missing_arcs` |
+| clock | CLK to Q[k] and to SO, rising_edge | every bit rising, every bit falling, even bits rising and odd bits falling, and the reverse | `clock_q0_pct` ... `clock_so_pct` |
+| clear | RESET_B to Q[k] and to SO, clear | CLK low, CLK high | `clear_q0_pct` ... `clear_so_pct` |
+| enable | OE_N to Q[k], three_state_enable | as for clock, by the data each bit drives | `enable_q0_pct` ... |
+| disable | OE_N to Q[k], three_state_disable | as for clock, by the level each bit holds | `disable_q0_pct` ... |
+| latch | A[j] to AQ[j] while ALE is high, and ALE to AQ[j] | as for clock, over the two address bits | `latch_data_aq0_pct`, `latch_gate_aq0_pct` ... |
+| setup, hold | D[k] at storage k and SI at the scan bit, to CLK | each bit's own data edge | `setup_d0_failed_pairs` ... `hold_si_failed_pairs` |
+
+A delay figure is the worst error over the points and the four tables (cell_rise, cell_fall, rise_transition, fall_transition) in percent of the bound, 5 percent of the simulated value or 2 ps, whichever is larger. A figure of 100 is on the bound. Each table is judged against the slowest side state that was simulated, which is what a table without a `when` must give, and the fastest state's error is printed beside it as `<name>_fastest_pct` and gates nothing. The side states are the few listed above, chosen because they move the arcs most in the flat block (what the other flops store moves the word clock's load, and the clock level moves the clear arc), not every state of thirteen inputs. The worst is taken over the points, never the median.
+
+The structure bench counts the nets of wires.spef that fail the realisability check, with the receivers' pin capacitances of the cell library in each tree, and the arcs that the block implies but the Liberty lacks. An arc left out by a `macro:` row of signoff/pending is not missing; every other absent arc is. A bench skips the arcs that signoff/pending leaves out, with a line in its log, and prints no figure for them.
+
+## Delay testbenches
+
+Each testbench first resets every flop, then captures a known state with an untimed CLK pulse of 1 ns, and moves the data ports 1.6 ns after that edge, past the clock tree's insertion delay and the flops' hold. The timed edge comes when the block has settled. Delays run from the input port's 50 percent point to the output port's, and transitions between the header's slew thresholds at the output port. Every output port carries the point's load. A load on AQ or SO, whose tables end at 300 fF where the seed axis of the unseen points ends at 604.5 fF, is scaled by the ratio of the two axes' last points, so that a point in the last interval stays there.
+
+The enable testbench follows the cell library's enable arc. Each bit first drives its output to the rail it will leave, OE_N disables the read ports, the flops take the new data, and a bus pull of 1 kOhm holds each output where it was until 200 ps before OE_N enables the ports again.
+
+The disable testbench follows the cell library's disable arc. Each output is driven against a 20 kOhm pull to the other rail when OE_N rises. The delay is the time until the output has moved 10 percent of the swing from its held level, less the time the pull alone needs to move it as far. The pull alone comes from a second deck (reference_pull.sp.in), in which each read port is disabled with its A at the held level, drives its own output wire subcircuit from the flat netlist with the same load and pull, and starts at the held level that the block's run measured. The transition is the pulled output's own, between the slew thresholds.
+
+## Constraint pairs
+
+A constraint is decided at each unseen constraint point by two flat runs, at the table value plus and minus 5 ps. The safe side must work and the unsafe side must fail; a pair that does not separate is a miss, and the log names the side that failed. A first run with each data edge far from the clock edge gives each flop's reference clock to Q, from its own CLK pin to its own Q pin. A flop works when its own Q crosses half the supply in the captured direction by its CLK pin time plus 1.1 reference delays, and ends within 10 percent of the new rail four reference delays after the later test edge, as the macro's constraint bisections judge it. Before the measured edge a flop holds the complement of what the test makes it capture: the new data for a setup, the old data for a hold. SE is high in these runs, so that the scan bit takes SI.
+
+## Sign-off and CI
+
+`signoff/rb4x2.toml` runs each bench as a `[[bench]]` with `command` and `cell = "rb4x2"`, and one `[[spec]]` row a figure: a delay figure at most 100, a count at most 0. These rows are accuracy gates and never stand on signoff/pending. In CI the benches run a fixed sample (`--sample`): the first delay point and the second constraint point, with the two mixed side states of the delay benches, which give every bit both edges. `make reference` runs every bench at every point and every side state on the committed macro. `make reference-listed` runs the disable, setup and hold benches on CI's committed sample, which keeps the arcs that signoff/pending leaves out of the macro, for the figures that their rows quote.
+
+Because there is one bench a class, a `[[fault]]` whose `fails` names one row makes `signoff` run that class alone in the fault's copy. The downto fault names `enable_q0`: with bit 0's tables on the top bit, Q[0] carries bit 3's enable arc, whose OE_N wire is the longest.
