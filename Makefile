@@ -138,7 +138,7 @@ reference: tool
 # keeps them: the figures that their rows quote
 reference-listed: tool
 	$(REFERENCE) --liberty lib/sample/$(MACRO_CASE)_$(MACRO_CORNER).lib --work $(BUILD)/reference-listed \
-	    --benches disable,setup,hold
+	    --benches disable,setup,hold --pins Q[0],Q[1],Q[2],Q[3],D[0],D[1],D[2],D[3]
 
 clean:
 	rm -rf $(BUILD)

@@ -333,6 +333,8 @@ int main(int argc, char** argv)
         ->required()
         ->delimiter(',');
     reference_command->add_flag("--sample", reference_options.sample, "CI's fixed sample: one unseen point a bench");
+    reference_command->add_option("--pins", reference_options.pins, "pins judged, such as Q[1] or D[0] (default: every pin)")
+        ->delimiter(',');
 
     CLI11_PARSE(app, argc, argv);
 

@@ -629,6 +629,9 @@ private:
 
     std::string bit(const std::string& bus, int k) const { return fmt::format("{}[{}]", bus, k); }
 
+    // every pin, or those the options name
+    bool judged_pin(const std::string& pin) const { return options_.pins.empty() || options_.pins.count(pin) > 0; }
+
     bool listed(const std::string& pin, const std::string& related, const std::string& type) const
     {
         return listed_.count(MacroTables::key(pin, related, type)) > 0;
@@ -739,6 +742,8 @@ private:
                      const std::vector<Point>& points, const std::function<double(const std::string&, const Point&)>& load)
     {
         for (const std::string& pin : pins) {
+            if (!judged_pin(pin))
+                continue;
             if (listed(pin, related, type)) {
                 log_ << fmt::format("{} to {} {} is left out by signoff/pending and not judged\n", related, pin, type);
                 continue;
@@ -764,6 +769,8 @@ private:
                                                           "slowest {:.2f} ps, fastest {:.2f} ps",
                                                           name, point.index + 1, x / ps, y * 1e15, value / ps,
                                                           judged.slowest / ps, judged.fastest / ps);
+                    log_ << fmt::format("{}_{}: {}, {:.1f} percent of the bound\n", figure, figure_tag(pin), where,
+                                        judged.slowest_percent);
                     slowest.add(judged.slowest_percent, where);
                     fastest.add(judged.fastest_percent, where);
                 }
@@ -1294,6 +1301,11 @@ private:
         for (int k = 0; k < data_bits_; ++k)
             receivers.push_back({bit("D", k), fmt::format("storage_{}", k)});
         receivers.push_back({"SI", "scan_bit"});
+        receivers.erase(std::remove_if(receivers.begin(), receivers.end(),
+                                       [&](const Receiver& receiver) { return !judged_pin(receiver.port); }),
+                        receivers.end());
+        if (receivers.empty())
+            throw ReferenceError(fmt::format("the {} bench judges none of the pins named", setup ? "setup" : "hold"));
         const int count = static_cast<int>(receivers.size());
         const std::vector<Point> points = constraint_points();
         struct Case {

@@ -109,6 +109,7 @@ struct ReferenceOptions {
     std::size_t jobs = 0;
     std::vector<std::string> benches;         // clock, clear, enable, disable, latch, structure, setup, hold
     bool sample = false;                      // CI's fixed sample: one point a bench
+    std::set<std::string> pins;               // the pins judged (Q[1], SO, D[0]); every pin when empty
     double step = 2e-12;                      // most internal step of a flat run
 };
 

@@ -543,7 +543,7 @@ TEST(SecondSimulation, DisableOfOneBitAgreesWithTheFlatBench)
     std::smatch found;
     const std::string log_text = log.str();
     ASSERT_TRUE(std::regex_search(log_text, found,
-                                  std::regex(R"(disable_q0: worst [0-9.]+ percent of the bound, cell_fall at point 1 )"
+                                  std::regex(R"(disable_q0: cell_fall at point 1 )"
                                              R"(\([^)]*\): table ([-0-9.]+) ps, slowest ([-0-9.]+) ps)")))
         << log_text;
     const double table = std::stod(found[1]) * ps, flat = std::stod(found[2]) * ps;
@@ -769,6 +769,7 @@ TEST(SecondSimulation, SetupPairOfOneBitSeparatesAsTheFlatBench)
     ReferenceOptions options = options_in(folder, {"setup"});
     options.liberty = sample;
     options.pending.clear();
+    options.pins = {"D[1]"};
     std::ostringstream out, log;
     try {
         run_reference(options, out, log);
