@@ -841,6 +841,9 @@ private:
         return 0.5 * ns + 2 * expected(arcs, points_.axes.delay_slew.front(), loads);
     }
 
+    // Measures of a timed edge start where its ramp starts, after every earlier edge of the port
+    double edge_start(double time, double slew) const { return time - ramp(slew) / 2 - 1e-12; }
+
     // From the first, untimed capture to the next timed edge of the given slew: the block has
     // settled, the clock pulse and the data change are over, and the timed edge's ramp starts
     // after them
@@ -913,7 +916,7 @@ private:
                 waves["SE"].start = vdd_;
                 waves["CLK"].to(t1, vdd_, side_ramp).to(t1 + clock_high, 0, side_ramp).to(t2, vdd_, ramp(point.first));
                 std::vector<Measure> measures;
-                const double after = t2 - ramp(point.first);
+                const double after = edge_start(t2, point.first);
                 for (int k = 0; k < data_bits_; ++k) {
                     const bool rise = pattern.rises(k);
                     waves[bit("D", k)].start = rise ? 0 : vdd_;
@@ -974,7 +977,7 @@ private:
                 waves["SE"].start = vdd_;
                 waves["SI"].start = vdd_;
                 std::vector<Measure> measures;
-                const double after = t2 - ramp(point.first);
+                const double after = edge_start(t2, point.first);
                 for (int k = 0; k < data_bits_; ++k) {
                     waves[bit("D", k)].start = vdd_;
                     for (Measure& m :
@@ -1044,7 +1047,7 @@ private:
                                                 spice_number(t_release + side_ramp / 2)) +
                                     "\n";
                 std::vector<Measure> measures;
-                const double after = t2 - ramp(point.first);
+                const double after = edge_start(t2, point.first);
                 for (int k = 0; k < data_bits_; ++k) {
                     const bool rise = pattern.rises(k);
                     waves[bit("D", k)].start = rise ? 0 : vdd_;
@@ -1248,10 +1251,10 @@ private:
                                                                                       side_ramp);
                     const std::string aq = port_node(bit("AQ", j));
                     for (Measure& m : edge_measures(fmt::format("a{}", j), port_node(bit("A", j)), rise, aq, rise,
-                                                    t2 - ramp(point.first)))
+                                                    edge_start(t2, point.first)))
                         measures.push_back(m);
                     for (Measure& m : edge_measures(fmt::format("g{}", j), port_node("ALE"), true, aq, !rise,
-                                                    t_open - ramp(point.first)))
+                                                    edge_start(t_open, point.first)))
                         measures.push_back(m);
                 }
                 const double stop = t_open + ramp(point.first) + settle_factor * expected(gate_arcs, point.first, loads);
@@ -1368,11 +1371,11 @@ private:
                 const std::string storage = receivers[k].instance;
                 measures.push_back({fmt::format("pin{}", k), fmt::format("when v({})={} rise=1 td={}",
                                                                           pin_node(storage, "CLK"), spice_number(half_),
-                                                                          spice_number(t2 - ramp(c.point.second)))});
+                                                                          spice_number(edge_start(t2, c.point.second)))});
                 measures.push_back({fmt::format("q{}", k), fmt::format("when v({})={} {}=1 td={}", pin_node(storage, "Q"),
                                                                         spice_number(output_half_),
                                                                         q_rises(c.data_rise) ? "rise" : "fall",
-                                                                        spice_number(t2 - ramp(c.point.second)))});
+                                                                        spice_number(edge_start(t2, c.point.second)))});
             }
             simulate(fmt::format("{}.p{}.{}.reference", setup ? "setup" : "hold", c.point.index + 1,
                                  c.data_rise ? "rise" : "fall"),
