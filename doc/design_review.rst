@@ -9,7 +9,9 @@ come from one more reviewer, who worked cases through the plan's measured budget
 the macro's per-bit constraints. Rows 22 to 28 come from a reviewer who had the plan, the
 requirements of the wire side and ``doc/wires.md``, and nothing else. Rows 29 to 35 come from a
 reviewer who had the plan, the requirements of the macro and ``doc/macro.md``, and nothing else,
-and rows 36 to 38 from the runs of the macro that followed. A row whose
+and rows 36 to 38 from the runs of the macro that followed. Rows 39 to 43 come from a reviewer who
+had the requirements and the plan after it was rewritten for the reference bench, the clock
+arrival by stored state and the budget's decisions, and nothing else. A row whose
 part is not built yet says so, and its part stands in ``signoff/pending`` with the rule it must
 keep.
 
@@ -406,6 +408,57 @@ keep.
      - Q and AQ read their banks by a bus-level function (``IQ``, ``IAQ``), which both read alike.
      - ``BusFunction.IsWrittenOnTheBusGroupAndRefusedBesideABitsOwnOrOnAnInput``, and ``signoff``'s
        logic check on the macro.
+   * - 39
+     - The state rule took a rising D arc as storing 0 for every constraint. A hold with D rising
+       must capture the old 0, so the flop stores 1 before the edge, and D[1]'s hold would take
+       an arrival 8.5 ps too late, pessimistic past the 5 ps bound.
+     - high
+     - Before the measured edge a flop holds the complement of what the test makes it capture:
+       the new D for a setup, the old D for a hold. The reference's constraint pairs set each flop
+       up that way. The composition's clock arrival by stored state is not built yet
+       (``plan:macro:arrival-by-state``), so the D[k] setup and hold tables stay out of the macro
+       and listed.
+     - ``constraint_pairs`` in ``src/reference/bench.cpp`` and ``SecondSimulation.SetupPairOfOneBitSeparatesAsTheFlatBench``,
+       which holds the bench's D[1] setup pair to a pair built apart in the test. ``make
+       reference-listed`` measures the D[k] hold pairs that the pending rows quote.
+   * - 40
+     - The resistance-unit fault changes every tree, so a copy that rebuilds the macro sample costs
+       about 37.5 core-minutes, and one that does not leaves the reference reading the clean
+       Liberty.
+     - high
+     - A fault's build remakes only what its named row reads, and each fault's cost is printed.
+       The downto copy compiles cibank through the compiler cache that the clean build filled
+       (keyed on paths relative to the project), finds all 299 ngspice runs of the sample in the
+       copied cache, and ``signoff`` then runs the enable bench alone. The resistance-unit fault
+       is not built yet (``plan:fault:resistance-unit``).
+     - ``.ci/run``'s budget lines for the downto fault's build and its row.
+   * - 41
+     - The budget does not close at its own caps: the items no decision touches already come to
+       about 61 core-minutes, and the reference and four faults at their caps leave 5 for
+       ``signoff``'s own checks of the macro, which cost far more.
+     - high
+     - The budget is a table of measured lines, one a CI stage, with the macro's sign-off split
+       into the reference benches, the fault and ``signoff``'s own checks. The reference in CI
+       runs one unseen point a bench. While the total is over 90, ``budget:ci`` stands in
+       ``signoff/pending`` with the measured lines, and CI fails if it is over and the row is
+       missing.
+     - ``.ci/run``'s budget table, and ``budget:ci`` in ``signoff/pending``.
+   * - 42
+     - If the macro's configuration listed corners whose macro CI neither builds nor judges, every
+       reference row there would find a missing arc on every landing.
+     - high
+     - ``signoff/rb4x2.toml`` lists typ alone, the one corner whose macro is committed and whose
+       sample CI builds (``MACRO_CORNER`` of the Makefile), and the reference benches run at the
+       corners it lists.
+     - The corner list of ``signoff/rb4x2.toml`` against the Makefile's ``MACRO_CORNER``.
+   * - 43
+     - Neither load reading of Q[i] has headroom while Q[1] holds 29.85 fF of output wire: the kit's
+       reading finds CLK to Q[1] 8.2 percent off in ``signoff``, and ``signoff``'s reading leaves a
+       timed path about 1 percent of its 10 percent bound in OpenSTA.
+     - medium
+     - Not built yet. The case generator is to place each read port at its Q port, so that Q[i]'s
+       own capacitance falls to the read port's, about 4.5 fF (``plan:gencase:read-port-at-q``).
+     - The timed paths of top.v and both readings of the largest Q pin, when built.
 
 A doubt raised without a shown case, that a fixed 7 ns transient may not settle at the slow
 corner, is met by stop times that follow from each run's slew and load (``doc/method.md``). A
