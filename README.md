@@ -44,7 +44,7 @@ Wire resistance and capacitance use the technology LEF's single set of values at
 | src/reference | the wire study, `cibank wires`, the flat netlist of a block with its reading of wires.sp, and the reference benches of `cibank reference` |
 | src/macro | stage runs, per-bit constraint bisections, the macro's axes and the composition of the macro |
 | src/views | the macro Liberty writer with its bus order checks, the Verilog stub, `cibank bus-order` |
-| src/commands | the commands that join the other modules, so far `cibank macro`, which composes the block and writes its Liberty, Verilog stub, flat netlist and JSON |
+| src/commands | the commands that join the other modules: `cibank macro`, which composes the block and writes its Liberty, Verilog stub, flat netlist and JSON, and `cibank reference` |
 | src/liberty | Liberty syntax tree, parser and writer |
 | src/spice | deck templates, runner pool, result cache, measure parser, the tran lines of every deck |
 | src/charlib | cell specifications, delay arcs, constraint bisection, grid refinement, cell library writer |
