@@ -132,7 +132,7 @@ REFERENCE_BENCHES = structure,clock,clear,enable,disable,latch,setup,hold
 REFERENCE = $(TOOL_BUILD)/cibank reference --kit $(KIT) --corner $(MACRO_CORNER) --case tests/cases/$(MACRO_CASE) \
     --cell-library lib/sg13g2_cibank_$(MACRO_CORNER).lib --cache $(BUILD)/cache --benches $(REFERENCE_BENCHES)
 reference: tool
-	$(REFERENCE) --liberty lib/$(MACRO_CASE)_$(MACRO_CORNER).lib --pending signoff/pending --work $(BUILD)/reference
+	$(REFERENCE) --liberty lib/$(MACRO_CASE)_$(MACRO_CORNER).lib --pending signoff/pending --work $(BUILD)/reference --check
 
 # The arcs that signoff/pending leaves out of the macro, measured on CI's committed sample, which
 # keeps them: the figures that their rows quote

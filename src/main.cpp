@@ -333,6 +333,10 @@ int main(int argc, char** argv)
         ->required()
         ->delimiter(',');
     reference_command->add_flag("--sample", reference_options.sample, "CI's fixed sample: one unseen point a bench");
+    reference_command->add_flag("--each-bit-alone", reference_options.each_bit_alone,
+                                "the delay benches add each bit switching alone against all the others");
+    reference_command->add_flag("--check", reference_options.check,
+                                "exit non-zero after printing when a figure is outside its bound");
     reference_command->add_option("--pins", reference_options.pins, "pins judged, such as Q[1] or D[0] (default: every pin)")
         ->delimiter(',');
 

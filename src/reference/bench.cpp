@@ -469,9 +469,25 @@ std::vector<std::string> implied_timings(int data_bits, int address_bits)
 
 double mapped_load(double load, const std::vector<double>& seed_axis, const std::vector<double>& own_axis)
 {
-    if (seed_axis.empty() || own_axis.empty() || !(seed_axis.back() > 0))
-        throw ReferenceError("a load mapped between empty axes");
-    return load * own_axis.back() / seed_axis.back();
+    if (seed_axis.size() < 2 || own_axis.size() < 2)
+        throw ReferenceError("a load mapped between axes of fewer than two points");
+    if (!(load >= seed_axis.front() && load <= seed_axis.back()))
+        throw ReferenceError(fmt::format("load {:.3f} fF lies outside the seed axis", load * 1e15));
+    // an axis with the seed axis's ends takes the point as it is
+    auto close = [](double a, double b) { return std::abs(a - b) <= 1e-6 * std::abs(b); };
+    if (close(own_axis.front(), seed_axis.front()) && close(own_axis.back(), seed_axis.back()))
+        return load;
+
+    // the same interval by its share of the axis, the last one kept last, at the same fraction
+    const std::size_t n = seed_axis.size() - 1, m = own_axis.size() - 1;
+    std::size_t i = static_cast<std::size_t>(std::upper_bound(seed_axis.begin(), seed_axis.end(), load) - seed_axis.begin());
+    i = std::min(i == 0 ? 0 : i - 1, n - 1);
+    const double fraction = (load - seed_axis[i]) / (seed_axis[i + 1] - seed_axis[i]);
+    std::size_t j = i + 1 == n ? m - 1
+                               : std::min(static_cast<std::size_t>(std::lround(static_cast<double>(i * m) / n)), m - 2);
+    if (m == 1)
+        j = 0;
+    return own_axis[j] + fraction * (own_axis[j + 1] - own_axis[j]);
 }
 
 const std::vector<std::string>& bench_names()
@@ -882,14 +898,16 @@ private:
 
     // --- clock to Q[k] and to SO
 
-    // Four side states: every bit rising, every bit falling, and the even and the odd bits rising
-    // while the others fall. CI's sample runs the last two, which give every bit both edges.
+    // Side states: the even and the odd bits rising while the others fall, which give every bit
+    // both edges and are CI's sample; then every bit rising and every bit falling; and on request
+    // each bit rising or falling alone against all the others, so that each edge meets the others
+    // stored at 0, at 1 and mixed before it.
     struct Pattern {
         std::string name;
         std::function<bool(int)> rises;
     };
 
-    std::vector<Pattern> patterns() const
+    std::vector<Pattern> patterns(int width) const
     {
         std::vector<Pattern> all = {{"even", [](int k) { return k % 2 == 0; }},
                                     {"odd", [](int k) { return k % 2 == 1; }}};
@@ -897,7 +915,26 @@ private:
             all.push_back({"all_rise", [](int) { return true; }});
             all.push_back({"all_fall", [](int) { return false; }});
         }
-        return all;
+        if (options_.each_bit_alone) {
+            // each bit against every other bit stored at the other level before the edge
+            for (int k = 0; k < width; ++k) {
+                all.push_back({fmt::format("bit{}_rises", k), [k](int i) { return i == k; }});
+                all.push_back({fmt::format("bit{}_falls", k), [k](int i) { return i != k; }});
+            }
+        }
+        // a pattern that repeats an earlier one over the bus's width runs once
+        std::vector<Pattern> unique;
+        for (const Pattern& pattern : all) {
+            const bool repeats = std::any_of(unique.begin(), unique.end(), [&](const Pattern& other) {
+                for (int k = 0; k < width; ++k)
+                    if (other.rises(k) != pattern.rises(k))
+                        return false;
+                return true;
+            });
+            if (!repeats)
+                unique.push_back(pattern);
+        }
+        return unique;
     }
 
     void clock()
@@ -909,7 +946,7 @@ private:
         };
         std::vector<Run> runs;
         for (const Point& point : points)
-            for (const Pattern& pattern : patterns()) {
+            for (const Pattern& pattern : patterns(data_bits_)) {
                 const std::map<std::string, double> loads = loads_at(point);
                 const double t1 = 0.4 * ns, t2 = t1 + after_first_capture(point.first, loads);
                 std::map<std::string, Wave> waves = rest_waves();
@@ -1028,7 +1065,7 @@ private:
         };
         std::vector<Run> runs;
         for (const Point& point : points)
-            for (const Pattern& pattern : patterns()) {
+            for (const Pattern& pattern : patterns(data_bits_)) {
                 const std::map<std::string, double> loads = loads_at(point);
                 const double settle = settle_time(loads);
                 const double t1 = 0.4 * ns, t_disable = t1 + after_first_capture(side_ramp, loads);
@@ -1101,7 +1138,7 @@ private:
         };
         std::vector<Run> runs;
         for (const Point& point : points)
-            for (const Pattern& pattern : patterns()) {
+            for (const Pattern& pattern : patterns(data_bits_)) {
                 const std::map<std::string, double> loads = loads_at(point);
                 const double t1 = 0.4 * ns, t2 = t1 + after_first_capture(point.first, loads);
                 std::map<std::string, Wave> waves = rest_waves();
@@ -1230,7 +1267,7 @@ private:
         };
         std::vector<Run> runs;
         for (const Point& point : points)
-            for (const Pattern& pattern : patterns()) {
+            for (const Pattern& pattern : patterns(address_bits_)) {
                 std::map<std::string, double> loads = loads_at(point);
                 std::vector<std::tuple<std::string, std::string, std::string>> data_arcs, gate_arcs;
                 for (int j = 0; j < address_bits_; ++j) {
@@ -1501,6 +1538,28 @@ private:
 
 }  // namespace
 
+std::vector<std::string> figures_outside_bounds(const std::string& figures)
+{
+    std::vector<std::string> outside;
+    std::istringstream lines(figures);
+    for (std::string line; std::getline(lines, line);) {
+        std::istringstream words(line);
+        std::string name, equals, rest;
+        double value = 0;
+        if (!(words >> name >> equals >> value) || equals != "=" || (words >> rest) || !std::isfinite(value))
+            throw ReferenceError(fmt::format("figure line '{}' does not read as name = value", line));
+        auto ends = [&](const std::string& tail) {
+            return name.size() >= tail.size() && name.compare(name.size() - tail.size(), tail.size(), tail) == 0;
+        };
+        if (ends("_fastest_pct"))
+            continue;
+        const bool over = ends("_pct") ? value > 100 : value > 0;
+        if (over)
+            outside.push_back(name);
+    }
+    return outside;
+}
+
 void run_reference(const ReferenceOptions& options, std::ostream& out, std::ostream& log)
 {
     if (options.benches.empty())
@@ -1518,6 +1577,15 @@ void run_reference(const ReferenceOptions& options, std::ostream& out, std::ostr
     }
     // nothing is printed until every bench has run, so a run that stops prints no figure
     out << figures.str();
+    if (options.check) {
+        const std::vector<std::string> outside = figures_outside_bounds(figures.str());
+        if (!outside.empty()) {
+            std::string names;
+            for (const std::string& name : outside)
+                names += (names.empty() ? "" : ", ") + name;
+            throw ReferenceError(fmt::format("{} figures outside their bounds: {}", outside.size(), names));
+        }
+    }
 }
 
 }  // namespace cibank::reference

@@ -90,8 +90,10 @@ std::set<std::string> listed_timings(const fs::path& pending, const std::string&
 // Every timing group that the block implies: "pin/related/timing_type"
 std::vector<std::string> implied_timings(int data_bits, int address_bits);
 
-// Linear lookup of a delay point's load on an output whose load axis ends elsewhere than the
-// seed axis: the load is scaled by the ratio of the two axes' last points
+// A delay point's load on an output whose load axis ends elsewhere than the seed axis (AQ and SO
+// end at 300 fF, the seed axis at 604.5 fF): the point moves to the interval at the same share of
+// the own axis, the last interval kept last, at the same fraction of it, so that it stays off the
+// grid. An axis with the seed axis's ends takes the load as it is.
 double mapped_load(double load, const std::vector<double>& seed_axis, const std::vector<double>& own_axis);
 
 struct ReferenceOptions {
@@ -110,12 +112,19 @@ struct ReferenceOptions {
     std::vector<std::string> benches;         // clock, clear, enable, disable, latch, structure, setup, hold
     bool sample = false;                      // CI's fixed sample: one point a bench
     std::set<std::string> pins;               // the pins judged (Q[1], SO, D[0]); every pin when empty
+    bool each_bit_alone = false;              // the delay benches add each bit switching alone against the others
+    bool check = false;                       // run_reference throws, after printing, when a figure is outside its bound
     double step = 2e-12;                      // most internal step of a flat run
 };
 
 // Runs the named benches and prints one "name = value" line a figure to out. A figure that
 // cannot be measured throws ReferenceError; nothing is printed for it.
 void run_reference(const ReferenceOptions& options, std::ostream& out, std::ostream& log);
+
+// The figures over their bounds in printed figure lines: a percent of the bound over 100 (the
+// fastest state's excepted, which gates nothing) or a count over 0. A line that does not read as
+// name = value throws.
+std::vector<std::string> figures_outside_bounds(const std::string& figures);
 
 // The bench names in the order they run
 const std::vector<std::string>& bench_names();

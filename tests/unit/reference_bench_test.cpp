@@ -378,13 +378,43 @@ TEST(ImpliedTimings, FourDataBitsAndTwoAddressBits)
     EXPECT_EQ(std::find(arcs.begin(), arcs.end(), "Q[4]/CLK/rising_edge"), arcs.end());
 }
 
-TEST(MappedLoad, ScaledByTheRatioOfTheLastPoints)
+// AQ's load axis against the seed axis of the unseen points: the interval at the same share of
+// the axis, the last one kept last, at the same fraction of it
+TEST(MappedLoad, SameIntervalShareAndFractionOnAnAxisWithOtherEnds)
 {
-    EXPECT_NEAR(mapped_load(56.163 * ff, {5.4993 * ff, 604.499 * ff}, {5.4993 * ff, 302.2495 * ff}), 28.0815 * ff,
-                1e-27);
-    EXPECT_NEAR(mapped_load(56.163 * ff, {5.4993 * ff, 302.2495 * ff}, {5.4993 * ff, 604.499 * ff}), 112.326 * ff,
-                1e-27);
-    expect_reference_error([] { mapped_load(1 * ff, {}, {1 * ff}); }, "empty axes");
+    const std::vector<double> seed = {5.4993 * ff, 51.2993 * ff, 82.4993 * ff, 134.099 * ff,
+                                      220.499 * ff, 364.499 * ff, 604.499 * ff};
+    const std::vector<double> aq = {1 * ff, 12.2 * ff, 23.4 * ff, 39 * ff, 64.8 * ff, 108 * ff, 180 * ff, 300 * ff};
+    // 56.163 fF is 15.6 percent into the seed's second interval, which maps to AQ's second
+    const double fraction = (56.163 - 51.2993) / (82.4993 - 51.2993);
+    EXPECT_NEAR(mapped_load(56.163 * ff, seed, aq), (12.2 + fraction * (23.4 - 12.2)) * ff, 1e-21);
+    // the last interval of the seed stays the last of AQ
+    const double last = (541.418 - 364.499) / (604.499 - 364.499);
+    EXPECT_NEAR(mapped_load(541.418 * ff, seed, aq), (180 + last * (300 - 180)) * ff, 1e-21);
+    // the fourth seed interval (3 of 6) lies at 3.5 of AQ's 7 and rounds to AQ's fifth
+    EXPECT_NEAR(mapped_load(177.299 * ff, seed, aq), (64.8 + 0.5 * (108 - 64.8)) * ff, 1e-20);
+    // an axis with the seed's ends takes the load as it is, interior or last interval
+    const std::vector<double> own = {5.4993 * ff, 16.9493 * ff, 28.3993 * ff, 51.2993 * ff, 82.4993 * ff,
+                                     134.099 * ff, 220.499 * ff, 364.499 * ff, 604.499 * ff};
+    EXPECT_DOUBLE_EQ(mapped_load(56.163 * ff, seed, own), 56.163 * ff);
+    EXPECT_DOUBLE_EQ(mapped_load(541.418 * ff, seed, own), 541.418 * ff);
+    expect_reference_error([&] { mapped_load(700 * ff, seed, aq); }, "outside the seed axis");
+    expect_reference_error([&] { mapped_load(1 * ff, {}, aq); }, "fewer than two points");
+    expect_reference_error([&] { mapped_load(10 * ff, seed, {1 * ff}); }, "fewer than two points");
+}
+
+// a figure just past its bound on each side, the fastest state's figure gating nothing
+TEST(FiguresOutsideBounds, JustPastEachBoundAndGarbledLines)
+{
+    EXPECT_TRUE(figures_outside_bounds("clock_q0_pct = 100.000\nmissing_arcs = 0\nsetup_d0_failed_pairs = 0\n").empty());
+    EXPECT_EQ(figures_outside_bounds("clock_q0_pct = 100.001\nclock_q1_pct = 99.999\n"),
+              std::vector<std::string>{"clock_q0_pct"});
+    EXPECT_TRUE(figures_outside_bounds("clock_q0_fastest_pct = 250\n").empty());
+    EXPECT_EQ(figures_outside_bounds("hold_d2_failed_pairs = 1\nunrealisable_nets = 0\nmissing_arcs = 1\n"),
+              (std::vector<std::string>{"hold_d2_failed_pairs", "missing_arcs"}));
+    expect_reference_error([] { figures_outside_bounds("clock_q0_pct 12\n"); }, "does not read");
+    expect_reference_error([] { figures_outside_bounds("clock_q0_pct = nan\n"); }, "does not read");
+    expect_reference_error([] { figures_outside_bounds("clock_q0_pct = 12 ps\n"); }, "does not read");
 }
 
 // --- run_reference
