@@ -12,20 +12,20 @@ The command prints one `name = value` line a figure on standard output and its l
 | Bench | Arcs | Side states | Figures |
 |---|---|---|---|
 | structure | none simulated | | `unrealisable_nets`, `missing_arcs` |
-| clock | CLK to Q[k] and to SO, rising_edge | every bit rising, every bit falling, even bits rising and odd bits falling, and the reverse | `clock_q0_pct` ... `clock_so_pct` |
+| clock | CLK to Q[k] and to SO, rising_edge | even bits rising and odd bits falling, the reverse, every bit rising, every bit falling | `clock_q0_pct` ... `clock_so_pct` |
 | clear | RESET_B to Q[k] and to SO, clear | CLK low, CLK high | `clear_q0_pct` ... `clear_so_pct` |
 | enable | OE_N to Q[k], three_state_enable | as for clock, by the data each bit drives | `enable_q0_pct` ... |
 | disable | OE_N to Q[k], three_state_disable | as for clock, by the level each bit holds | `disable_q0_pct` ... |
 | latch | A[j] to AQ[j] while ALE is high, and ALE to AQ[j] | as for clock, over the two address bits | `latch_data_aq0_pct`, `latch_gate_aq0_pct` ... |
 | setup, hold | D[k] at storage k and SI at the scan bit, to CLK | each bit's own data edge | `setup_d0_failed_pairs` ... `hold_si_failed_pairs` |
 
-A delay figure is the worst error over the points and the four tables (cell_rise, cell_fall, rise_transition, fall_transition) in percent of the bound, 5 percent of the simulated value or 2 ps, whichever is larger. A figure of 100 is on the bound. Each table is judged against the slowest side state that was simulated, which is what a table without a `when` must give, and the fastest state's error is printed beside it as `<name>_fastest_pct` and gates nothing. The side states are the few listed above, chosen because they move the arcs most in the flat block (what the other flops store moves the word clock's load, and the clock level moves the clear arc), not every state of thirteen inputs. The worst is taken over the points, never the median.
+A delay figure is the worst error over the points and the four tables (cell_rise, cell_fall, rise_transition, fall_transition) in percent of the bound, 5 percent of the simulated value or 2 ps, whichever is larger. A figure of 100 is on the bound. Each table is judged against the slowest side state that was simulated, which is what a table without a `when` must give, and the fastest state's error is printed beside it as `<name>_fastest_pct` and gates nothing. The side states are the few listed above, chosen because they move the arcs most in the flat block (what the other flops store moves the word clock's load, and the clock level moves the clear arc), not every state of thirteen inputs. With `--each-bit-alone` the delay benches add each bit rising or falling alone against all the others, so that each edge also meets the others stored at the opposite level; `make reference` does not run them, because they triple its cost. The worst is taken over the points, never the median.
 
 The structure bench counts the nets of wires.spef that fail the realisability check, with the receivers' pin capacitances of the cell library in each tree, and the arcs that the block implies but the Liberty lacks. An arc left out by a `macro:` row of signoff/pending is not missing; every other absent arc is. A bench skips the arcs that signoff/pending leaves out, with a line in its log, and prints no figure for them.
 
 ## Delay testbenches
 
-Each testbench first resets every flop, then captures a known state with an untimed CLK pulse of 1 ns, and moves the data ports 1.6 ns after that edge, past the clock tree's insertion delay and the flops' hold. The timed edge comes when the block has settled. Delays run from the input port's 50 percent point to the output port's, and transitions between the header's slew thresholds at the output port. Every output port carries the point's load. A load on AQ or SO, whose tables end at 300 fF where the seed axis of the unseen points ends at 604.5 fF, is scaled by the ratio of the two axes' last points, so that a point in the last interval stays there.
+Each testbench first resets every flop, then captures a known state with an untimed CLK pulse of 1 ns, and moves the data ports 1.6 ns after that edge, past the clock tree's insertion delay and the flops' hold. The timed edge comes when the block has settled. Delays run from the input port's 50 percent point to the output port's, and transitions between the header's slew thresholds at the output port. Every output port carries the point's load. A load on AQ or SO, whose tables end at 300 fF where the seed axis of the unseen points ends at 604.5 fF, moves to the interval at the same share of the output's own axis, the last interval kept last, at the same fraction of it, so that it stays off the grid.
 
 The enable testbench follows the cell library's enable arc. Each bit first drives its output to the rail it will leave, OE_N disables the read ports, the flops take the new data, and a bus pull of 1 kOhm holds each output where it was until 200 ps before OE_N enables the ports again.
 
@@ -37,6 +37,6 @@ A constraint is decided at each unseen constraint point by two flat runs, at the
 
 ## Sign-off and CI
 
-`signoff/rb4x2.toml` runs each bench as a `[[bench]]` with `command` and `cell = "rb4x2"`, and one `[[spec]]` row a figure: a delay figure at most 100, a count at most 0. These rows are accuracy gates and never stand on signoff/pending. In CI the benches run a fixed sample (`--sample`): the first delay point and the second constraint point, with the two mixed side states of the delay benches, which give every bit both edges. `make reference` runs every bench at every point and every side state on the committed macro. `make reference-listed` runs the disable, setup and hold benches on CI's committed sample, which keeps the arcs that signoff/pending leaves out of the macro, for the figures that their rows quote.
+`signoff/rb4x2.toml` runs each bench as a `[[bench]]` with `command` and `cell = "rb4x2"`, and one `[[spec]]` row a figure: a delay figure at most 100, a count at most 0. These rows are accuracy gates and never stand on signoff/pending. In CI the benches run a fixed sample (`--sample`): the first delay point and the second constraint point, with the two mixed side states of the clock, enable, disable and latch benches, which give every bit both edges, and both clock levels of the clear bench. `make reference` runs every bench at every point with the four side states on the committed macro, and with `--check` it exits non-zero, after printing, when a figure is outside its bound. `make reference-listed` runs the disable, setup and hold benches on CI's committed sample, which keeps the arcs that signoff/pending leaves out of the macro, for the figures that their rows quote.
 
 Because there is one bench a class, a `[[fault]]` whose `fails` names one row makes `signoff` run that class alone in the fault's copy. The downto fault names `enable_q0`: with bit 0's tables on the top bit, Q[0] carries bit 3's enable arc, whose OE_N wire is the longest.
