@@ -432,7 +432,9 @@ std::set<std::string> listed_timings(const fs::path& pending, const std::string&
             parts.push_back(part);
         if (parts.size() < 3)
             throw ReferenceError(fmt::format("{}: row {} names no pin, related pin and timing type", pending.string(), key));
-        listed.insert(MacroTables::key(parts[0], parts[1], parts[2]));
+        if (parts.size() > 4)
+            throw ReferenceError(fmt::format("{}: row {} has more parts than a table", pending.string(), key));
+        listed.insert(MacroTables::key(parts[0], parts[1], parts[2], parts.size() == 4 ? parts[3] : ""));
     }
     return listed;
 }
@@ -648,16 +650,19 @@ private:
     // every pin, or those the options name
     bool judged_pin(const std::string& pin) const { return options_.pins.empty() || options_.pins.count(pin) > 0; }
 
-    bool listed(const std::string& pin, const std::string& related, const std::string& type) const
+    // a whole timing group left out, or with a table name that one table
+    bool listed(const std::string& pin, const std::string& related, const std::string& type,
+                const std::string& table = "") const
     {
-        return listed_.count(MacroTables::key(pin, related, type)) > 0;
+        return listed_.count(MacroTables::key(pin, related, type)) > 0 ||
+               (!table.empty() && listed_.count(MacroTables::key(pin, related, type, table)) > 0);
     }
 
     // a table of an arc the bench judges: a listed arc gives nullptr, a missing one stops the run
     const charlib::Table2D* arc_table(const std::string& pin, const std::string& related, const std::string& type,
                                       const std::string& table) const
     {
-        if (listed(pin, related, type))
+        if (listed(pin, related, type, table))
             return nullptr;
         const charlib::Table2D* found = tables_.table(pin, related, type, table);
         if (!found)
@@ -768,6 +773,11 @@ private:
             for (const Point& point : points)
                 for (const std::string& name : table_names) {
                     const charlib::Table2D* table = arc_table(pin, related, type, name);
+                    if (!table) {
+                        log_ << fmt::format("{} of {} to {} {} is left out by signoff/pending and not judged\n", name,
+                                            related, pin, type);
+                        continue;
+                    }
                     const auto found =
                         simulated_.find(MacroTables::key(pin, related, type, name) + "@" + std::to_string(point.index));
                     if (found == simulated_.end())
@@ -790,6 +800,8 @@ private:
                     slowest.add(judged.slowest_percent, where);
                     fastest.add(judged.fastest_percent, where);
                 }
+            if (slowest.empty())
+                continue;
             const std::string name = figure + "_" + figure_tag(pin);
             log_ << fmt::format("{}: worst {:.1f} percent of the bound, {}\n", name, slowest.percent, slowest.where);
             out_ << fmt::format("{}_pct = {:.3f}\n", name, slowest.percent);

@@ -351,7 +351,7 @@ TEST(ListedTimings, OnlyRowsOfTheCornerAndBlock)
                         "macro:typ/rb4x2/Q[1]/OE_N/three_state_disable       ours\n"
                         "macro:typ/rb4x2/CLK/CLK/min_pulse_width/rise_constraint  ours, with its table\n");
     EXPECT_EQ(listed_timings(pending, "typ", "rb4x2"),
-              (std::set<std::string>{"Q[1]/OE_N/three_state_disable", "CLK/CLK/min_pulse_width"}));
+              (std::set<std::string>{"Q[1]/OE_N/three_state_disable", "CLK/CLK/min_pulse_width/rise_constraint"}));
     EXPECT_TRUE(listed_timings(fs::path(), "typ", "rb4x2").empty());
 }
 
@@ -363,6 +363,8 @@ TEST(ListedTimings, ShortRowOrMissingFileThrows)
                         "macro:typ/rb4x2/Q[1]/CLK  too short\n");
     expect_reference_error([&] { listed_timings(pending, "typ", "rb4x2"); }, "macro:typ/rb4x2/Q[1]/CLK");
     expect_reference_error([&] { listed_timings(folder.path() / "none", "typ", "rb4x2"); }, "none");
+    write_text(pending, "macro:typ/rb4x2/Q[1]/CLK/rising_edge/cell_rise/extra  too long\n");
+    expect_reference_error([&] { listed_timings(pending, "typ", "rb4x2"); }, "more parts than a table");
 }
 
 TEST(ImpliedTimings, FourDataBitsAndTwoAddressBits)
