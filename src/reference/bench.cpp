@@ -7,6 +7,7 @@
 #include "reference/bench.h"
 
 #include <algorithm>
+#include <array>
 #include <cctype>
 #include <cmath>
 #include <functional>
@@ -98,18 +99,34 @@ struct Wave {
         return *this;
     }
 
+    // a pulse to `level` and back with its 50 percent crossings at `lead` and `trail`
+    Wave& pulse(double lead, double trail, double level, double ramp)
+    {
+        const double base = edges.empty() ? start : edges.back().level;
+        const std::vector<std::pair<double, double>> corners = pulse_corners(base, level, lead, trail, ramp);
+        for (std::size_t i = 1; i < corners.size(); ++i)
+            if (corners[i].second != corners[i - 1].second)
+                to((corners[i - 1].first + corners[i].first) / 2, corners[i].second,
+                   corners[i].first - corners[i - 1].first);
+        return *this;
+    }
+
     std::string pwl() const
     {
         if (edges.empty())
             return spice_number(start);
         std::string text = "PWL(0 " + spice_number(start);
         double last = 0, level = start;
-        for (const Edge& edge : edges) {
+        for (std::size_t i = 0; i < edges.size(); ++i) {
+            const Edge& edge = edges[i];
             const double begin = edge.time - edge.ramp / 2, end = edge.time + edge.ramp / 2;
-            if (!(begin > last))
+            // the two halves of a pulse narrower than its ramp meet at its peak and share that corner
+            const bool joined = i > 0 && std::abs(begin - last) <= 1e-18;
+            if (!joined && !(begin > last))
                 throw ReferenceError(fmt::format("edges of a testbench source overlap at {:.1f} ps", begin / ps));
-            text += fmt::format(" {} {} {} {}", spice_number(begin), spice_number(level), spice_number(end),
-                                spice_number(edge.level));
+            if (!joined)
+                text += fmt::format(" {} {}", spice_number(begin), spice_number(level));
+            text += fmt::format(" {} {}", spice_number(end), spice_number(edge.level));
             last = end;
             level = edge.level;
         }
@@ -249,6 +266,48 @@ bool captured(bool rise, double q_at_limit, double q_at_end, double vdd)
     if (rise)
         return q_at_limit >= half && q_at_end >= (1 - end_share) * vdd;
     return q_at_limit <= half && q_at_end <= end_share * vdd;
+}
+
+bool held(bool high, double extreme, double vdd)
+{
+    if (!std::isfinite(extreme) || !(vdd > 0))
+        throw ReferenceError("a held-value check with a level that is not a finite number");
+    return high ? extreme >= (1 - end_share) * vdd : extreme <= end_share * vdd;
+}
+
+bool glitch_free(double peak, double vdd)
+{
+    if (!std::isfinite(peak) || !(vdd > 0))
+        throw ReferenceError("a glitch check with a level that is not a finite number");
+    return peak < end_share * vdd;
+}
+
+bool pulse_reached(double peak_by_limit, double at_limit, double peak, double vdd)
+{
+    if (!std::isfinite(peak_by_limit) || !std::isfinite(at_limit) || !std::isfinite(peak) || !(vdd > 0))
+        throw ReferenceError("a pulse-height check with a level that is not a finite number");
+    return std::max(peak_by_limit, at_limit) >= vdd / 2 && peak >= (1 - end_share) * vdd;
+}
+
+std::vector<std::pair<double, double>> pulse_corners(double base, double level, double lead, double trail,
+                                                     double ramp)
+{
+    for (double value : {base, level, lead, trail, ramp})
+        if (!std::isfinite(value))
+            throw ReferenceError("a pulse with a time or level that is not a finite number");
+    if (!(ramp > 0))
+        throw ReferenceError(fmt::format("a pulse with a ramp of {:.2f} ps", ramp / ps));
+    if (!(trail > lead))
+        throw ReferenceError(fmt::format("a pulse of {:.2f} ps, its trailing edge not after its leading one",
+                                         (trail - lead) / ps));
+    if (level == base)
+        throw ReferenceError("a pulse to the level it starts from");
+    const double width = trail - lead;
+    if (width > ramp)
+        return {{lead - ramp / 2, base}, {lead + ramp / 2, level}, {trail - ramp / 2, level}, {trail + ramp / 2, base}};
+    // both ramps meet halfway between the crossings, past the 50 percent level
+    const double share = 0.5 + width / (2 * ramp);
+    return {{lead - ramp / 2, base}, {(lead + trail) / 2, base + share * (level - base)}, {trail + ramp / 2, base}};
 }
 
 // --- the judged Liberty
@@ -451,7 +510,8 @@ double mapped_load(double load, const std::vector<double>& seed_axis, const std:
 const std::vector<std::string>& bench_names()
 {
     static const std::vector<std::string> names = {"structure", "clock", "clear", "enable", "disable", "latch",
-                                                   "setup", "hold"};
+                                                   "setup", "hold", "we", "se", "recovery", "removal",
+                                                   "address", "pulse"};
     return names;
 }
 
@@ -566,9 +626,21 @@ public:
             constraint_pairs(true);
         else if (bench == "hold")
             constraint_pairs(false);
+        else if (bench == "we")
+            write_enable_pairs();
+        else if (bench == "se")
+            scan_enable_pairs();
+        else if (bench == "recovery")
+            reset_pairs(true);
+        else if (bench == "removal")
+            reset_pairs(false);
+        else if (bench == "address")
+            address_pairs();
+        else if (bench == "pulse")
+            pulse_pairs();
         else
             throw ReferenceError(fmt::format("no bench {}; the benches are structure, clock, clear, enable, disable, "
-                                             "latch, setup and hold",
+                                             "latch, setup, hold, we, se, recovery, removal, address and pulse",
                                              bench));
     }
 
@@ -1409,6 +1481,714 @@ private:
             loads[bit("AQ", j)] = 5e-15;
         loads["SO"] = 5e-15;
         return loads;
+    }
+
+    // --- pairs of WE, SE, RESET_B, A[j] and the pulse widths
+
+    // The rule of a receiver's cell library constraint
+    enum class PairRule { push_out, held_value, glitch, pulse_height };
+
+    // One receiver in one transient of a pair. Its reference delay runs from its own trigger pin
+    // to its own output in a reference run, and its push-out limit from the trigger's crossing
+    // there, as in the D[k] pairs. A trigger edge that moves with the separation (A[j] at a latch)
+    // is timed in each side run instead. The judged window ends four reference delays after the
+    // later test edge at the ports.
+    struct Watch {
+        std::string instance, trigger_pin, output_pin;
+        bool trigger_rise = true;
+        bool output_rise = true;               // the reference edge, and the captured edge of a push-out
+        PairRule rule = PairRule::push_out;
+        std::size_t reference = 0;             // the reference run that times it
+        std::array<double, 2> later{};         // the later test edge of the safe and the unsafe side
+        bool trigger_moves = false;
+        double trigger_time = 0, delay = 0;    // from the reference run
+    };
+
+    // A reference run, or a run at both sides of a pair. The edges before `quiet` set the block up,
+    // and the first crossing after it of a watched pin is the tested one.
+    struct PairRun {
+        std::string name;
+        std::array<std::map<std::string, Wave>, 2> waves;   // safe and unsafe side; a reference has the first
+        double quiet = 0;
+        double stop = 0;                       // of a reference; a side run ends after its windows
+        std::vector<Watch> watches;            // of a side run
+    };
+
+    // A pair at one table value, judged at the watches of one or more side runs
+    struct Pair {
+        std::string figure, label;
+        double value = 0;
+        std::vector<std::pair<std::size_t, std::size_t>> watches;   // side run, watch
+    };
+
+    struct PairPlan {
+        std::vector<PairRun> references, runs;
+        std::map<std::string, std::size_t> reference_names;
+        std::vector<Pair> pairs;
+        std::vector<std::string> figures;      // in print order; one with no pair is not printed
+
+        // a reference run by name, made once, so that the cases of a class can share one
+        std::size_t reference(const std::string& name, const std::function<PairRun()>& make)
+        {
+            const auto found = reference_names.find(name);
+            if (found != reference_names.end())
+                return found->second;
+            references.push_back(make());
+            references.back().name = name;
+            reference_names[name] = references.size() - 1;
+            return references.size() - 1;
+        }
+    };
+
+    std::string crossing(const std::string& instance, const std::string& pin, double level, bool rise,
+                         double after) const
+    {
+        return fmt::format("when v({})={} {}=1 td={}", pin_node(instance, pin), spice_number(level),
+                           rise ? "rise" : "fall", spice_number(after));
+    }
+
+    // Runs the reference runs of a plan and then both sides of its side runs, prints the failed
+    // pairs of each figure and logs each pair that does not separate with its receivers' levels
+    void run_plan(PairPlan& plan)
+    {
+        // reference delays, one measure a receiver and reference run
+        std::vector<std::map<std::string, std::vector<Watch*>>> timed(plan.references.size());
+        for (PairRun& run : plan.runs)
+            for (Watch& watch : run.watches)
+                timed.at(watch.reference)[fmt::format("{}/{}/{}/{}/{}", watch.instance, watch.trigger_pin,
+                                                      watch.trigger_rise, watch.output_pin, watch.output_rise)]
+                    .push_back(&watch);
+        for (std::size_t r = 0; r < plan.references.size(); ++r) {
+            const PairRun& reference = plan.references[r];
+            std::vector<Measure> measures;
+            std::size_t n = 0;
+            for (const auto& [key, watches] : timed[r]) {
+                const Watch& watch = *watches.front();
+                measures.push_back({fmt::format("trig{}", n), crossing(watch.instance, watch.trigger_pin, half_,
+                                                                       watch.trigger_rise, reference.quiet)});
+                measures.push_back({fmt::format("out{}", n), crossing(watch.instance, watch.output_pin, output_half_,
+                                                                      watch.output_rise, reference.quiet)});
+                ++n;
+            }
+            simulate(reference.name, reference.waves[0], loads_for_constraints(), "", measures, reference.stop);
+        }
+        const std::vector<spice::PointResult> references = flush();
+        for (std::size_t r = 0; r < plan.references.size(); ++r) {
+            std::size_t n = 0;
+            for (const auto& [key, watches] : timed[r]) {
+                const Watch& watch = *watches.front();
+                const double delay = references[r].at(fmt::format("out{}", n)) - references[r].at(fmt::format("trig{}", n));
+                if (!(delay > 0))
+                    throw ReferenceError(fmt::format("{}: {} of {} crosses {:.2f} ps after its own {}",
+                                                     plan.references[r].name, watch.output_pin, watch.instance,
+                                                     delay / ps, watch.trigger_pin));
+                for (Watch* each : watches) {
+                    each->trigger_time = references[r].at(fmt::format("trig{}", n));
+                    each->delay = delay;
+                }
+                ++n;
+            }
+        }
+
+        // both sides of every run
+        for (const PairRun& run : plan.runs)
+            for (const int side : {0, 1}) {
+                std::vector<Measure> measures;
+                double stop = 0;
+                for (std::size_t n = 0; n < run.watches.size(); ++n) {
+                    const Watch& watch = run.watches[n];
+                    const std::string output = pin_node(watch.instance, watch.output_pin);
+                    const double end = watch.later[side] + window_delays * watch.delay;
+                    stop = std::max(stop, end);
+                    std::string limit = spice_number(watch.trigger_time + push_out * watch.delay);
+                    if (watch.trigger_moves) {
+                        measures.push_back({fmt::format("trig{}", n), crossing(watch.instance, watch.trigger_pin, half_,
+                                                                               watch.trigger_rise, run.quiet)});
+                        measures.push_back({"", fmt::format("let limit{0} = trig{0} + {1}", n,
+                                                            spice_number(push_out * watch.delay))});
+                        limit = fmt::format("$&limit{}", n);
+                    }
+                    if (watch.rule == PairRule::push_out || watch.rule == PairRule::pulse_height)
+                        measures.push_back({fmt::format("at_limit{}", n), fmt::format("find v({}) at={}", output, limit)});
+                    switch (watch.rule) {
+                    case PairRule::push_out:
+                        measures.push_back({fmt::format("at_end{}", n), fmt::format("find v({}) at={}", output,
+                                                                                     spice_number(end))});
+                        break;
+                    case PairRule::held_value:
+                    case PairRule::glitch: {
+                        const bool low = watch.rule == PairRule::glitch || watch.output_rise;
+                        measures.push_back({fmt::format("extreme{}", n), fmt::format("{} v({}) from={} to={}",
+                                                                                      low ? "max" : "min", output,
+                                                                                      spice_number(run.quiet),
+                                                                                      spice_number(end))});
+                        break;
+                    }
+                    case PairRule::pulse_height:
+                        measures.push_back({fmt::format("early{}", n), fmt::format("max v({}) from={} to={}", output,
+                                                                                    spice_number(run.quiet), limit)});
+                        measures.push_back({fmt::format("extreme{}", n), fmt::format("max v({}) from={} to={}", output,
+                                                                                      spice_number(run.quiet),
+                                                                                      spice_number(end))});
+                        break;
+                    }
+                }
+                simulate(run.name + (side == 0 ? ".safe" : ".unsafe"), run.waves[side], loads_for_constraints(), "",
+                         measures, stop + 0.1 * ns);
+            }
+        const std::vector<spice::PointResult> sides = flush();
+
+        // each receiver at each side, with the levels that decided it
+        auto judge = [&](std::size_t r, int side, std::size_t n, std::string& levels) {
+            const Watch& watch = plan.runs[r].watches[n];
+            const spice::PointResult& result = sides.at(2 * r + side);
+            auto level = [&](const char* name) { return result.at(fmt::format("{}{}", name, n)); };
+            switch (watch.rule) {
+            case PairRule::push_out:
+                levels = fmt::format("{:.3f} V at the limit, {:.3f} V at the end", level("at_limit"), level("at_end"));
+                return captured(watch.output_rise, level("at_limit"), level("at_end"), vdd_);
+            case PairRule::held_value:
+                levels = fmt::format("{} {:.3f} V", watch.output_rise ? "peak" : "least", level("extreme"));
+                return held(!watch.output_rise, level("extreme"), vdd_);
+            case PairRule::glitch:
+                levels = fmt::format("peak {:.3f} V", level("extreme"));
+                return glitch_free(level("extreme"), vdd_);
+            case PairRule::pulse_height:
+                levels = fmt::format("peak {:.3f} V by the limit, {:.3f} V at it, {:.3f} V in the window",
+                                     level("early"), level("at_limit"), level("extreme"));
+                return pulse_reached(level("early"), level("at_limit"), level("extreme"), vdd_);
+            }
+            throw ReferenceError("a receiver with no rule");
+        };
+        std::map<std::string, int> failed, judged;
+        for (const Pair& pair : plan.pairs) {
+            std::array<std::string, 2> report;
+            auto works = [&](int side) {
+                bool all = true;
+                for (const auto& [r, n] : pair.watches) {
+                    std::string levels;
+                    const bool passes = judge(r, side, n, levels);
+                    const Watch& watch = plan.runs[r].watches[n];
+                    report[side] += fmt::format("\n  {} side, {} {} in {}: {}, {}", side == 0 ? "safe" : "unsafe",
+                                                watch.instance, watch.output_pin, plan.runs[r].name,
+                                                passes ? "works" : "fails", levels);
+                    all = all && passes;
+                }
+                return all;
+            };
+            const PairOutcome outcome =
+                judge_pair(pair.value, [&](double separation) { return works(separation > pair.value ? 0 : 1); });
+            ++judged[pair.figure];
+            if (!outcome.separates()) {
+                ++failed[pair.figure];
+                log_ << fmt::format("{}: {:.2f} ps does not separate, {}{}{}\n", pair.label, pair.value / ps,
+                                    outcome.miss(), report[0], report[1]);
+            }
+        }
+        for (const std::string& figure : plan.figures)
+            if (judged[figure] > 0)
+                out_ << fmt::format("{} = {}\n", figure, failed[figure]);
+    }
+
+    // a constraint table of a pair, or nullptr with a log line where signoff/pending leaves it out
+    const charlib::Table2D* pair_table(const std::string& pin, const std::string& related, const std::string& type,
+                                       const std::string& table) const
+    {
+        const charlib::Table2D* found = arc_table(pin, related, type, table);
+        if (!found)
+            log_ << fmt::format("{} to {} {} {} is left out by signoff/pending and not judged\n", related, pin, type,
+                                table);
+        return found;
+    }
+
+    // the measured edge of a pair, late enough after the set-up edges for a data edge far ahead
+    // of it, as in the D[k] pairs
+    struct PairTiming {
+        double quiet = 0, far = 0, edge = 0;
+    };
+    PairTiming pair_timing(const Point& point, double quiet) const
+    {
+        PairTiming timing;
+        timing.quiet = quiet;
+        timing.far = 1 * ns + ramp(point.first);
+        timing.edge = std::max(quiet + timing.far + ramp(point.first) / 2, quiet + ramp(point.second) / 2) + 0.1 * ns;
+        return timing;
+    }
+
+    // a side run's waves at the table value plus and minus the bound
+    static std::array<std::map<std::string, Wave>, 2> sides_of(
+        double value, const std::function<std::map<std::string, Wave>(double)>& waves)
+    {
+        return {waves(value + constraint_bound), waves(value - constraint_bound)};
+    }
+
+    std::string point_label(const Point& point) const { return fmt::format("at point {}", point.index + 1); }
+
+    // --- WE setup and hold to CLK
+
+    // WE reaches the clock gate's GATE and the scan bit's D (SE low), and the macro writes the
+    // larger constraint of the two, so the safe side must work at both and the unsafe side fail at
+    // one. The scan bit holds the complement of what it must capture, and SI holds it too, as SCD
+    // does in the cell library. GCLK must pulse where WE is high at the edge and stay low where it
+    // is low. A gate that stays low has no edge of its own, so its window comes from the reference
+    // with the same WE edge on the other side of CLK, where GCLK pulses.
+    void write_enable_pairs()
+    {
+        PairPlan plan;
+        plan.figures = {"we_setup_failed_pairs", "we_hold_failed_pairs"};
+        std::map<std::pair<bool, bool>, const charlib::Table2D*> tables;
+        for (const bool setup : {true, false})
+            for (const bool rise : {true, false})
+                tables[{setup, rise}] = pair_table("WE", "CLK", setup ? "setup_rising" : "hold_rising",
+                                                   rise ? "rise_constraint" : "fall_constraint");
+        for (const Point& point : constraint_points()) {
+            // the scan bit stores the complement at t1, and the data take their old levels after it
+            const double t1 = 0.4 * ns;
+            const PairTiming timing = pair_timing(point, t1 + data_change + 0.3 * ns);
+            const double edge = timing.edge;
+            auto data_at = [&](bool setup, double separation) { return setup ? edge - separation : edge + separation; };
+            auto waves = [&](bool setup, bool rise, double separation) {
+                const double old_level = rise ? 0 : vdd_, new_level = rise ? vdd_ : 0;
+                const double stored = vdd_ - (setup ? new_level : old_level);
+                std::map<std::string, Wave> w = rest_waves();
+                w["CLK"].to(t1, vdd_, side_ramp).to(t1 + 0.5 * ns, 0, side_ramp).to(edge, vdd_, ramp(point.second));
+                w["SI"].start = stored;
+                w["WE"] = Wave{};
+                w["WE"].start = stored;
+                if (stored != old_level)
+                    w["WE"].to(t1 + data_change, old_level, side_ramp);
+                w["WE"].to(data_at(setup, separation), new_level, ramp(point.first));
+                return w;
+            };
+            auto reference = [&](bool setup, bool rise) {
+                return plan.reference(fmt::format("we.p{}.{}.{}.reference", point.index + 1, setup ? "setup" : "hold",
+                                                  rise ? "rise" : "fall"),
+                                      [&] {
+                                          PairRun run;
+                                          run.waves[0] = waves(setup, rise, timing.far);
+                                          run.quiet = timing.quiet;
+                                          run.stop = edge + timing.far + 4 * ns;
+                                          return run;
+                                      });
+            };
+            for (const bool setup : {true, false})
+                for (const bool rise : {true, false}) {
+                    const std::string type = setup ? "setup_rising" : "hold_rising";
+                    const charlib::Table2D* table = tables.at({setup, rise});
+                    if (!table)
+                        continue;
+                    const double value = lookup(*table, point, "WE");
+                    PairRun run;
+                    run.name = fmt::format("we.p{}.{}.{}", point.index + 1, setup ? "setup" : "hold", rise ? "rise" : "fall");
+                    run.waves = sides_of(value, [&](double separation) { return waves(setup, rise, separation); });
+                    run.quiet = timing.quiet;
+                    const std::array<double, 2> later = {std::max(edge, data_at(setup, value + constraint_bound)),
+                                                         std::max(edge, data_at(setup, value - constraint_bound))};
+                    const bool gate_pulses = setup ? rise : !rise;
+                    Watch gate{"clock_gate", "CLK", "GCLK", true, true, gate_pulses ? PairRule::push_out : PairRule::glitch,
+                               gate_pulses ? reference(setup, rise) : reference(!setup, rise), later};
+                    Watch scan{"scan_bit", "CLK", "Q", true, setup == rise, PairRule::push_out, reference(setup, rise), later};
+                    run.watches = {gate, scan};
+                    plan.runs.push_back(run);
+                    plan.pairs.push_back({setup ? "we_setup_failed_pairs" : "we_hold_failed_pairs",
+                                          fmt::format("WE {} {} {}", type, rise ? "rise" : "fall", point_label(point)),
+                                          value,
+                                          {{plan.runs.size() - 1, 0}, {plan.runs.size() - 1, 1}}});
+                }
+        }
+        run_plan(plan);
+    }
+
+    // --- SE setup and hold to CLK at the scan bit
+
+    // SE selects SI or WE at the scan bit, which hold opposite levels, so the input selected at the
+    // edge (by SE's new level for a setup, its old one for a hold) decides the captured value. As
+    // in the cell library, a pair runs once capturing a 1 and once a 0, and both must work.
+    void scan_enable_pairs()
+    {
+        PairPlan plan;
+        plan.figures = {"se_setup_failed_pairs", "se_hold_failed_pairs"};
+        std::map<std::pair<bool, bool>, const charlib::Table2D*> tables;
+        for (const bool setup : {true, false})
+            for (const bool rise : {true, false})
+                tables[{setup, rise}] = pair_table("SE", "CLK", setup ? "setup_rising" : "hold_rising",
+                                                   rise ? "rise_constraint" : "fall_constraint");
+        for (const Point& point : constraint_points()) {
+            // the scan bit stores the complement at t1, and the data take their old levels after it
+            const double t1 = 0.4 * ns;
+            const PairTiming timing = pair_timing(point, t1 + data_change + 0.3 * ns);
+            const double edge = timing.edge;
+            auto data_at = [&](bool setup, double separation) { return setup ? edge - separation : edge + separation; };
+            auto waves = [&](bool setup, bool rise, bool capture_one, double separation) {
+                const double old_level = rise ? 0 : vdd_, new_level = rise ? vdd_ : 0;
+                const bool scan_selected = (setup ? new_level : old_level) > 0;
+                const double captured_level = capture_one ? vdd_ : 0, stored = vdd_ - captured_level;
+                std::map<std::string, Wave> w = rest_waves();
+                w["CLK"].to(t1, vdd_, side_ramp).to(t1 + 0.5 * ns, 0, side_ramp).to(edge, vdd_, ramp(point.second));
+                // both inputs give the first edge the complement, then the selected one moves
+                w["SI"] = Wave{};
+                w["WE"] = Wave{};
+                w["SI"].start = w["WE"].start = stored;
+                w[scan_selected ? "SI" : "WE"].to(t1 + data_change, captured_level, side_ramp);
+                w["SE"].start = old_level;
+                w["SE"].to(data_at(setup, separation), new_level, ramp(point.first));
+                return w;
+            };
+            for (const bool setup : {true, false})
+                for (const bool rise : {true, false}) {
+                    const std::string type = setup ? "setup_rising" : "hold_rising";
+                    const charlib::Table2D* table = tables.at({setup, rise});
+                    if (!table)
+                        continue;
+                    const double value = lookup(*table, point, "SE");
+                    const std::array<double, 2> later = {std::max(edge, data_at(setup, value + constraint_bound)),
+                                                         std::max(edge, data_at(setup, value - constraint_bound))};
+                    Pair pair{setup ? "se_setup_failed_pairs" : "se_hold_failed_pairs",
+                              fmt::format("SE {} {} {}", type, rise ? "rise" : "fall", point_label(point)), value, {}};
+                    for (const bool capture_one : {true, false}) {
+                        const std::string name = fmt::format("se.p{}.{}.{}.capture_{}", point.index + 1,
+                                                             setup ? "setup" : "hold", rise ? "rise" : "fall",
+                                                             capture_one ? 1 : 0);
+                        const std::size_t reference = plan.reference(name + ".reference", [&] {
+                            PairRun run;
+                            run.waves[0] = waves(setup, rise, capture_one, timing.far);
+                            run.quiet = timing.quiet;
+                            run.stop = edge + timing.far + 4 * ns;
+                            return run;
+                        });
+                        PairRun run;
+                        run.name = name;
+                        run.waves = sides_of(value, [&](double separation) {
+                            return waves(setup, rise, capture_one, separation);
+                        });
+                        run.quiet = timing.quiet;
+                        run.watches = {Watch{"scan_bit", "CLK", "Q", true, capture_one, PairRule::push_out, reference, later}};
+                        plan.runs.push_back(run);
+                        pair.watches.push_back({plan.runs.size() - 1, 0});
+                    }
+                    plan.pairs.push_back(pair);
+                }
+        }
+        run_plan(plan);
+    }
+
+    // --- RESET_B recovery and removal to CLK
+
+    // RESET_B is one pin for every storage flop and the scan bit, which hold their reset 0 from the
+    // start with D at 1 (WE high, SE low). Recovery releases RESET_B ahead of the CLK edge and
+    // every flop must capture the 1 within its push-out limit; removal releases it after the edge
+    // and every flop must hold its 0. The macro writes the worst flop, so the unsafe side must fail
+    // at one flop at least. The reference, shared by both, releases RESET_B far ahead of the edge.
+    void reset_pairs(bool recovery)
+    {
+        const std::string type = recovery ? "recovery_rising" : "removal_rising";
+        const std::string figure = recovery ? "recovery_failed_pairs" : "removal_failed_pairs";
+        PairPlan plan;
+        plan.figures = {figure};
+        std::vector<std::string> flops;
+        for (int k = 0; k < data_bits_; ++k)
+            flops.push_back(fmt::format("storage_{}", k));
+        flops.push_back("scan_bit");
+        const charlib::Table2D* table = pair_table("RESET_B", "CLK", type, "rise_constraint");
+        for (const Point& point : constraint_points()) {
+            if (!table)
+                continue;
+            const double value = lookup(*table, point, "RESET_B");
+            const PairTiming timing = pair_timing(point, 0.4 * ns);
+            const double quiet = timing.quiet, far = timing.far, edge = timing.edge;
+            auto release_at = [&](double separation) { return recovery ? edge - separation : edge + separation; };
+            auto waves = [&](double release) {
+                std::map<std::string, Wave> w = rest_waves();
+                w["RESET_B"] = Wave{};
+                w["RESET_B"].to(release, vdd_, ramp(point.first));
+                w["CLK"].to(edge, vdd_, ramp(point.second));
+                for (int k = 0; k < data_bits_; ++k)
+                    w[bit("D", k)].start = vdd_;
+                return w;
+            };
+            const std::size_t reference = plan.reference(fmt::format("reset.p{}.reference", point.index + 1), [&] {
+                PairRun run;
+                run.waves[0] = waves(edge - far);
+                run.quiet = quiet;
+                run.stop = edge + far + 4 * ns;
+                return run;
+            });
+            PairRun run;
+            run.name = fmt::format("{}.p{}", recovery ? "recovery" : "removal", point.index + 1);
+            run.waves = sides_of(value, [&](double separation) { return waves(release_at(separation)); });
+            run.quiet = quiet;
+            const std::array<double, 2> later = {std::max(edge, release_at(value + constraint_bound)),
+                                                 std::max(edge, release_at(value - constraint_bound))};
+            Pair pair{figure, fmt::format("RESET_B {} {}", type, point_label(point)), value, {}};
+            for (const std::string& flop : flops) {
+                run.watches.push_back(Watch{flop, "CLK", "Q", true, true,
+                                            recovery ? PairRule::push_out : PairRule::held_value, reference, later});
+                pair.watches.push_back({plan.runs.size(), run.watches.size() - 1});
+            }
+            plan.runs.push_back(run);
+            plan.pairs.push_back(pair);
+        }
+        run_plan(plan);
+    }
+
+    // --- A[j] setup and hold to ALE falling
+
+    // Every address latch has its own A[j] at its own table value, in one transient. ALE is high,
+    // so AQ[j] follows A[j], until ALE falls. A setup is judged by the push-out of D to Q from the
+    // latch's own D crossing while GATE is open, and a hold by Q keeping its old level through the
+    // window after GATE closes. The reference moves every A[j] far ahead of ALE's fall, which times
+    // D to Q with the latch open for both.
+    void address_pairs()
+    {
+        PairPlan plan;
+        for (const bool setup : {true, false})
+            for (int j = 0; j < address_bits_; ++j)
+                plan.figures.push_back(
+                    fmt::format("address_{}_{}_failed_pairs", setup ? "setup" : "hold", figure_tag(bit("A", j))));
+        std::map<std::tuple<bool, bool, int>, const charlib::Table2D*> tables;
+        for (const bool rise : {true, false})
+            for (const bool setup : {true, false})
+                for (int j = 0; j < address_bits_; ++j)
+                    tables[{rise, setup, j}] = pair_table(bit("A", j), "ALE", setup ? "setup_falling" : "hold_falling",
+                                                          rise ? "rise_constraint" : "fall_constraint");
+        for (const Point& point : constraint_points()) {
+            const PairTiming timing = pair_timing(point, 0.4 * ns);
+            const double quiet = timing.quiet, far = timing.far, edge = timing.edge;
+            auto data_at = [&](bool setup, double separation) { return setup ? edge - separation : edge + separation; };
+            auto waves = [&](bool setup, bool rise, const std::vector<double>& separations) {
+                std::map<std::string, Wave> w = rest_waves();
+                w["ALE"].start = vdd_;
+                w["ALE"].to(edge, 0, ramp(point.second));
+                for (int j = 0; j < address_bits_; ++j) {
+                    w[bit("A", j)].start = rise ? 0 : vdd_;
+                    w[bit("A", j)].to(data_at(setup, separations[j]), rise ? vdd_ : 0, ramp(point.first));
+                }
+                return w;
+            };
+            for (const bool rise : {true, false})
+                for (const bool setup : {true, false}) {
+                    const std::string type = setup ? "setup_falling" : "hold_falling";
+                    std::vector<double> values;
+                    for (int j = 0; j < address_bits_; ++j) {
+                        const charlib::Table2D* table = tables.at({rise, setup, j});
+                        values.push_back(table ? lookup(*table, point, bit("A", j)) : std::nan(""));
+                    }
+                    if (std::all_of(values.begin(), values.end(), [](double v) { return std::isnan(v); }))
+                        continue;
+                    const std::size_t reference =
+                        plan.reference(fmt::format("address.p{}.{}.reference", point.index + 1, rise ? "rise" : "fall"), [&] {
+                            PairRun run;
+                            run.waves[0] = waves(true, rise, std::vector<double>(address_bits_, far));
+                            run.quiet = quiet;
+                            run.stop = edge + 4 * ns;
+                            return run;
+                        });
+                    PairRun run;
+                    run.name = fmt::format("address.p{}.{}.{}", point.index + 1, setup ? "setup" : "hold",
+                                           rise ? "rise" : "fall");
+                    run.quiet = quiet;
+                    for (const int side : {0, 1}) {
+                        std::vector<double> separations;
+                        for (int j = 0; j < address_bits_; ++j) {
+                            // a bit whose arc is left out moves as in the reference
+                            separations.push_back(std::isnan(values[j]) ? (setup ? far : -far)
+                                                                        : values[j] + (side == 0 ? 1 : -1) * constraint_bound);
+                        }
+                        run.waves[side] = waves(setup, rise, separations);
+                    }
+                    std::vector<Pair> pairs;
+                    for (int j = 0; j < address_bits_; ++j) {
+                        if (std::isnan(values[j]))
+                            continue;
+                        const std::array<double, 2> later = {std::max(edge, data_at(setup, values[j] + constraint_bound)),
+                                                             std::max(edge, data_at(setup, values[j] - constraint_bound))};
+                        run.watches.push_back(Watch{fmt::format("address_latch_{}", j), "D", "Q", rise, rise,
+                                                    setup ? PairRule::push_out : PairRule::held_value, reference, later,
+                                                    setup});
+                        plan.pairs.push_back({fmt::format("address_{}_{}_failed_pairs", setup ? "setup" : "hold",
+                                                          figure_tag(bit("A", j))),
+                                              fmt::format("{} {} {} {}", bit("A", j), type, rise ? "rise" : "fall",
+                                                          point_label(point)),
+                                              values[j],
+                                              {{plan.runs.size(), run.watches.size() - 1}}});
+                    }
+                    plan.runs.push_back(run);
+                }
+        }
+        run_plan(plan);
+    }
+
+    // --- minimum pulse widths of ALE, RESET_B and CLK
+
+    // a pulse width table the bench judges: nullptr with a log line where signoff/pending leaves
+    // it out, and a missing one stops the run
+    const charlib::Table1D* pulse_table(const std::string& pin, const std::string& table) const
+    {
+        if (listed(pin, pin, "min_pulse_width")) {
+            log_ << fmt::format("{} min_pulse_width is left out by signoff/pending and not judged\n", pin);
+            return nullptr;
+        }
+        const charlib::Table1D* found = tables_.pulse(pin, table);
+        if (!found)
+            throw ReferenceError(fmt::format("{} has no {} table of the {} min_pulse_width, and signoff/pending does "
+                                             "not leave it out",
+                                             options_.liberty.string(), table, pin));
+        return found;
+    }
+
+    double pulse_lookup(const charlib::Table1D& table, double slew, const std::string& pin, const Point& point) const
+    {
+        try {
+            return table.interpolate(slew);
+        } catch (const charlib::Error& error) {
+            throw ReferenceError(fmt::format("{} pulse width at unseen point {}: {}", pin, point.index + 1, error.what()));
+        }
+    }
+
+    // a pulse pair's run at one side state: the reference with the wide pulse, and both sides
+    void add_pulse_run(PairPlan& plan, Pair& pair, const std::string& name, double value, double wide, double quiet,
+                       double reference_stop, const std::array<double, 2>& later,
+                       const std::function<std::map<std::string, Wave>(double)>& waves, std::vector<Watch> watches)
+    {
+        const std::size_t reference = plan.reference(name + ".reference", [&] {
+            PairRun run;
+            run.waves[0] = waves(wide);
+            run.quiet = quiet;
+            run.stop = reference_stop;
+            return run;
+        });
+        PairRun run;
+        run.name = name;
+        run.waves = sides_of(value, waves);
+        run.quiet = quiet;
+        for (Watch& watch : watches) {
+            watch.reference = reference;
+            watch.later = later;
+            run.watches.push_back(watch);
+            pair.watches.push_back({plan.runs.size(), run.watches.size() - 1});
+        }
+        plan.runs.push_back(run);
+    }
+
+    // The tables are one-dimensional in the pin's own slew, and both edges take the point's clock
+    // slew. The edge that triggers the receivers stays in place while the other one moves with the
+    // width, and the reference pulse is wider than the table value by 1 ns and a ramp. Each
+    // receiver is judged by the rule of its cell library pulse width: push-out at a flop or a
+    // latch, pulse height at the clock gate's high CLK pulse and push-out of GCLK at its low one.
+    void pulse_pairs()
+    {
+        PairPlan plan;
+        plan.figures = {"pulse_ale_failed_pairs", "pulse_reset_b_failed_pairs", "pulse_clk_failed_pairs"};
+        std::vector<Watch> flops_from_clock, flops_from_reset;
+        for (int k = 0; k <= data_bits_; ++k) {
+            const std::string flop = k < data_bits_ ? fmt::format("storage_{}", k) : "scan_bit";
+            flops_from_clock.push_back(Watch{flop, "CLK", "Q", true, true, PairRule::push_out});
+            flops_from_reset.push_back(Watch{flop, "RESET_B", "Q", false, false, PairRule::push_out});
+        }
+        const charlib::Table1D* address_enable = pulse_table("ALE", "rise_constraint");
+        const charlib::Table1D* reset = pulse_table("RESET_B", "fall_constraint");
+        const charlib::Table1D* clock_high = pulse_table("CLK", "rise_constraint");
+        const charlib::Table1D* clock_low = clock_high ? pulse_table("CLK", "fall_constraint") : nullptr;
+
+        for (const Point& point : constraint_points()) {
+            const double slew = point.second, edge_ramp = ramp(slew);
+            auto wide_of = [&](double value) { return value + 1 * ns + edge_ramp; };
+            auto trailing = [&](double lead, double value) {
+                return std::array<double, 2>{lead + value + constraint_bound, lead + value - constraint_bound};
+            };
+
+            // ALE high at the address latches, closed with D at 1 before the pulse
+            if (address_enable) {
+                const double value = pulse_lookup(*address_enable, slew, "ALE", point);
+                const double close = 0.4 * ns, quiet = close + 0.8 * ns, lead = quiet + edge_ramp / 2 + 0.1 * ns;
+                auto waves = [&](double width) {
+                    std::map<std::string, Wave> w = rest_waves();
+                    w["ALE"].start = vdd_;
+                    w["ALE"].to(close, 0, side_ramp).pulse(lead, lead + width, vdd_, edge_ramp);
+                    for (int j = 0; j < address_bits_; ++j)
+                        w[bit("A", j)].to(close + 0.5 * ns, vdd_, side_ramp);
+                    return w;
+                };
+                std::vector<Watch> latches;
+                for (int j = 0; j < address_bits_; ++j)
+                    latches.push_back(Watch{fmt::format("address_latch_{}", j), "GATE", "Q", true, true, PairRule::push_out});
+                Pair pair{"pulse_ale_failed_pairs", fmt::format("ALE min_pulse_width rise_constraint {}", point_label(point)),
+                          value, {}};
+                add_pulse_run(plan, pair, fmt::format("pulse.p{}.ale", point.index + 1), value, wide_of(value), quiet,
+                              lead + wide_of(value) + edge_ramp + 4 * ns, trailing(lead, value), waves, latches);
+                plan.pairs.push_back(pair);
+            }
+
+            // RESET_B low at every flop holding a 1, once with CLK low and once with CLK high
+            if (reset) {
+                const double value = pulse_lookup(*reset, slew, "RESET_B", point);
+                const double t1 = 0.4 * ns, quiet = t1 + data_change + 0.3 * ns, lead = quiet + edge_ramp / 2 + 0.1 * ns;
+                Pair pair{"pulse_reset_b_failed_pairs",
+                          fmt::format("RESET_B min_pulse_width fall_constraint {}", point_label(point)), value, {}};
+                for (const bool clock_high_state : {false, true}) {
+                    auto waves = [&](double width) {
+                        std::map<std::string, Wave> w = rest_waves();
+                        w["CLK"].to(t1, vdd_, side_ramp);
+                        if (!clock_high_state)
+                            w["CLK"].to(t1 + 0.5 * ns, 0, side_ramp);
+                        for (int k = 0; k < data_bits_; ++k)
+                            w[bit("D", k)].start = vdd_;
+                        w["RESET_B"].pulse(lead, lead + width, 0, edge_ramp);
+                        return w;
+                    };
+                    add_pulse_run(plan, pair,
+                                  fmt::format("pulse.p{}.reset_b.clock_{}", point.index + 1, clock_high_state ? "high" : "low"),
+                                  value, wide_of(value), quiet, lead + wide_of(value) + edge_ramp + 4 * ns,
+                                  trailing(lead, value), waves, flops_from_reset);
+                }
+                plan.pairs.push_back(pair);
+            }
+
+            // CLK high: WE and every D at 1, so that each flop stores a 1 at the leading edge
+            if (clock_high) {
+                const double value = pulse_lookup(*clock_high, slew, "CLK", point);
+                const double quiet = 0.4 * ns, lead = quiet + edge_ramp / 2 + 0.1 * ns;
+                auto waves = [&](double width) {
+                    std::map<std::string, Wave> w = rest_waves();
+                    for (int k = 0; k < data_bits_; ++k)
+                        w[bit("D", k)].start = vdd_;
+                    w["CLK"].pulse(lead, lead + width, vdd_, edge_ramp);
+                    return w;
+                };
+                std::vector<Watch> receivers = {Watch{"clock_gate", "CLK", "GCLK", true, true, PairRule::pulse_height}};
+                receivers.insert(receivers.end(), flops_from_clock.begin(), flops_from_clock.end());
+                Pair pair{"pulse_clk_failed_pairs", fmt::format("CLK min_pulse_width rise_constraint {}", point_label(point)),
+                          value, {}};
+                add_pulse_run(plan, pair, fmt::format("pulse.p{}.clk_high", point.index + 1), value, wide_of(value), quiet,
+                              lead + wide_of(value) + edge_ramp + 4 * ns, trailing(lead, value), waves, receivers);
+                plan.pairs.push_back(pair);
+            }
+
+            // CLK low: WE rises while CLK is high, so the clock gate must pass it during the pulse,
+            // and each flop stores a 1 at the trailing edge
+            if (clock_low) {
+                const double value = pulse_lookup(*clock_low, slew, "CLK", point);
+                const double t1 = 0.4 * ns, quiet = t1 + 0.6 * ns;
+                const double trail = quiet + wide_of(value) + edge_ramp / 2 + 0.1 * ns;
+                auto waves = [&](double width) {
+                    std::map<std::string, Wave> w = rest_waves();
+                    w["WE"] = Wave{};
+                    w["WE"].to(t1 + 0.3 * ns, vdd_, side_ramp);
+                    for (int k = 0; k < data_bits_; ++k)
+                        w[bit("D", k)].start = vdd_;
+                    w["CLK"].to(t1, vdd_, side_ramp).pulse(trail - width, trail, 0, edge_ramp);
+                    return w;
+                };
+                std::vector<Watch> receivers = {Watch{"clock_gate", "CLK", "GCLK", true, true, PairRule::push_out}};
+                receivers.insert(receivers.end(), flops_from_clock.begin(), flops_from_clock.end());
+                Pair pair{"pulse_clk_failed_pairs", fmt::format("CLK min_pulse_width fall_constraint {}", point_label(point)),
+                          value, {}};
+                add_pulse_run(plan, pair, fmt::format("pulse.p{}.clk_low", point.index + 1), value, wide_of(value), quiet,
+                              trail + edge_ramp + 4 * ns, {trail, trail}, waves, receivers);
+                plan.pairs.push_back(pair);
+            }
+        }
+        run_plan(plan);
     }
 
     static constexpr double reset_release = 0.1e-9;

@@ -9,6 +9,7 @@
 #include <set>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "charlib/constraint.h"
@@ -64,6 +65,27 @@ PairOutcome judge_pair(double table_value, const std::function<bool(double)>& wo
 // The flip-flop rule at a storage cell's own pins: Q crosses half the supply in the captured
 // direction by `limit` and ends within 10 percent of its new rail at the window's end
 bool captured(bool rise, double q_at_limit, double q_at_end, double vdd);
+
+// The held-value rule: the output's extreme over the judged window (its least level where it holds
+// the high rail, its greatest where it holds the low one) stays within 10 percent of the supply of
+// that rail
+bool held(bool high, double extreme, double vdd);
+
+// The glitch rule of the clock gate where GCLK must stay low: its peak over the judged window stays
+// under 10 percent of the supply
+bool glitch_free(double peak, double vdd);
+
+// The pulse-height rule of the clock gate's high CLK pulse: GCLK is past half the supply by the
+// push-out limit (at its peak before the limit or at the limit itself) and its peak over the judged
+// window reaches 90 percent of the supply
+bool pulse_reached(double peak_by_limit, double at_limit, double peak, double vdd);
+
+// The corners (time, level) of a pulse from `base` to `level` and back whose 50 percent crossings
+// are `lead` and `trail`, each edge a full-swing ramp of `ramp`. A pulse narrower than its ramp is
+// the lesser (high pulse) or greater (low pulse) of the two ramps, a triangle with the same
+// crossings, as in the cell library's pulse decks.
+std::vector<std::pair<double, double>> pulse_corners(double base, double level, double lead, double trail,
+                                                     double ramp);
 
 // A table of the judged Liberty in SI units
 struct MacroTables {
