@@ -128,7 +128,7 @@ bus-order: tool
 
 # The reference at every unseen point: every bench on the committed macro, with the flat netlist
 # written from the case. CI runs its fixed sample through signoff/rb4x2.toml instead.
-REFERENCE_BENCHES = structure,clock,clear,enable,disable,latch,setup,hold
+REFERENCE_BENCHES = structure,clock,clear,enable,disable,latch,setup,hold,we,se,recovery,removal,address,pulse
 REFERENCE = $(TOOL_BUILD)/cibank reference --kit $(KIT) --corner $(MACRO_CORNER) --case tests/cases/$(MACRO_CASE) \
     --cell-library lib/sg13g2_cibank_$(MACRO_CORNER).lib --cache $(BUILD)/cache --benches $(REFERENCE_BENCHES)
 reference: tool

@@ -11,7 +11,10 @@ requirements of the wire side and ``doc/wires.md``, and nothing else. Rows 29 to
 reviewer who had the plan, the requirements of the macro and ``doc/macro.md``, and nothing else,
 and rows 36 to 38 from the runs of the macro that followed. Rows 39 to 43 come from a reviewer who
 had the requirements and the plan after it was rewritten for the reference bench, the clock
-arrival by stored state and the budget's decisions, and nothing else. A row whose
+arrival by stored state and the budget's decisions, and nothing else. Rows 44 to 57 come from one
+more reviewer, who had the requirements of the reference bench, the plan and a description of the
+reference, the command layer, the fault copies and the budget lines as they were built, and
+nothing else. A row whose
 part is not built yet says so, and its part stands in ``signoff/pending`` with the rule it must
 keep.
 
@@ -459,6 +462,122 @@ keep.
      - Not built yet. The case generator is to place each read port at its Q port, so that Q[i]'s
        own capacitance falls to the read port's, about 4.5 fF (``plan:gencase:read-port-at-q``).
      - The timed paths of top.v and both readings of the largest Q pin, when built.
+   * - 44
+     - The plan now asks for a disable transition that is the output stage's own turn-off, 46 to
+       237 ps in the kit's tables at every load, while the reference measures the pulled output's
+       transition, about 20 kOhm times the load, as the cell library's disable arc does today.
+     - high
+     - The reference follows the cell library's present definition, so the two agree. The
+       turn-off definition is not built yet (``plan:charlib:disable-transition``); the reference's
+       disable bench moves with it.
+     - ``SecondSimulation.DisableOfOneBitAgreesWithTheFlatBench`` holds the bench's disable delay to
+       a deck of the read port alone.
+   * - 45
+     - The downto fault names Q[0]'s enable row, whose margin the case generator does not check
+       (it checks D[i] setup of the swapped pairs); with the read ports moved to their Q ports the
+       OE_N wires may differ too little for the row to turn.
+     - medium
+     - Not changed. The fault's copy prints the row's figure, 853 percent of the bound in the run
+       of ``signoff run signoff/rb4x2.toml --only faults`` on this branch, which is far from the
+       bound. The read ports do not move yet (``plan:gencase:read-port-at-q``), and the row must
+       be checked again when they do.
+     - The downto fault's row in CI.
+   * - 46
+     - A totals check of the flat netlist through the model side's SPEF reader would refuse the
+       resistance-unit fault's copy before any run, so the fault could not be caught.
+     - high
+     - The flat netlist reads wires.spef's totals with a reader of its own in src/reference, which
+       a patch of src/rc cannot reach.
+     - ``src/reference/wire_files.cpp`` and its tests in ``tests/unit/reference_flat_test.cpp``.
+   * - 47
+     - The benches have no class for WE, SE, RESET_B recovery and removal, A[j] at ALE falling
+       or the pulse widths, and those classes need the cell library's own rules (removal by the
+       held value, A[j] setup by the D-to-Q push-out, the WE glitch rule) with a rule for pins
+       whose table is the worst of several receivers (the safe side works at every receiver and
+       the unsafe side fails at one at least).
+     - high
+     - The benches we, se, recovery, removal, address and pulse decide those classes by pairs,
+       each by the cell library's own rule for it. Where the macro's table is the worst of several
+       receivers (WE, RESET_B, the pulse widths), the safe side must work at every receiver and
+       the unsafe side fail at one at least.
+     - The rule functions' tests in ``tests/unit/reference_constraints_test.cpp``, and the pairs of
+       ``make reference`` at every unseen constraint point.
+   * - 48
+     - The four side states can miss the slowest state a table without a ``when`` must give: no
+       bit ever switches against all the others stored at the opposite level.
+     - medium
+     - ``--each-bit-alone`` adds each bit rising or falling alone against all the others.
+       ``make reference`` does not run it, because it triples the cost, and CI's sample runs the
+       two mixed states alone (``reference:side-states`` in ``signoff/pending``).
+     - ``make reference --each-bit-alone`` when run.
+   * - 49
+     - Scaling a load point on AQ and SO by the ratio of the axes' ends puts some points within
+       about 2 fF of an AQ grid point, so a point meant between grid points is lost.
+     - low
+     - A point moves to the interval at the same share of the output's own axis, the last kept
+       last, at the same fraction of it.
+     - ``MappedLoad.SameIntervalShareAndFractionOnAnAxisWithOtherEnds``.
+   * - 50
+     - One configuration cannot gate both the sample and the full run: the full run's figures
+       are gated by nothing.
+     - medium
+     - ``make reference`` runs with ``--check``, which exits non-zero after printing when a figure
+       is outside its bound.
+     - ``FiguresOutsideBounds.JustPastEachBoundAndGarbledLines``.
+   * - 51
+     - An arc left out of the macro would stop its bench, or leave its spec row without a
+       figure.
+     - medium
+     - A bench skips a listed arc, or a listed table, with a line in its log and prints no figure
+       for it, and a listed arc has no spec row. A row whose figure is missing is an error in
+       ``signoff``, so a fault's row cannot silently go missing.
+     - ``ListedTimings.OnlyRowsOfTheCornerAndBlock`` and the spec rows of ``signoff/rb4x2.toml``.
+   * - 52
+     - A fault copy could compile everything again or read stale objects, and its row could read
+       the clean Liberty.
+     - medium
+     - The copy compiles through ccache keyed on paths relative to the project, in a CMake folder
+       as deep as ``build``. A probe copy with the downto patch hit 44 of 45 compiles, the patched
+       file missing. The fault's build writes the patched sample over ``lib/rb4x2_typ.lib``, which
+       the bench reads.
+     - The downto fault's row (853 percent of the bound in the copy against 50.9 clean).
+   * - 53
+     - The budget's remainder line holds whatever is not timed apart, such as the copying of a
+       fault's tree, so a fault's own line can look cheaper than it is, and core-minutes move with
+       the machine's load by about 1.4 times.
+     - medium
+     - The fault's build is timed inside its build command and its row by the bench's own log,
+       the fault check's wall time is printed from ``signoff``'s report, and the budget figures
+       are taken on a clean clone with no other ngspice run beside it.
+     - ``.ci/run``'s budget table.
+   * - 54
+     - A failed build can leave an older output beside newer ones, and a write that fails between
+       renames leaves a mixed set.
+     - low
+     - Not changed. ``cibank macro`` renders its four files before it writes any and renames
+       them into place at the end; stale files of an earlier build are not removed.
+     - ``MacroCase.FlatNetlistFailureWritesNoFile``.
+   * - 55
+     - CI's sample never runs the all-rise state, the latest clock by the plan's own figure, so a
+       miss seen only there passes CI.
+     - low
+     - Not changed, to hold CI's cost. ``make reference`` runs it.
+     - ``make reference``.
+   * - 56
+     - The clear bench's CLK-high state may never reach the flops, whose clock comes through the
+       clock gate.
+     - low
+     - WE is high throughout the clear bench, so the clock gate passes CLK and the flops see its
+       level.
+     - The clear bench's two states, whose fastest and slowest differ by up to 115 ps on SO at the
+       last unseen point (``make reference``).
+   * - 57
+     - The pair rule of a class without a clock edge (removal, the RESET_B pulse, A[j] hold) never
+       separates if it is judged by push-out.
+     - high
+     - Each class is judged by the cell library's own rule for it.
+     - ``ReferenceHeld``, ``ReferenceGlitch``, ``ReferencePulseHeight`` and ``ReferencePulseCorners`` in
+       ``tests/unit/reference_constraints_test.cpp``, each just past its limit on each side.
 
 A doubt raised without a shown case, that a fixed 7 ns transient may not settle at the slow
 corner, is met by stop times that follow from each run's slew and load (``doc/method.md``). A

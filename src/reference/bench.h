@@ -131,7 +131,7 @@ struct ReferenceOptions {
     fs::path cache = "build/cache";
     fs::path decks = "decks";
     std::size_t jobs = 0;
-    std::vector<std::string> benches;         // clock, clear, enable, disable, latch, structure, setup, hold
+    std::vector<std::string> benches;         // names of bench_names(), run in the order given
     bool sample = false;                      // CI's fixed sample: one point a bench
     std::set<std::string> pins;               // the pins judged (Q[1], SO, D[0]); every pin when empty
     bool each_bit_alone = false;              // the delay benches add each bit switching alone against the others

@@ -18,6 +18,11 @@ The command prints one `name = value` line a figure on standard output and its l
 | disable | OE_N to Q[k], three_state_disable | as for clock, by the level each bit holds | `disable_q0_pct` ... |
 | latch | A[j] to AQ[j] while ALE is high, and ALE to AQ[j] | as for clock, over the two address bits | `latch_data_aq0_pct`, `latch_gate_aq0_pct` ... |
 | setup, hold | D[k] at storage k and SI at the scan bit, to CLK | each bit's own data edge | `setup_d0_failed_pairs` ... `hold_si_failed_pairs` |
+| we | WE setup and hold to CLK at the clock gate's GATE and the scan bit's D | | `we_setup_failed_pairs`, `we_hold_failed_pairs` |
+| se | SE setup and hold to CLK at the scan bit, capturing a 1 and a 0 | | `se_setup_failed_pairs`, `se_hold_failed_pairs` |
+| recovery, removal | RESET_B to CLK at every storage flop and the scan bit | | `recovery_failed_pairs`, `removal_failed_pairs` |
+| address | A[j] setup and hold to ALE falling at the address latches | | `address_setup_a0_failed_pairs` ... |
+| pulse | the ALE high pulse, the RESET_B low pulse and both CLK pulses | | `pulse_ale_failed_pairs`, `pulse_reset_b_failed_pairs`, `pulse_clk_failed_pairs` |
 
 A delay figure is the worst error over the points and the four tables (cell_rise, cell_fall, rise_transition, fall_transition) in percent of the bound, 5 percent of the simulated value or 2 ps, whichever is larger. A figure of 100 is on the bound. Each table is judged against the slowest side state that was simulated, which is what a table without a `when` must give, and the fastest state's error is printed beside it as `<name>_fastest_pct` and gates nothing. The side states are the few listed above, chosen because they move the arcs most in the flat block (what the other flops store moves the word clock's load, and the clock level moves the clear arc), not every state of thirteen inputs. With `--each-bit-alone` the delay benches add each bit rising or falling alone against all the others, so that each edge also meets the others stored at the opposite level; `make reference` does not run them, because they triple its cost. The worst is taken over the points, never the median.
 
@@ -34,6 +39,8 @@ The disable testbench follows the cell library's disable arc. Each output is dri
 ## Constraint pairs
 
 A constraint is decided at each unseen constraint point by two flat runs, at the table value plus and minus 5 ps. The safe side must work and the unsafe side must fail; a pair that does not separate is a miss, and the log names the side that failed. A first run with each data edge far from the clock edge gives each flop's reference clock to Q, from its own CLK pin to its own Q pin. A flop works when its own Q crosses half the supply in the captured direction by its CLK pin time plus 1.1 reference delays, and ends within 10 percent of the new rail four reference delays after the later test edge, as the macro's constraint bisections judge it. Before the measured edge a flop holds the complement of what the test makes it capture: the new data for a setup, the old data for a hold. SE is high in these runs, so that the scan bit takes SI.
+
+The other classes take the cell library's own rule for them. The clock gate is judged at its own GCLK: by push-out where GCLK must pulse, and by a glitch under 10 percent of the supply where it must stay low. A removal is judged by each flop holding its reset value within 10 percent of the supply, an address latch's setup by the D-to-Q push-out while GATE is open and its hold by Q keeping the held value after GATE closes, and a pulse width by the rule of the receiving cell's own pulse width. Where the macro's table is the worst of several receivers (WE at the clock gate and the scan bit, RESET_B at every flop, the pulse widths), the safe side must work at every receiver and the unsafe side fail at one at least.
 
 ## Sign-off and CI
 
