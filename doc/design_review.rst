@@ -51,8 +51,9 @@ keep.
        negated, and ``PiModel.RefusesAnUnrealisableAdmittance`` refuses its admittance with y3
        negated. Each limit of the check has a case just past it in
        ``tests/unit/rc_tree_test.cpp``. The unrealisable-net count is printed by gen-case and the
-       wire study. The missing-arc figures and the fault entry come with the reference
-       (``plan:reference``, ``plan:fault:m2-sign``).
+       wire study. The reference's structure bench prints ``unrealisable_nets`` and ``missing_arcs``,
+       each a spec row of ``signoff/rb4x2.toml`` with a limit of zero. The fault entry is not built
+       yet (``plan:fault:m2-sign``).
    * - 3
      - downto inverted. Flipping the attribute crashes the writer's order check, and swapped bit
        timing moves clock-to-Q less than its bound.
@@ -104,8 +105,8 @@ keep.
        instance sees (``AlongDataRule.*``). Stage sweeps are held to 0.2 ps by
        ``StageSweep.InterpolationAtAnUnseenSlewAddsUnderTheTarget``.
        ``FlatCheck.ComposedSetupOfOneBitHoldsInTheWholeBlock`` runs the flat block 5 ps either side
-       of D[1]'s committed setup. The reference rows at unseen points are not built yet
-       (``plan:reference``).
+       of D[1]'s committed setup. The reference's setup and hold pairs judge D[k] at every unseen
+       point (``make reference-listed``, because the D[k] tables are left out of the macro).
    * - 7
      - D2M as the product metric, while internal wires see slow ramps, and ln 9 where the 20 and
        80 percent thresholds need ln 4.
@@ -156,7 +157,7 @@ keep.
      - Built: the clock gate's GATE and the scan bit's D are each bisected with their own WE wire
        and clock arrival, and ``largest_table`` writes the larger at each point
        (``LargestTable.EachPointTakesTheLargerInEitherOrder``, with the larger table in either
-       place). The reference's WE rows are not built yet (``plan:reference``).
+       place). The reference's we bench judges both receivers by pairs.
    * - 13
      - No reset timing on the macro: no clear arc from RESET_B, no recovery or removal, and no
        minimum pulse width on CLK, ALE or RESET_B.
@@ -169,8 +170,8 @@ keep.
        RESET_B to Q[k] and SO clear, RESET_B recovery and removal from the worst flop, and the
        pulse widths of CLK, ALE and RESET_B, which ``signoff run signoff/rb4x2.toml`` simulates
        where it finds an input sequence. ``FlatCheck.ComposedClockPulseWidthHoldsInTheWholeBlock``
-       runs the flat block at the composed CLK high pulse and 30 percent under it. Their reference
-       figures are not built yet (``plan:reference``).
+       runs the flat block at the composed CLK high pulse and 30 percent under it. The reference's
+       clear, recovery, removal and pulse benches judge them at the unseen points.
    * - 14
      - The push-out rule has no meaning for a latch, whose closing edge starts no Q transition,
        or for a disabled clock gate, whose glitch has no normal edge.
@@ -182,7 +183,7 @@ keep.
        ``IdealConstraint.GlitchHeightAtTheLimit`` in ``tests/unit/charlib_constraint_ideal_test.cpp``
        and ``ConstraintCases.RulesOfTheLatchAndTheClockGate`` in
        ``tests/unit/charlib_constraint_test.cpp``. The macro's per-instance bisections use the same
-       sequences and rules. The reference runs are not built yet (``plan:reference``).
+       sequences and rules, and so do the reference's address and we benches.
    * - 15
      - The plan let a class of arcs take a bound up to twice the stated one, so an arc 8 percent
        off could ship under a 10 percent class bound.
@@ -214,8 +215,8 @@ keep.
      - ``.ci/run`` prints the measured core-minutes of every stage, and the macro's stage runs and
        constraints apart. The downto fault's build compiles ``cibank`` alone in a CMake folder of
        its own (the copied CMake cache names the original source folder) and remakes the macro
-       from the copied ngspice cache. The reference and the other fault copies are not built yet
-       (``plan:reference``, ``plan:fault:*``).
+       from the copied ngspice cache. The reference runs as benches of ``signoff/rb4x2.toml``. The
+       other fault copies are not built yet (``plan:fault:*``).
    * - 18
      - The 5 ps step rule was to be decided by a bisection at 1 ps, the setting that aborted with
        ``Timestep too small`` in 12 of 25 single-flop runs, so nearly every CI run would fail.
@@ -240,8 +241,8 @@ keep.
      - ``IdealConstraint.GlitchHeightAtTheLimit`` in
        ``tests/unit/charlib_constraint_ideal_test.cpp`` (an ideal cell just past the 10 percent
        glitch) and ``ConstraintCases.RulesOfTheLatchAndTheClockGate`` in
-       ``tests/unit/charlib_constraint_test.cpp``. The WE rows of the reference come with the macro
-       (``plan:reference``).
+       ``tests/unit/charlib_constraint_test.cpp``. The reference's we bench applies both rules at
+       GCLK.
    * - 20
      - The budget's cut to a two-bit block with one address bit (rb2x1) leaves A[0:0], so a writer
        that reverses the ascending bus writes the same text and no read-back sees it.
@@ -268,8 +269,8 @@ keep.
      - medium
      - The ramp two-moment metric is the product's (``doc/wires.md``). Elmore and D2M are study
        metrics only.
-     - The macro's choice of metric and its D setup rows come with the macro
-       (``plan:macro:rb4x2``, ``plan:reference``).
+     - The macro's choice of metric came with the macro, and its D setup is judged by the
+       reference's setup pairs (``make reference-listed``).
    * - 23
      - The row 7 test could not tell the metric from one that is D2M at a step and Elmore at a
        slow ramp, and the ramp time of a Liberty slew was not stated.
@@ -294,7 +295,8 @@ keep.
      - The clock axis is sg13g2_buf_8's input axis. Points sit at random shares of their
        intervals away from the ends and the midpoint.
      - ``UnseenPoints.EachPlaceLiesWhereItsNameSays``. The check that a point stays off the
-       refined grid comes with the reference (``plan:reference``).
+       refined grid is not built: the reference takes the points as drawn, and a load point on AQ
+       or SO moves to the same share of its own axis (``MappedLoad.SameIntervalShareAndFractionOnAnAxisWithOtherEnds``).
    * - 26
      - The realisability limits at their edges: the root has zero moments, a wire of zero length
        has no pi, and a zero variance leaves the log-normal undefined.
@@ -346,7 +348,7 @@ keep.
      - medium
      - The cause is stated as such in ``doc/macro.md``. The reference is not built yet, and its row
        carries the window.
-     - ``plan:reference`` in ``signoff/pending``.
+     - The reference's constraint pairs judge with four reference delays (``doc/reference.md``).
    * - 32
      - AQ and SO took sg13g2_ebufn_2's load axis up to 604.5 fF, past sg13g2_dlhq_1's 0.3 pF, and a
        run length looked up past a table's end could come out short if the lookup clamped.
@@ -367,9 +369,9 @@ keep.
        40 ps of its own slew the first interval's port midpoint maps to 94.3 ps at the pin rather
        than 100.7 ps, about 2 ps of setup at the kit's slope.
      - low
-     - Not changed. rb4x2's D wires are laid short. The reference's unseen points judge it when they
-       are built.
-     - ``plan:reference``.
+     - Not changed. rb4x2's D wires are laid short. The reference's pairs judge the published
+       tables at the unseen points.
+     - The setup and hold pairs of ``make reference`` and ``make reference-listed``.
    * - 35
      - The middle check of the clock gate's and the scan bit's tables compares a 0.1 ps middle with
        ends bisected to 0.5 ps, so up to 0.5 ps of a difference is rounding.
