@@ -1360,7 +1360,8 @@ private:
                 }
                 const double t2 = 1 * ns;
                 const double t_close = t2 + ramp(point.first) + settle_factor * expected(data_arcs, point.first, loads);
-                const double t_open = t_close + 0.5 * ns;
+                // A moves back while ALE is closed, and ALE opens after it, whatever its slew
+                const double t_open = t_close + side_ramp + 0.5 * ns + ramp(point.first) / 2;
                 std::map<std::string, Wave> waves = rest_waves();
                 waves["ALE"].start = vdd_;
                 waves["ALE"].to(t_close, 0, side_ramp).to(t_open, vdd_, ramp(point.first));
