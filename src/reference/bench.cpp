@@ -730,6 +730,21 @@ private:
                (!table.empty() && listed_.count(MacroTables::key(pin, related, type, table)) > 0);
     }
 
+    // True when signoff/pending leaves out every bit's timing group of each (output bus or pin,
+    // related pin, timing type); a related pin "A" names each bit's own A[j]
+    bool every_arc_listed(const std::vector<std::tuple<std::string, std::string, std::string>>& arcs) const
+    {
+        for (const auto& [output, related, type] : arcs) {
+            const int width = output == "Q" ? data_bits_ : output == "AQ" ? address_bits_ : 0;
+            if (width == 0 && !listed(output, related, type))
+                return false;
+            for (int k = 0; k < width; ++k)
+                if (!listed(bit(output, k), related == "A" ? bit("A", k) : related, type))
+                    return false;
+        }
+        return true;
+    }
+
     // a table of an arc the bench judges: a listed arc gives nullptr, a missing one stops the run
     const charlib::Table2D* arc_table(const std::string& pin, const std::string& related, const std::string& type,
                                       const std::string& table) const
@@ -1023,6 +1038,10 @@ private:
 
     void clock()
     {
+        if (every_arc_listed({{"Q", "CLK", "rising_edge"}, {"SO", "CLK", "rising_edge"}})) {
+            log_ << "every arc of the clock bench is left out by signoff/pending; it runs nothing\n";
+            return;
+        }
         const std::vector<Point> points = delay_points();
         struct Run {
             Point point;
@@ -1084,6 +1103,10 @@ private:
 
     void clear()
     {
+        if (every_arc_listed({{"Q", "RESET_B", "clear"}, {"SO", "RESET_B", "clear"}})) {
+            log_ << "every arc of the clear bench is left out by signoff/pending; it runs nothing\n";
+            return;
+        }
         const std::vector<Point> points = delay_points();
         std::vector<Point> runs;
         for (const Point& point : points)
@@ -1142,6 +1165,10 @@ private:
     // OE_N enables them again, as the cell library's enable arc does.
     void enable()
     {
+        if (every_arc_listed({{"Q", "OE_N", "three_state_enable"}})) {
+            log_ << "every arc of the enable bench is left out by signoff/pending; it runs nothing\n";
+            return;
+        }
         const std::vector<Point> points = delay_points();
         struct Run {
             Point point;
@@ -1213,6 +1240,10 @@ private:
     // definition of the disable arc.
     void disable()
     {
+        if (every_arc_listed({{"Q", "OE_N", "three_state_disable"}})) {
+            log_ << "every arc of the disable bench is left out by signoff/pending; it runs nothing\n";
+            return;
+        }
         const std::vector<Point> points = delay_points();
         struct Run {
             Point point;
@@ -1344,6 +1375,10 @@ private:
     // again, so that AQ[j] follows the gate in the other direction.
     void latch()
     {
+        if (every_arc_listed({{"AQ", "A", "combinational"}, {"AQ", "ALE", "rising_edge"}})) {
+            log_ << "every arc of the latch bench is left out by signoff/pending; it runs nothing\n";
+            return;
+        }
         const std::vector<Point> points = delay_points();
         struct Run {
             Point point;
