@@ -1393,7 +1393,7 @@ private:
                     data_arcs.emplace_back(bit("AQ", j), bit("A", j), "combinational");
                     gate_arcs.emplace_back(bit("AQ", j), "ALE", "rising_edge");
                 }
-                const double t2 = 1 * ns;
+                const double t2 = std::max(1 * ns, reset_release + side_ramp + ramp(point.first) / 2 + 0.2 * ns);
                 const double t_close = t2 + ramp(point.first) + settle_factor * expected(data_arcs, point.first, loads);
                 // A moves back while ALE is closed, and ALE opens after it, whatever its slew
                 const double t_open = t_close + side_ramp + 0.5 * ns + ramp(point.first) / 2;
