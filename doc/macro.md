@@ -78,11 +78,15 @@ A macro constraint's judged window is four reference delays after the later test
 
 ## What the macro leaves out
 
-An arc that `signoff` or our own second simulations find outside its bound is left out of `lib/rb4x2_typ.lib` by a row `macro:<corner>/<block>/<pin>/<related_pin>/<timing_type>` in `signoff/pending`, which `cibank macro --pending` reads. A row that names no timing group of the build stops it. CI's sample keeps those arcs, so that the tests can hold them to the flat netlist, where each check of a listed arc must still miss until its row comes off.
+An arc that `signoff`, the reference bench or our own second simulations find outside its bound is left out of `lib/rb4x2_typ.lib` by a row `macro:<corner>/<block>/<pin>/<related_pin>/<timing_type>` in `signoff/pending`, or with `/<table>` after it for one table of the group, which `cibank macro --pending` reads. A row that names no timing group of the build stops it. CI's sample keeps those arcs, so that the tests can hold them to the flat netlist, where each check of a listed arc must still miss until its row comes off. The reference (`doc/reference.md`) skips a listed arc and has no spec row for it.
 
 | Left out | Why |
 |---|---|
 | CLK min_pulse_width | each receiver's width comes from the cell library's runs at 1 fF rather than with its own net; `signoff` finds the low pulse too short and `FlatCheck.ComposedClockPulseWidthHoldsInTheWholeBlock` the high pulse |
 | D[k] setup_rising | the composed clock arrival at the flops is later than in the flat block by 5.1 to 13.6 ps, by the data the flops hold, so the composed setup is optimistic past the 5 ps bound (`FlatCheck.Composed*SetupOfOneBitHoldsInTheWholeBlock`) |
+| D[k] hold_rising | the same clock arrival makes them pessimistic: every hold pair of `make reference` fails to separate, the data 5 ps on the unsafe side still keeping the old value |
+| SI setup_rising and hold_rising | pessimistic past 5 ps at most unseen points (`make reference`) |
+| Q[k] three_state_disable | the composed tables turn negative at large OE_N slews, where the flat block's disable delay is positive (up to 29 times the bound in `make reference`) |
+LEFT_OUT_PAIRS
 
-The same clock arrival makes the D[k] hold tables pessimistic by as much. They stay in the macro, because `signoff` finds them long enough, and no second simulation measures their error yet.
+The figures of each row are in `signoff/pending`.
