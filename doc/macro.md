@@ -87,6 +87,9 @@ An arc that `signoff`, the reference bench or our own second simulations find ou
 | D[k] hold_rising | the same clock arrival makes them pessimistic: every hold pair of `make reference` fails to separate, the data 5 ps on the unsafe side still keeping the old value |
 | SI setup_rising and hold_rising | pessimistic past 5 ps at most unseen points (`make reference`) |
 | Q[k] three_state_disable | the composed tables turn negative at large OE_N slews, where the flat block's disable delay is positive (up to 29 times the bound in `make reference`) |
-LEFT_OUT_PAIRS
+| WE setup_rising and hold_rising, fall tables | the setup pessimistic and the hold optimistic past 5 ps at two and three of the six unseen points (`make reference`) |
+| SE setup_rising and hold_rising | past 5 ps at five and three of the twelve pairs (`make reference`) |
+| RESET_B recovery_rising and removal_rising | pessimistic past 5 ps, removal at every unseen point (`make reference`) |
+| RESET_B min_pulse_width | the low pulse optimistic past 5 ps at every unseen point, for the same reason as CLK's (`make reference`) |
 
 The figures of each row are in `signoff/pending`.
