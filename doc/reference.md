@@ -47,3 +47,26 @@ The other classes take the cell library's own rule for them. The clock gate is j
 `signoff/rb4x2.toml` runs each bench as a `[[bench]]` with `command` and `cell = "rb4x2"`, and one `[[spec]]` row a figure: a delay figure at most 100, a count at most 0. These rows are accuracy gates and never stand on signoff/pending. In CI the benches run a fixed sample (`--sample`): the first delay point and the second constraint point, with the two mixed side states of the clock, enable, disable and latch benches, which give every bit both edges, and both clock levels of the clear bench. `make reference` runs every bench at every point with the four side states on the committed macro, and with `--check` it exits non-zero, after printing, when a figure is outside its bound. `make reference-listed` runs the disable, setup and hold benches on CI's committed sample, which keeps the arcs that signoff/pending leaves out of the macro, for the figures that their rows quote.
 
 Because there is one bench a class, a `[[fault]]` whose `fails` names one row makes `signoff` run that class alone in the fault's copy. The downto fault names `enable_q0`: with bit 0's tables on the top bit, Q[0] carries bit 3's enable arc, whose OE_N wire is the longest.
+
+## Figures
+
+The table holds every figure of the full run on the macro as it stood before the arcs it found outside their bounds left it (the Liberty of `make macro-library` with the pending list of the macro's issue). The delay and the D[k] and SI classes come from `make reference`, and the other constraint classes from the same command with `--benches we,se,recovery,removal,address,pulse`, at every unseen point with the four side states. A delay figure is the worst over the six points and four tables in percent of the bound; a constraint figure is the count of pairs that fail to separate, of 12 for a two-table class at six points (6 for recovery, removal and the pulses).
+
+| Class | Figures | Outcome |
+|---|---|---|
+| structure | unrealisable nets 0, missing arcs 0 | met |
+| CLK to Q[0] to Q[3], SO | 23.8, 34.1, 31.1, 28.2, 41.4 | met |
+| RESET_B to Q[0] to Q[3], SO | 56.3, 68.3, 71.0, 70.7, 9.8 | met |
+| OE_N to Q[0] to Q[3], enable | 50.9, 33.8, 48.6, 51.6 | met |
+| OE_N to Q[0] to Q[3], disable | 2895.4, 2425.5, 2378.1, 2373.6 | left out |
+| A[0], A[1] to AQ, ALE to AQ[0], AQ[1] | 30.6, 32.9, 10.5, 12.5 | met |
+| D[0] to D[3] hold | 12 of 12 each | left out |
+| SI setup, hold | 8 and 9 of 12 | left out |
+| WE setup, hold | 2 and 3 of 12 (fall tables) | fall tables left out |
+| SE setup, hold | 5 and 3 of 12 | left out |
+| RESET_B recovery, removal | 1 and 6 of 6 | left out |
+| A[0], A[1] setup and hold | 0 of 12 each | met |
+| ALE high pulse, RESET_B low pulse | 0 and 6 of 6 | RESET_B's left out |
+
+The D[k] setup tables were left out of the macro before this run, so it did not judge them. The clear arcs' fastest side state lies far under the table (its figures are 269 to 398 percent of the bound), as a table without a `when` may; those figures print beside the gated ones and gate nothing.
+
