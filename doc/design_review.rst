@@ -401,10 +401,12 @@ keep.
        storage_1 5.1 ps earlier than composed with every flop at 0, and 13.6 ps earlier after bit 1
        stores a 1, so D[1]'s setup is optimistic past the 5 ps bound.
      - high
-     - Not fixed. The D[k] setup tables are left out of the macro and listed, the hold tables (on the
-       safe side by as much) stay. A fix needs the clock path's arrival bounded over the flops' states.
+     - Not fixed. The D[k] setup tables are left out of the macro and listed, and so are the hold
+       tables, pessimistic past the bound at every unseen point of the reference. A fix needs the
+       clock path's arrival bounded over the flops' states (``plan:macro:arrival-by-state``).
      - ``FlatCheck.ComposedRisingSetupOfOneBitHoldsInTheWholeBlock`` and
-       ``FlatCheck.ComposedFallingSetupOfOneBitHoldsInTheWholeBlock``, each a listed miss.
+       ``FlatCheck.ComposedFallingSetupOfOneBitHoldsInTheWholeBlock``, each a listed miss, and the
+       hold pairs of ``make reference``.
    * - 38
      - A bank's bits pair with a bus's bits by position in OpenSTA and by index in ``signoff``, so a
        per-bit function naming one bank bit reads differently in the two on the ascending A and AQ,
