@@ -477,18 +477,18 @@ TEST(RunReference, UnknownBenchStops)
     expect_stop(options_in(folder, {"structure", "nokind"}), {"no bench nokind"});
 }
 
-// The judged Liberty without D[2]'s hold, which signoff/pending does not list
+// The judged Liberty without A[1]'s hold, which signoff/pending does not list
 TEST(RunReference, ArcMissingFromTheLibertyIsCountedAndStopsItsBench)
 {
     const TempFolder folder;
     const std::string text = read_text(source / "lib" / "rb4x2_typ.lib");
-    const std::size_t pin = text.find("pin (D[2])");
+    const std::size_t pin = text.find("pin (A[1])");
     ASSERT_NE(pin, std::string::npos);
     const std::size_t start = text.find("timing () {", pin);
     std::size_t end = text.find('{', start) + 1;
     for (int depth = 1; depth > 0; ++end)
         depth += text[end] == '{' ? 1 : text[end] == '}' ? -1 : 0;
-    ASSERT_NE(text.substr(start, end - start).find("timing_type : hold_rising"), std::string::npos);
+    ASSERT_NE(text.substr(start, end - start).find("timing_type : hold_falling"), std::string::npos);
     const fs::path judged = folder.path() / "rb4x2_typ.lib";
     write_text(judged, text.substr(0, start) + text.substr(end));
 
@@ -497,10 +497,10 @@ TEST(RunReference, ArcMissingFromTheLibertyIsCountedAndStopsItsBench)
     std::ostringstream out, log;
     run_reference(options, out, log);
     EXPECT_EQ(out.str(), "unrealisable_nets = 0\nmissing_arcs = 1\n");
-    EXPECT_NE(log.str().find("D[2]/CLK/hold_rising"), std::string::npos) << log.str();
+    EXPECT_NE(log.str().find("A[1]/ALE/hold_falling"), std::string::npos) << log.str();
 
-    options.benches = {"structure", "hold"};
-    expect_stop(options, {"D[2] hold_rising"});
+    options.benches = {"structure", "address"};
+    expect_stop(options, {"A[1] hold_falling"});
 }
 
 // a copy of the deck templates with one line of reference.sp.in replaced
@@ -564,7 +564,10 @@ double printed(const fs::path& run, const std::string& name)
 TEST(SecondSimulation, DisableOfOneBitAgreesWithTheFlatBench)
 {
     const TempFolder folder;
+    // CI's sample keeps the disable arcs, which signoff/pending leaves out of the macro
     ReferenceOptions options = options_in(folder, {"disable"});
+    options.liberty = source / "lib" / "sample" / "rb4x2_typ.lib";
+    options.pending.clear();
     options.decks = decks_with(folder, "tran {step} {stop}",
                                "tran {step} {stop}\nset wr_singlescale\n"
                                "wrdata waves.txt v(p_oe_n) v(xdut.read_port_0_te_b)");
