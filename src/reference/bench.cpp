@@ -1896,7 +1896,7 @@ private:
                 const double old_level = rise ? 0 : vdd_, new_level = rise ? vdd_ : 0;
                 const double stored = vdd_ - (setup ? new_level : old_level);
                 std::map<std::string, Wave> w = rest_waves();
-                w["CLK"].to(t1, vdd_, side_ramp).to(t1 + 0.5 * ns, 0, side_ramp).to(edge, vdd_, ramp(point.second));
+                w["CLK"].to(t1, vdd_, side_ramp).to(t1 + clock_high, 0, side_ramp).to(edge, vdd_, ramp(point.second));
                 w["SI"].start = stored;
                 w["WE"] = Wave{};
                 w["WE"].start = stored;
@@ -1969,7 +1969,7 @@ private:
                 const bool scan_selected = (setup ? new_level : old_level) > 0;
                 const double captured_level = capture_one ? vdd_ : 0, stored = vdd_ - captured_level;
                 std::map<std::string, Wave> w = rest_waves();
-                w["CLK"].to(t1, vdd_, side_ramp).to(t1 + 0.5 * ns, 0, side_ramp).to(edge, vdd_, ramp(point.second));
+                w["CLK"].to(t1, vdd_, side_ramp).to(t1 + clock_high, 0, side_ramp).to(edge, vdd_, ramp(point.second));
                 // both inputs give the first edge the complement, then the selected one moves
                 w["SI"] = Wave{};
                 w["WE"] = Wave{};
@@ -2275,7 +2275,7 @@ private:
                         std::map<std::string, Wave> w = rest_waves();
                         w["CLK"].to(t1, vdd_, side_ramp);
                         if (!clock_high_state)
-                            w["CLK"].to(t1 + 0.5 * ns, 0, side_ramp);
+                            w["CLK"].to(t1 + Bench::clock_high, 0, side_ramp);
                         for (int k = 0; k < data_bits_; ++k)
                             w[bit("D", k)].start = vdd_;
                         w["RESET_B"].pulse(lead, lead + width, 0, edge_ramp);
