@@ -126,11 +126,13 @@ macro-signoff: macro-sample
 bus-order: tool
 	$(TOOL_BUILD)/cibank bus-order --case tests/cases/$(MACRO_CASE) --liberty $(BUILD)/$(MACRO_CORNER)/$(MACRO_CASE)_$(MACRO_CORNER).lib
 
-# The reference at every unseen point: every bench on the committed macro, with the flat netlist
-# written from the case. CI runs its fixed sample through signoff/rb4x2.toml instead.
+# The reference at every unseen point and every probe point: every bench on the committed macro,
+# with the flat netlist written from the case. CI runs its fixed sample and the enable bench at the
+# probe points through signoff/rb4x2.toml instead.
 REFERENCE_BENCHES = structure,clock,clear,enable,disable,latch,setup,hold,we,se,recovery,removal,address,pulse
 REFERENCE = $(TOOL_BUILD)/cibank reference --kit $(KIT) --corner $(MACRO_CORNER) --case tests/cases/$(MACRO_CASE) \
-    --cell-library lib/sg13g2_cibank_$(MACRO_CORNER).lib --cache $(BUILD)/cache --benches $(REFERENCE_BENCHES)
+    --cell-library lib/sg13g2_cibank_$(MACRO_CORNER).lib --cache $(BUILD)/cache --benches $(REFERENCE_BENCHES) \
+    --probes tests/cases/$(MACRO_CASE)_probes.toml
 reference: tool
 	$(REFERENCE) --liberty lib/$(MACRO_CASE)_$(MACRO_CORNER).lib --pending signoff/pending --work $(BUILD)/reference --check
 

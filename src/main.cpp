@@ -332,7 +332,12 @@ int main(int argc, char** argv)
     reference_command->add_option("--benches", reference_options.benches, "benches to run, in order")
         ->required()
         ->delimiter(',');
-    reference_command->add_flag("--sample", reference_options.sample, "CI's fixed sample: one unseen point a bench");
+    reference_command->add_flag("--sample", reference_options.sample,
+                                "CI's fixed sample: one unseen point a bench and two side states");
+    reference_command->add_option("--probes", reference_options.probes,
+                                  "probe points run after the unseen ones (a TOML file of [[delay]] and [[constraint]] points)");
+    reference_command->add_flag("--probes-alone", reference_options.probes_alone,
+                                "run the probe points alone, not the unseen ones");
     reference_command->add_flag("--each-bit-alone", reference_options.each_bit_alone,
                                 "the delay benches add each bit switching alone against all the others");
     reference_command->add_flag("--check", reference_options.check,

@@ -109,7 +109,9 @@ nlohmann::json composition_json(const Composition& composition)
     for (const macro::StageResult& stage : composition.stages) {
         nlohmann::json entry = {{"name", stage.name}, {"points", stage.simulated_points},
                                 {"worst_midpoint_ratio", stage.worst_midpoint_error},
-                                {"worst_midpoint", stage.worst_midpoint}, {"miss", stage.miss}};
+                                {"worst_midpoint", stage.worst_midpoint}, {"miss", stage.miss},
+                                {"worst_load_midpoint_ratio", stage.worst_load_midpoint_error},
+                                {"worst_load_midpoint", stage.worst_load_midpoint}, {"load_miss", stage.load_miss}};
         for (const auto& [name, table] : stage.tables)
             entry["tables"][name] = table_json(table);
         json["stages"].push_back(entry);

@@ -247,6 +247,26 @@ struct Stages {
     }
 };
 
+// the load axis of a stage, which every table of it shares
+const std::vector<double>& stage_loads(const StageResult& stage)
+{
+    if (stage.tables.empty())
+        throw Error(fmt::format("stage {} has no table", stage.name));
+    return stage.tables.begin()->second.index_2;
+}
+
+// A slew of a port-fed stage's axis mapped back to its port and forward again returns within
+// rounding, which may fall just outside the axis's ends; within a femtosecond it is the end
+double on_slew_axis(const StageResult& stage, double slew)
+{
+    const std::vector<double>& axis = stage.tables.begin()->second.index_1;
+    if (slew < axis.front() && axis.front() - slew < 1e-15)
+        return axis.front();
+    if (slew > axis.back() && slew - axis.back() < 1e-15)
+        return axis.back();
+    return slew;
+}
+
 double look(const StageResult& stage, const std::string& table, double slew, double load)
 {
     auto found = stage.tables.find(table);
@@ -256,6 +276,34 @@ double look(const StageResult& stage, const std::string& table, double slew, dou
 }
 
 }  // namespace
+
+std::string refinement_miss(const StageResult& stage)
+{
+    if (!stage.grid_misses.empty()) {
+        std::string tables;
+        for (const std::string& table : stage.grid_misses)
+            tables += (tables.empty() ? "" : ", ") + table;
+        return fmt::format("stage {} reached the axis cap with {} over target, worst midpoint {:.2f} times it ({})",
+                           stage.name, tables, stage.worst_midpoint_error, stage.worst_midpoint);
+    }
+    if (stage.load_miss)
+        return fmt::format("stage {} reached the load axis cap with a midpoint {:.2f} times its target ({})", stage.name,
+                           stage.worst_load_midpoint_error, stage.worst_load_midpoint);
+    return "";
+}
+
+std::vector<double> port_slews_giving(const BlockModel& model, const std::string& net, const std::string& sink,
+                                      const std::vector<double>& pin_slews)
+{
+    const double own = rc::wire_slew(model.net(net).tree.moments(sink), model.slew_thresholds);
+    std::vector<double> slews;
+    for (double pin_slew : pin_slews) {
+        if (!(pin_slew > own) || !std::isfinite(pin_slew))
+            throw Error(fmt::format("{}: pin slew {} s is no sink slew of a ramp through the wire", sink, pin_slew));
+        slews.push_back(std::sqrt(pin_slew * pin_slew - own * own));
+    }
+    return slews;
+}
 
 ClockPoint clock_point(const BlockModel& model, const StageResult& driver, const StageResult* gate, int width,
                        double slew)
@@ -388,9 +436,26 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
         }
         result.left_out.push_back(fmt::format("{}/{}: a stage is missing", name, arc));
     };
+    // an output arc whose last stage misses its target between points leaves the macro
+    auto missed = [&](const std::string& arc, const StageResult& stage) {
+        const std::string reason = refinement_miss(stage);
+        if (!reason.empty())
+            result.left_out.push_back(fmt::format("{}/{}: {}", name, arc, reason));
+        return !reason.empty();
+    };
     const std::vector<std::string> clock_nets = {"CLK", "clock_trunk", "word_clock"};
     auto wire = [&](const std::string& net, const std::string& sink, double slew) {
         return wire_delay(model, net, sink, slew);
+    };
+    auto port_slews_of = [&](const std::vector<double>& pin_slews, const std::string& net, const std::string& sink) {
+        return port_slews_giving(model, net, sink, pin_slews);
+    };
+    // a table over the port slews that give a stage's refined input slews, and its loads
+    auto port_fed_table = [&](const StageResult& stage, const std::string& net, const std::string& sink,
+                              const std::function<double(double, double)>& value) {
+        MacroAxes own = axes;
+        own.slews = port_slews_of(stage.tables.begin()->second.index_1, net, sink);
+        return macro_table(own, stage_loads(stage), value);
     };
     auto bit = [](const std::string& bus, int k) { return fmt::format("{}[{}]", bus, k); };
     auto instance = [](const std::string& prefix, int k) { return fmt::format("{}_{}", prefix, k); };
@@ -399,10 +464,19 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
     // Every stage runs at exactly the slews that the macro's axes give it, where the composition
     // reads it. The clock path's stages are refined besides, so that a point between the macro's
     // own reads them within the stage target.
+    // How a stage's grid grows from its seed: the clock path's slew axes are refined to the stage
+    // target; a stage into an output's tree that a port feeds through a wire takes the cell
+    // library's own rule on both axes, and its output tables take the port slews that give its
+    // refined slews; a stage into an output's tree fed by earlier stages refines its load axis
+    // alone, at the slews where the composition reads it. Every other stage, and the read ports'
+    // disable stages, whose tables signoff/pending leaves out, run at their seed grid.
+    enum class Grid { seed, clock, loads, library };
     auto request = [&](const std::string& stage, const std::string& cell, const charlib::ArcSpec& arc, StageLoad load,
-                       std::vector<double> slews, std::vector<double> loads, bool refined = false) {
-        stages.requests.push_back({fmt::format("{}.{}", name, stage), cell, arc, std::move(load), std::move(slews),
-                                   std::move(loads), refined});
+                       std::vector<double> slews, std::vector<double> loads, Grid grid = Grid::seed) {
+        StageRequest r{fmt::format("{}.{}", name, stage), cell, arc, std::move(load), std::move(slews), std::move(loads),
+                       grid == Grid::clock, grid == Grid::loads};
+        r.library_rule = grid == Grid::library;
+        stages.requests.push_back(std::move(r));
     };
     auto pi_stage = [&](const std::string& net) { return pi_load(model.net(net).pi); };
     auto far_load = [&](const std::string& net) { return std::vector<double>{model.net(net).pi.c2}; };
@@ -424,7 +498,7 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
     // stages fed by ports alone
     if (clock_ok)
         request("clock_driver", buffer, find_arc(buffer, ArcKind::combinational, "A", "X"), pi_stage("clock_trunk"),
-                port_slews("CLK", "clock_driver:A"), far_load("clock_trunk"), true);
+                port_slews("CLK", "clock_driver:A"), far_load("clock_trunk"), Grid::clock);
     for (int k = 0; k < width; ++k) {
         const std::string storage = instance("storage", k), read_port = instance("read_port", k);
         const std::string bit_line = fmt::format("bit_line_{}", k), q = bit("Q", k);
@@ -434,7 +508,7 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
         if (enable_ok && usable({q}, read_port + " enable")) {
             const std::vector<double> slews = port_slews("OE_N", read_port + ":TE_B");
             request(read_port + ".enable", port_cell, find_arc(port_cell, ArcKind::three_state_enable, "TE_B", "Z"),
-                    tree_stage(q, q), slews, q_loads);
+                    tree_stage(q, q), slews, q_loads, Grid::library);
             request(read_port + ".disable", port_cell, find_arc(port_cell, ArcKind::three_state_disable, "TE_B", "Z"),
                     tree_stage(q, q), slews, q_loads);
         }
@@ -443,15 +517,15 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
         const std::string latch_name = instance("address_latch", k), aq = bit("AQ", k), a = bit("A", k);
         if (usable({a, aq}, latch_name + " D"))
             request(latch_name + ".data", latch, find_arc(latch, ArcKind::combinational, "D", "Q"), tree_stage(aq, aq),
-                    port_slews(a, latch_name + ":D"), aq_loads);
+                    port_slews(a, latch_name + ":D"), aq_loads, Grid::library);
         if (usable({"ALE", aq}, latch_name + " GATE"))
             request(latch_name + ".gate", latch, find_arc(latch, ArcKind::rising_edge, "GATE", "Q"), tree_stage(aq, aq),
-                    port_slews("ALE", latch_name + ":GATE"), aq_loads);
+                    port_slews("ALE", latch_name + ":GATE"), aq_loads, Grid::library);
     }
     const bool scan_ok = usable({"SO"}, "scan_bit arcs");
     if (scan_ok && reset_ok)
         request("scan_bit.clear", scan, find_arc(scan, ArcKind::clear, "RESET_B", "Q"), tree_stage("SO", "SO"),
-                port_slews("RESET_B", "scan_bit:RESET_B"), so_loads);
+                port_slews("RESET_B", "scan_bit:RESET_B"), so_loads, Grid::library);
     stages.run(runner, result.stages);
 
     // The rising and falling clock at every receiver for one CLK port slew, from the clock path's
@@ -474,10 +548,10 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
             scan_slews.push_back(point.slew_scan);
         }
         request("clock_gate", gate, find_arc(gate, ArcKind::combinational, "CLK", "GCLK"), pi_stage("word_clock"),
-                gate_slews, far_load("word_clock"), true);
+                gate_slews, far_load("word_clock"), Grid::clock);
         if (scan_ok)
             request("scan_bit.clock", scan, find_arc(scan, ArcKind::rising_edge, "CLK", "Q"), tree_stage("SO", "SO"),
-                    scan_slews, so_loads);
+                    scan_slews, so_loads, Grid::loads);
         stages.run(runner, result.stages);
 
         for (auto& [slew, point] : clock) {
@@ -493,7 +567,7 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
             for (const auto& [slew, point] : clock)
                 slews.push_back(point.slew_flop[k]);
             request(instance("storage", k) + ".clock", flop, find_arc(flop, ArcKind::rising_edge, "CLK", "Q"),
-                    pi_stage(bit_line), slews, far_load(bit_line), true);
+                    pi_stage(bit_line), slews, far_load(bit_line), Grid::clock);
         }
         stages.run(runner, result.stages);
     }
@@ -520,7 +594,7 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
         const std::string q = bit("Q", k);
         if (!read_slews[k].empty() && usable({q}, instance("read_port", k) + " data"))
             request(instance("read_port", k) + ".data", port_cell, find_arc(port_cell, ArcKind::combinational, "A", "Z"),
-                    tree_stage(q, q), read_slews[k], q_loads);
+                    tree_stage(q, q), read_slews[k], q_loads, Grid::loads);
     }
     stages.run(runner, result.stages);
 
@@ -586,7 +660,8 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
         const std::string port_sink = read_port + ":A";
 
         auto clock_stage = stages.results.find(stage_name(storage + ".clock"));
-        if (clock_stage != stages.results.end() && data_stage != stages.results.end()) {
+        if (clock_stage != stages.results.end() && data_stage != stages.results.end() &&
+            !missed(fmt::format("CLK-{}/rising_edge", q), data_stage->second)) {
             Timing timing;
             timing.related_pin = "CLK";
             timing.timing_type = "rising_edge";
@@ -595,18 +670,20 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
                 auto through = [&](double slew, double load) {
                     return clock_to_q(model, clock.at(slew), k, clock_stage->second, data_stage->second, rise, load);
                 };
+                const std::vector<double>& loads = stage_loads(data_stage->second);
                 timing.tables[rise ? "cell_rise" : "cell_fall"] =
-                    macro_table(axes, q_loads, [&](double s, double l) { return through(s, l).delay; });
+                    macro_table(axes, loads, [&](double s, double l) { return through(s, l).delay; });
                 timing.tables[rise ? "rise_transition" : "fall_transition"] =
-                    macro_table(axes, q_loads, [&](double s, double l) { return through(s, l).transition; });
+                    macro_table(axes, loads, [&](double s, double l) { return through(s, l).transition; });
             }
             pin.timings.push_back(timing);
-        } else {
+        } else if (clock_stage == stages.results.end() || data_stage == stages.results.end()) {
             leave_out(fmt::format("CLK-{}/rising_edge", q), {"CLK", "clock_trunk", "word_clock", bit_line, q});
         }
 
         auto clear_stage = stages.results.find(stage_name(storage + ".clear"));
-        if (clear_stage != stages.results.end() && data_stage != stages.results.end()) {
+        if (clear_stage != stages.results.end() && data_stage != stages.results.end() &&
+            !missed(fmt::format("RESET_B-{}/clear", q), data_stage->second)) {
             Timing timing;
             timing.related_pin = "RESET_B";
             timing.timing_type = "clear";
@@ -620,10 +697,11 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
                     return look(data_stage->second, "fall_transition", line.slew, load);
                 return in.delay + flop_delay + line.delay + look(data_stage->second, "cell_fall", line.slew, load);
             };
-            timing.tables["cell_fall"] = macro_table(axes, q_loads, [&](double s, double l) { return through(s, l, true); });
-            timing.tables["fall_transition"] = macro_table(axes, q_loads, [&](double s, double l) { return through(s, l, false); });
+            const std::vector<double>& loads = stage_loads(data_stage->second);
+            timing.tables["cell_fall"] = macro_table(axes, loads, [&](double s, double l) { return through(s, l, true); });
+            timing.tables["fall_transition"] = macro_table(axes, loads, [&](double s, double l) { return through(s, l, false); });
             pin.timings.push_back(timing);
-        } else {
+        } else if (clear_stage == stages.results.end() || data_stage == stages.results.end()) {
             leave_out(fmt::format("RESET_B-{}/clear", q), {"RESET_B", bit_line, q});
         }
 
@@ -633,15 +711,17 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
                 leave_out(fmt::format("OE_N-{}/three_state_{}", q, kind), {"OE_N", q});
                 continue;
             }
+            if (missed(fmt::format("OE_N-{}/three_state_{}", q, kind), stage->second))
+                continue;
             Timing timing;
             timing.related_pin = "OE_N";
             timing.timing_type = "three_state_" + kind;
             timing.timing_sense = kind == "enable" ? "negative_unate" : "positive_unate";
             for (const auto& [table, values] : stage->second.tables) {
                 const bool delay = table == "cell_rise" || table == "cell_fall";
-                timing.tables[table] = macro_table(axes, q_loads, [&, table = table](double s, double l) {
+                timing.tables[table] = port_fed_table(stage->second, "OE_N", read_port + ":TE_B", [&, table = table](double s, double l) {
                     const WireDelay in = wire("OE_N", read_port + ":TE_B", s);
-                    return (delay ? in.delay : 0.0) + look(stage->second, table, in.slew, l);
+                    return (delay ? in.delay : 0.0) + look(stage->second, table, on_slew_axis(stage->second, in.slew), l);
                 });
             }
             pin.timings.push_back(timing);
@@ -663,15 +743,17 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
                 leave_out(fmt::format("{}-AQ[{}]/{}", arc.related, k, arc.type), {arc.net, bit("AQ", k)});
                 continue;
             }
+            if (missed(fmt::format("{}-AQ[{}]/{}", arc.related, k, arc.type), stage->second))
+                continue;
             Timing timing;
             timing.related_pin = arc.related;
             timing.timing_type = arc.type;
             timing.timing_sense = arc.type == "combinational" ? "positive_unate" : "non_unate";
             for (const auto& [table, values] : stage->second.tables) {
                 const bool delay = table == "cell_rise" || table == "cell_fall";
-                timing.tables[table] = macro_table(axes, aq_loads, [&, table = table](double s, double l) {
+                timing.tables[table] = port_fed_table(stage->second, arc.net, arc.sink, [&, table = table](double s, double l) {
                     const WireDelay in = wire(arc.net, arc.sink, s);
-                    return (delay ? in.delay : 0.0) + look(stage->second, table, in.slew, l);
+                    return (delay ? in.delay : 0.0) + look(stage->second, table, on_slew_axis(stage->second, in.slew), l);
                 });
             }
             pin.timings.push_back(timing);
@@ -683,37 +765,37 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
         Pin& pin = scalar.at("SO");
         pin.function = "IS";
         auto clock_stage = stages.results.find(stage_name("scan_bit.clock"));
-        if (clock_stage != stages.results.end()) {
+        if (clock_stage != stages.results.end() && !missed("CLK-SO/rising_edge", clock_stage->second)) {
             Timing timing;
             timing.related_pin = "CLK";
             timing.timing_type = "rising_edge";
             timing.timing_sense = "non_unate";
             for (const auto& [table, values] : clock_stage->second.tables) {
                 const bool delay = table == "cell_rise" || table == "cell_fall";
-                timing.tables[table] = macro_table(axes, so_loads, [&, table = table](double s, double l) {
+                timing.tables[table] = macro_table(axes, stage_loads(clock_stage->second), [&, table = table](double s, double l) {
                     const ClockPoint& point = clock.at(s);
                     return (delay ? point.arrival_scan : 0.0) + look(clock_stage->second, table, point.slew_scan, l);
                 });
             }
             pin.timings.push_back(timing);
-        } else {
+        } else if (clock_stage == stages.results.end()) {
             leave_out("CLK-SO/rising_edge", {"CLK", "clock_trunk", "SO"});
         }
         auto clear_stage = stages.results.find(stage_name("scan_bit.clear"));
-        if (clear_stage != stages.results.end()) {
+        if (clear_stage != stages.results.end() && !missed("RESET_B-SO/clear", clear_stage->second)) {
             Timing timing;
             timing.related_pin = "RESET_B";
             timing.timing_type = "clear";
             timing.timing_sense = "positive_unate";
             for (const auto& [table, values] : clear_stage->second.tables) {
                 const bool delay = table == "cell_rise" || table == "cell_fall";
-                timing.tables[table] = macro_table(axes, so_loads, [&, table = table](double s, double l) {
+                timing.tables[table] = port_fed_table(clear_stage->second, "RESET_B", "scan_bit:RESET_B", [&, table = table](double s, double l) {
                     const WireDelay in = wire("RESET_B", "scan_bit:RESET_B", s);
-                    return (delay ? in.delay : 0.0) + look(clear_stage->second, table, in.slew, l);
+                    return (delay ? in.delay : 0.0) + look(clear_stage->second, table, on_slew_axis(clear_stage->second, in.slew), l);
                 });
             }
             pin.timings.push_back(timing);
-        } else {
+        } else if (clear_stage == stages.results.end()) {
             leave_out("RESET_B-SO/clear", {"RESET_B", "SO"});
         }
     }
@@ -873,17 +955,6 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
         }
 
         // port slews whose sink slews through a wire are the given pin slews
-        auto port_slews_of = [&](const std::vector<double>& pin_slews, const std::string& net, const std::string& sink) {
-            const double own = rc::wire_slew(model.net(net).tree.moments(sink), model.slew_thresholds);
-            std::vector<double> slews;
-            for (double pin_slew : pin_slews) {
-                if (!(pin_slew > own))
-                    throw Error(fmt::format("{}: pin slew {} s is no sink slew of a ramp through the wire", sink, pin_slew));
-                slews.push_back(std::sqrt(pin_slew * pin_slew - own * own));
-            }
-            return slews;
-        };
-
         // the composed value of one use at (constrained port slew, related port slew)
         auto composed = [&](const Use& use, double data_slew, double related_slew) {
             const bool setup = use.timing_type.rfind("setup", 0) == 0 || use.timing_type.rfind("recovery", 0) == 0;
@@ -1067,10 +1138,16 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
         else
             cell.pins.push_back(scalar.at(port.name));
     }
-    for (const StageResult& stage : result.stages)
-        log << fmt::format("stage {}: {} slews, {} points, worst midpoint {:.2f} of target ({}){}\n", stage.name,
-                           stage.tables.begin()->second.index_1.size(), stage.simulated_points,
-                           stage.worst_midpoint_error, stage.worst_midpoint, stage.miss ? ", a miss" : "");
+    for (const StageResult& stage : result.stages) {
+        log << fmt::format("stage {}: {} slews, {} loads, {} points, worst midpoint {:.2f} of target ({}){}", stage.name,
+                           stage.tables.begin()->second.index_1.size(), stage.tables.begin()->second.index_2.size(),
+                           stage.simulated_points, stage.worst_midpoint_error, stage.worst_midpoint,
+                           stage.miss ? ", a miss" : "");
+        if (!stage.worst_load_midpoint.empty())
+            log << fmt::format(", worst load midpoint {:.2f} of target ({}){}", stage.worst_load_midpoint_error,
+                               stage.worst_load_midpoint, stage.load_miss ? ", a miss" : "");
+        log << "\n";
+    }
     return result;
 }
 

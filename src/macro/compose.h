@@ -56,6 +56,17 @@ struct WireDelay {
 };
 WireDelay wire_delay(const BlockModel& model, const std::string& net, const std::string& sink_node, double slew);
 
+// The port slews that give these slews at a sink of the port's net, where the ramp metric puts
+// the sink slew at the port slew and the wire's own slew in quadrature. A slew that no port slew
+// gives (not above the wire's own) throws Error.
+std::vector<double> port_slews_giving(const BlockModel& model, const std::string& net, const std::string& sink,
+                                      const std::vector<double>& pin_slews);
+
+// Why an output stage's tables miss the cell library's target between their points: its load
+// axis or its grid reached the cap with a midpoint over target. Empty when it holds. The arcs
+// composed from such a stage are left out of the macro.
+std::string refinement_miss(const StageResult& stage);
+
 // The clock path, rising and falling, at each receiver for one CLK port slew
 struct ClockPoint {
     double arrival_gate = 0, slew_gate = 0;        // at clock_gate:CLK

@@ -287,6 +287,14 @@ std::vector<StageResult> StageRunner::run(const std::vector<StageRequest>& reque
         for (double load : loads[s])
             if (!(load > 0))
                 throw Error(fmt::format("stage {}: load {} F is not positive", r.name, load));
+        if (r.refine_loads && (r.refined || !r.load.tree || loads[s].size() < 2))
+            throw Error(fmt::format("stage {}: only a stage into a tree with two loads or more, whose slew axis is not "
+                                    "refined, refines its load axis",
+                                    r.name));
+        if (r.library_rule && (r.refined || r.refine_loads || !r.load.tree || loads[s].size() < 2 || slews[s].size() < 2))
+            throw Error(fmt::format("stage {}: only a stage into a tree with two loads and two slews or more, under no "
+                                    "other rule, takes the cell library's rule",
+                                    r.name));
     }
 
     // one batch of jobs, in as many decks as the method allows
@@ -386,12 +394,18 @@ std::vector<StageResult> StageRunner::run(const std::vector<StageRequest>& reque
     // midpoint at the end loads alone, where the check reads it; a midpoint that joins the axis
     // then runs at the inner loads.
     std::vector<std::map<Point, Sample>> known(n);
-    std::vector<std::vector<double>> pending(n), fill(n);
+    std::vector<std::vector<double>> pending(n), fill(n), pending_loads(n);
+    // the error over target of the last midpoint of each load interval, by its two ends
+    std::vector<std::map<std::pair<double, double>, std::pair<double, std::string>>> load_intervals(n);
     for (std::size_t s = 0; s < n; ++s) {
-        fill[s] = slews[s];
+        if (!requests[s].library_rule)
+            fill[s] = slews[s];
         if (requests[s].refined)
             for (std::size_t i = 0; i + 1 < slews[s].size(); ++i)
                 pending[s].push_back((slews[s][i] + slews[s][i + 1]) / 2);
+        if (requests[s].refine_loads)
+            for (std::size_t i = 0; i + 1 < loads[s].size(); ++i)
+                pending_loads[s].push_back((loads[s][i] + loads[s][i + 1]) / 2);
     }
 
     std::vector<StageResult> results(n);
@@ -417,6 +431,9 @@ std::vector<StageResult> StageRunner::run(const std::vector<StageRequest>& reque
                 add(slew, loads[s].front());
                 add(slew, loads[s].back());
             }
+            for (double load : pending_loads[s])
+                for (double slew : slews[s])
+                    add(slew, load);
             fill[s].clear();
             if (!job.points.empty())
                 jobs.push_back(job);
@@ -480,9 +497,100 @@ std::vector<StageResult> StageRunner::run(const std::vector<StageRequest>& reque
             std::sort(next.begin(), next.end());
             axis = next;
         }
+
+        // split every load interval whose midpoint is over target at any slew
+        for (std::size_t s = 0; s < n; ++s) {
+            if (pending_loads[s].empty())
+                continue;
+            const std::vector<double> midpoints = std::move(pending_loads[s]);
+            pending_loads[s].clear();
+            std::vector<double>& axis = loads[s];
+            std::vector<double> next = axis;
+            for (double middle : midpoints) {
+                const auto above = std::upper_bound(axis.begin(), axis.end(), middle);
+                if (above == axis.begin() || above == axis.end())
+                    throw Error(fmt::format("stage {}: load midpoint {} F lies outside its axis", requests[s].name, middle));
+                const double low = *(above - 1), high = *above;
+                double worst = 0;
+                std::string where;
+                for (double slew : slews[s]) {
+                    const Sample& a = known[s].at({slew, low});
+                    const Sample& b = known[s].at({slew, high});
+                    const Sample& m = known[s].at({slew, middle});
+                    for (const auto& [table, value] : m) {
+                        const double allowed =
+                            std::max(stage_method_.load_target, stage_method_.load_share * std::abs(value));
+                        const double error = std::abs(value - (a.at(table) + b.at(table)) / 2) / allowed;
+                        if (error > worst) {
+                            worst = error;
+                            where = fmt::format("{} at {:.2f} ps and {:.3f} fF", table, slew * 1e12, middle * 1e15);
+                        }
+                    }
+                }
+                load_intervals[s][{low, high}] = {worst, where};
+                if (worst <= 1)
+                    continue;
+                if (next.size() >= stage_method_.load_axis_cap)
+                    continue;
+                load_intervals[s].erase({low, high});
+                next.push_back(middle);
+                pending_loads[s].push_back((low + middle) / 2);
+                pending_loads[s].push_back((middle + high) / 2);
+            }
+            std::sort(next.begin(), next.end());
+            axis = next;
+        }
+    }
+
+    // the stages under the cell library's rule, one after the other, each round's points spread
+    // over the method's decks
+    for (std::size_t s = 0; s < n; ++s) {
+        if (!requests[s].library_rule)
+            continue;
+        std::size_t round = 0;
+        const charlib::Simulator simulator = [&](const std::vector<Point>& points) {
+            Job job;
+            job.stage = s;
+            job.tag = fmt::format("grid{}", round++);
+            for (const Point& point : points) {
+                job.points.push_back(point);
+                job.gaps.push_back(calibrations[s].settle(point.first, point.second, method_.settle_factor) +
+                                   method_.settle_factor * calibrations[s].pull_resistance * wire_capacitance[s]);
+                job.steps.push_back(calibrations[s].step(point.second, method_));
+            }
+            results[s].simulated_points += points.size();
+            return simulate({job}).at(0);
+        };
+        std::map<std::string, charlib::Target> targets;
+        for (const std::string& table : charlib::arc_tables(requests[s].arc.kind))
+            targets[table] = method_.delay_target;
+        charlib::RefinedGrid grid = charlib::refine(slews[s], loads[s], simulator, targets, method_.axis_cap);
+        StageResult& result = results[s];
+        result.name = requests[s].name;
+        result.tables = std::move(grid.tables);
+        result.grid_misses = grid.misses;
+        result.worst_midpoint_error = grid.worst_midpoint_error;
+        if (!grid.worst_midpoint_table.empty())
+            result.worst_midpoint = fmt::format("{} at {:.2f} ps and {:.3f} fF", grid.worst_midpoint_table,
+                                                grid.worst_midpoint.first * 1e12, grid.worst_midpoint.second * 1e15);
+        result.miss = !grid.misses.empty();
     }
 
     for (std::size_t s = 0; s < n; ++s) {
+        StageResult& result = results[s];
+        for (const auto& [interval, judged] : load_intervals[s]) {
+            if (judged.first > result.worst_load_midpoint_error) {
+                result.worst_load_midpoint_error = judged.first;
+                result.worst_load_midpoint = judged.second;
+            }
+            if (judged.first > 1)
+                result.load_miss = true;
+        }
+    }
+
+    for (std::size_t s = 0; s < n; ++s) {
+        if (requests[s].library_rule)
+            continue;
         StageResult& result = results[s];
         result.name = requests[s].name;
         for (const auto& [table, value] : known[s].at({slews[s].front(), loads[s].front()})) {

@@ -57,6 +57,14 @@ struct StageRequest {
     // A refined stage's slew axis gains midpoints until interpolating in it meets the target. A
     // stage that is only ever read at its own seed slews runs at those alone.
     bool refined = true;
+    // The load axis of a stage into an output tree gains the midpoint of every interval where, at
+    // any slew of the stage's axis, the simulated midpoint misses the linear interpolation by
+    // more than the load target. A stage refines one axis at most.
+    bool refine_loads = false;
+    // The grid of a stage whose input slew is a port's slew through its wire is refined by the cell
+    // library's own rule (charlib::refine): edge midpoints along both axes and cell centres, the
+    // cell library's delay target and 16 points an axis. A stage takes one of the three rules.
+    bool library_rule = false;
 };
 
 struct StageResult {
@@ -65,6 +73,13 @@ struct StageResult {
     double worst_midpoint_error = 0;       // largest error over its target, over every slew midpoint
     std::string worst_midpoint;            // table and place
     bool miss = false;                     // an interval over target at the axis cap
+    // the same for the load axis of a stage that refines it: the largest error over its target of
+    // the last midpoint of every interval, and where
+    double worst_load_midpoint_error = 0;
+    std::string worst_load_midpoint;
+    bool load_miss = false;                // a load interval over target at the load axis cap
+    // a stage under the cell library's rule: its tables at the cap with an interval over target
+    std::vector<std::string> grid_misses;
     std::size_t simulated_points = 0;
 };
 
@@ -77,6 +92,11 @@ struct StageMethod {
     std::size_t axis_cap = 24;
     double merge = 0.5e-12;                // s, seed slews closer than this are one point
     double bracket = 0.02;                 // a seed of one slew gains points this share either side
+    // the load axis of an output stage: the cell library's target, 2.5 percent of the simulated
+    // value or 1 ps, whichever is larger, in every table, and its cap of 16 points
+    double load_target = 1e-12;            // s
+    double load_share = 0.025;
+    std::size_t load_axis_cap = 16;
 };
 
 // Run lengths and steps of a stage from our own cell library's tables of the same arc, looked up
@@ -96,7 +116,8 @@ public:
                 charlib::Method method = {}, StageMethod stage_method = {}, const liberty::Group* library = nullptr);
 
     // Calibrates every stage, simulates its grid and, for a refined stage, every slew midpoint at
-    // the end loads, and splits intervals over target until each axis holds or reaches its cap
+    // the end loads, or for a stage that refines its loads every load midpoint at every slew, and
+    // splits intervals over target until each axis holds or reaches its cap
     std::vector<StageResult> run(const std::vector<StageRequest>& requests);
 
     const charlib::CornerSetup& setup() const { return setup_; }

@@ -50,7 +50,7 @@ constexpr double end_share = 0.1;              // end level within this share of
 constexpr double pull_resistance = 20e3;       // disable pull, as in the cell library's disable arc
 constexpr double move_fraction = 0.1;          // disable: share of the swing the output must move
 constexpr double hold_resistance = 1e3;        // enable: bus pull holding the output at the rail it leaves
-constexpr double enable_float_time = 200e-12;  // enable: from the pull's release to the enable edge
+constexpr double enable_float_time = 200e-12;  // enable: from the pull's release to the start of the enable ramp
 
 using spice::spice_number;
 
@@ -142,29 +142,73 @@ struct Measure {
 
 // --- unseen points
 
-gencase::UnseenPoints read_unseen(const fs::path& file)
+namespace {
+
+toml::table read_points_file(const fs::path& file)
 {
     if (!fs::is_regular_file(file))
         throw ReferenceError(fmt::format("{} is missing", file.string()));
-    toml::table table;
     try {
-        table = toml::parse_file(file.string());
+        return toml::parse_file(file.string());
     } catch (const toml::parse_error& error) {
         throw ReferenceError(fmt::format("{}: {}", file.string(), error.description()));
     }
-    auto positive = [&](const toml::node* node, const std::string& what) {
-        const auto value = node ? node->value<double>() : std::nullopt;
-        if (!value || !(*value > 0) || !std::isfinite(*value))
-            throw ReferenceError(fmt::format("{}: {} is missing or not a positive number", file.string(), what));
-        return *value;
-    };
+}
+
+double positive_number(const fs::path& file, const toml::node* node, const std::string& what)
+{
+    const auto value = node ? node->value<double>() : std::nullopt;
+    if (!value || !(*value > 0) || !std::isfinite(*value))
+        throw ReferenceError(fmt::format("{}: {} is missing or not a positive number", file.string(), what));
+    return *value;
+}
+
+// The [[key]] entries of a points file, each a place and two positive numbers. A missing array
+// gives no point when `optional` holds; an empty one, or one that is not an array, throws.
+std::vector<gencase::UnseenPoint> read_point_entries(const fs::path& file, const toml::table& table, const char* key,
+                                                     const char* first, double first_unit, const char* second,
+                                                     double second_unit, bool optional)
+{
+    std::vector<gencase::UnseenPoint> result;
+    if (optional && !table.contains(key))
+        return result;
+    const toml::array* entries = table[key].as_array();
+    if (!entries || entries->empty())
+        throw ReferenceError(fmt::format("{}: no [[{}]] point", file.string(), key));
+    for (std::size_t i = 0; i < entries->size(); ++i) {
+        const toml::table* entry = (*entries)[i].as_table();
+        if (!entry)
+            throw ReferenceError(fmt::format("{}: [[{}]] entry {} is not a table", file.string(), key, i + 1));
+        gencase::UnseenPoint point;
+        const auto place = (*entry)["place"].value<std::string>();
+        if (!place || place->empty())
+            throw ReferenceError(fmt::format("{}: [[{}]] entry {} has no place", file.string(), key, i + 1));
+        point.place = *place;
+        point.first =
+            positive_number(file, entry->get(first), fmt::format("{} of [[{}]] entry {}", first, key, i + 1)) * first_unit;
+        point.second = positive_number(file, entry->get(second), fmt::format("{} of [[{}]] entry {}", second, key, i + 1)) *
+                       second_unit;
+        for (const auto& [name, value] : *entry)
+            if (name != "place" && name != first && name != second)
+                throw ReferenceError(fmt::format("{}: [[{}]] entry {} has an unknown key {}", file.string(), key, i + 1,
+                                                 std::string(name.str())));
+        result.push_back(point);
+    }
+    return result;
+}
+
+}  // namespace
+
+gencase::UnseenPoints read_unseen(const fs::path& file)
+{
+    const toml::table table = read_points_file(file);
     auto axis = [&](const char* key, double unit) {
         const toml::array* values = table["axes"][key].as_array();
         if (!values || values->size() < 2)
             throw ReferenceError(fmt::format("{}: [axes] {} is missing or shorter than two points", file.string(), key));
         std::vector<double> result;
         for (const auto& value : *values)
-            result.push_back(positive(&value, fmt::format("a value of [axes] {}", key)) * unit);
+            result.push_back(positive_number(file, &value, fmt::format("a value of [axes] {}", key)) * unit);
         if (!std::is_sorted(result.begin(), result.end()))
             throw ReferenceError(fmt::format("{}: [axes] {} is not ascending", file.string(), key));
         return result;
@@ -174,35 +218,24 @@ gencase::UnseenPoints read_unseen(const fs::path& file)
     points.axes.delay_load = axis("delay_load_ff", 1e-15);
     points.axes.data_slew = axis("data_slew_ps", ps);
     points.axes.clock_slew = axis("clock_slew_ps", ps);
+    points.delay = read_point_entries(file, table, "delay", "slew_ps", ps, "load_ff", 1e-15, false);
+    points.constraint = read_point_entries(file, table, "constraint", "data_slew_ps", ps, "clock_slew_ps", ps, false);
+    return points;
+}
 
-    auto read_points = [&](const char* key, const char* first, double first_unit, const char* second,
-                           double second_unit) {
-        std::vector<gencase::UnseenPoint> result;
-        const toml::array* entries = table[key].as_array();
-        if (!entries || entries->empty())
-            throw ReferenceError(fmt::format("{}: no [[{}]] point", file.string(), key));
-        for (std::size_t i = 0; i < entries->size(); ++i) {
-            const toml::table* entry = (*entries)[i].as_table();
-            if (!entry)
-                throw ReferenceError(fmt::format("{}: [[{}]] entry {} is not a table", file.string(), key, i + 1));
-            gencase::UnseenPoint point;
-            const auto place = (*entry)["place"].value<std::string>();
-            if (!place || place->empty())
-                throw ReferenceError(fmt::format("{}: [[{}]] entry {} has no place", file.string(), key, i + 1));
-            point.place = *place;
-            point.first = positive(entry->get(first), fmt::format("{} of [[{}]] entry {}", first, key, i + 1)) * first_unit;
-            point.second =
-                positive(entry->get(second), fmt::format("{} of [[{}]] entry {}", second, key, i + 1)) * second_unit;
-            for (const auto& [name, value] : *entry)
-                if (name != "place" && name != first && name != second)
-                    throw ReferenceError(fmt::format("{}: [[{}]] entry {} has an unknown key {}", file.string(), key,
-                                                     i + 1, std::string(name.str())));
-            result.push_back(point);
-        }
-        return result;
-    };
-    points.delay = read_points("delay", "slew_ps", ps, "load_ff", 1e-15);
-    points.constraint = read_points("constraint", "data_slew_ps", ps, "clock_slew_ps", ps);
+ProbePoints read_probes(const fs::path& file)
+{
+    const toml::table table = read_points_file(file);
+    for (const auto& [name, value] : table)
+        if (name != "delay" && name != "constraint")
+            throw ReferenceError(
+                fmt::format("{}: unknown key {}; a probe file holds [[delay]] and [[constraint]] points", file.string(),
+                            std::string(name.str())));
+    ProbePoints points;
+    points.delay = read_point_entries(file, table, "delay", "slew_ps", ps, "load_ff", 1e-15, true);
+    points.constraint = read_point_entries(file, table, "constraint", "data_slew_ps", ps, "clock_slew_ps", ps, true);
+    if (points.delay.empty() && points.constraint.empty())
+        throw ReferenceError(fmt::format("{}: no [[delay]] or [[constraint]] point", file.string()));
     return points;
 }
 
@@ -577,6 +610,10 @@ public:
           block_(block::read_block(options.case_folder)),
           points_(read_unseen(options.case_folder / "unseen.toml"))
     {
+        if (options.probes_alone && options.probes.empty())
+            throw ReferenceError("the probe points alone were asked for, and no probe file was given");
+        if (!options.probes.empty())
+            probes_ = read_probes(options.probes);
         name_ = block_.description.name;
         for (const block::Port& port : block_.netlist.ports) {
             for (int bit : port.bits())
@@ -696,18 +733,25 @@ public:
     }
 
 private:
-    // the points a bench runs: every unseen point, or CI's fixed one
-    std::vector<Point> delay_points() const { return choose(points_.delay, 0); }
-    std::vector<Point> constraint_points() const { return choose(points_.constraint, 1); }
+    // The points a bench runs: every unseen point and then every probe point, numbered on from
+    // the unseen ones; CI's fixed unseen point alone; or the probe points alone
+    std::vector<Point> delay_points() const { return choose(points_.delay, probes_.delay, 0); }
+    std::vector<Point> constraint_points() const { return choose(points_.constraint, probes_.constraint, 1); }
 
-    std::vector<Point> choose(const std::vector<gencase::UnseenPoint>& all, std::size_t sample) const
+    std::vector<Point> choose(const std::vector<gencase::UnseenPoint>& unseen,
+                              const std::vector<gencase::UnseenPoint>& probes, std::size_t sample) const
     {
         std::vector<Point> chosen;
-        for (std::size_t i = 0; i < all.size(); ++i)
-            if (!options_.sample || i == sample)
-                chosen.push_back({i, all[i].place, all[i].first, all[i].second});
+        if (!options_.probes_alone)
+            for (std::size_t i = 0; i < unseen.size(); ++i)
+                if (!options_.sample || i == sample)
+                    chosen.push_back({i, unseen[i].place, unseen[i].first, unseen[i].second});
+        if (options_.probes_alone || !options_.sample)
+            for (std::size_t i = 0; i < probes.size(); ++i)
+                chosen.push_back({unseen.size() + i, probes[i].place, probes[i].first, probes[i].second});
         if (chosen.empty())
-            throw ReferenceError("the case has no unseen point for the sample");
+            throw ReferenceError(options_.probes_alone ? "the probe file has no point of this bench's kind"
+                                                       : "the case has no unseen point for the sample");
         return chosen;
     }
 
@@ -868,7 +912,7 @@ private:
                     const auto found =
                         simulated_.find(MacroTables::key(pin, related, type, name) + "@" + std::to_string(point.index));
                     if (found == simulated_.end())
-                        throw ReferenceError(fmt::format("{} {} to {} at unseen point {} was not simulated", type, related,
+                        throw ReferenceError(fmt::format("{} {} to {} at point {} was not simulated", type, related,
                                                          pin, point.index + 1));
                     const double x = point.first, y = load(pin, point);
                     double value = 0;
@@ -1181,7 +1225,9 @@ private:
                 const double settle = settle_time(loads);
                 const double t1 = 0.4 * ns, t_disable = t1 + after_first_capture(side_ramp, loads);
                 const double t_capture = t_disable + 0.3 * ns;
-                const double t_release = t_capture + settle, t2 = t_release + side_ramp + enable_float_time;
+                // the pull has let go of every output 200 ps before OE_N's ramp starts, however slow
+                const double t_release = t_capture + settle;
+                const double t2 = t_release + side_ramp / 2 + enable_float_time + ramp(point.first) / 2;
                 std::map<std::string, Wave> waves = rest_waves();
                 waves["OE_N"].to(t_disable, vdd_, side_ramp).to(t2, 0, ramp(point.first));
                 waves["CLK"]
@@ -1613,7 +1659,7 @@ private:
         try {
             return table.interpolate(point.first, point.second);
         } catch (const charlib::Error& error) {
-            throw ReferenceError(fmt::format("{} at unseen point {}: {}", pin, point.index + 1, error.what()));
+            throw ReferenceError(fmt::format("{} at point {}: {}", pin, point.index + 1, error.what()));
         }
     }
 
@@ -2186,7 +2232,7 @@ private:
         try {
             return table.interpolate(slew);
         } catch (const charlib::Error& error) {
-            throw ReferenceError(fmt::format("{} pulse width at unseen point {}: {}", pin, point.index + 1, error.what()));
+            throw ReferenceError(fmt::format("{} pulse width at point {}: {}", pin, point.index + 1, error.what()));
         }
     }
 
@@ -2351,6 +2397,7 @@ private:
     charlib::CornerSetup setup_;
     block::Block block_;
     gencase::UnseenPoints points_;
+    ProbePoints probes_;
     std::string name_;
     std::vector<std::string> ports_;
     int data_bits_ = 0, address_bits_ = 0;

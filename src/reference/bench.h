@@ -28,6 +28,15 @@ struct ReferenceError : std::runtime_error {
 // ReferenceError naming the file.
 gencase::UnseenPoints read_unseen(const fs::path& file);
 
+// Points that the reference runs besides the unseen ones, each where a finding showed that the
+// drawn points leave a part of a table unjudged. A probe file holds [[delay]] points (place,
+// slew_ps, load_ff) and [[constraint]] points (place, data_slew_ps, clock_slew_ps), either list
+// possibly absent but not both. Missing or garbled input throws ReferenceError naming the file.
+struct ProbePoints {
+    std::vector<gencase::UnseenPoint> delay, constraint;
+};
+ProbePoints read_probes(const fs::path& file);
+
 // The error of a table value against a simulated one in percent of the arcs' bound, 5 percent of
 // the simulated value or 2 ps, whichever is larger
 double percent_of_bound(double table, double simulated);
@@ -132,7 +141,9 @@ struct ReferenceOptions {
     fs::path decks = "decks";
     std::size_t jobs = 0;
     std::vector<std::string> benches;         // names of bench_names(), run in the order given
-    bool sample = false;                      // CI's fixed sample: one point a bench
+    bool sample = false;                      // CI's fixed sample: one point a bench, two side states
+    fs::path probes;                          // probe points, numbered after the unseen ones; none when empty
+    bool probes_alone = false;                // the benches run the probe points alone, not the unseen ones
     std::set<std::string> pins;               // the pins judged (Q[1], SO, D[0]); every pin when empty
     bool each_bit_alone = false;              // the delay benches add each bit switching alone against the others
     bool check = false;                       // run_reference throws, after printing, when a figure is outside its bound

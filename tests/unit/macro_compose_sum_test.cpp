@@ -6,6 +6,7 @@
 
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <string>
 #include <vector>
 
@@ -192,6 +193,43 @@ TEST(ComposeFromStages, SetupAddsTheDataWireAndHoldTakesItAgainstTheClockArrival
     // 10 (storage_1 hold) - 7 + 57
     EXPECT_NEAR(along_constraint(f.model, hold, f.point, 1, false, "D[1]", "D[1]", "storage_1:D", 150 * ps), 60 * ps,
                 tolerance);
+}
+
+// A port-fed stage's refined slews are mapped back to the port slews that give them
+TEST(ComposeFromStages, PortSlewGivingASinkSlewReturnsThroughTheWire)
+{
+    const BlockModel model = fixture_model();
+    const double own = rc::wire_slew(model.net("D[1]").tree.moments("storage_1:D"), model.slew_thresholds);
+    ASSERT_GT(own, 1 * ps);
+    for (const double port : {own / 2, 150 * ps, 2500 * ps}) {
+        const double sink = wire_delay(model, "D[1]", "storage_1:D", port).slew;
+        EXPECT_NEAR(sink, std::sqrt(port * port + own * own), 1e-6 * ps);
+        const std::vector<double> back = port_slews_giving(model, "D[1]", "storage_1:D", {sink});
+        ASSERT_EQ(back.size(), 1u);
+        EXPECT_NEAR(back[0], port, 1e-6 * ps);
+    }
+    EXPECT_THROW(port_slews_giving(model, "D[1]", "storage_1:D", {own}), charlib::Error);
+    EXPECT_THROW(port_slews_giving(model, "D[1]", "storage_1:D", {150 * ps, own / 2}), charlib::Error);
+}
+
+TEST(RefinementMiss, EitherRuleAtItsCapOverTargetIsAMissAndNothingElseIs)
+{
+    StageResult stage;
+    stage.name = "rb2x2.read_port_1.enable";
+    EXPECT_EQ(refinement_miss(stage), "");
+    // under target at the cap is no miss, whatever its ratio reads
+    stage.worst_load_midpoint_error = 0.99;
+    EXPECT_EQ(refinement_miss(stage), "");
+    stage.load_miss = true;
+    stage.worst_load_midpoint_error = 1.01;
+    stage.worst_load_midpoint = "cell_rise at 2507.40 ps and 8.362 fF";
+    EXPECT_NE(refinement_miss(stage).find("load axis cap with a midpoint 1.01 times"), std::string::npos)
+        << refinement_miss(stage);
+    stage.load_miss = false;
+    stage.grid_misses = {"cell_rise", "rise_transition"};
+    stage.worst_midpoint_error = 1.3;
+    EXPECT_NE(refinement_miss(stage).find("cell_rise, rise_transition over target, worst midpoint 1.30"), std::string::npos)
+        << refinement_miss(stage);
 }
 
 }  // namespace

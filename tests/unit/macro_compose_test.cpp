@@ -3,6 +3,8 @@
 #include "expect_error.h"
 #include "temp_folder.h"
 #include "charlib/cells.h"
+#include "gencase/cell_library.h"
+#include "liberty/ast.h"
 #include "kit/kit.h"
 #include "macro/compose.h"
 #include "macro/leave_out.h"
@@ -12,7 +14,9 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdlib>
 #include <fstream>
+#include <optional>
 #include <regex>
 #include <string>
 #include <vector>
@@ -169,6 +173,240 @@ TEST(StageSweep, InterpolationAtAnUnseenSlewAddsUnderTheTarget)
                              unseen / ps, simulated / ps, interpolated / ps);
     EXPECT_LT(std::abs(simulated - interpolated), 0.2 * ps);
     EXPECT_GT(simulated, 20 * ps);
+}
+
+// The load axis of a stage into a tree, refined against the ngspice stand-in
+// (tests/unit/ngspice_stand_in.sh), whose measures are linear in the load except for the knees
+// that CIBANK_STAND_IN_KNEE adds: a knee of height B from load A to K misses the linear
+// interpolation across an interval [A, 2K - A] by B / 2 at its midpoint K.
+class LoadRefinement : public ::testing::Test {
+protected:
+    void SetUp() override
+    {
+        std::ofstream launcher(bin.path() / "ngspice");
+        launcher << "#!/bin/sh\nexec /bin/sh '" << (source / "tests" / "unit" / "ngspice_stand_in.sh").string()
+                 << "' \"$@\"\n";
+        launcher.close();
+        ASSERT_TRUE(launcher) << "cannot write the ngspice launcher";
+        fs::permissions(bin.path() / "ngspice", fs::perms::owner_all | fs::perms::group_read | fs::perms::group_exec |
+                                                    fs::perms::others_read | fs::perms::others_exec);
+        const char* path = std::getenv("PATH");
+        old_path = path ? path : "";
+        ::setenv("PATH", (bin.path().string() + ":" + old_path).c_str(), 1);
+        ASSERT_NE(fresh_runner().ngspice_version().find("ngspice stand-in of the cibank unit tests"), std::string::npos);
+    }
+
+    // A runner takes the environment when it is made, and its cache keys on the decks alone, so
+    // each set of knees gets a runner and a cache of its own
+    spice::Runner& fresh_runner()
+    {
+        ++count;
+        runner.emplace(kit, folder.path() / fmt::format("runs{}", count), folder.path() / fmt::format("cache{}", count), 1);
+        return *runner;
+    }
+    void TearDown() override
+    {
+        ::setenv("PATH", old_path.c_str(), 1);
+        ::unsetenv("CIBANK_STAND_IN_KNEE");
+    }
+
+    // sg13g2_buf_8 into a two-segment tree, at the loads 1, 11 and 21 fF
+    StageResult refine(const std::string& knees, std::vector<double> slews = {10 * ps, 60 * ps},
+                       StageMethod method = {})
+    {
+        if (knees.empty())
+            ::unsetenv("CIBANK_STAND_IN_KNEE");
+        else
+            ::setenv("CIBANK_STAND_IN_KNEE", knees.c_str(), 1);
+        StageRunner stages(kit, setup, fresh_runner(), source / "decks", {}, method);
+        StageRequest request{"tree", "sg13g2_buf_8", arc, tree(), std::move(slews), {1 * ff, 11 * ff, 21 * ff}, false,
+                             true};
+        return stages.run({request}).at(0);
+    }
+
+    static StageLoad tree()
+    {
+        StageLoad load;
+        load.tree = true;
+        load.elements = {{'R', "root", "t1", 50}, {'C', "t1", "0", 2 * ff}, {'R', "t1", "port", 50},
+                         {'C', "port", "0", 1 * ff}};
+        return load;
+    }
+
+    static std::string knee(const std::string& table, double height, double from, double to)
+    {
+        return fmt::format("{} {:.17g} {:.17g} {:.17g}", table, height, from, to);
+    }
+
+    const kit::Kit kit = kit::Kit::open("ihp-sg13g2");
+    const charlib::CornerSetup setup = charlib::corner_setup(kit, kit::find_corner("typ"));
+    const charlib::ArcSpec arc = charlib::find_cell_spec("sg13g2_buf_8").arcs.front();
+    TempFolder bin{"cibank-stand-in-bin"};
+    TempFolder folder{"cibank-load-refinement"};
+    std::string old_path;
+    std::optional<spice::Runner> runner;
+    int count = 0;
+};
+
+TEST_F(LoadRefinement, LinearLoadsKeepTheAxis)
+{
+    const StageResult result = refine("");
+    EXPECT_EQ(result.tables.at("cell_rise").index_2, (std::vector<double>{1 * ff, 11 * ff, 21 * ff}));
+    EXPECT_LT(result.worst_load_midpoint_error, 1e-6);
+    EXPECT_FALSE(result.load_miss);
+}
+
+// At a slew of 10 ps every table is under 40 ps, so its target is the 1 ps floor
+TEST_F(LoadRefinement, KneeJustPastOnePicosecondSplitsTheFirstOrTheLastInterval)
+{
+    const StageResult first = refine(knee("cell_rise", 2.04 * ps, 1 * ff, 6 * ff));
+    EXPECT_EQ(first.tables.at("cell_rise").index_2.size(), 4u);
+    EXPECT_NEAR(first.tables.at("cell_rise").index_2.at(1), 6 * ff, 1e-21);
+    EXPECT_FALSE(first.load_miss);
+    // the two halves of the knee are straight
+    EXPECT_LT(first.worst_load_midpoint_error, 1e-6);
+
+    const StageResult last = refine(knee("cell_fall", 2.04 * ps, 11 * ff, 16 * ff));
+    EXPECT_EQ(last.tables.at("cell_fall").index_2.size(), 4u);
+    EXPECT_NEAR(last.tables.at("cell_fall").index_2.at(2), 16 * ff, 1e-21);
+    // every table shares the refined axis
+    EXPECT_EQ(last.tables.at("cell_rise").index_2, last.tables.at("cell_fall").index_2);
+
+    const StageResult under = refine(knee("cell_rise", 1.96 * ps, 1 * ff, 6 * ff));
+    EXPECT_EQ(under.tables.at("cell_rise").index_2.size(), 3u);
+    EXPECT_NEAR(under.worst_load_midpoint_error, 0.98, 1e-6);
+    EXPECT_FALSE(under.load_miss);
+}
+
+// At a slew of 1 ns cell_rise is several hundred picoseconds, and 2.5 percent of it is the target
+TEST_F(LoadRefinement, KneeJustPastTwoAndAHalfPercentOfALargeDelaySplits)
+{
+    const StageResult plain = refine("", {1000 * ps});
+    const Table2D& table = plain.tables.at("cell_rise");
+    // the least delay at the midpoint load sets the least target
+    const double base = stage_value(table, table.index_1.front(), 6 * ff);
+    ASSERT_GT(0.025 * base, 4 * ps);
+    // a knee of B misses by B / 2 against a target of 2.5 percent of base + B
+    auto height = [&](double ratio) { return 2 * ratio * 0.025 * base / (1 - 2 * ratio * 0.025); };
+    const StageResult past = refine(knee("cell_rise", height(1.02), 1 * ff, 6 * ff), {1000 * ps});
+    EXPECT_EQ(past.tables.at("cell_rise").index_2.size(), 4u);
+    const StageResult under = refine(knee("cell_rise", height(0.98), 1 * ff, 6 * ff), {1000 * ps});
+    EXPECT_EQ(under.tables.at("cell_rise").index_2.size(), 3u);
+    EXPECT_NEAR(under.worst_load_midpoint_error, 0.98, 1e-3);
+}
+
+TEST_F(LoadRefinement, WorstMidpointNamesTheLargerInEitherOrder)
+{
+    const std::string rise = knee("cell_rise", 1.6 * ps, 1 * ff, 6 * ff), fall = knee("cell_fall", 1.2 * ps, 11 * ff, 16 * ff);
+    const StageResult a = refine(rise + ";" + fall);
+    EXPECT_NEAR(a.worst_load_midpoint_error, 0.8, 1e-6);
+    EXPECT_EQ(a.worst_load_midpoint.rfind("cell_rise at", 0), 0u) << a.worst_load_midpoint;
+    const StageResult b = refine(knee("cell_rise", 1.2 * ps, 1 * ff, 6 * ff) + ";" + knee("cell_fall", 1.6 * ps, 11 * ff, 16 * ff));
+    EXPECT_NEAR(b.worst_load_midpoint_error, 0.8, 1e-6);
+    EXPECT_EQ(b.worst_load_midpoint.rfind("cell_fall at", 0), 0u) << b.worst_load_midpoint;
+}
+
+TEST_F(LoadRefinement, AxisAtItsCapWithAMidpointOverTargetIsAMiss)
+{
+    StageMethod method;
+    method.load_axis_cap = 3;
+    const StageResult result = refine(knee("cell_rise", 4 * ps, 1 * ff, 6 * ff), {10 * ps, 60 * ps}, method);
+    EXPECT_EQ(result.tables.at("cell_rise").index_2.size(), 3u);
+    EXPECT_TRUE(result.load_miss);
+    EXPECT_NEAR(result.worst_load_midpoint_error, 2.0, 1e-6);
+}
+
+// Under the cell library's rule a knee in the load splits its interval as it does under the
+// load rule, and the slew axis is refined too: cell_rise bends in the ramp (1.1e8 r r), which
+// splits slew intervals over 100 ps until each holds the target
+TEST_F(LoadRefinement, LibraryRuleRefinesTheLoadsAndTheSlews)
+{
+    ::setenv("CIBANK_STAND_IN_KNEE", knee("cell_rise", 2.04 * ps, 1 * ff, 6 * ff).c_str(), 1);
+    StageRunner stages(kit, setup, fresh_runner(), source / "decks");
+    StageRequest request{"grid", "sg13g2_buf_8", arc, tree(), {10 * ps, 1000 * ps}, {1 * ff, 11 * ff, 21 * ff}, false, false};
+    request.library_rule = true;
+    const StageResult result = stages.run({request}).at(0);
+    const Table2D& table = result.tables.at("cell_rise");
+    EXPECT_NEAR(table.index_2.at(1), 6 * ff, 1e-21);
+    EXPECT_GT(table.index_1.size(), 2u);
+    EXPECT_TRUE(result.grid_misses.empty());
+    EXPECT_LE(result.worst_midpoint_error, 1.0);
+    // every table shares the grid
+    EXPECT_EQ(result.tables.at("fall_transition").index_1, table.index_1);
+    EXPECT_EQ(result.tables.at("fall_transition").index_2, table.index_2);
+}
+
+TEST_F(LoadRefinement, StageThatCannotRefineItsLoadsIsRefused)
+{
+    StageRunner stages(kit, setup, fresh_runner(), source / "decks");
+    const rc::PiModel pi{2 * ff, 100, 3 * ff};
+    expect_error_containing([&] { stages.run({{"pi", "sg13g2_buf_8", arc, pi_load(pi), {20 * ps}, {pi.c2}, false, true}}); },
+                            "refines its load axis");
+    expect_error_containing(
+        [&] { stages.run({{"both", "sg13g2_buf_8", arc, tree(), {20 * ps}, {1 * ff, 11 * ff}, true, true}}); },
+        "refines its load axis");
+    expect_error_containing([&] { stages.run({{"one", "sg13g2_buf_8", arc, tree(), {20 * ps}, {1 * ff}, false, true}}); },
+                            "refines its load axis");
+    StageRequest grid_pi{"grid_pi", "sg13g2_buf_8", arc, pi_load(pi), {20 * ps, 60 * ps}, {pi.c2}, false, false};
+    grid_pi.library_rule = true;
+    expect_error_containing([&] { stages.run({grid_pi}); }, "cell library's rule");
+    StageRequest two_rules{"two_rules", "sg13g2_buf_8", arc, tree(), {20 * ps, 60 * ps}, {1 * ff, 11 * ff}, false, true};
+    two_rules.library_rule = true;
+    expect_error_containing([&] { stages.run({two_rules}); }, "cell library's rule");
+    ::setenv("CIBANK_STAND_IN_KNEE", "cell_rise 1e-12", 1);
+    StageRunner garbled(kit, setup, fresh_runner(), source / "decks");
+    expect_error_containing(
+        [&] { garbled.run({{"garbled", "sg13g2_buf_8", arc, tree(), {20 * ps}, {1 * ff, 11 * ff}, false, true}}); },
+        "CIBANK_STAND_IN_KNEE");
+}
+
+// sg13g2_ebufn_2's enable stage into Q[0]'s tree of rb4x2 at slow TE_B edges, where its delay
+// bends between the cell library's first two loads and falls steeply with the slew: the grid
+// refined by the cell library's rule from the last slew interval and the first load interval of
+// the macro's axes, and a direct run off every grid line, which interpolating in the refined
+// table must meet within the cell library's target of 2.5 percent or 1 ps
+TEST(LoadRefinementInNgspice, EnableStageAtSlowEdgesMeetsTheTargetOffItsGrid)
+{
+    const kit::Kit kit = kit::Kit::open("ihp-sg13g2");
+    const charlib::CornerSetup setup = charlib::corner_setup(kit, kit::find_corner("typ"));
+    TempFolder folder("cibank-enable-grid");
+    spice::Runner runner(kit, folder.path() / "runs", folder.path() / "cache", 4);
+    const liberty::Group library = liberty::parse_file((source / "lib" / "sg13g2_cibank_typ.lib").string());
+    StageRunner stages(kit, setup, runner, source / "decks", {}, {}, &library);
+    const BlockModel model = read_block_model(source / "tests" / "cases" / "rb4x2",
+                                              gencase::read_cell_library(source / "lib" / "sg13g2_cibank_typ.lib"),
+                                              setup.header.thresholds);
+    const StageLoad q0 = tree_load(model.net("Q[0]").tree, "Q[0]");
+    const charlib::ArcSpec* enable = nullptr;
+    for (const charlib::ArcSpec& arc : charlib::find_cell_spec("sg13g2_ebufn_2").arcs)
+        if (arc.kind == charlib::ArcKind::three_state_enable)
+            enable = &arc;
+    ASSERT_NE(enable, nullptr);
+
+    StageRequest grid{"grid", "sg13g2_ebufn_2", *enable, q0, {1263 * ps, 2507.4 * ps}, {5.4993 * ff, 16.9493 * ff},
+                      false, false};
+    grid.library_rule = true;
+    const StageResult refined = stages.run({grid}).at(0);
+    const Table2D& rise = refined.tables.at("cell_rise");
+    EXPECT_GT(rise.index_1.size(), 2u);
+    EXPECT_GT(rise.index_2.size(), 2u);
+    EXPECT_TRUE(refined.grid_misses.empty());
+
+    const double slew = 2200 * ps, load = 8 * ff;
+    for (double point : rise.index_1)
+        ASSERT_GT(std::abs(point - slew), 1 * ps);
+    for (double point : rise.index_2)
+        ASSERT_GT(std::abs(point - load), 0.1 * ff);
+    const StageResult direct = stages.run({{"direct", "sg13g2_ebufn_2", *enable, q0, {slew}, {load}, false}}).at(0);
+    for (const char* table : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
+        const double simulated = stage_value(direct.tables.at(table), slew, load);
+        const double interpolated = stage_value(refined.tables.at(table), slew, load);
+        std::cout << fmt::format("ebufn_2 enable into Q[0] at {:.1f} ps and {:.1f} fF, {}: {:.2f} ps simulated, "
+                                 "{:.2f} ps interpolated on {} slews and {} loads\n",
+                                 slew / ps, load / ff, table, simulated / ps, interpolated / ps, rise.index_1.size(),
+                                 rise.index_2.size());
+        EXPECT_LE(std::abs(simulated - interpolated), std::max(1 * ps, 0.025 * std::abs(simulated))) << table;
+    }
 }
 
 }  // namespace

@@ -23,6 +23,10 @@
 #   transition_low   2e-12 + 27000 c
 #   transition_high  3e-12 + 28000 c
 #
+# With CIBANK_STAND_IN_KNEE="MEASURE B A K" (seconds, farads) the named measure gains a knee in
+# the load: B (c - A) / (K - A) for A < c < K, B from K on and 0 up to A, so that a linear
+# interpolation across the knee misses by a known amount. Several knees are separated by ";".
+#
 # A measure without a function, a missing list or a short one prints an Error line and exits 1.
 
 case "$1" in
@@ -58,7 +62,30 @@ function item(list_name, k) {
     return values[list_name, k]
 }
 
-function measure(name, k,    r, c) {
+function knee(name, k,    knees, n, j, part, c, sum) {
+    if (ENVIRON["CIBANK_STAND_IN_KNEE"] == "")
+        return 0
+    n = split(ENVIRON["CIBANK_STAND_IN_KNEE"], knees, ";")
+    sum = 0
+    for (j = 1; j <= n; j++) {
+        if (split(knees[j], part, " ") != 4 || !(part[4] + 0 > part[3] + 0))
+            fail("CIBANK_STAND_IN_KNEE is not MEASURE B A K with A < K: " knees[j])
+        if (part[1] != name)
+            continue
+        c = item("loads", k)
+        if (c >= part[4] + 0)
+            sum += part[2] + 0
+        else if (c > part[3] + 0)
+            sum += (part[2] + 0) * (c - part[3]) / (part[4] - part[3])
+    }
+    return sum
+}
+
+function measure(name, k) {
+    return base_measure(name, k) + knee(name, k)
+}
+
+function base_measure(name, k,    r, c) {
     if (name == "cell_rise") {
         r = item("ramp_rises", k); c = item("loads", k)
         return 20e-12 + 0.3 * r + 400 * c + 1.1e8 * r * r

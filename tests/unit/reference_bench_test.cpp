@@ -244,6 +244,58 @@ TEST(ReadUnseen, MissingOrGarbledFileThrowsNamingIt)
     }
 }
 
+// --- read_probes
+
+const fs::path rb4x2_probes = source / "tests" / "cases" / "rb4x2_probes.toml";
+
+TEST(ReadProbes, CommittedPointInSiUnits)
+{
+    const ProbePoints points = read_probes(rb4x2_probes);
+    ASSERT_EQ(points.delay.size(), 1u);
+    EXPECT_TRUE(points.constraint.empty());
+    EXPECT_EQ(points.delay[0].place, "first_load_interval");
+    EXPECT_NEAR(points.delay[0].first, 2200 * ps, 1e-24);
+    EXPECT_NEAR(points.delay[0].second, 8 * ff, 1e-27);
+}
+
+TEST(ReadProbes, ConstraintPointsAloneAreAProbeFile)
+{
+    const TempFolder folder;
+    const fs::path file = folder.path() / "probes.toml";
+    write_text(file, "[[constraint]]\nplace = \"p\"\ndata_slew_ps = 40\nclock_slew_ps = 60\n");
+    const ProbePoints points = read_probes(file);
+    EXPECT_TRUE(points.delay.empty());
+    ASSERT_EQ(points.constraint.size(), 1u);
+    EXPECT_NEAR(points.constraint[0].first, 40 * ps, 1e-24);
+    EXPECT_NEAR(points.constraint[0].second, 60 * ps, 1e-24);
+}
+
+TEST(ReadProbes, MissingOrGarbledFileThrowsNamingIt)
+{
+    const TempFolder folder;
+    const std::string committed = read_text(rb4x2_probes);
+    const fs::path missing = folder.path() / "missing.toml";
+    expect_reference_error([&] { read_probes(missing); }, missing.string());
+
+    const std::vector<std::pair<std::string, std::string>> garbles = {
+        {"load_ff = 8", "load_ff = = 8"},                             // not TOML
+        {"load_ff = 8", "load_ff = 0"},                               // not positive
+        {"slew_ps = 2200", "slew_ps = \"2200\""},                     // text
+        {"place = \"first_load_interval\"\n", ""},                     // no place
+        {"load_ff = 8", "load_ff = 8\ndrive = 2"},                    // unknown key of a point
+        {"[[delay]]", "seed = 1\n[[delay]]"},                         // unknown key of the file
+        {committed.substr(committed.find("[[delay]]")), "delay = []\n"},  // an empty list
+    };
+    for (std::size_t i = 0; i < garbles.size(); ++i) {
+        const fs::path file = folder.path() / fmt::format("probes_{}.toml", i);
+        write_text(file, replaced(committed, garbles[i].first, garbles[i].second));
+        expect_reference_error([&] { read_probes(file); }, file.string());
+    }
+    const fs::path empty = folder.path() / "empty.toml";
+    write_text(empty, "# no point\n");
+    expect_reference_error([&] { read_probes(empty); }, empty.string());
+}
+
 // --- read_macro_tables
 
 // a two-bit bus Q with a bus-level CLK to Q cell_rise and Q[1]'s own; Q[0] has a pin group of its
@@ -527,6 +579,41 @@ TEST(RunReference, MeasureWithoutCrossingStopsNamingTheDeck)
     // every edge of the bench comes after the end of this run
     options.decks = decks_with(folder, "tran {step} {stop}", "tran {step} 50p\n* the bench would stop at {stop}");
     expect_stop(options, {(options.work / "runs" / "latch.p1.odd" / "deck.sp").string(), "tin_a0"});
+}
+
+TEST(RunReference, ProbesAloneWithoutAProbeFileStop)
+{
+    const TempFolder folder;
+    ReferenceOptions options = options_in(folder, {"structure"});
+    options.probes_alone = true;
+    expect_stop(options, {"no probe file"});
+}
+
+TEST(RunReference, ProbeFileWithoutPointsOfTheBenchsKindStops)
+{
+    const TempFolder folder;
+    const fs::path file = folder.path() / "probes.toml";
+    write_text(file, "[[constraint]]\nplace = \"p\"\ndata_slew_ps = 40\nclock_slew_ps = 60\n");
+    ReferenceOptions options = options_in(folder, {"latch"});
+    options.probes = file;
+    options.probes_alone = true;
+    expect_stop(options, {"no point of this bench's kind"});
+}
+
+// A probe point is numbered after the six unseen points. Alone it is the only point that runs,
+// and without --probes-alone CI's sample runs its unseen point alone: the failing deck that the
+// run names shows which ran first.
+TEST(RunReference, ProbePointIsNumberedAfterTheUnseenPoints)
+{
+    const TempFolder folder;
+    ReferenceOptions options = options_in(folder, {"latch"});
+    options.decks = decks_with(folder, "Xdut {ports} {block}", "Xdut {ports} {block}_nokind");
+    options.probes = rb4x2_probes;
+    options.probes_alone = true;
+    expect_stop(options, {(options.work / "runs" / "latch.p7.even" / "deck.sp").string()});
+    options.probes_alone = false;
+    options.work = folder.path() / "work_sample";
+    expect_stop(options, {(options.work / "runs" / "latch.p1.even" / "deck.sp").string()});
 }
 
 // --- second simulations

@@ -14,7 +14,7 @@ Pass the tests (builds and runs the unit tests under ctest):
 
     make test
 
-`make library` builds every table of the six cells at the three corners, the cell library that the macro is composed from. The delay, slew and capacitance arcs took 188 core-minutes over the three corners, and the constraint tables of the four sequential cells at typ more than 19 core-hours (the measured figures are in the Cost section of the characterisation method), so CI does not run it. With `CONSTRAINT_CELLS_slow=sg13g2_lgcp_1` on its command line, `make library` builds at slow the constraint tables of the named cells alone, and with an empty value none. The three libraries are committed, each with the command that made it in its first lines, and the constraint tables they leave out stand in `signoff/pending`. CI rebuilds a fixed sample of them with `make sample` (the delay, slew and capacitance arcs of a few cells at the typical corner, into `build/sample/`), and `make signoff` judges the committed libraries at every corner and holds the sample equal to its committed copy in `lib/sample/`. `make cells CORNER=slow` builds one corner into `build/lib/`. `make cases` writes the five cases into tests/cases/ from seed 1 and prints each case's fault margins, and `make case-check` regenerates rb4x2 into `build/cases/` and compares it with the committed files. `make wires` runs the wire study of every case and writes doc/wire_study.md and its histograms. `make macro` builds the whole rb4x2 macro at typ into `build/macro/` (Liberty, Verilog stub, flat netlist and a JSON of every composed table), and `make macro-library` copies its Liberty to the committed `lib/rb4x2_typ.lib`. Its per-instance constraint bisections cost more than CI's budget holds, so CI runs `make macro-sample`, a fixed sample (every delay, slew, capacitance and pulse width table, and the storage flops' D setup and hold) into `build/typ/` with the flat netlist, whose committed copy is `lib/sample/rb4x2_typ.lib`. `make bus-order` holds the bus order that OpenSTA and Yosys read from the sample to block.toml, and `signoff run signoff/rb4x2.toml` judges the committed macro against the flat netlist, runs the reference benches at CI's fixed sample of the unseen points, holds the sample equal to its committed copy and runs the downto fault on the reference's enable row. `make reference` runs every reference bench at every unseen point, and `make reference-listed` measures the arcs that signoff/pending leaves out of the macro on the committed sample, which keeps them. CI runs `.ci/run`, which does all of the above and prints the pending list, the measured core-minutes of each stage and its budget table.
+`make library` builds every table of the six cells at the three corners, the cell library that the macro is composed from. The delay, slew and capacitance arcs took 188 core-minutes over the three corners, and the constraint tables of the four sequential cells at typ more than 19 core-hours (the measured figures are in the Cost section of the characterisation method), so CI does not run it. With `CONSTRAINT_CELLS_slow=sg13g2_lgcp_1` on its command line, `make library` builds at slow the constraint tables of the named cells alone, and with an empty value none. The three libraries are committed, each with the command that made it in its first lines, and the constraint tables they leave out stand in `signoff/pending`. CI rebuilds a fixed sample of them with `make sample` (the delay, slew and capacitance arcs of a few cells at the typical corner, into `build/sample/`), and `make signoff` judges the committed libraries at every corner and holds the sample equal to its committed copy in `lib/sample/`. `make cells CORNER=slow` builds one corner into `build/lib/`. `make cases` writes the five cases into tests/cases/ from seed 1 and prints each case's fault margins, and `make case-check` regenerates rb4x2 into `build/cases/` and compares it with the committed files. `make wires` runs the wire study of every case and writes doc/wire_study.md and its histograms. `make macro` builds the whole rb4x2 macro at typ into `build/macro/` (Liberty, Verilog stub, flat netlist and a JSON of every composed table), and `make macro-library` copies its Liberty to the committed `lib/rb4x2_typ.lib`. Its per-instance constraint bisections cost more than CI's budget holds, so CI runs `make macro-sample`, a fixed sample (every delay, slew, capacitance and pulse width table, and the storage flops' D setup and hold) into `build/typ/` with the flat netlist, whose committed copy is `lib/sample/rb4x2_typ.lib`. `make bus-order` holds the bus order that OpenSTA and Yosys read from the sample to block.toml, and `signoff run signoff/rb4x2.toml` judges the committed macro against the flat netlist, runs the reference benches at CI's fixed sample of the unseen points and the enable bench at the probe points, holds the sample equal to its committed copy and runs the downto fault on the reference's enable row. `make reference` runs every reference bench at every unseen point and at the probe points of tests/cases/rb4x2_probes.toml, and `make reference-listed` measures the arcs that signoff/pending leaves out of the macro on the committed sample, which keeps them. CI runs `.ci/run`, which does all of the above and prints the pending list, the measured core-minutes of each stage and its budget table.
 
 ## What it needs
 

@@ -24,6 +24,17 @@ The last stage of an output arc drives the output wire's RC tree, from the case'
 
 Every stage runs at exactly the input slews that the macro's slew axis gives it, so the composed tables read each stage only at its own points. The stages of the clock path (the clock driver, the clock gate and each storage flop's clock stage) are refined besides, so that a composition between the macro's points reads them within a stated error. Their slew axis gains the midpoint of every interval whose simulated midpoint differs from the linear interpolation by more than 0.2 ps in a delay, or by more than 0.5 ps or 0.25 percent in a transition, up to 24 points. A transition only feeds the next stage's input slew, which moves that stage's delay by a fraction of the change. `StageSweep.InterpolationAtAnUnseenSlewAddsUnderTheTarget` simulates sg13g2_buf_8 into a pi at a slew off its refined axis and holds the interpolated delay to the simulated one within 0.2 ps.
 
+The stages into an output's tree start from the load axis that the cell library's refinement gave the cell driving the output (sg13g2_ebufn_2 A to Z for Q, sg13g2_dlhq_1 D to Q for AQ, sg13g2_sdfrbp_1 CLK to Q for SO), and are refined so that the output tables meet the cell library's target between their points, 2.5 percent of the simulated value or 1 ps, whichever is larger, with 16 points an axis.
+
+- A stage whose input slew is a port's slew through its wire (the read ports' enable stages from OE_N, the address latches' data and gate stages from A[j] and ALE, the scan bit's clear stage from RESET_B) has its whole grid refined by the cell library's own rule (the characterisation method, section Grid refinement), from the port slews of the macro's seven as they reach its pin. The output tables then take as their slew axis the port slews that give the stage's refined slews, the sink slew being the port slew and the wire's own slew in quadrature, so that the composed table reads the stage at its own grid points. The wire adds a delay that follows the port slew smoothly, so the composed table meets the stage's target between its points.
+- A stage whose input slew comes from earlier stages (the read ports' data stages and the scan bit's clock stage) keeps the slews at which the composition reads it, and refines its load axis alone: every interval gains its midpoint where, at any of the stage's slews, the simulated midpoint misses the linear interpolation by more than the target in any table. Nothing before the last stage depends on the load, so a composed table misses by exactly the stage's own error at the same slew; judging that error against the stage's own delay rather than the composed one is the stricter of the two.
+
+- The read ports' disable stages run at their seed grid alone, the seven port slews at sg13g2_ebufn_2's load axis: their tables are left out of the macro (section What the macro leaves out), and refining them took 1698 of the 3939 points of the output stages in a `cibank macro --sample` build of rb4x2 at typ that refined them.
+
+An output stage at its cap with an interval still over target is a miss: the arcs composed from it are left out of the macro with the stage's worst midpoint as the reason, so that the reference's `missing_arcs` counts them until a `macro:` row lists them. In the build of lib/rb4x2_typ.lib (`make macro-library` at typ) no output stage reached a cap: the largest midpoint was 1.00 times the target (read_port_2's enable, cell_rise at 954.03 ps and 11.224 fF), and read_port_0's enable grid grew to 11 slews by 11 loads while the other read ports' kept the nine loads. The clock driver's stage, whose own target is 0.2 ps, reached its 24 points with a midpoint 2.42 times that target; it stands in `signoff/pending`.
+
+`LoadRefinementInNgspice.EnableStageAtSlowEdgesMeetsTheTargetOffItsGrid` refines sg13g2_ebufn_2's enable stage into Q[0]'s tree from the last slew interval (1263 to 2507 ps) and the first load interval (5.50 to 16.95 fF), and holds the interpolated values at 2200 ps and 8 fF, off every grid line, to a direct run within the target. The `LoadRefinement` tests hold both rules to an ngspice stand-in whose delays have a known knee in the load.
+
 Run lengths and internal steps come from the cell library's own tables of the same arc, looked up at the stage's slews and at its load plus the network's capacitance, where a cell arc of the library calibrates by four runs.
 
 | Stage | Cell arc | Drives |
@@ -54,7 +65,7 @@ Q and AQ read their banks (`ff_bank (IQ, IQN, 4)` and `latch_bank (IAQ, IAQN, 2)
 
 Each bus has its array type (`type (bus_D)` with its bit_width, bit_from, bit_to and downto) at the library level, between the table templates and the cell, where OpenSTA and Yosys both read it.
 
-Each bit's delay tables are taken at the macro's own axes: the seven slews of the kit's sg13g2_buf_8 index, and for each output the load axis that the cell library's refinement gave the cell driving it (sg13g2_ebufn_2 A to Z for Q, sg13g2_dlhq_1 D to Q for AQ, sg13g2_sdfrbp_1 CLK to Q for SO). These axes are not refined by composed midpoints, because a point between them needs new runs of the last stage; that stands in `signoff/pending`. Q[k] carries its own capacitance with the read port disabled, the output wire's capacitance and sg13g2_ebufn_2's Z capacitance of the cell library. An input's capacitance is its net's total, wire and sink pins.
+Each bit's delay tables are taken at their last stage's refined axes (section Stages). The tables of CLK to Q[k] and to SO and of RESET_B to Q[k] take as their slew axis the seven slews of the kit's sg13g2_buf_8 index, their load axis refined; their slew axis is not refined by composed midpoints, which stands in `signoff/pending`. The OE_N, A[j] and ALE tables and RESET_B to SO take the port slews of their stage's refined grid. Q[k] carries its own capacitance with the read port disabled, the output wire's capacitance and sg13g2_ebufn_2's Z capacitance of the cell library. An input's capacitance is its net's total, wire and sink pins.
 
 ## Constraints
 

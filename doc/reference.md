@@ -1,6 +1,6 @@
 # The reference
 
-`cibank reference` holds the macro's Liberty to flat transistor-level runs of the whole block, at the case's unseen points (unseen.toml), which no table, fit or refinement used. The flat netlist is the one `signoff` simulates: every instance of block.v with the kit's transistor netlist, joined by the full RC trees of wires.sp. A testbench puts every input port on a source of its own and loads every output port, so one transient times every bit at once, each bit with its own data source.
+`cibank reference` holds the macro's Liberty to flat transistor-level runs of the whole block, at the case's unseen points (unseen.toml), which no table, fit or refinement used, and at the probe points of a file that `--probes` names. The flat netlist is the one `signoff` simulates: every instance of block.v with the kit's transistor netlist, joined by the full RC trees of wires.sp. A testbench puts every input port on a source of its own and loads every output port, so one transient times every bit at once, each bit with its own data source.
 
     build/cibank reference --kit ihp-sg13g2 --case tests/cases/rb4x2 --liberty lib/rb4x2_typ.lib \
         --cell-library lib/sg13g2_cibank_typ.lib --pending signoff/pending --benches clock,enable
@@ -28,11 +28,15 @@ A delay figure is the worst error over the points and the four tables (cell_rise
 
 The structure bench counts the nets of wires.spef that fail the realisability check, with the receivers' pin capacitances of the cell library in each tree, and the arcs that the block implies but the Liberty lacks. An arc left out by a `macro:` row of signoff/pending is not missing; every other absent arc is. A bench skips the arcs that signoff/pending leaves out, with a line in its log, and prints no figure for them.
 
+## Probe points
+
+A probe file adds points where a finding showed that the drawn points leave part of a table unjudged. tests/cases/rb4x2_probes.toml holds one delay point, an OE_N slew of 2200 ps into 8 fF: every drawn delay point carries 56 fF or more, so none lay in the first interval of the Q[k] load axis, where Q[0]'s enable delay bends at slow OE_N edges. The file holds `[[delay]]` points (place, `slew_ps`, `load_ff`) and `[[constraint]]` points (place, `data_slew_ps`, `clock_slew_ps`), as unseen.toml does; a missing or garbled file stops the run. Probe points are numbered after the unseen points (the first is point 7 for rb4x2). `make reference` runs them after the unseen points, `--sample` runs the unseen sample point alone, and `--probes-alone` runs the probe points alone, with the side states that `--sample` or a full run gives. No table, fit or refinement reads the probe file.
+
 ## Delay testbenches
 
 Each testbench first resets every flop, then captures a known state with an untimed CLK pulse of 1 ns, and moves the data ports 1.6 ns after that edge, past the clock tree's insertion delay and the flops' hold. The timed edge comes when the block has settled. Delays run from the input port's 50 percent point to the output port's, and transitions between the header's slew thresholds at the output port. Every output port carries the point's load. A load on AQ or SO, whose tables end at 300 fF where the seed axis of the unseen points ends at 604.5 fF, moves to the interval at the same share of the output's own axis, the last interval kept last, at the same fraction of it, so that it stays off the grid.
 
-The enable testbench follows the cell library's enable arc. Each bit first drives its output to the rail it will leave, OE_N disables the read ports, the flops take the new data, and a bus pull of 1 kOhm holds each output where it was until 200 ps before OE_N enables the ports again.
+The enable testbench follows the cell library's enable arc. Each bit first drives its output to the rail it will leave, OE_N disables the read ports, the flops take the new data, and a bus pull of 1 kOhm holds each output where it was until 200 ps before OE_N's ramp starts to enable the ports again, however slow that ramp is.
 
 The disable testbench follows the cell library's disable arc. Each output is driven against a 20 kOhm pull to the other rail when OE_N rises. The delay is the time until the output has moved 10 percent of the swing from its held level, less the time the pull alone needs to move it as far. The pull alone comes from a second deck (reference_pull.sp.in), in which each read port is disabled with its A at the held level, drives its own output wire subcircuit from the flat netlist with the same load and pull, and starts at the held level that the block's run measured. The transition is the pulled output's own, between the slew thresholds.
 
@@ -44,22 +48,22 @@ The other classes take the cell library's own rule for them. The clock gate is j
 
 ## Sign-off and CI
 
-`signoff/rb4x2.toml` runs each bench as a `[[bench]]` with `command` and `cell = "rb4x2"`, and one `[[spec]]` row a figure: a delay figure at most 100, a count at most 0. These rows are accuracy gates and never stand on signoff/pending. In CI the benches run a fixed sample (`--sample`): the first delay point and the second constraint point, with the two mixed side states of the clock, enable, disable and latch benches, which give every bit both edges, and both clock levels of the clear bench. `make reference` runs every bench at every point with the four side states on the committed macro, and with `--check` it exits non-zero, after printing, when a figure is outside its bound. `make reference-listed` runs the disable, setup and hold benches on CI's committed sample, which keeps the arcs that signoff/pending leaves out of the macro, for the figures that their rows quote.
+`signoff/rb4x2.toml` runs each bench as a `[[bench]]` with `command` and `cell = "rb4x2"`, and one `[[spec]]` row a figure: a delay figure at most 100, a count at most 0. These rows are accuracy gates and never stand on signoff/pending. In CI the benches run a fixed sample (`--sample`): the first delay point and the second constraint point, with the two mixed side states of the clock, enable, disable and latch benches, which give every bit both edges, and both clock levels of the clear bench. The `enable_probe` bench runs the enable bench at the probe points alone (`--probes-alone`) with the same two side states, and its rows `enable_probe_q0` to `enable_probe_q3` hold each bit's enable arc there. `make reference` runs every bench at every point with the four side states on the committed macro, and with `--check` it exits non-zero, after printing, when a figure is outside its bound. `make reference-listed` runs the disable, setup and hold benches on CI's committed sample, which keeps the arcs that signoff/pending leaves out of the macro, for the figures that their rows quote.
 
 Because there is one bench a class, a `[[fault]]` whose `fails` names one row makes `signoff` run that class alone in the fault's copy. The downto fault names `enable_q0`: with bit 0's tables on the top bit, Q[0] carries bit 3's enable arc, whose OE_N wire is the longest.
 
 ## Figures
 
-The table holds every figure of the full run on the macro as it stood before the arcs it found outside their bounds left it (the Liberty of `make macro-library` with the pending list of the macro's issue). The delay and the D[k] and SI classes come from `make reference`, and the other constraint classes from the same command with `--benches we,se,recovery,removal,address,pulse`, at every unseen point with the four side states. A delay figure is the worst over the six points and four tables in percent of the bound; a constraint figure is the count of pairs that fail to separate, of 12 for a two-table class at six points (6 for recovery, removal and the pulses).
+The table holds the figures of two runs. The delay classes come from the committed macro with its output tables refined (section Stages of the macro document): `build/cibank reference ... --benches structure,clock,clear,enable,latch --probes tests/cases/rb4x2_probes.toml --check` on lib/rb4x2_typ.lib, at the six unseen points and the probe point with the four side states. The disable and constraint classes come from the full run on the macro as it stood before the arcs that run found outside their bounds left it (the Liberty of `make macro-library` with the pending list of the macro's issue): `make reference` for disable and the D[k] and SI classes, and the same command with `--benches we,se,recovery,removal,address,pulse` for the others, at every unseen point with the four side states. The refinement of the output tables left every constraint table as it was, so those counts still describe the committed constraint tables; the disable tables are left out, and those figures describe the tables before it. A delay figure is the worst over the points and four tables in percent of the bound; a constraint figure is the count of pairs that fail to separate, of 12 for a two-table class at six points (6 for recovery, removal and the pulses).
 
 | Class | Figures | Outcome |
 |---|---|---|
 | structure | unrealisable nets 0, missing arcs 0 | met |
-| CLK to Q[0] to Q[3], SO | 23.8, 34.1, 31.1, 28.2, 41.4 | met |
-| RESET_B to Q[0] to Q[3], SO | 56.3, 68.3, 71.0, 70.7, 9.8 | met |
-| OE_N to Q[0] to Q[3], enable | 50.9, 33.8, 48.6, 51.6 | met |
+| CLK to Q[0] to Q[3], SO | 53.0, 34.1, 31.1, 28.2, 41.4 | met |
+| RESET_B to Q[0] to Q[3], SO | 56.3, 68.3, 71.0, 70.7, 13.0 | met |
+| OE_N to Q[0] to Q[3], enable | 50.9, 40.1, 50.9, 60.5 | met |
 | OE_N to Q[0] to Q[3], disable | 2895.4, 2425.5, 2378.1, 2373.6 | left out |
-| A[0], A[1] to AQ, ALE to AQ[0], AQ[1] | 30.6, 32.9, 10.5, 12.5 | met |
+| A[0], A[1] to AQ, ALE to AQ[0], AQ[1] | 39.8, 43.3, 18.0, 20.9 | met |
 | D[0] to D[3] hold | 12 of 12 each | left out |
 | SI setup, hold | 8 and 9 of 12 | left out |
 | WE setup, hold | 2 and 3 of 12 (fall tables) | fall tables left out |
@@ -67,6 +71,8 @@ The table holds every figure of the full run on the macro as it stood before the
 | RESET_B recovery, removal | 1 and 6 of 6 | left out |
 | A[0], A[1] setup and hold | 0 of 12 each | met |
 | ALE high pulse, RESET_B low pulse | 0 and 6 of 6 | RESET_B's left out |
+
+The probe point is the worst of CLK to Q[0] (its fall transition, 45.19 ps in the table against 46.42 ps), of RESET_B to SO, of OE_N to Q[1] to Q[3] and of every AQ figure; the enable bench alone at the probe point with the two mixed side states (`--sample --probes-alone`) found Q[0]'s enable rise there 257.0 percent of the bound on the macro before the refinement (table 103.28 ps, the flat block 118.51 ps) and 22.0 percent after it (table 117.20 ps).
 
 The D[k] setup tables were left out of the macro before this run, so it did not judge them. The clear arcs' fastest side state lies far under the table (its figures are 269 to 398 percent of the bound), as a table without a `when` may; those figures print beside the gated ones and gate nothing.
 
