@@ -447,29 +447,25 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
     auto wire = [&](const std::string& net, const std::string& sink, double slew) {
         return wire_delay(model, net, sink, slew);
     };
-    auto port_slews_of = [&](const std::vector<double>& pin_slews, const std::string& net, const std::string& sink) {
-        return port_slews_giving(model, net, sink, pin_slews);
-    };
     // a table over the port slews that give a stage's refined input slews, and its loads
     auto port_fed_table = [&](const StageResult& stage, const std::string& net, const std::string& sink,
                               const std::function<double(double, double)>& value) {
         MacroAxes own = axes;
-        own.slews = port_slews_of(stage.tables.begin()->second.index_1, net, sink);
+        own.slews = port_slews_giving(model, net, sink, stage.tables.begin()->second.index_1);
         return macro_table(own, stage_loads(stage), value);
     };
     auto bit = [](const std::string& bus, int k) { return fmt::format("{}[{}]", bus, k); };
     auto instance = [](const std::string& prefix, int k) { return fmt::format("{}_{}", prefix, k); };
 
     Stages stages;
-    // Every stage runs at exactly the slews that the macro's axes give it, where the composition
-    // reads it. The clock path's stages are refined besides, so that a point between the macro's
-    // own reads them within the stage target.
-    // How a stage's grid grows from its seed: the clock path's slew axes are refined to the stage
-    // target; a stage into an output's tree that a port feeds through a wire takes the cell
-    // library's own rule on both axes, and its output tables take the port slews that give its
-    // refined slews; a stage into an output's tree fed by earlier stages refines its load axis
-    // alone, at the slews where the composition reads it. Every other stage, and the read ports'
-    // disable stages, whose tables signoff/pending leaves out, run at their seed grid.
+    // Every stage runs at the slews that the macro's axes give it, where the composition reads
+    // it, and its grid grows from there. The clock path's slew axes are refined to the stage
+    // target, so that a point between the macro's own reads them within it. A stage into an
+    // output's tree that a port feeds through a wire takes the cell library's own rule on both
+    // axes, and its output tables take the port slews that give its refined slews. A stage into
+    // an output's tree fed by earlier stages refines its load axis alone, at the slews where the
+    // composition reads it. Every other stage, and the read ports' disable stages, whose tables
+    // signoff/pending leaves out, run at their seed grid.
     enum class Grid { seed, clock, loads, library };
     auto request = [&](const std::string& stage, const std::string& cell, const charlib::ArcSpec& arc, StageLoad load,
                        std::vector<double> slews, std::vector<double> loads, Grid grid = Grid::seed) {
@@ -991,12 +987,12 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
                 for (const Use* use : list) {
                     const std::vector<double>& pin_slews =
                         use->along ? solved.along_data[use->job].data_slews : solved.tables[use->job].table.index_1;
-                    for (double slew : port_slews_of(pin_slews, use->net, use->sink))
+                    for (double slew : port_slews_giving(model, use->net, use->sink, pin_slews))
                         index_1.push_back(slew);
                     if (use->along)
                         index_2.insert(index_2.end(), axes.slews.begin(), axes.slews.end());
                     else
-                        for (double slew : port_slews_of(solved.tables[use->job].table.index_2, "ALE", use->gate_sink))
+                        for (double slew : port_slews_giving(model, "ALE", use->gate_sink, solved.tables[use->job].table.index_2))
                             index_2.push_back(slew);
                 }
                 index_1 = merged_axis(index_1, options.axis_merge);
