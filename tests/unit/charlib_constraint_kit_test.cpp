@@ -10,6 +10,7 @@
 
 #include <gtest/gtest.h>
 
+#include <iostream>
 #include <string>
 #include <vector>
 
@@ -212,6 +213,136 @@ TEST(KitConstraint, HighPulseOfTheClockGateHoldsInAPlainDeck) {
     EXPECT_GE(plus.at("top"), 0.9 * setup.vdd) << "value " << bisected.value;
     EXPECT_TRUE(minus.at("early") < 0.5 * setup.vdd || minus.at("top") < 0.9 * setup.vdd)
         << "value " << bisected.value << ", early " << minus.at("early") << " V, top " << minus.at("top") << " V";
+}
+
+// One GATE hold point of sg13g2_lgcp_1 in a plain deck: CLK's 50 percent crossing at 3 ns with the
+// ramp of `clock_slew`, GATE's `separation` after it with the ramp of `gate_slew` (a negative
+// separation puts GATE's crossing before CLK's), GCLK into the first load of the kit's index and
+// read to 5 ns after CLK's edge. `rises` is GATE's direction.
+struct HoldCheck {
+    double peak = 0, at_limit = 0, least = 0, at_end = 0;
+    double crossing = 0;                   // GCLK's first rising 50 percent crossing, when asked
+};
+
+HoldCheck hold_check(spice::Runner& runner, const CornerSetup& setup, double load, bool rises, double gate_slew,
+                     double clock_slew, double separation, double limit, bool crossing, const std::string& name)
+{
+    const kit::Thresholds& t = setup.header.thresholds;
+    const double clock = 3e-9, vdd = setup.vdd;
+    const double clock_ramp = clock_slew * t.slew_derate / (t.slew_upper_rise - t.slew_lower_rise);
+    const double gate_ramp = gate_slew * t.slew_derate / (t.slew_upper_rise - t.slew_lower_rise);
+    const double gate = clock + separation;
+    std::map<std::string, std::string> fields;
+    fields["mos_section"] = setup.corner.mos_section;
+    fields["temperature"] = spice_number(setup.temperature);
+    fields["vdd"] = spice_number(vdd);
+    fields["gate_from"] = spice_number(rises ? 0 : vdd);
+    fields["gate_to"] = spice_number(rises ? vdd : 0);
+    fields["gate_start"] = spice_number(gate - gate_ramp / 2);
+    fields["gate_end"] = spice_number(gate + gate_ramp / 2);
+    fields["clock_start"] = spice_number(clock - clock_ramp / 2);
+    fields["clock_end"] = spice_number(clock + clock_ramp / 2);
+    fields["load"] = spice_number(load);
+    fields["step"] = "1p";
+    fields["stop"] = spice_number(clock + 5e-9);
+    fields["limit"] = spice_number(limit);
+    fields["crossing_measure"] =
+        crossing ? fmt::format("meas tran crossing when v(gclk)={} rise=1", spice_number(0.5 * vdd))
+                 : "* no crossing is measured";
+    spice::RunRequest request;
+    request.name = name;
+    request.deck_text =
+        spice::DeckTemplate::load(fs::path(CIBANK_SOURCE_DIR) / "tests/cases/lgcp_hold_check.sp.in").render(fields);
+    request.measures = {"peak", "at_limit", "least", "at_end"};
+    if (crossing)
+        request.measures.push_back("crossing");
+    request.points = 1;
+    const spice::PointResult result = runner.run({request}).at(0).points.at(0);
+    HoldCheck check{result.at("peak"), result.at("at_limit"), result.at("least"), result.at("at_end")};
+    if (crossing)
+        check.crossing = result.at("crossing") - clock;
+    return check;
+}
+
+// A constraint table of our committed library at one point, in seconds
+double library_constraint(const CornerSetup& setup, const fs::path& liberty, const std::string& cell,
+                          const std::string& pin, const std::string& timing_type, const std::string& table,
+                          double constrained_slew, double related_slew)
+{
+    const liberty::Group library = liberty::parse_file(liberty.string());
+    const liberty::Group* group = library.find_group("cell", cell);
+    group = group ? group->find_group("pin", pin) : nullptr;
+    if (!group)
+        throw std::runtime_error(fmt::format("{} has no pin {} of {}", liberty.string(), pin, cell));
+    for (const liberty::Group* timing : group->find_groups("timing")) {
+        if (timing->simple_value("timing_type") != timing_type)
+            continue;
+        for (const liberty::Group* values : timing->find_groups(table)) {
+            auto numbers = [&](const std::string& name, double unit) {
+                std::vector<double> list;
+                for (const liberty::Value& row : values->find_attribute(name)->values)
+                    for (double value : liberty::number_list(row.text))
+                        list.push_back(value * unit);
+                return list;
+            };
+            Table2D t;
+            t.index_1 = numbers("index_1", setup.header.time_unit);
+            t.index_2 = numbers("index_2", setup.header.time_unit);
+            t.values = numbers("values", setup.header.time_unit);
+            return t.interpolate(constrained_slew, related_slew);
+        }
+    }
+    throw std::runtime_error(fmt::format("{} has no {} {} on {}/{}", liberty.string(), timing_type, table, cell, pin));
+}
+
+// The clock gate's GATE hold at slow GATE edges, judged to 5 ns after CLK's edge: at the committed
+// table value GCLK must stay under 10 percent of the supply where GATE rises (the glitch rule), and
+// where GATE falls it must pass half the supply by the push-out limit and stay past it, ending
+// within 10 percent of the supply (the push-out rule). Judged only through the window of two
+// reference delays after the later edge, the slow corner's rise table let a whole GCLK pulse start
+// after that window (at -453.3 ps, GCLK crossed half the supply 284 ps after CLK's edge).
+TEST(KitConstraint, HoldOfTheClockGateHoldsToTheEndOfALongRun) {
+    struct Case {
+        const char* corner;
+        const char* table;
+        double gate_slew, clock_slew;
+    };
+    for (const Case& point : {Case{"slow", "rise_constraint", 1.7e-9, 60 * ps}, Case{"slow", "fall_constraint", 1.7e-9, 60 * ps},
+                              Case{"typ", "rise_constraint", 1.7e-9, 60 * ps}}) {
+        const kit::Kit kit = kit::Kit::open("ihp-sg13g2");
+        const CornerSetup setup = corner_setup(kit, kit::find_corner(point.corner));
+        const fs::path liberty = fs::path(CIBANK_SOURCE_DIR) / "lib" / fmt::format("sg13g2_cibank_{}.lib", point.corner);
+        const double value = library_constraint(setup, liberty, "sg13g2_lgcp_1", "GATE", "hold_rising", point.table,
+                                                point.gate_slew, point.clock_slew);
+        const liberty::Group library = liberty::parse_file(kit.cell_liberty(setup.corner).string());
+        const double load = read_kit_cell_timing(library, "sg13g2_lgcp_1", setup.header.time_unit,
+                                                 setup.header.capacitance_unit)
+                                .first_loads.at("GCLK");
+        const bool rises = std::string(point.table) == "rise_constraint";
+        TempFolder runs, cache;
+        spice::Runner runner(kit, runs.path(), cache.path(), 2);
+        const std::string where = fmt::format("{} {} at {:.2f} ps", point.corner, point.table, value / ps);
+        if (rises) {
+            const HoldCheck check = hold_check(runner, setup, load, true, point.gate_slew, point.clock_slew, value,
+                                               3e-9, false, "glitch");
+            std::cout << fmt::format("sg13g2_lgcp_1 GATE hold {}: GCLK peaks at {:.4f} V to 5 ns after CLK\n", where,
+                                     check.peak);
+            EXPECT_LT(check.peak, 0.1 * setup.vdd) << where;
+            continue;
+        }
+        // the reference delay with GATE falling 3 ns after CLK's edge, when the latch is long closed
+        const HoldCheck reference = hold_check(runner, setup, load, false, point.gate_slew, point.clock_slew, 3e-9,
+                                               3e-9, true, "reference");
+        const double limit = 3e-9 + 1.1 * reference.crossing;
+        const HoldCheck check = hold_check(runner, setup, load, false, point.gate_slew, point.clock_slew, value, limit,
+                                           false, "push_out");
+        std::cout << fmt::format("sg13g2_lgcp_1 GATE hold {}: GCLK {:.4f} V at the push-out limit, least {:.4f} V "
+                                 "after it, {:.4f} V at 5 ns after CLK\n",
+                                 where, check.at_limit, check.least, check.at_end);
+        EXPECT_GE(check.at_limit, 0.5 * setup.vdd) << where;
+        EXPECT_GE(check.least, 0.5 * setup.vdd) << where;
+        EXPECT_GE(check.at_end, 0.9 * setup.vdd) << where;
+    }
 }
 
 }  // namespace
