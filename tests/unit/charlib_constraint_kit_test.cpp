@@ -295,13 +295,15 @@ double library_constraint(const CornerSetup& setup, const fs::path& liberty, con
     throw std::runtime_error(fmt::format("{} has no {} {} on {}/{}", liberty.string(), timing_type, table, cell, pin));
 }
 
-// The clock gate's GATE hold at slow GATE edges, judged to 5 ns after CLK's edge: at the committed
-// table value GCLK must stay under 10 percent of the supply where GATE rises (the glitch rule), and
-// where GATE falls it must pass half the supply by the push-out limit and stay past it, ending
-// within 10 percent of the supply (the push-out rule). Judged only through the window of two
-// reference delays after the later edge, the slow corner's rise table let a whole GCLK pulse start
-// after that window (at -453.3 ps, GCLK crossed half the supply 284 ps after CLK's edge).
+// The clock gate's GATE hold at slow GATE edges, judged to 5 ns after CLK's edge, as a pair at the
+// committed table value plus and minus the 5 ps bound: the safe side must pass and the unsafe side
+// fail. Where GATE rises GCLK must stay under 10 percent of the supply (the glitch rule); where it
+// falls GCLK must pass half the supply by its push-out limit, stay past it and end within 10
+// percent of the supply (the push-out rule). Judged only through the window of two reference
+// delays after the later edge, the slow corner's rise table let a whole GCLK pulse start after
+// that window (at -453.3 ps, GCLK crossed half the supply 284 ps after CLK's edge).
 TEST(KitConstraint, HoldOfTheClockGateHoldsToTheEndOfALongRun) {
+    const double bound = 5 * ps;
     struct Case {
         const char* corner;
         const char* table;
@@ -322,26 +324,35 @@ TEST(KitConstraint, HoldOfTheClockGateHoldsToTheEndOfALongRun) {
         TempFolder runs, cache;
         spice::Runner runner(kit, runs.path(), cache.path(), 2);
         const std::string where = fmt::format("{} {} at {:.2f} ps", point.corner, point.table, value / ps);
+        // a later GATE edge is the safe side of a hold
+        const double safe = value + bound, unsafe = value - bound;
         if (rises) {
-            const HoldCheck check = hold_check(runner, setup, load, true, point.gate_slew, point.clock_slew, value,
-                                               3e-9, false, "glitch");
-            std::cout << fmt::format("sg13g2_lgcp_1 GATE hold {}: GCLK peaks at {:.4f} V to 5 ns after CLK\n", where,
-                                     check.peak);
-            EXPECT_LT(check.peak, 0.1 * setup.vdd) << where;
+            auto peak = [&](double separation, const char* name) {
+                const HoldCheck check = hold_check(runner, setup, load, true, point.gate_slew, point.clock_slew,
+                                                   separation, 3e-9, false, name);
+                std::cout << fmt::format("sg13g2_lgcp_1 GATE hold {}, {} side {:.2f} ps: GCLK peaks at {:.4f} V to 5 "
+                                         "ns after CLK\n",
+                                         where, name, separation / ps, check.peak);
+                return check.peak;
+            };
+            EXPECT_LT(peak(safe, "safe"), 0.1 * setup.vdd) << where;
+            EXPECT_GE(peak(unsafe, "unsafe"), 0.1 * setup.vdd) << where;
             continue;
         }
         // the reference delay with GATE falling 3 ns after CLK's edge, when the latch is long closed
         const HoldCheck reference = hold_check(runner, setup, load, false, point.gate_slew, point.clock_slew, 3e-9,
                                                3e-9, true, "reference");
         const double limit = 3e-9 + 1.1 * reference.crossing;
-        const HoldCheck check = hold_check(runner, setup, load, false, point.gate_slew, point.clock_slew, value, limit,
-                                           false, "push_out");
-        std::cout << fmt::format("sg13g2_lgcp_1 GATE hold {}: GCLK {:.4f} V at the push-out limit, least {:.4f} V "
-                                 "after it, {:.4f} V at 5 ns after CLK\n",
-                                 where, check.at_limit, check.least, check.at_end);
-        EXPECT_GE(check.at_limit, 0.5 * setup.vdd) << where;
-        EXPECT_GE(check.least, 0.5 * setup.vdd) << where;
-        EXPECT_GE(check.at_end, 0.9 * setup.vdd) << where;
+        auto passes = [&](double separation, const char* name) {
+            const HoldCheck check = hold_check(runner, setup, load, false, point.gate_slew, point.clock_slew, separation,
+                                               limit, false, name);
+            std::cout << fmt::format("sg13g2_lgcp_1 GATE hold {}, {} side {:.2f} ps: GCLK {:.4f} V at the push-out "
+                                     "limit, least {:.4f} V after it, {:.4f} V at 5 ns after CLK\n",
+                                     where, name, separation / ps, check.at_limit, check.least, check.at_end);
+            return check.at_limit >= 0.5 * setup.vdd && check.least >= 0.5 * setup.vdd && check.at_end >= 0.9 * setup.vdd;
+        };
+        EXPECT_TRUE(passes(safe, "safe")) << where;
+        EXPECT_FALSE(passes(unsafe, "unsafe")) << where;
     }
 }
 
