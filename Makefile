@@ -28,7 +28,7 @@ space = $(empty) $(empty)
 MACRO_CASE = rb4x2
 MACRO_CORNER = typ
 
-.PHONY: setup build tool test cells library sample signoff cases case-check wires macro macro-library macro-sample macro-sample-library macro-signoff bus-order reference reference-listed clean
+.PHONY: setup build tool test cells library library-cell sample signoff cases case-check wires macro macro-library macro-sample macro-sample-library macro-signoff bus-order reference reference-listed clean
 
 setup:
 	apt-get update -qq
@@ -81,6 +81,12 @@ cases: build
 	    $(BUILD)/cibank gen-case --kit $(KIT) --case $$name --seed $(SEED) --cell-library $(CASE_LIBRARY) \
 	        --out tests/cases/$$name || exit 1; \
 	done
+
+# One cell of a committed library rebuilt in place at one corner, every table of it, with the other
+# cells and the templates kept as they are: make library-cell CELL=sg13g2_lgcp_1 CORNER=slow
+library-cell: build
+	$(BUILD)/cibank cells --kit $(KIT) --corner $(CORNER) --cells $(CELL) --replace-in lib/sg13g2_cibank_$(CORNER).lib \
+	    --pending signoff/pending --out lib --report $(BUILD)/report $(RUNS)
 
 # CI's check that the generator still writes the committed rb4x2
 case-check: build

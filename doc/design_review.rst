@@ -582,6 +582,11 @@ keep.
      - Each class is judged by the cell library's own rule for it.
      - ``ReferenceHeld``, ``ReferenceGlitch``, ``ReferencePulseHeight`` and ``ReferencePulseCorners`` in
        ``tests/unit/reference_constraints_test.cpp``, each just past its limit on each side.
+   * - 58
+     - A clock gate latch closing on a slow GATE resolves after the judged window.
+     - high
+     - GCLK is judged until 2 ns after CLK's crossing.
+     - ``KitConstraint.HoldOfTheClockGateHoldsToTheEndOfALongRun``.
 
 A doubt raised without a shown case, that a fixed 7 ns transient may not settle at the slow
 corner, is met by stop times that follow from each run's slew and load (``doc/method.md``). A

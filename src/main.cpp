@@ -43,6 +43,7 @@ struct CellsOptions {
     bool no_constraints = false;
     std::vector<std::string> constraint_cells;
     bool constraint_cells_given = false;
+    fs::path replace_in;                   // a committed library whose named cells this run rebuilds in place
 };
 
 std::string ps(double seconds)
@@ -152,7 +153,13 @@ int run_cells(const CellsOptions& options, const std::string& command)
 
     fs::create_directories(options.out);
     const fs::path liberty_path = options.out / fmt::format("sg13g2_cibank_{}.lib", corner.name);
-    const std::string text = liberty::write(charlib::library_group(setup, written, command));
+    liberty::Group library = charlib::library_group(setup, written, command);
+    if (!options.replace_in.empty()) {
+        if (options.cells.empty())
+            throw charlib::Error("--replace-in needs the cells it rebuilds named by --cells");
+        library = charlib::replace_cells(liberty::parse_file(options.replace_in.string()), library, names, command);
+    }
+    const std::string text = liberty::write(library);
     if (liberty::write(liberty::parse(text, liberty_path.string())) != text)
         throw liberty::Error(fmt::format("{}: write, parse, write does not give the same text", liberty_path.string()));
     std::ofstream(liberty_path) << text;
@@ -246,6 +253,8 @@ int main(int argc, char** argv)
     cells_command->add_option("--decks", cells.decks, "folder of the deck templates");
     cells_command->add_option("--pending", cells.pending, "pending list that must name every grid miss");
     cells_command->add_option("--jobs", cells.jobs, "ngspice runs at once (default: CIBANK_JOBS or the cores)");
+    cells_command->add_option("--replace-in", cells.replace_in,
+                              "a library whose cells named by --cells this run rebuilds, every other item kept");
     cells_command->add_flag("--no-constraints", cells.no_constraints,
                             "leave out setup, hold, recovery, removal and pulse width tables");
     cells_command

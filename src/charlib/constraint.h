@@ -120,6 +120,9 @@ struct ConstraintMethod {
     double reference_window = 4e-9;        // reference trial, run after the trigger crossing, s
     double settle_factor = 2;              // judged window after the later test edge, in reference delays
     double stop_margin = 10e-12;           // transient past the judged window, s
+    // the clock gate's setup and hold: GCLK is judged until this long after CLK's crossing, where
+    // that ends later than the window of reference delays
+    double clock_high_phase = 2e-9;        // s
     std::size_t points_per_deck = 8;
     std::size_t decks_per_round = 8;       // a batch's points spread over this many decks, at most points_per_deck each
     std::size_t axis_cap = 16;

@@ -229,6 +229,7 @@ ConstraintCase clock_gate_case(ConstraintCase c)
         c.constrained_first = setup;
         c.trigger_constrained = false;
         c.rule = gate_at_edge ? Rule::push_out : Rule::glitch;
+        c.judged_through_clock_high = true;
         // the reference is the GCLK pulse: GATE high long before the edge, or falling long after it
         c.reference_before = c.constrained_rises;
         instance.stores = gate_at_edge ? "pulse" : "low";

@@ -51,6 +51,9 @@ struct ConstraintCase {
     bool reference_before = true;          // reference trial: the other edge comes long before the trigger
     std::size_t prep_slots = 0;            // power-up edges take slots 0 to prep_slots - 1
     std::vector<CaseInstance> instances;   // a trial passes when every instance passes
+    // the clock gate's setup and hold: the output is judged until CLK's high phase ends, the
+    // method's clock_high_phase after CLK's crossing, where that is later than the usual window
+    bool judged_through_clock_high = false;
 
     std::string name() const;              // cell/pin-related_pin/timing_type/table
 };

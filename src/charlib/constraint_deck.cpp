@@ -345,6 +345,14 @@ std::string render_constraint_deck(const std::filesystem::path& decks_folder, co
         fixed_measures.push_back(fmt::format("        let crossing{} = m_cross{} - a_trig", k, k));
         fixed_prints.push_back(fmt::format("    print crossing{}", k));
     }
+    // The clock gate's GCLK is judged until CLK's high phase ends, which the deck holds for
+    // clock_high_phase after CLK's crossing: a latch that closes on GATE near its threshold may
+    // resolve, and pulse or collapse GCLK, long after the window of reference delays
+    if (c.judged_through_clock_high) {
+        const std::string end = fmt::format("(a_rel + {})", spice_number(method.clock_high_phase));
+        limits.push_back(fmt::format("      let judge_end = judge_end + ({0} gt judge_end) * ({0} - judge_end)", end));
+        limits.push_back("      let stop = judge_end + margin");
+    }
 
     // points
     std::vector<double> constrained_ramps, related_ramps, seeds, given, axis, keys, steps, fixed;

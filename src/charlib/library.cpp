@@ -70,6 +70,56 @@ std::string liberty_number(double value)
     return text == "-0" ? "0" : text;
 }
 
+liberty::Group replace_cells(const liberty::Group& existing, const liberty::Group& rebuilt,
+                             const std::vector<std::string>& cells, const std::string& command)
+{
+    if (existing.type != "library" || rebuilt.type != "library" || existing.name() != rebuilt.name())
+        throw Error(fmt::format("cells of library {} cannot replace those of library {}", rebuilt.name(),
+                                existing.name()));
+    Group result = existing;
+
+    auto is_template = [](const liberty::Item& item) {
+        const auto* group = std::get_if<Group>(&item);
+        return group && group->type == "lu_table_template";
+    };
+    std::size_t after_templates = 0;
+    for (std::size_t k = 0; k < result.items.size(); ++k)
+        if (is_template(result.items[k]))
+            after_templates = k + 1;
+    for (const liberty::Item& item : rebuilt.items) {
+        if (!is_template(item))
+            continue;
+        const Group& added = std::get<Group>(item);
+        // a template of the same shape stays as it is, since every table writes its own axes
+        if (result.find_group("lu_table_template", added.name()))
+            continue;
+        result.items.insert(result.items.begin() + static_cast<std::ptrdiff_t>(after_templates++), added);
+    }
+
+    for (const std::string& cell : cells) {
+        const Group* replacement = rebuilt.find_group("cell", cell);
+        if (!replacement)
+            throw Error(fmt::format("the rebuilt library has no cell {}", cell));
+        auto found = std::find_if(result.items.begin(), result.items.end(), [&](const liberty::Item& item) {
+            const auto* group = std::get_if<Group>(&item);
+            return group && group->type == "cell" && group->name() == cell;
+        });
+        if (found == result.items.end())
+            throw Error(fmt::format("library {} has no cell {} to replace", existing.name(), cell));
+        *found = *replacement;
+    }
+
+    std::string names;
+    for (const std::string& cell : cells)
+        names += (names.empty() ? "" : ", ") + cell;
+    auto comment = std::find_if(result.items.begin(), result.items.end(),
+                                [](const liberty::Item& item) { return std::holds_alternative<liberty::Comment>(item); });
+    if (comment == result.items.end())
+        throw Error(fmt::format("library {} has no opening comment", existing.name()));
+    std::get<liberty::Comment>(*comment).text += fmt::format(" The cells {} were rebuilt in place by {}.", names, command);
+    return result;
+}
+
 liberty::Group library_header(const CornerSetup& setup, const std::string& name, const std::string& comment)
 {
     const kit::LibertyHeader& header = setup.header;

@@ -15,6 +15,15 @@ namespace cibank::charlib {
 liberty::Group library_group(const CornerSetup& setup, const std::vector<CellResult>& cells,
                              const std::string& command);
 
+// A committed library with the named cells rebuilt in place: each cell group of `rebuilt` takes the
+// place of the group of the same name in `existing`, every other item of `existing` stays as it
+// is, a template of `rebuilt` whose name `existing` lacks joins the templates (one of the same
+// name stays, since every table writes its own axes), and the opening comment gains a sentence
+// naming the cells and the `command` that rebuilt them. Both libraries must be of the same name.
+// A named cell missing from either throws Error.
+liberty::Group replace_cells(const liberty::Group& existing, const liberty::Group& rebuilt,
+                             const std::vector<std::string>& cells, const std::string& command);
+
 // Number in the header's units, as written in every table
 std::string liberty_number(double value);
 

@@ -1693,6 +1693,9 @@ private:
         std::array<double, 2> later{};         // the later test edge of the safe and the unsafe side
         bool trigger_moves = false;
         double trigger_time = 0, delay = 0;    // from the reference run
+        // the clock gate: judged at least until this long after its trigger's crossing, the end of
+        // CLK's high phase as the cell library's rule for the clock gate takes it
+        double through_high = 0;
     };
 
     // A reference run, or a run at both sides of a pair. The edges before `quiet` set the block up,
@@ -1789,7 +1792,8 @@ private:
                 for (std::size_t n = 0; n < run.watches.size(); ++n) {
                     const Watch& watch = run.watches[n];
                     const std::string output = pin_node(watch.instance, watch.output_pin);
-                    const double end = watch.later[side] + window_delays * watch.delay;
+                    const double end = std::max(watch.later[side] + window_delays * watch.delay,
+                                                watch.trigger_time + watch.through_high);
                     stop = std::max(stop, end);
                     std::string limit = spice_number(watch.trigger_time + push_out * watch.delay);
                     if (watch.trigger_moves) {
@@ -1978,6 +1982,7 @@ private:
                     const bool gate_pulses = setup ? rise : !rise;
                     Watch gate{"clock_gate", "CLK", "GCLK", true, true, gate_pulses ? PairRule::push_out : PairRule::glitch,
                                gate_pulses ? reference(setup, rise) : reference(!setup, rise), later};
+                    gate.through_high = charlib::ConstraintMethod{}.clock_high_phase;
                     Watch scan{"scan_bit", "CLK", "Q", true, setup == rise, PairRule::push_out, reference(setup, rise), later};
                     run.watches = {gate, scan};
                     plan.runs.push_back(run);

@@ -288,6 +288,59 @@ TEST(IdealConstraint, FixedTrialsTimeTheGlitchLimit) {
     }
 }
 
+// The clock gate's GATE hold, rising: an ideal gate whose GATE path is 1 ns long passes GCLK's 10
+// percent level 1010.25 ps after GATE's crossing (GATE's ramp passes it 40 ps before its own
+// crossing, and tq is 50 ps), far past two reference delays of 50 ps. Judged until
+// clock_high_phase after CLK's crossing, the hold is clock_high_phase - 1010.25 ps, to within the
+// deck's 5 ps step, which the window's maximum sees its samples at: -10.25 ps at 1 ns, and 20 ps
+// later at 1.02 ns.
+TEST(IdealConstraint, ClockGateIsJudgedUntilItsClockHighPhaseEnds) {
+    std::vector<double> values;
+    for (double high : {1e-9, 1.02e-9}) {
+        Bench bench;
+        bench.method.clock_high_phase = high;
+        const ConstraintCase c = constraint_case("sg13g2_lgcp_1", "GATE", "CLK", "hold_rising", "rise_constraint");
+        ASSERT_TRUE(c.judged_through_clock_high);
+        const std::string ideal =
+            ideal_cell("ideal_gate", "GCLK CLK GATE VDD VSS", "GATE", "CLK", "GCLK", "and_min", 1000.25 * ps, 50 * ps, {});
+        const auto raw = bench.run(c, DeckMode::bisection, {point(60 * ps, 60 * ps, 0, true)}, {"ideal_gate"}, ideal);
+        const BisectionPoint result = read_bisection_point(c, raw.at(0));
+        EXPECT_NEAR(result.value, high - 1010.25 * ps, 5 * ps) << high;
+        EXPECT_NEAR(result.references.at(0), 50 * ps, 0.05 * ps);
+        values.push_back(result.value);
+    }
+    ASSERT_EQ(values.size(), 2u);
+    EXPECT_NEAR(values[1] - values[0], 20 * ps, 1 * ps);
+}
+
+// Only the clock gate's setup and hold take the clock's high phase; a flop's window, and the clock
+// gate's own pulse widths, stay the reference delays
+TEST(ConstraintDeck, OnlyTheClockGatesSetupAndHoldAreJudgedThroughTheClockHighPhase) {
+    Bench bench;
+    auto deck = [&](const ConstraintCase& c) {
+        DeckSetup setup;
+        setup.setup = &bench.setup;
+        setup.method = &bench.method;
+        setup.sequence = &c;
+        setup.subckt_pins = read_subckt_pins(bench.kit.cell_spice(), c.cell);
+        for (const std::string& pin : setup.subckt_pins)
+            if (pin == "Q" || pin == "Q_N" || pin == "GCLK")
+                setup.loads[pin] = 1e-15;
+        setup.prep_slew = 18.6 * ps;
+        return render_constraint_deck(std::filesystem::path(CIBANK_SOURCE_DIR) / "decks", setup, DeckMode::bisection,
+                                      {point(60 * ps, 60 * ps, 0, true)}, {});
+    };
+    const std::string through = "let judge_end = judge_end + ((a_rel + 2e-09) gt judge_end)";
+    for (const char* timing : {"setup_rising", "hold_rising"})
+        for (const char* table : {"rise_constraint", "fall_constraint"})
+            EXPECT_NE(deck(constraint_case("sg13g2_lgcp_1", "GATE", "CLK", timing, table)).find(through), std::string::npos)
+                << timing << " " << table;
+    EXPECT_EQ(deck(constraint_case("sg13g2_lgcp_1", "CLK", "CLK", "min_pulse_width", "rise_constraint")).find("a_rel + 2e-09"),
+              std::string::npos);
+    EXPECT_EQ(deck(constraint_case("sg13g2_dfrbpq_1", "D", "CLK", "hold_rising", "rise_constraint")).find("a_rel + 2e-09"),
+              std::string::npos);
+}
+
 // A bracket that must widen more often than allowed fails the run, with no value
 TEST(IdealConstraint, BisectionThatDoesNotCloseFailsTheRun) {
     Bench bench;

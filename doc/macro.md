@@ -85,7 +85,7 @@ Each instance's table is seeded with the kit's four constraint slews of sg13g2_d
 
 The CLK axis of a flop's table, and the slew axis of each pulse width table, gain composed midpoints wherever the linear interpolation misses the constraint target of 1 ps. That costs no run, because the clock stages are refined and the clock gate's and scan bit's tables are interpolated in clock slew already. It matters because sg13g2_buf_8's delay bends over the top interval of the CLK axis (1263 to 2507 ps), by several picoseconds at its midpoint.
 
-A macro constraint's judged window is four reference delays after the later test edge, where the cell library's is two, because the cells' outputs now carry their nets. A weak output settles slowly into such a load: sg13g2_lgcp_1 into the word clock's pi (111.8 fF in all) reached only 1.04 V of 1.2 V two reference delays after the edge, so no separation passed the end-level condition and its GATE setup could not be bisected.
+A macro constraint's judged window is four reference delays after the later test edge, where the cell library's is two, because the cells' outputs now carry their nets. The clock gate's window ends no earlier than 2 ns after CLK's crossing at its pin, as in the cell library (the characterisation method, section Definitions). A weak output settles slowly into such a load: sg13g2_lgcp_1 into the word clock's pi (111.8 fF in all) reached only 1.04 V of 1.2 V two reference delays after the edge, so no separation passed the end-level condition and its GATE setup could not be bisected.
 
 ## What the macro leaves out
 

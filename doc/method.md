@@ -87,6 +87,8 @@ A trial places the two pins' input-threshold crossings at the separation under t
 | glitch | GCLK stays below 10 percent of the supply through the judged window | the clock gate where GCLK must stay low |
 | pulse height | GCLK crosses its threshold by the push-out limit and reaches 90 percent of the supply | the clock gate's CLK high pulse |
 
+The judged window ends two reference delays after the later test edge. For the clock gate's GATE setup and hold it ends no earlier than 2 ns after CLK's crossing, where the method takes CLK's high phase to end: a latch that closes on GATE near its threshold can resolve after the window of reference delays and pulse or collapse GCLK then. At slow, with GATE rising at a slew of 1.7 ns and CLK at 60 ps, the hold bisected with the window of two reference delays was -453.5 ps, and a GCLK pulse started 284 ps after CLK's crossing at that separation; with the window ending 1, 2 and 4 ns after CLK's crossing it was -443.5 ps each time, and at typ -310.5 ps and -305.0 ps. The hold with GATE falling at the same slews moved by none of these windows (-318.0 ps at slow, -215.0 ps at typ). Each of these figures is one bisection of the point with the constraint deck at typ or slow, the window set in the method, in a test written for the choice and not kept.
+
 The reference delay comes from a reference trial in which the other test edge is far away (2 ns before the trigger's ramp, or after the run). Setup is the smallest data-to-clock separation that passes, hold the smallest clock-to-data separation. Liberty's `rise_constraint` is the constrained pin rising and `fall_constraint` falling, and for a pulse width `rise_constraint` is the high pulse and `fall_constraint` the low one.
 
 ### Sequences
@@ -124,6 +126,8 @@ The largest internal step of a constraint deck is 5 ps, unless the class's step 
 ### Second simulations
 
 Two constraint figures are held to a plain transient deck whose edge times the test writes in as numbers, in the unit tests `KitConstraint.SetupOfTheFlopHoldsInAPlainDeck` and `KitConstraint.HighPulseOfTheClockGateHoldsInAPlainDeck`: the D rising setup of sg13g2_dfrbpq_1 with D and CLK slews of 60 ps, and the CLK high pulse width of sg13g2_lgcp_1 at a CLK slew of 60 ps, both at typ. Each test bisects the point with the constraint deck, measures the reference delay again in the plain deck, and then places the edges 1 ps either side of the bisected value: 1 ps wider passes the rule and 1 ps narrower fails it. `signoff` re-simulates the flop's setup itself, but it finds no allowed input sequence for the clock gate's CLK pulse, so the plain deck is the only second simulation of that table.
+
+`KitConstraint.HoldOfTheClockGateHoldsToTheEndOfALongRun` holds the committed GATE hold of sg13g2_lgcp_1 at a GATE slew of 1.7 ns and a CLK slew of 60 ps (the rise table at slow and typ, the fall table at slow) to a plain deck that reads GCLK to 5 ns after CLK's crossing: with GATE 5 ps on the safe side of the table GCLK keeps the rule, and 5 ps on the unsafe side it breaks it. `IdealConstraint.ClockGateIsJudgedUntilItsClockHighPhaseEnds` moves the window's end by 20 ps on an ideal gate whose GCLK pulses 1 ns late, and the hold moves by the same 20 ps.
 
 ### Constraints of the macro
 
