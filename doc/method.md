@@ -148,10 +148,11 @@ Measured with ngspice 45 on this machine, one ngspice process a job, in the runs
 | delay, slew and capacitance arcs of the six cells at typ | `cibank cells --corner typ`, in three runs by cell | 67.7 |
 | the same at slow | `cibank cells --corner slow --no-constraints` | 56.9 |
 | the same at fast | `cibank cells --corner fast --no-constraints` | 63.2 |
-| constraint tables of sg13g2_lgcp_1 at typ (6 tables) | `cibank cells --corner typ --cells sg13g2_lgcp_1 sg13g2_dlhq_1` | 34.7 |
+| constraint tables of sg13g2_lgcp_1 at typ (6 tables) | `cibank cells --corner typ --cells sg13g2_lgcp_1 sg13g2_dlhq_1`, with the window of two reference delays | 34.7 |
 | constraint tables of sg13g2_dlhq_1 at typ (5 tables) | the same run | 98.1 |
 | constraint tables of sg13g2_dfrbpq_1 at typ (9 tables) | `cibank cells --corner typ --cells sg13g2_dfrbpq_1` | 224.7 |
-| constraint tables of sg13g2_lgcp_1 at slow (6 tables) | `cibank cells --corner slow --cells sg13g2_lgcp_1 sg13g2_dlhq_1` | 81.4 |
+| constraint tables of sg13g2_lgcp_1 at slow (6 tables) | `cibank cells --corner slow --cells sg13g2_lgcp_1 sg13g2_dlhq_1`, with the window of two reference delays | 81.4 |
+| the same, the GATE setup and hold judged until 2 ns after CLK's crossing | `cibank cells --corner slow --cells sg13g2_lgcp_1 --replace-in lib/sg13g2_cibank_slow.lib` on 4 jobs, beside three other runs on 8 cores; the GATE hold rise, at the 1 ps step, took 118.5 | 228.7 |
 | constraint tables of sg13g2_dlhq_1 at slow (5 tables) | the same run | 129.0 |
 | constraint tables of sg13g2_lgcp_1 at fast (6 tables) | `cibank cells --corner fast --cells sg13g2_lgcp_1`, after a stopped run of the same tables had taken 33.8 | 28.6 |
 | constraint tables of sg13g2_sdfrbp_1 at typ (17 tables) | `cibank cells --corner typ --cells sg13g2_sdfrbp_1`, the last of three runs; the first, stopped, had taken 528.0, and the second, stopped, was not timed | 263.8 |
@@ -183,7 +184,7 @@ The plan's budget estimated about 100 core-minutes for all constraint tables at 
 | sg13g2_dlhq_1 D hold, rise and fall | held value | 0.56, 1.83 ps | 1 ps |
 | sg13g2_dlhq_1 GATE high pulse | push-out | 0.14 ps | 5 ps |
 | sg13g2_lgcp_1 GATE setup, rise and fall | push-out, glitch | 0.05, 0.14 ps | 5 ps |
-| sg13g2_lgcp_1 GATE hold, rise and fall | glitch, push-out | 0.21, 0.24 ps | 5 ps |
+| sg13g2_lgcp_1 GATE hold, rise and fall | glitch, push-out | 2.21, 0.24 ps | 1 ps, 5 ps |
 | sg13g2_lgcp_1 CLK high and low pulse | pulse height, push-out | 0.10, 0.03 ps | 5 ps |
 
 ### Step decisions at slow
@@ -194,7 +195,7 @@ The plan's budget estimated about 100 core-minutes for all constraint tables at 
 | sg13g2_dlhq_1 D hold, rise and fall | held value | 0.53, 1.53 ps | 1 ps |
 | sg13g2_dlhq_1 GATE high pulse | push-out | 0.05 ps | 5 ps |
 | sg13g2_lgcp_1 GATE setup, rise and fall | push-out, glitch | 0.07, 0.18 ps | 5 ps |
-| sg13g2_lgcp_1 GATE hold, rise and fall | glitch, push-out | 0.51, 0.16 ps | 1 ps, 5 ps |
+| sg13g2_lgcp_1 GATE hold, rise and fall | glitch, push-out | 3.50, 0.16 ps | 1 ps, 5 ps |
 | sg13g2_lgcp_1 CLK high and low pulse | pulse height, push-out | 0.03, 0.08 ps | 5 ps |
 
 ### Step decisions at fast
@@ -205,7 +206,7 @@ The plan's budget estimated about 100 core-minutes for all constraint tables at 
 | sg13g2_lgcp_1 GATE hold, rise and fall | glitch, push-out | 0.58, 0.25 ps | 1 ps, 5 ps |
 | sg13g2_lgcp_1 CLK high and low pulse | pulse height, push-out | 0.15, 0.09 ps | 5 ps |
 
-The latch's D setup rise moves 0.53 ps at typ and 0.23 ps at slow, and the clock gate's GATE hold rise 0.21 ps at typ, 0.51 ps at slow and 0.58 ps at fast, so the decision is made at every corner and not carried from typ.
+The latch's D setup rise moves 0.53 ps at typ and 0.23 ps at slow, and the clock gate's GATE hold rise 2.21 ps at typ, 3.50 ps at slow and 0.58 ps at fast, so the decision is made at every corner and not carried from typ. The clock gate's rows at typ and slow come from its rebuild with GCLK judged until 2 ns after CLK's crossing (`make library-cell CELL=sg13g2_lgcp_1` at each corner); with the window of two reference delays its hold rise had moved 0.21 and 0.51 ps. The fast rows are of that earlier window, whose rebuild stopped (signoff/pending).
 
 ## Limits of the method
 
