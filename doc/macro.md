@@ -65,11 +65,13 @@ Q and AQ read their banks (`ff_bank (IQ, IQN, 4)` and `latch_bank (IAQ, IAQN, 2)
 
 Each bus has its array type (`type (bus_D)` with its bit_width, bit_from, bit_to and downto) at the library level, between the table templates and the cell, where OpenSTA and Yosys both read it.
 
-Each bit's delay tables are taken at their last stage's refined axes (section Stages). The tables of CLK to Q[k] and to SO and of RESET_B to Q[k] take as their slew axis the seven slews of the kit's sg13g2_buf_8 index, their load axis refined; their slew axis is not refined by composed midpoints, which stands in `signoff/pending`. The OE_N, A[j] and ALE tables and RESET_B to SO take the port slews of their stage's refined grid. Q[k] carries its own capacitance with the read port disabled, the output wire's capacitance and sg13g2_ebufn_2's Z capacitance of the cell library. An input's capacitance is its net's total, wire and sink pins.
+Each bit's delay tables are taken at their last stage's refined axes (section Stages). The tables of CLK to Q[k] and to SO and of RESET_B to Q[k] take as their slew axis the seven slews of the kit's sg13g2_buf_8 index, their load axis refined; their slew axis is not refined by composed midpoints, which stands in `signoff/pending`. The OE_N, A[j] and ALE tables and RESET_B to SO take the port slews of their stage's refined grid. Q[k] carries its own capacitance with the read port disabled, the output wire's capacitance and sg13g2_ebufn_2's Z capacitance of the cell library. The load index of every output table is the capacitance outside the pin, as `signoff` loads it. OpenSTA adds the pin's own capacitance before the lookup, so it reads the Q[k] arcs at a load heavier by 8.2 to 29.8 fF, where they are outside the bound at small loads. An input's capacitance is its net's total, wire and sink pins.
 
 ## Constraints
 
 A constraint of the macro is the constraint of the cell instance that receives the pin, plus the data wire's delay to that instance, less the clock's arrival at it (a hold takes the opposite signs). Because the instance's push-out limit depends on what its output drives, each instance's constraint tables are bisected with its own output wire as a pi load, at the clock slews that the instance really sees, along the data slew at its pin.
+
+The macro's constraints hold with 5 fF at every output port. A heavier load at the receiving flop's output lengthens its push-out limit and so moves the setup that the block shows.
 
 | Macro pin | Instances | Related pin |
 |---|---|---|

@@ -38,6 +38,8 @@ The points of a round are spread over eight decks of at most twelve points (eigh
 | preset | sg13g2_sdfrbp_1 (RESET_B falling, Q_N from 0 to 1) | `cell_rise` and `rise_transition` only |
 | pin capacitance | every input, and Z with TE_B = 1 | charge over swing |
 
+The load index of sg13g2_ebufn_2's Z tables is the capacitance outside the pin. OpenSTA adds Z's own capacitance to it before the lookup.
+
 Liberty's `cell_rise` of a three-state enable arc is the Z to 1 transition and `cell_fall` the Z to 0 transition. For a disable arc `cell_rise` is 0 to Z and `cell_fall` is 1 to Z. The enable arc is `negative_unate` and the disable arc `positive_unate`, because TE_B is active low.
 
 ### Three-state enable

@@ -42,7 +42,7 @@ The disable testbench follows the cell library's disable arc. Each output is dri
 
 ## Constraint pairs
 
-A constraint is decided at each unseen constraint point by two flat runs, at the table value plus and minus 5 ps. The safe side must work and the unsafe side must fail; a pair that does not separate is a miss, and the log names the side that failed. A first run with each data edge far from the clock edge gives each flop's reference clock to Q, from its own CLK pin to its own Q pin. A flop works when its own Q crosses half the supply in the captured direction by its CLK pin time plus 1.1 reference delays, and ends within 10 percent of the new rail four reference delays after the later test edge, as the macro's constraint bisections judge it. Before the measured edge a flop holds the complement of what the test makes it capture: the new data for a setup, the old data for a hold. SE is high in these runs, so that the scan bit takes SI.
+A constraint is decided at each unseen constraint point by two flat runs, at the table value plus and minus 5 ps. The safe side must work and the unsafe side must fail; a pair that does not separate is a miss, and the log names the side that failed. Every output port carries 5 fF in these runs, the load at which the macro's constraints are defined. A first run with each data edge far from the clock edge gives each flop's reference clock to Q, from its own CLK pin to its own Q pin. A flop works when its own Q crosses half the supply in the captured direction by its CLK pin time plus 1.1 reference delays, and ends within 10 percent of the new rail four reference delays after the later test edge, as the macro's constraint bisections judge it. Before the measured edge a flop holds the complement of what the test makes it capture: the new data for a setup, the old data for a hold. SE is high in these runs, so that the scan bit takes SI.
 
 The other classes take the cell library's own rule for them. The clock gate is judged at its own GCLK: by push-out where GCLK must pulse, and by a glitch under 10 percent of the supply where it must stay low, each until at least 2 ns after CLK's crossing at the clock gate, where the cell library's rule takes CLK's high phase to end. A removal is judged by each flop holding its reset value within 10 percent of the supply, an address latch's setup by the D-to-Q push-out while GATE is open and its hold by Q keeping the held value after GATE closes, and a pulse width by the rule of the receiving cell's own pulse width. Where the macro's table is the worst of several receivers (WE at the clock gate and the scan bit, RESET_B at every flop, the pulse widths), the safe side must work at every receiver and the unsafe side fail at one at least.
 
