@@ -13,8 +13,10 @@ SINK_METRICS = [
     ("elmore", "elmore_ps", "spice_delay_ps", "Elmore delay"),
     ("d2m", "d2m_ps", "spice_delay_ps", "D2M delay"),
     ("ramp", "ramp_ps", "spice_delay_ps", "ramp two-moment delay"),
+    ("reduced", "reduced_ps", "spice_delay_ps", "reduced model delay"),
     ("slew_two_moment", "slew_two_moment_ps", "spice_slew_ps", "two-moment sink slew"),
     ("slew_elmore", "slew_elmore_ps", "spice_slew_ps", "Elmore sink slew"),
+    ("slew_reduced", "slew_reduced_ps", "spice_slew_ps", "reduced model sink slew"),
 ]
 PI_METRICS = [
     ("pi_delay", "pi_delay_ps", "full_delay_ps", "pi loss, driver delay"),

@@ -39,6 +39,19 @@ const NetModel& BlockModel::net_of(const std::string& node) const
     throw Error(fmt::format("block {} has no net on {}", block.description.name, node));
 }
 
+NetModel net_model(const block::Net& net, const rc::RcTree& tree)
+{
+    NetModel entry{net, tree, false, "", {}, {}};
+    const rc::Realisability check = rc::check_realisable(entry.tree);
+    entry.realisable = check.realisable;
+    entry.reason = check.reason;
+    if (entry.realisable) {
+        entry.pi = rc::pi_model(entry.tree.admittance());
+        entry.reduced = rc::reduce(entry.tree);
+    }
+    return entry;
+}
+
 BlockModel read_block_model(const fs::path& case_folder, const gencase::CellLibrary& library,
                             const kit::Thresholds& thresholds)
 {
@@ -48,14 +61,9 @@ BlockModel read_block_model(const fs::path& case_folder, const gencase::CellLibr
     model.slew_thresholds = {thresholds.slew_lower_rise, thresholds.slew_upper_rise, thresholds.slew_derate};
     const rc::SpefFile wires = rc::read_spef(case_folder / "wires.spef");
     for (const block::Net& net : block::block_nets(model.block.netlist, library.output_pins)) {
-        NetModel entry{net, gencase::net_tree(net, wires, model.block.netlist, library), false, "", {}};
-        const rc::Realisability check = rc::check_realisable(entry.tree);
-        entry.realisable = check.realisable;
-        entry.reason = check.reason;
-        if (entry.realisable)
-            entry.pi = rc::pi_model(entry.tree.admittance());
-        else
-            model.unrealisable.push_back(fmt::format("{}: {}", net.name, check.reason));
+        NetModel entry = net_model(net, gencase::net_tree(net, wires, model.block.netlist, library));
+        if (!entry.realisable)
+            model.unrealisable.push_back(fmt::format("{}: {}", net.name, entry.reason));
         model.nets.emplace(net.name, std::move(entry));
     }
     return model;
@@ -121,10 +129,10 @@ WireDelay wire_delay(const BlockModel& model, const std::string& net, const std:
     const NetModel& entry = model.net(net);
     if (!entry.realisable)
         throw Error(fmt::format("net {} has no wire model: {}", net, entry.reason));
-    const rc::NodeMoments moments = entry.tree.moments(sink_node);
     const kit::Thresholds& t = model.thresholds;
     const double ramp = charlib::ramp_time(slew, t.slew_lower_rise, t.slew_upper_rise, t.slew_derate);
-    return {rc::ramp_delay(moments, ramp), rc::sink_slew(slew, rc::wire_slew(moments, model.slew_thresholds))};
+    const rc::SinkTiming sink = rc::ramp_response(entry.reduced, entry.tree.index(sink_node), ramp, model.slew_thresholds);
+    return {sink.delay, sink.slew};
 }
 
 namespace {
@@ -255,18 +263,6 @@ const std::vector<double>& stage_loads(const StageResult& stage)
     return stage.tables.begin()->second.index_2;
 }
 
-// A slew of a port-fed stage's axis mapped back to its port and forward again returns within
-// rounding, which may fall just outside the axis's ends; within a femtosecond it is the end
-double on_slew_axis(const StageResult& stage, double slew)
-{
-    const std::vector<double>& axis = stage.tables.begin()->second.index_1;
-    if (slew < axis.front() && axis.front() - slew < 1e-15)
-        return axis.front();
-    if (slew > axis.back() && slew - axis.back() < 1e-15)
-        return axis.back();
-    return slew;
-}
-
 double look(const StageResult& stage, const std::string& table, double slew, double load)
 {
     auto found = stage.tables.find(table);
@@ -295,12 +291,17 @@ std::string refinement_miss(const StageResult& stage)
 std::vector<double> port_slews_giving(const BlockModel& model, const std::string& net, const std::string& sink,
                                       const std::vector<double>& pin_slews)
 {
-    const double own = rc::wire_slew(model.net(net).tree.moments(sink), model.slew_thresholds);
+    const NetModel& entry = model.net(net);
+    if (!entry.realisable)
+        throw Error(fmt::format("net {} has no wire model: {}", net, entry.reason));
     std::vector<double> slews;
     for (double pin_slew : pin_slews) {
-        if (!(pin_slew > own) || !std::isfinite(pin_slew))
-            throw Error(fmt::format("{}: pin slew {} s is no sink slew of a ramp through the wire", sink, pin_slew));
-        slews.push_back(std::sqrt(pin_slew * pin_slew - own * own));
+        try {
+            slews.push_back(rc::input_slew_giving(entry.reduced, entry.tree.index(sink), pin_slew, model.slew_thresholds));
+        } catch (const rc::Error& error) {
+            throw Error(fmt::format("{}: pin slew {} s is no sink slew of a ramp through the wire: {}", sink, pin_slew,
+                                    error.what()));
+        }
     }
     return slews;
 }
@@ -447,11 +448,10 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
     auto wire = [&](const std::string& net, const std::string& sink, double slew) {
         return wire_delay(model, net, sink, slew);
     };
-    // a table over the port slews that give a stage's refined input slews, and its loads
-    auto port_fed_table = [&](const StageResult& stage, const std::string& net, const std::string& sink,
-                              const std::function<double(double, double)>& value) {
+    // a table over the port slews of a stage that a port drives through its wire, and its loads
+    auto port_fed_table = [&](const StageResult& stage, const std::function<double(double, double)>& value) {
         MacroAxes own = axes;
-        own.slews = port_slews_giving(model, net, sink, stage.tables.begin()->second.index_1);
+        own.slews = stage.tables.begin()->second.index_1;
         return macro_table(own, stage_loads(stage), value);
     };
     auto bit = [](const std::string& bus, int k) { return fmt::format("{}[{}]", bus, k); };
@@ -460,9 +460,10 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
     Stages stages;
     // Every stage runs at the slews that the macro's axes give it, where the composition reads
     // it, and its grid grows from there. The clock path's slew axes are refined to the stage
-    // target, so that a point between the macro's own reads them within it. A stage into an
-    // output's tree that a port feeds through a wire takes the cell library's own rule on both
-    // axes, and its output tables take the port slews that give its refined slews. A stage into
+    // target, so that a point between the macro's own reads them within it. A stage that a port
+    // drives through a wire runs behind the wire's reduced model at the port's slews. Into an
+    // output's tree it takes the cell library's own rule on both axes, and its output tables take
+    // its refined port slews. A stage into
     // an output's tree fed by earlier stages refines its load axis alone, at the slews where the
     // composition reads it. Every other stage, and the read ports' disable stages, whose tables
     // signoff/pending leaves out, run at their seed grid.
@@ -478,6 +479,12 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
     auto far_load = [&](const std::string& net) { return std::vector<double>{model.net(net).pi.c2}; };
     auto tree_stage = [&](const std::string& net, const std::string& port) { return tree_load(model.net(net).tree, port); };
     auto stage_name = [&](const std::string& stage) { return fmt::format("{}.{}", name, stage); };
+    // the last stage requested runs behind the port's wire to its sink, at the port's slews
+    auto behind_wire = [&](const std::string& net, const std::string& sink) {
+        const NetModel& entry = model.net(net);
+        InputWire input{entry.reduced.rates, entry.reduced.residues.at(entry.tree.index(sink))};
+        stages.requests.back().input = std::move(input);
+    };
 
     // port slews at each sink that a port drives
     auto port_slews = [&](const std::string& net, const std::string& sink) {
@@ -498,30 +505,39 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
     for (int k = 0; k < width; ++k) {
         const std::string storage = instance("storage", k), read_port = instance("read_port", k);
         const std::string bit_line = fmt::format("bit_line_{}", k), q = bit("Q", k);
-        if (reset_ok && usable({bit_line}, storage + " clear"))
+        if (reset_ok && usable({bit_line}, storage + " clear")) {
             request(storage + ".clear", flop, find_arc(flop, ArcKind::clear, "RESET_B", "Q"), pi_stage(bit_line),
-                    port_slews("RESET_B", storage + ":RESET_B"), far_load(bit_line));
+                    axes.slews, far_load(bit_line));
+            behind_wire("RESET_B", storage + ":RESET_B");
+        }
         if (enable_ok && usable({q}, read_port + " enable")) {
-            const std::vector<double> slews = port_slews("OE_N", read_port + ":TE_B");
             request(read_port + ".enable", port_cell, find_arc(port_cell, ArcKind::three_state_enable, "TE_B", "Z"),
-                    tree_stage(q, q), slews, q_loads, Grid::library);
+                    tree_stage(q, q), axes.slews, q_loads, Grid::library);
+            behind_wire("OE_N", read_port + ":TE_B");
             request(read_port + ".disable", port_cell, find_arc(port_cell, ArcKind::three_state_disable, "TE_B", "Z"),
-                    tree_stage(q, q), slews, q_loads);
+                    tree_stage(q, q), axes.slews, q_loads);
+            behind_wire("OE_N", read_port + ":TE_B");
         }
     }
     for (int k = 0; k < address_width; ++k) {
         const std::string latch_name = instance("address_latch", k), aq = bit("AQ", k), a = bit("A", k);
-        if (usable({a, aq}, latch_name + " D"))
+        if (usable({a, aq}, latch_name + " D")) {
             request(latch_name + ".data", latch, find_arc(latch, ArcKind::combinational, "D", "Q"), tree_stage(aq, aq),
-                    port_slews(a, latch_name + ":D"), aq_loads, Grid::library);
-        if (usable({"ALE", aq}, latch_name + " GATE"))
+                    axes.slews, aq_loads, Grid::library);
+            behind_wire(a, latch_name + ":D");
+        }
+        if (usable({"ALE", aq}, latch_name + " GATE")) {
             request(latch_name + ".gate", latch, find_arc(latch, ArcKind::rising_edge, "GATE", "Q"), tree_stage(aq, aq),
-                    port_slews("ALE", latch_name + ":GATE"), aq_loads, Grid::library);
+                    axes.slews, aq_loads, Grid::library);
+            behind_wire("ALE", latch_name + ":GATE");
+        }
     }
     const bool scan_ok = usable({"SO"}, "scan_bit arcs");
-    if (scan_ok && reset_ok)
+    if (scan_ok && reset_ok) {
         request("scan_bit.clear", scan, find_arc(scan, ArcKind::clear, "RESET_B", "Q"), tree_stage("SO", "SO"),
-                port_slews("RESET_B", "scan_bit:RESET_B"), so_loads, Grid::library);
+                axes.slews, so_loads, Grid::library);
+        behind_wire("RESET_B", "scan_bit:RESET_B");
+    }
     stages.run(runner, result.stages);
 
     // The rising and falling clock at every receiver for one CLK port slew, from the clock path's
@@ -582,11 +598,9 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
                         wire(bit_line, sink, look(clock_stage->second, table, point.slew_flop[k], bit_load)).slew);
         auto clear_stage = stages.results.find(stage_name(storage + ".clear"));
         if (clear_stage != stages.results.end())
-            for (double slew : axes.slews) {
-                const double at_flop = wire("RESET_B", storage + ":RESET_B", slew).slew;
+            for (double slew : axes.slews)
                 read_slews[k].push_back(
-                    wire(bit_line, sink, look(clear_stage->second, "fall_transition", at_flop, bit_load)).slew);
-            }
+                    wire(bit_line, sink, look(clear_stage->second, "fall_transition", slew, bit_load)).slew);
         const std::string q = bit("Q", k);
         if (!read_slews[k].empty() && usable({q}, instance("read_port", k) + " data"))
             request(instance("read_port", k) + ".data", port_cell, find_arc(port_cell, ArcKind::combinational, "A", "Z"),
@@ -686,8 +700,8 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
             timing.timing_sense = "positive_unate";
             auto through = [&](double slew, double load, bool delay) {
                 const WireDelay in = wire("RESET_B", storage + ":RESET_B", slew);
-                const double flop_delay = look(clear_stage->second, "cell_fall", in.slew, bit_load);
-                const double flop_slew = look(clear_stage->second, "fall_transition", in.slew, bit_load);
+                const double flop_delay = look(clear_stage->second, "cell_fall", slew, bit_load);
+                const double flop_slew = look(clear_stage->second, "fall_transition", slew, bit_load);
                 const WireDelay line = wire(bit_line, port_sink, flop_slew);
                 if (!delay)
                     return look(data_stage->second, "fall_transition", line.slew, load);
@@ -715,9 +729,8 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
             timing.timing_sense = kind == "enable" ? "negative_unate" : "positive_unate";
             for (const auto& [table, values] : stage->second.tables) {
                 const bool delay = table == "cell_rise" || table == "cell_fall";
-                timing.tables[table] = port_fed_table(stage->second, "OE_N", read_port + ":TE_B", [&, table = table](double s, double l) {
-                    const WireDelay in = wire("OE_N", read_port + ":TE_B", s);
-                    return (delay ? in.delay : 0.0) + look(stage->second, table, on_slew_axis(stage->second, in.slew), l);
+                timing.tables[table] = port_fed_table(stage->second, [&, table = table](double s, double l) {
+                    return (delay ? wire("OE_N", read_port + ":TE_B", s).delay : 0.0) + look(stage->second, table, s, l);
                 });
             }
             pin.timings.push_back(timing);
@@ -747,9 +760,8 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
             timing.timing_sense = arc.type == "combinational" ? "positive_unate" : "non_unate";
             for (const auto& [table, values] : stage->second.tables) {
                 const bool delay = table == "cell_rise" || table == "cell_fall";
-                timing.tables[table] = port_fed_table(stage->second, arc.net, arc.sink, [&, table = table](double s, double l) {
-                    const WireDelay in = wire(arc.net, arc.sink, s);
-                    return (delay ? in.delay : 0.0) + look(stage->second, table, on_slew_axis(stage->second, in.slew), l);
+                timing.tables[table] = port_fed_table(stage->second, [&, table = table](double s, double l) {
+                    return (delay ? wire(arc.net, arc.sink, s).delay : 0.0) + look(stage->second, table, s, l);
                 });
             }
             pin.timings.push_back(timing);
@@ -785,9 +797,8 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
             timing.timing_sense = "positive_unate";
             for (const auto& [table, values] : clear_stage->second.tables) {
                 const bool delay = table == "cell_rise" || table == "cell_fall";
-                timing.tables[table] = port_fed_table(clear_stage->second, "RESET_B", "scan_bit:RESET_B", [&, table = table](double s, double l) {
-                    const WireDelay in = wire("RESET_B", "scan_bit:RESET_B", s);
-                    return (delay ? in.delay : 0.0) + look(clear_stage->second, table, on_slew_axis(clear_stage->second, in.slew), l);
+                timing.tables[table] = port_fed_table(clear_stage->second, [&, table = table](double s, double l) {
+                    return (delay ? wire("RESET_B", "scan_bit:RESET_B", s).delay : 0.0) + look(clear_stage->second, table, s, l);
                 });
             }
             pin.timings.push_back(timing);

@@ -20,18 +20,20 @@
 #include "macro/model.h"
 #include "macro/stage.h"
 #include "rc/metrics.h"
+#include "rc/reduced.h"
 #include "rc/spef.h"
 #include "rc/tree.h"
 
 namespace cibank::macro {
 
-// The block's nets with their trees, pi models and sink moments, from the case's wire SPEF
+// The block's nets with their trees, pi models and reduced models, from the case's wire SPEF
 struct NetModel {
     block::Net net;
     rc::RcTree tree;
     bool realisable = false;
     std::string reason;                    // why not, for an unrealisable net
     rc::PiModel pi;                        // realisable nets only
+    rc::ReducedTree reduced;               // realisable nets only
 };
 
 struct BlockModel {
@@ -46,19 +48,21 @@ struct BlockModel {
     const NetModel& net_of(const std::string& node) const;
 };
 
+// A net's model from its tree: the realisability check, and the pi and reduced models of a realisable net
+NetModel net_model(const block::Net& net, const rc::RcTree& tree);
+
 BlockModel read_block_model(const fs::path& case_folder, const gencase::CellLibrary& library,
                             const kit::Thresholds& thresholds);
 
-// Wire delay and sink slew of one sink of a net for an input slew, by the ramp two-moment metric
+// Wire delay and sink slew of one sink of a net for an input slew, from the net's reduced model
 struct WireDelay {
     double delay = 0;                      // s
     double slew = 0;                       // s
 };
 WireDelay wire_delay(const BlockModel& model, const std::string& net, const std::string& sink_node, double slew);
 
-// The port slews that give these slews at a sink of the port's net, where the ramp metric puts
-// the sink slew at the port slew and the wire's own slew in quadrature. A slew that no port slew
-// gives (not above the wire's own) throws Error.
+// The port slews that give these slews at a sink of the port's net through its reduced model. A
+// slew that no port slew gives (not above the slew that a step gives the sink) throws Error.
 std::vector<double> port_slews_giving(const BlockModel& model, const std::string& net, const std::string& sink,
                                       const std::vector<double>& pin_slews);
 

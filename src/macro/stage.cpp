@@ -8,6 +8,7 @@
 
 #include <fmt/format.h>
 
+#include "rc/reduced.h"
 #include "spice/deck.h"
 
 namespace cibank::macro {
@@ -109,6 +110,71 @@ std::string attach_load(const std::string& deck_text, const StageLoad& load)
             line = rewritten;
         }
     }
+
+    std::string text;
+    for (const std::string& line : out)
+        text += line + "\n";
+    return text;
+}
+
+std::string attach_input(const std::string& deck_text, const InputWire& wire)
+{
+    if (wire.rates.empty() || wire.rates.size() != wire.residues.size())
+        throw Error(fmt::format("an input wire of {} rates and {} residues", wire.rates.size(), wire.residues.size()));
+    for (std::size_t j = 0; j < wire.rates.size(); ++j)
+        if (!(wire.rates[j] > 0) || !std::isfinite(wire.rates[j]) || !std::isfinite(wire.residues[j]))
+            throw Error(fmt::format("an input wire with rate {} /s and residue {}", wire.rates[j], wire.residues[j]));
+
+    // the one node that a measure starts at and a source drives
+    static const std::regex measure_start(R"(^\s*meas tran \S+ trig v\(([^)]+)\))");
+    static const std::regex source_node(R"(^V\S* (\S+) 0 )");
+    std::vector<std::string> lines;
+    std::set<std::string> starts, driven;
+    {
+        std::istringstream stream(deck_text);
+        for (std::string line; std::getline(stream, line);) {
+            std::smatch match;
+            if (std::regex_search(line, match, measure_start))
+                starts.insert(match[1]);
+            if (std::regex_search(line, match, source_node))
+                driven.insert(match[1]);
+            lines.push_back(line);
+        }
+    }
+    std::vector<std::string> inputs;
+    for (const std::string& node : starts)
+        if (driven.count(node))
+            inputs.push_back(node);
+    if (inputs.size() != 1)
+        throw Error(fmt::format("the deck's measures start at {} driven nodes, not one", inputs.size()));
+    const std::string node = inputs.front();
+
+    // the source of that node drives the port end, and the wire's response drives the pin
+    const std::regex source_line("^(V\\S*) " + node + " 0 (.*)$");
+    std::vector<std::string> out;
+    int sources = 0;
+    for (const std::string& line : lines) {
+        std::smatch match;
+        if (!std::regex_match(line, match, source_line)) {
+            out.push_back(line);
+            continue;
+        }
+        ++sources;
+        const std::string source = match[1];
+        out.push_back(fmt::format("{} {}_port 0 {}", source, node, std::string(match[2])));
+        double direct = 1;
+        std::string expression;
+        for (std::size_t j = 0; j < wire.rates.size(); ++j) {
+            // one pole as a 1 kOhm low-pass of time constant 1 / rate
+            out.push_back(fmt::format("R{}_w{} {}_port {}_w{} 1k", source, j, node, node, j));
+            out.push_back(fmt::format("C{}_w{} {}_w{} 0 {}", source, j, node, j, spice_number(1e-3 / wire.rates[j])));
+            direct += wire.residues[j];
+            expression += fmt::format(" - ({})*v({}_w{})", spice_number(wire.residues[j]), node, j);
+        }
+        out.push_back(fmt::format("B{}_pin {} 0 V='{}*v({}_port){}'", source, node, spice_number(direct), node, expression));
+    }
+    if (sources != 1)
+        throw Error(fmt::format("{} sources drive node {}, not one", sources, node));
 
     std::string text;
     for (const std::string& line : out)
@@ -315,6 +381,8 @@ std::vector<StageResult> StageRunner::run(const std::vector<StageRequest>& reque
                 run.deck_text = attach_load(charlib::render_arc_deck(decks_folder_, setup_, method_, r.cell, pins[job.stage],
                                                                      r.arc, part, gaps, steps),
                                             r.load);
+                if (r.input)
+                    run.deck_text = attach_input(run.deck_text, *r.input);
                 run.measures = charlib::arc_measures(r.arc);
                 run.points = part.size();
                 runs.push_back(std::move(run));
@@ -382,6 +450,26 @@ std::vector<StageResult> StageRunner::run(const std::vector<StageRequest>& reque
             c.delay_low = charlib::sample_delay(kind, measured[s][2]);
             c.delay_high = charlib::sample_delay(kind, measured[s][3]);
         }
+    }
+
+    // a stage behind an input wire waits for the wire's delay as well
+    for (std::size_t s = 0; s < n; ++s) {
+        if (!requests[s].input)
+            continue;
+        const kit::Thresholds& t = setup_.header.thresholds;
+        const rc::SlewThresholds thresholds{t.slew_lower_rise, t.slew_upper_rise, t.slew_derate};
+        rc::ReducedTree sink;
+        sink.rates = requests[s].input->rates;
+        sink.residues = {std::vector<double>(sink.rates.size(), 0.0), requests[s].input->residues};
+        auto wire_delay = [&](double slew) {
+            const double ramp = charlib::ramp_time(slew, t.slew_lower_rise, t.slew_upper_rise, t.slew_derate);
+            return std::max(0.0, rc::ramp_response(sink, 1, ramp, thresholds).delay);
+        };
+        charlib::Calibration& c = calibrations[s];
+        c.fast_delay_low += wire_delay(slews[s].front());
+        c.fast_delay_high += wire_delay(slews[s].front());
+        c.delay_low += wire_delay(slews[s].back());
+        c.delay_high += wire_delay(slews[s].back());
     }
 
     std::vector<double> wire_capacitance(n, 0.0);

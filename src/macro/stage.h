@@ -9,6 +9,7 @@
 
 #include <filesystem>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -47,6 +48,20 @@ StageLoad pi_load(const rc::PiModel& pi);
 // where the deck's measures and the load capacitor stay. Throws when the deck has no load line.
 std::string attach_load(const std::string& deck_text, const StageLoad& load);
 
+// The wire through which an input port drives a stage's input pin, as the pin's reduced model:
+// H(s) = 1 + sum_j residues[j] s / (s + rates[j]). The deck's ramp then stands at the port and
+// reaches the pin through a network of that response, so the stage's slews are port slews and its
+// delays run from the pin's own crossing.
+struct InputWire {
+    std::vector<double> rates;             // 1/s
+    std::vector<double> residues;
+};
+
+// Puts the wire between the source of the input pin and the pin, the pin being the one node that
+// a measure starts at and a source drives: the source drives NODE_port, and NODE follows through
+// one RC low-pass a pole and a behavioural source. Throws when no such node or several are found.
+std::string attach_input(const std::string& deck_text, const InputWire& wire);
+
 struct StageRequest {
     std::string name;                      // unique in a batch, part of the run names
     std::string cell;
@@ -65,6 +80,8 @@ struct StageRequest {
     // library's own rule (charlib::refine): edge midpoints along both axes and cell centres, the
     // cell library's delay target and 16 points an axis. A stage takes one of the three rules.
     bool library_rule = false;
+    // a stage that a port drives through a wire
+    std::optional<InputWire> input = std::nullopt;
 };
 
 struct StageResult {

@@ -17,6 +17,7 @@
 #include "kit/kit.h"
 #include "kit/text.h"
 #include "rc/metrics.h"
+#include "rc/reduced.h"
 #include "rc/spef.h"
 #include "rc/tree.h"
 #include "spice/deck.h"
@@ -106,6 +107,8 @@ struct WireJob {
     std::string case_name, net;
     std::vector<std::string> sinks;
     std::vector<rc::NodeMoments> moments;
+    rc::ReducedTree reduced;
+    std::vector<std::size_t> nodes;        // the sinks' indices in the tree
 };
 
 struct PiJob {
@@ -173,7 +176,7 @@ WireStudy run_wire_study(const WireStudyOptions& options, std::ostream& log)
             std::map<std::string, std::string> deck_node{{gencase::spice_name(net.driver.node()), "driver"}};
             std::map<std::string, std::string> full_node{{gencase::spice_name(net.driver.node()), "out_full"}};
             std::string pin_loads, full_loads, measures;
-            WireJob job{case_name, net.name, {}, {}};
+            WireJob job{case_name, net.name, {}, {}, rc::reduce(tree), {}};
             double slowest = 0;
             for (std::size_t k = 0; k < net.sinks.size(); ++k) {
                 const block::PinRef& sink = net.sinks[k];
@@ -192,6 +195,7 @@ WireStudy run_wire_study(const WireStudyOptions& options, std::ostream& log)
                     spice_number(thresholds.slew_lower_rise * vdd), spice_number(thresholds.slew_upper_rise * vdd));
                 job.sinks.push_back(sink.node());
                 job.moments.push_back(tree.moments(sink.node()));
+                job.nodes.push_back(tree.index(sink.node()));
                 slowest = std::max(slowest, rc::elmore_delay(job.moments.back()));
             }
             std::string tree_nodes, full_nodes;
@@ -334,6 +338,9 @@ WireStudy run_wire_study(const WireStudyOptions& options, std::ostream& log)
                 sink.ramp = rc::ramp_delay(moments, ramp);
                 sink.slew_two_moment = rc::sink_slew(slew, rc::wire_slew(moments, slew_thresholds));
                 sink.slew_elmore = rc::sink_slew(slew, rc::elmore_slew(moments, slew_thresholds));
+                const rc::SinkTiming reduced = rc::ramp_response(job.reduced, job.nodes[k], ramp, slew_thresholds);
+                sink.reduced = reduced.delay;
+                sink.slew_reduced = reduced.slew;
                 study.sinks.push_back(sink);
             }
         }
@@ -377,7 +384,9 @@ nlohmann::json study_json(const WireStudy& study)
                                  {"d2m_ps", sink.d2m * 1e12},
                                  {"ramp_ps", sink.ramp * 1e12},
                                  {"slew_two_moment_ps", sink.slew_two_moment * 1e12},
-                                 {"slew_elmore_ps", sink.slew_elmore * 1e12}});
+                                 {"slew_elmore_ps", sink.slew_elmore * 1e12},
+                                 {"reduced_ps", sink.reduced * 1e12},
+                                 {"slew_reduced_ps", sink.slew_reduced * 1e12}});
     json["pi_losses"] = nlohmann::json::array();
     for (const PiLossResult& loss : study.pi_losses)
         json["pi_losses"].push_back({{"case", loss.case_name},
@@ -405,8 +414,10 @@ const std::vector<Column>& columns()
         {"Elmore", &SinkResult::elmore, false},
         {"D2M", &SinkResult::d2m, false},
         {"ramp two-moment", &SinkResult::ramp, false},
+        {"reduced", &SinkResult::reduced, false},
         {"two-moment slew", &SinkResult::slew_two_moment, true},
         {"Elmore slew", &SinkResult::slew_elmore, true},
+        {"reduced slew", &SinkResult::slew_reduced, true},
     };
     return list;
 }
@@ -444,7 +455,8 @@ std::string study_report(const WireStudy& study, const std::string& command, con
     text += "Every net of every case was driven in ngspice at the typical corner with an ideal ramp at its driver "
             "node, through the full RC tree of the case's wires.sp, with each sink pin loaded by its input "
             "capacitance from our cell library. The sink delays (50 to 50 percent) and slews (20 to 80 percent) "
-            "are compared with the moment metrics computed from the case's wires.sp twin, wires.spef. ";
+            "are compared with the moment metrics and the three-pole reduced model computed from the case's wires.sp "
+            "twin, wires.spef. ";
     std::string slews;
     for (const SinkResult& sink : study.sinks) {
         const std::string value = fmt::format("{:.0f} ps", sink.input_slew * 1e12);
@@ -554,7 +566,8 @@ std::string study_report(const WireStudy& study, const std::string& command, con
     }
     text += "\n## Histograms\n\n";
     text += "Each picture shows the error in percent of every sink, or of every net for the pi, over all cases.\n\n";
-    for (const char* name : {"elmore", "d2m", "ramp", "slew_two_moment", "slew_elmore", "pi_delay", "pi_slew"})
+    for (const char* name : {"elmore", "d2m", "ramp", "reduced", "slew_two_moment", "slew_elmore", "slew_reduced", "pi_delay",
+                             "pi_slew"})
         text += fmt::format("![{}]({}/{}.png)\n", name, picture_folder, name);
     return text;
 }

@@ -30,8 +30,8 @@ struct SinkResult {
     std::string case_name, net, sink;
     double input_slew = 0;
     double spice_delay = 0, spice_slew = 0;
-    double elmore = 0, d2m = 0, ramp = 0;             // delay metrics
-    double slew_two_moment = 0, slew_elmore = 0;      // slew metrics
+    double elmore = 0, d2m = 0, ramp = 0, reduced = 0; // delay metrics
+    double slew_two_moment = 0, slew_elmore = 0, slew_reduced = 0; // slew metrics
 };
 
 // One net's driver cell with the pi and with the full tree, at the driver pin

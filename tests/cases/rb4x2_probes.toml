@@ -8,3 +8,10 @@
 place = "first_load_interval"
 slew_ps = 2200
 load_ff = 8
+
+# The first intervals of the slew and load axes at a fast OE_N edge, where read_port_0 is the
+# near-end sink of the OE_N tree and its enable stage reads the composed TE_B slew.
+[[delay]]
+place = "first_slew_and_load_interval"
+slew_ps = 30
+load_ff = 8

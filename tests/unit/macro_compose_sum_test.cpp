@@ -19,7 +19,7 @@ const double ps = 1e-12;
 const double ff = 1e-15;
 
 // Every wire delay below is far under the ramps that drive it (slews of 150 ps and more), where
-// the ramp two-moment metric gives the Elmore delay, so a hand sum takes each wire as its R times C
+// the reduced model's ramp response gives the Elmore delay, so a hand sum takes each wire as its R times C
 const double tolerance = 0.01 * ps;
 
 struct Segment {
@@ -42,15 +42,9 @@ NetModel wire_net(const std::string& name, const std::string& driver, const std:
         spef.capacitors.push_back({segment.to, segment.farads});
         spef.resistors.push_back({segment.from, segment.to, segment.ohms});
     }
-    NetModel entry;
-    entry.net.name = name;
-    entry.tree = rc::RcTree::from_net(spef, driver, {});
-    const rc::Realisability check = rc::check_realisable(entry.tree);
-    entry.realisable = check.realisable;
-    entry.reason = check.reason;
-    if (entry.realisable)
-        entry.pi = rc::pi_model(entry.tree.admittance());
-    return entry;
+    block::Net net;
+    net.name = name;
+    return net_model(net, rc::RcTree::from_net(spef, driver, {}));
 }
 
 // Elmore delays in ps: CLK 1, clock_trunk 2 to the gate and 5 to the scan bit, word_clock 3 to
@@ -198,18 +192,21 @@ TEST(ComposeFromStages, SetupAddsTheDataWireAndHoldTakesItAgainstTheClockArrival
 // A port-fed stage's refined slews are mapped back to the port slews that give them
 TEST(ComposeFromStages, PortSlewGivingASinkSlewReturnsThroughTheWire)
 {
+    // D[1] is one pole of 100 ohm and 70 fF, so a step gives storage_1:D 7 ps ln 4 between 20 and
+    // 80 percent, and no port slew gives less
     const BlockModel model = fixture_model();
-    const double own = rc::wire_slew(model.net("D[1]").tree.moments("storage_1:D"), model.slew_thresholds);
-    ASSERT_GT(own, 1 * ps);
-    for (const double port : {own / 2, 150 * ps, 2500 * ps}) {
+    const double step = 7 * ps * std::log(4.0);
+    EXPECT_NEAR(wire_delay(model, "D[1]", "storage_1:D", 1e-6 * ps).slew, step, 1e-3 * ps);
+    for (const double port : {step / 2, 150 * ps, 2500 * ps}) {
         const double sink = wire_delay(model, "D[1]", "storage_1:D", port).slew;
-        EXPECT_NEAR(sink, std::sqrt(port * port + own * own), 1e-6 * ps);
+        EXPECT_GT(sink, port * (1 - 1e-9));
+        EXPECT_GT(sink, step);
         const std::vector<double> back = port_slews_giving(model, "D[1]", "storage_1:D", {sink});
         ASSERT_EQ(back.size(), 1u);
-        EXPECT_NEAR(back[0], port, 1e-6 * ps);
+        EXPECT_NEAR(back[0], port, 1e-6 * port);
     }
-    EXPECT_THROW(port_slews_giving(model, "D[1]", "storage_1:D", {own}), charlib::Error);
-    EXPECT_THROW(port_slews_giving(model, "D[1]", "storage_1:D", {150 * ps, own / 2}), charlib::Error);
+    EXPECT_THROW(port_slews_giving(model, "D[1]", "storage_1:D", {step * (1 - 1e-6)}), charlib::Error);
+    EXPECT_THROW(port_slews_giving(model, "D[1]", "storage_1:D", {150 * ps, step / 2}), charlib::Error);
 }
 
 TEST(RefinementMiss, EitherRuleAtItsCapOverTargetIsAMissAndNothingElseIs)

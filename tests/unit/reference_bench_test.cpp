@@ -251,11 +251,14 @@ const fs::path rb4x2_probes = source / "tests" / "cases" / "rb4x2_probes.toml";
 TEST(ReadProbes, CommittedPointInSiUnits)
 {
     const ProbePoints points = read_probes(rb4x2_probes);
-    ASSERT_EQ(points.delay.size(), 1u);
+    ASSERT_EQ(points.delay.size(), 2u);
     EXPECT_TRUE(points.constraint.empty());
     EXPECT_EQ(points.delay[0].place, "first_load_interval");
     EXPECT_NEAR(points.delay[0].first, 2200 * ps, 1e-24);
     EXPECT_NEAR(points.delay[0].second, 8 * ff, 1e-27);
+    EXPECT_EQ(points.delay[1].place, "first_slew_and_load_interval");
+    EXPECT_NEAR(points.delay[1].first, 30 * ps, 1e-24);
+    EXPECT_NEAR(points.delay[1].second, 8 * ff, 1e-27);
 }
 
 TEST(ReadProbes, ConstraintPointsAloneAreAProbeFile)

@@ -4,6 +4,8 @@
 #include "kit/lef.h"
 #include "charlib/characterise.h"
 #include "rc/metrics.h"
+#include "rc/reduced.h"
+#include "rc/spef.h"
 #include "rc/tree.h"
 #include "reference/wire_study.h"
 #include "spice/deck.h"
@@ -11,6 +13,8 @@
 #include "spice/transient.h"
 
 #include <fstream>
+
+#include <fmt/format.h>
 
 #include <gtest/gtest.h>
 
@@ -71,8 +75,79 @@ TEST(RampMetric, MatchesNgspiceOnA600MicrometreMetal2Line)
     EXPECT_NEAR(rc::ramp_delay(moments, ramps[1]), ramp, 0.005 * ramp);
     // Elmore is a slow ramp's metric and misses the step by far more than the tolerance above
     EXPECT_GT(rc::elmore_delay(moments) - step, 0.2 * step);
+    // the product's reduced model is within 0.5 percent of both
+    const rc::ReducedTree reduced = rc::reduce(tree);
+    const rc::SlewThresholds thresholds{0.2, 0.8, 1};
+    EXPECT_NEAR(rc::ramp_response(reduced, tree.index("OUT"), ramps[0], thresholds).delay, step, 0.005 * step);
+    EXPECT_NEAR(rc::ramp_response(reduced, tree.index("OUT"), ramps[1], thresholds).delay, ramp, 0.005 * ramp);
     RecordProperty("ngspice_step_ps", std::to_string(step * 1e12));
     RecordProperty("ngspice_ramp_ps", std::to_string(ramp * 1e12));
+}
+
+// The OE_N tree of rb4x2 from the case's wires.sp, driven by an 18.6 ps slew between 20 and 80
+// percent with each TE_B carrying sg13g2_ebufn_2's 6.15 fF, in ngspice against the reduced model
+// of wires.spef. read_port_0 is the near-end sink, where the two-moment slew (the port slew and
+// the wire's own slew in quadrature) gives 41.3 ps; read_port_3 is the far end.
+TEST(ReducedModel, MatchesNgspiceAtTheNearAndFarEndOfOeN)
+{
+    const kit::Kit kit = kit::Kit::open("ihp-sg13g2");
+    const fs::path case_folder = fs::path(CIBANK_SOURCE_DIR) / "tests/cases/rb4x2";
+    const double pin = 6.15353e-15;
+    const double ramp = charlib::ramp_time(18.6e-12, 0.2, 0.8, 1);
+    const spice::DeckTemplate deck =
+        spice::DeckTemplate::load(fs::path(CIBANK_SOURCE_DIR) / "decks" / "wire_tree.sp.in");
+    std::string loads, measures;
+    for (int k : {0, 3}) {
+        loads += fmt::format("Cpin{} s{} 0 {}\n", k, k, spice_number(pin));
+        measures += fmt::format("  meas tran delay{} trig v(driver) val=0.6 rise=1 targ v(s{}) val=0.6 rise=1\n"
+                                "  meas tran slew{} trig v(s{}) val=0.24 rise=1 targ v(s{}) val=0.96 rise=1\n",
+                                k, k, k, k, k);
+    }
+    loads += fmt::format("Cpin1 s1 0 {}\nCpin2 s2 0 {}\n", spice_number(pin), spice_number(pin));
+    spice::RunRequest request;
+    request.name = "oe_n";
+    request.deck_text = deck.render({{"net", "OE_N"},
+                                     {"wires", (case_folder / "wires.sp").string()},
+                                     {"vdd", "1.2"},
+                                     {"t0", "20p"},
+                                     {"tree_nodes", "driver s0 s1 s2 s3"},
+                                     {"subcircuit", gencase::wire_subcircuit("OE_N")},
+                                     {"pin_loads", loads},
+                                     {"saves", ".save v(driver) v(s0) v(s1) v(s2) v(s3)"},
+                                     {"ramps", spice_number(ramp)},
+                                     {"stops", "1n"},
+                                     {"steps", "0.1p"},
+                                     {"count", "1"},
+                                     {"tran", spice::tran_lines("step", "stop")},
+                                     {"measures", measures}});
+    request.measures = {"delay0", "slew0", "delay3", "slew3"};
+    request.points = 1;
+    test::TempFolder folder;
+    spice::Runner runner(kit, folder.path() / "runs", folder.path() / "cache", 1);
+    const spice::PointResult simulated = runner.run({request})[0].points[0];
+
+    rc::SpefNet net;
+    for (const rc::SpefNet& candidate : rc::read_spef(case_folder / "wires.spef").nets)
+        if (candidate.name == "OE_N")
+            net = candidate;
+    std::map<std::string, double> pins;
+    for (int k = 0; k < 4; ++k)
+        pins[fmt::format("read_port_{}:TE_B", k)] = pin;
+    const rc::RcTree tree = rc::RcTree::from_net(net, "OE_N", pins);
+    const rc::ReducedTree reduced = rc::reduce(tree);
+    const rc::SlewThresholds thresholds{0.2, 0.8, 1};
+    for (int k : {0, 3}) {
+        const rc::SinkTiming model =
+            rc::ramp_response(reduced, tree.index(fmt::format("read_port_{}:TE_B", k)), ramp, thresholds);
+        const double delay = simulated.at(fmt::format("delay{}", k)), slew = simulated.at(fmt::format("slew{}", k));
+        EXPECT_NEAR(model.delay, delay, 0.2e-12) << "read_port_" << k;
+        EXPECT_NEAR(model.slew, slew, 0.4e-12) << "read_port_" << k;
+        RecordProperty(fmt::format("ngspice_delay{}_ps", k), std::to_string(delay * 1e12));
+        RecordProperty(fmt::format("ngspice_slew{}_ps", k), std::to_string(slew * 1e12));
+    }
+    // the two-moment slew misses the near end by far more than a factor of 1.5
+    const double two_moment = rc::sink_slew(18.6e-12, rc::wire_slew(tree.moments("read_port_0:TE_B"), thresholds));
+    EXPECT_GT(two_moment, 1.5 * simulated.at("slew0"));
 }
 
 // A 1500 um Metal2 line with 2 fF at its end and a 60 ps slew between 20 and 80 percent, which

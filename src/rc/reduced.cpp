@@ -1,0 +1,239 @@
+// Three-pole reduced model of an RC tree and its ramp response
+#include "rc/reduced.h"
+
+#include <algorithm>
+#include <cmath>
+
+#include <Eigen/Dense>
+#include <fmt/format.h>
+
+namespace cibank::rc {
+
+namespace {
+
+constexpr int order = 3;
+// a moment vector whose part outside the earlier ones is below this share of its own norm adds no pole
+constexpr double dependent_share = 1e-9;
+// points of the first scan for a threshold crossing, and the slowest time constants it covers past the ramp
+constexpr int scan_points = 400;
+constexpr double settle_constants = 50;
+
+// full-swing time of a straight ramp of Liberty slew `slew`
+double ramp_of(double slew, const SlewThresholds& thresholds)
+{
+    return slew * thresholds.derate / (thresholds.upper - thresholds.lower);
+}
+
+void check_thresholds(const SlewThresholds& thresholds)
+{
+    if (!(0 < thresholds.lower && thresholds.lower < thresholds.upper && thresholds.upper < 1))
+        throw Error(fmt::format("slew thresholds {} and {} must satisfy 0 < lower < upper < 1", thresholds.lower,
+                                thresholds.upper));
+    if (!(0 < thresholds.derate && thresholds.derate <= 1))
+        throw Error(fmt::format("slew derate {} must lie in (0, 1]", thresholds.derate));
+}
+
+// node voltage of a reduced node for a 0 to 1 input ramp of full-swing time `ramp` starting at 0
+struct Response {
+    const std::vector<double>& rates;
+    const std::vector<double>& residues;
+    double ramp;
+
+    double operator()(double t) const
+    {
+        if (!(t > 0))
+            return 0;
+        double value = 0;
+        if (ramp == 0) {
+            value = 1;
+            for (std::size_t j = 0; j < rates.size(); ++j)
+                value += residues[j] * std::exp(-rates[j] * t);
+            return value;
+        }
+        // each mode's step response integrated over the ramp; after the ramp the difference of the
+        // two integrals is written as one decaying term, which keeps its precision
+        value = std::min(t / ramp, 1.0);
+        for (std::size_t j = 0; j < rates.size(); ++j) {
+            const double rate = rates[j];
+            const double swept = t < ramp ? -std::expm1(-rate * t) / rate
+                                          : std::exp(-rate * (t - ramp)) * -std::expm1(-rate * ramp) / rate;
+            value += residues[j] * swept / ramp;
+        }
+        return value;
+    }
+};
+
+// first time the response reaches `level`: a scan to the first point at or above it, then bisection
+double crossing(const Response& response, double level, double end)
+{
+    double before = 0;
+    for (int k = 1; k <= scan_points; ++k) {
+        const double t = end * k / scan_points;
+        if (response(t) >= level) {
+            double low = before, high = t;
+            for (int iteration = 0; iteration < 200 && high - low > 1e-9 * high; ++iteration) {
+                const double middle = 0.5 * (low + high);
+                if (response(middle) < level)
+                    low = middle;
+                else
+                    high = middle;
+            }
+            return 0.5 * (low + high);
+        }
+        before = t;
+    }
+    throw Error(fmt::format("the reduced response does not reach {} of the swing within {} s", level, end));
+}
+
+}  // namespace
+
+ReducedTree reduce(const RcTree& tree)
+{
+    const std::size_t n = tree.size();
+    if (n < 2)
+        throw Error(fmt::format("net {}: a tree of its root alone has no reduced model", tree.net_name()));
+    const std::vector<NodeMoments> moments = tree.moments();
+
+    // every node but the root, with its capacitance as the inner product's weight
+    std::vector<double> weight(n, 0.0);
+    for (std::size_t k = 1; k < n; ++k)
+        weight[k] = tree.capacitance(k);
+    const auto dot = [&](const std::vector<double>& a, const std::vector<double>& b) {
+        double sum = 0;
+        for (std::size_t k = 1; k < n; ++k)
+            sum += weight[k] * a[k] * b[k];
+        return sum;
+    };
+
+    // basis of the moment vectors, orthonormal in the capacitance-weighted product, so that the
+    // projected capacitance is the identity; Gram-Schmidt is applied twice
+    std::vector<std::vector<double>> basis;
+    for (int q = 1; q <= order; ++q) {
+        std::vector<double> vector(n, 0.0);
+        for (std::size_t k = 1; k < n; ++k)
+            vector[k] = q == 1 ? moments[k].m1 : q == 2 ? moments[k].m2 : moments[k].m3;
+        const double own = std::sqrt(dot(vector, vector));
+        if (!(own > 0) || !std::isfinite(own))
+            throw Error(fmt::format("net {}: moment vector {} has no capacitance-weighted norm", tree.net_name(), q));
+        for (double& value : vector)
+            value /= own;
+        for (int pass = 0; pass < 2; ++pass)
+            for (const std::vector<double>& earlier : basis) {
+                const double projection = dot(vector, earlier);
+                for (std::size_t k = 1; k < n; ++k)
+                    vector[k] -= projection * earlier[k];
+            }
+        const double rest = std::sqrt(dot(vector, vector));
+        if (rest < dependent_share)
+            continue;
+        for (double& value : vector)
+            value /= rest;
+        basis.push_back(std::move(vector));
+    }
+    const std::size_t size = basis.size();
+
+    // projected conductance, one resistor a node, and the source's drive
+    Eigen::MatrixXd conductance = Eigen::MatrixXd::Zero(size, size);
+    Eigen::VectorXd drive = Eigen::VectorXd::Zero(size);
+    for (std::size_t k = 1; k < n; ++k) {
+        Eigen::VectorXd across(size);
+        for (std::size_t a = 0; a < size; ++a) {
+            const double parent = tree.parent(k) == 0 ? 0.0 : basis[a][tree.parent(k)];
+            across(a) = basis[a][k] - parent;
+            drive(a) -= weight[k] * basis[a][k];
+        }
+        conductance += across * across.transpose() / tree.resistance(k);
+    }
+    const Eigen::SelfAdjointEigenSolver<Eigen::MatrixXd> solver(conductance);
+    if (solver.info() != Eigen::Success)
+        throw Error(fmt::format("net {}: the eigenvalues of the projected conductance did not converge", tree.net_name()));
+
+    ReducedTree reduced;
+    for (std::size_t j = 0; j < size; ++j) {
+        const double rate = solver.eigenvalues()(j);
+        if (!(rate > 0) || !std::isfinite(rate))
+            throw Error(fmt::format("net {}: the projected conductance has an eigenvalue {} /s that is not positive",
+                                    tree.net_name(), rate));
+        reduced.rates.push_back(rate);
+    }
+    reduced.residues.assign(n, std::vector<double>(size, 0.0));
+    for (std::size_t j = 0; j < size; ++j) {
+        const Eigen::VectorXd mode = solver.eigenvectors().col(j);
+        const double gain = mode.dot(drive);
+        for (std::size_t k = 1; k < n; ++k) {
+            double along = 0;
+            for (std::size_t a = 0; a < size; ++a)
+                along += basis[a][k] * mode(a);
+            reduced.residues[k][j] = along * gain;
+        }
+    }
+    return reduced;
+}
+
+NodeMoments reduced_moments(const ReducedTree& reduced, std::size_t node)
+{
+    NodeMoments moments;
+    const std::vector<double>& residues = reduced.residues.at(node);
+    for (std::size_t j = 0; j < reduced.rates.size(); ++j) {
+        const double rate = reduced.rates[j];
+        moments.m1 += residues[j] / rate;
+        moments.m2 -= residues[j] / (rate * rate);
+        moments.m3 += residues[j] / (rate * rate * rate);
+    }
+    return moments;
+}
+
+SinkTiming ramp_response(const ReducedTree& reduced, std::size_t node, double ramp_time,
+                         const SlewThresholds& thresholds)
+{
+    check_thresholds(thresholds);
+    if (node == 0)
+        throw Error("the root of a tree is the source, not a sink");
+    if (node >= reduced.residues.size())
+        throw Error(fmt::format("node {} is not in a reduced model of {} nodes", node, reduced.residues.size()));
+    if (!(ramp_time >= 0) || !std::isfinite(ramp_time))
+        throw Error(fmt::format("ramp time {} s is not a finite number at or above zero", ramp_time));
+    if (reduced.rates.empty())
+        throw Error("a reduced model with no poles");
+
+    const Response response{reduced.rates, reduced.residues.at(node), ramp_time};
+    const double end = ramp_time + settle_constants / *std::min_element(reduced.rates.begin(), reduced.rates.end());
+    SinkTiming timing;
+    timing.delay = crossing(response, 0.5, end) - ramp_time / 2;
+    timing.slew = (crossing(response, thresholds.upper, end) - crossing(response, thresholds.lower, end)) /
+                  thresholds.derate;
+    return timing;
+}
+
+double input_slew_giving(const ReducedTree& reduced, std::size_t node, double sink_slew,
+                         const SlewThresholds& thresholds)
+{
+    const auto slew_of = [&](double input) {
+        return ramp_response(reduced, node, ramp_of(input, thresholds), thresholds).slew;
+    };
+    if (!std::isfinite(sink_slew))
+        throw Error(fmt::format("sink slew {} s is not a finite number", sink_slew));
+    const double step = slew_of(0);
+    if (!(sink_slew > step))
+        throw Error(fmt::format("a sink slew of {} s is faster than the {} s that a step gives the node", sink_slew,
+                                step));
+
+    // bracket, then bisection; the sink slew grows with the input slew
+    double low = 0, high = sink_slew;
+    for (int iteration = 0; slew_of(high) < sink_slew; ++iteration) {
+        if (iteration == 60)
+            throw Error(fmt::format("no input slew gives a sink slew of {} s", sink_slew));
+        low = high;
+        high *= 2;
+    }
+    for (int iteration = 0; iteration < 200 && high - low > 1e-12 * high; ++iteration) {
+        const double middle = 0.5 * (low + high);
+        if (slew_of(middle) < sink_slew)
+            low = middle;
+        else
+            high = middle;
+    }
+    return 0.5 * (low + high);
+}
+
+}  // namespace cibank::rc
