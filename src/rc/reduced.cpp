@@ -14,6 +14,8 @@ namespace {
 constexpr int order = 3;
 // a moment vector whose part outside the earlier ones is below this share of its own norm adds no pole
 constexpr double dependent_share = 1e-9;
+// the largest relative difference of a node's reduced moments from its own
+constexpr double kept_share = 1e-6;
 // points of the first scan for a threshold crossing, and the slowest time constants it covers past the ramp
 constexpr int scan_points = 400;
 constexpr double settle_constants = 50;
@@ -166,6 +168,19 @@ ReducedTree reduce(const RcTree& tree)
                 along += basis[a][k] * mode(a);
             reduced.residues[k][j] = along * gain;
         }
+    }
+
+    // every node must keep its own three moments, or the projection went wrong
+    for (std::size_t k = 1; k < n; ++k) {
+        const NodeMoments kept = reduced_moments(reduced, k);
+        const auto off = [&](double model, double tree_value) {
+            return !(std::abs(model - tree_value) <= kept_share * std::abs(tree_value));
+        };
+        if (off(kept.m1, moments[k].m1) || off(kept.m2, moments[k].m2) || off(kept.m3, moments[k].m3))
+            throw Error(fmt::format("net {}: the reduced model of node {} has m1, m2, m3 = {}, {}, {} where the tree has "
+                                    "{}, {}, {}",
+                                    tree.net_name(), tree.node(k), kept.m1, kept.m2, kept.m3, moments[k].m1,
+                                    moments[k].m2, moments[k].m3));
     }
     return reduced;
 }

@@ -18,8 +18,8 @@ struct ReducedTree {
     std::vector<std::vector<double>> residues;   // indexed as the tree, then as rates; the root's are zero
 };
 
-// Throws Error for a tree whose moment vectors span nothing (a tree of its root alone) or whose
-// projection is not positive definite
+// Throws Error for a tree of its root alone, a projection that is not positive definite, and a
+// node whose reduced m1, m2 or m3 differs from its own by more than one part in a million
 ReducedTree reduce(const RcTree& tree);
 
 // m1, m2 and m3 of node k's reduced transfer function

@@ -134,6 +134,32 @@ TEST(Reduce, EveryNodeKeepsItsFirstThreeMoments)
     }
 }
 
+TEST(Reduce, EveryNetOfTheFiveCasesReducesWithItsMoments)
+{
+    // reduce() itself refuses a node whose reduced moments leave its own by one part in a million
+    std::size_t nets = 0;
+    for (const char* name : {"rb2x2", "rb4x2", "rb8x3", "rb16x4", "rb32x5"}) {
+        const SpefFile wires = read_spef(std::filesystem::path(CIBANK_SOURCE_DIR) / "tests/cases" / name / "wires.spef");
+        for (const SpefNet& net : wires.nets) {
+            std::string driver;
+            std::map<std::string, double> pins;
+            for (const Connection& connection : net.connections) {
+                if ((connection.port && connection.direction == 'I') || (!connection.port && connection.direction == 'O'))
+                    driver = connection.node;
+                else
+                    pins[connection.node] = 5 * fF;
+            }
+            ASSERT_FALSE(driver.empty()) << name << " " << net.name;
+            const RcTree tree = RcTree::from_net(net, driver, pins);
+            if (tree.size() < 2 || !check_realisable(tree).realisable)
+                continue;
+            EXPECT_NO_THROW(reduce(tree)) << name << " " << net.name;
+            ++nets;
+        }
+    }
+    EXPECT_GT(nets, 200u);
+}
+
 TEST(Reduce, RefusesATreeOfItsRootAlone)
 {
     SpefNet net;
