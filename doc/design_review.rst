@@ -14,7 +14,9 @@ had the requirements and the plan after it was rewritten for the reference bench
 arrival by stored state and the budget's decisions, and nothing else. Rows 44 to 57 come from one
 more reviewer, who had the requirements of the reference bench, the plan and a description of the
 reference, the command layer, the fault copies and the budget lines as they were built, and
-nothing else. A row whose
+nothing else. Rows 60 to 67 come from a reviewer who had the requirements, the plan and the
+description of the three-pole reduced wire model in ``doc/wires.md`` and ``doc/macro.md``, and
+nothing else, and who worked cases on trees of its own making. A row whose
 part is not built yet says so, and its part stands in ``signoff/pending`` with the rule it must
 keep.
 
@@ -587,10 +589,78 @@ keep.
      - high
      - GCLK is judged until 2 ns after CLK's crossing.
      - ``KitConstraint.HoldOfTheClockGateHoldsToTheEndOfALongRun``.
+   * - 59
+     - At fast OE_N edges Q[0]'s enable table was 4.5 to 6 ps slow, because the two-moment
+       sink slew at read_port_0:TE_B was 41.3 ps where the block has 22 ps.
+     - high
+     - Wires use the three-pole reduced model, and port-fed stages run behind it.
+     - The enable probe point at 30 ps and 8 fF, ``ReducedModel.MatchesNgspiceAtTheNearAndFarEndOfOeN``.
+   * - 60
+     - On a long, heavily loaded port tree the pin slew can fall as the port slew rises from a
+       step (the reviewer's 5 mm OE_N spine: 349.3 ps for a step, 348.0 ps at 30 ps), so
+       ``port_slews_giving`` has no answer for some pin slews and the build stops.
+     - high
+     - Not mended. rb4x2's trees build. The constraint tables still map pin slews back to port
+       slews, and a case that stops stands in ``signoff/pending`` as
+       ``review:wires:inverse-slew``.
+     - ``InputSlewGiving.InvertsTheSinkSlew`` on rb4x2's OE_N; ``make macro`` of a larger case,
+       not run.
+   * - 61
+     - Three poles miss at near-end sinks of the largest port trees at fast slews.
+     - high
+     - Not mended. The wire study finds one sink delay of rb32x5 over the bound at 50 ps and none
+       of the smaller cases; it stands in ``signoff/pending`` as ``wires:reduced-delay``. The
+       study's fastest slew is 50 ps. An order chosen a net by Arnoldi steps until every sink
+       settles is the proposed fix.
+     - ``make wires`` (doc/wire_study.md).
+   * - 62
+     - Three shared poles cannot fit a tree with many branches at the root (a star), which a
+       SPEF from another source may hold.
+     - low
+     - As row 61.
+     - None yet.
+   * - 63
+     - The union of the WE and RESET_B constraint axes, each mapped back by a bisection, may hold
+       two slews that print alike.
+     - medium
+     - ``merged_axis`` merges slews closer than the axis merge of 0.5 ps before a table is
+       written.
+     - The committed macro's constraint axes (``make macro``).
+   * - 64
+     - The reduced SPEF's ``*RC`` holds one value a sink, while the product's wire delay depends
+       on the slew and has a direct term.
+     - medium
+     - The reduced SPEF is not built (``plan:spef``); it must say which delay ``*RC`` holds.
+     - ``plan:spef``.
+   * - 65
+     - A fault that flips the sign of m2 flips m3 as well and leaves the span of the moment
+       vectors alone, so only the realisability check can see it.
+     - medium
+     - ``reduce`` refuses a node whose reduced m1, m2 or m3 leaves its own by one part in a
+       million. The m2-sign fault is not built (``plan:fault:m2-sign``).
+     - ``Reduce.EveryNetOfTheFiveCasesReducesWithItsMoments``.
+   * - 66
+     - gen-case's fault margins keep the ramp two-moment metric while the macro uses the reduced
+       model.
+     - low
+     - Not mended; ``doc/wires.md`` says so.
+     - ``FaultMargin.Rb4x2PairMarginHoldsToNgspice`` holds the margins to ngspice.
+   * - 67
+     - The wire model takes the rise thresholds for a falling edge and the delay at 50 percent.
+     - low
+     - The kit's rise and fall thresholds are equal, so nothing changes here. A header whose
+       thresholds differ is not refused yet.
+     - None yet.
 
 A doubt raised without a shown case, that a fixed 7 ns transient may not settle at the slow
 corner, is met by stop times that follow from each run's slew and load (``doc/method.md``). A
 measure that finds no crossing is an error.
+
+The review of the reduced model raised doubts without a shown case: overflow of the closed form
+at slow ramps (the response after the ramp is written as one decaying term, so none arises), the
+tolerances of the two searches (a crossing to one part in a billion, an inverse slew to one part
+in a million million), that no reduced response was proven to cross a level once, and the port
+stimulus of ``signoff``, which the reference's flat runs do not share.
 
 The review of the wire side raised five more doubts without a shown case: a slew derate other
 than 1 applied twice in the sink slew, the extrapolated sg13g2_lgcp_1 table on rb32x5's word

@@ -19,6 +19,8 @@ constexpr double kept_share = 1e-6;
 // points of the first scan for a threshold crossing, and the slowest time constants it covers past the ramp
 constexpr int scan_points = 400;
 constexpr double settle_constants = 50;
+// input slews of the scan for the least sink slew, from a thousandth to ten times a step's sink slew
+constexpr int least_scan_points = 80;
 
 // full-swing time of a straight ramp of Liberty slew `slew`
 double ramp_of(double slew, const SlewThresholds& thresholds)
@@ -228,13 +230,42 @@ double input_slew_giving(const ReducedTree& reduced, std::size_t node, double si
     };
     if (!std::isfinite(sink_slew))
         throw Error(fmt::format("sink slew {} s is not a finite number", sink_slew));
-    const double step = slew_of(0);
-    if (!(sink_slew > step))
-        throw Error(fmt::format("a sink slew of {} s is faster than the {} s that a step gives the node", sink_slew,
-                                step));
 
-    // bracket, then bisection; the sink slew grows with the input slew
-    double low = 0, high = sink_slew;
+    // At the near end of a long tree the sink slew first falls a little as the input slew rises
+    // from a step, and then grows with it. The inverse takes the rising branch, from the least
+    // sink slew on: a scan finds its neighbourhood and a golden-section search the least itself.
+    const double step = slew_of(0);
+    double least_input = 0, least = step;
+    std::size_t least_index = 0;
+    std::vector<double> scan = {0.0};
+    for (int k = 0; k <= least_scan_points; ++k)
+        scan.push_back(step * 1e-3 * std::pow(1e4, double(k) / least_scan_points));
+    for (std::size_t k = 1; k < scan.size(); ++k) {
+        const double value = slew_of(scan[k]);
+        if (value < least) {
+            least = value;
+            least_index = k;
+        }
+    }
+    if (least_index > 0) {
+        double low = scan[least_index - 1], high = scan[std::min(least_index + 1, scan.size() - 1)];
+        const double ratio = (std::sqrt(5.0) - 1) / 2;
+        for (int iteration = 0; iteration < 200 && high - low > 1e-12 * high; ++iteration) {
+            const double a = high - ratio * (high - low), b = low + ratio * (high - low);
+            if (slew_of(a) < slew_of(b))
+                high = b;
+            else
+                low = a;
+        }
+        least_input = 0.5 * (low + high);
+        least = std::min(least, slew_of(least_input));
+    }
+    if (!(sink_slew > least))
+        throw Error(fmt::format("a sink slew of {} s is faster than the {} s that the fastest input gives the node",
+                                sink_slew, least));
+
+    // bracket on the rising branch, then bisection
+    double low = least_input, high = std::max(sink_slew, 2 * least_input);
     for (int iteration = 0; slew_of(high) < sink_slew; ++iteration) {
         if (iteration == 60)
             throw Error(fmt::format("no input slew gives a sink slew of {} s", sink_slew));

@@ -37,8 +37,8 @@ struct SinkTiming {
 SinkTiming ramp_response(const ReducedTree& reduced, std::size_t node, double ramp_time,
                          const SlewThresholds& thresholds);
 
-// The input slew whose ramp gives node k the sink slew `sink_slew`; throws Error when even a
-// step gives the node a slower slew
+// The input slew whose ramp gives node k the sink slew `sink_slew`, on the branch where the sink
+// slew grows with the input slew; throws Error when no input slew gives so fast a sink slew
 double input_slew_giving(const ReducedTree& reduced, std::size_t node, double sink_slew,
                          const SlewThresholds& thresholds);
 

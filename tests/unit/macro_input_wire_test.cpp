@@ -2,7 +2,10 @@
 #include "expect_error.h"
 #include "temp_folder.h"
 #include "kit/kit.h"
+#include "macro/compose.h"
 #include "macro/stage.h"
+#include "charlib/characterise.h"
+#include "gencase/cell_library.h"
 #include "rc/reduced.h"
 #include "rc/spef.h"
 #include "spice/runner.h"
@@ -137,6 +140,25 @@ TEST(AttachInput, NetworkInNgspiceGivesTheReducedModelsResponse)
     EXPECT_NEAR(simulated.at("pin_delay"), model.delay, 0.1 * ps);
     EXPECT_NEAR(simulated.at("pin_slew"), model.slew, 0.2 * ps);
     EXPECT_GT(model.delay, 15 * ps);
+}
+
+// The refined RESET_B pin slew of storage_1 at which a whole macro build of rb4x2 stopped: the
+// pin's sink slew dips below a step's as the port slew rises from zero, and this slew lies in
+// the dip, so only the rising branch gives it a port slew
+TEST(PortSlewsGiving, RefinedPinSlewInTheDipOfStorage1ResetMapsBack)
+{
+    const kit::Kit kit = kit::Kit::open("ihp-sg13g2");
+    const charlib::CornerSetup setup = charlib::corner_setup(kit, kit::find_corner("typ"));
+    const BlockModel model = read_block_model(source / "tests" / "cases" / "rb4x2",
+                                              gencase::read_cell_library(source / "lib" / "sg13g2_cibank_typ.lib"),
+                                              setup.header.thresholds);
+    const double pin_slew = 7.362153241426542e-11;
+    const double step = wire_delay(model, "RESET_B", "storage_1:RESET_B", 1e-18).slew;
+    ASSERT_LT(pin_slew, step);
+    const std::vector<double> port = port_slews_giving(model, "RESET_B", "storage_1:RESET_B", {pin_slew, step * 1.01});
+    ASSERT_EQ(port.size(), 2u);
+    EXPECT_NEAR(wire_delay(model, "RESET_B", "storage_1:RESET_B", port[0]).slew, pin_slew, 1e-6 * pin_slew);
+    EXPECT_GT(port[1], port[0]);
 }
 
 }  // namespace

@@ -264,18 +264,40 @@ TEST(InputSlewGiving, InvertsTheSinkSlew)
         }
 }
 
-TEST(InputSlewGiving, RefusesASlewFasterThanAStepGives)
+TEST(InputSlewGiving, RefusesASlewFasterThanTheFastestInputGives)
 {
     const RcTree tree = oe_n_of_rb4x2();
     const ReducedTree reduced = reduce(tree);
-    const std::size_t node = tree.index("read_port_3:TE_B");
-    const double step = ramp_response(reduced, node, 0, twenty_eighty).slew;
-    expect_error_containing<Error>([&] { input_slew_giving(reduced, node, step * (1 - 1e-6), twenty_eighty); },
-                                   "faster than");
-    expect_error_containing<Error>([&] { input_slew_giving(reduced, node, step, twenty_eighty); }, "faster than");
-    EXPECT_GT(input_slew_giving(reduced, node, step * (1 + 1e-3), twenty_eighty), 0);
+    for (const char* sink : {"read_port_0:TE_B", "read_port_3:TE_B"}) {
+        const std::size_t node = tree.index(sink);
+        // the least sink slew over a dense scan of input slews, a step included
+        double least = ramp_response(reduced, node, 0, twenty_eighty).slew;
+        for (int k = 1; k <= 5000; ++k)
+            least = std::min(least, ramp_response(reduced, node, k * 0.001 * ps / 0.6, twenty_eighty).slew);
+        for (int k = 1; k <= 2000; ++k)
+            least = std::min(least, ramp_response(reduced, node, k * 0.05 * ps / 0.6, twenty_eighty).slew);
+        expect_error_containing<Error>([&] { input_slew_giving(reduced, node, least * (1 - 1e-5), twenty_eighty); },
+                                       "faster than");
+        const double slew = input_slew_giving(reduced, node, least * (1 + 1e-3), twenty_eighty);
+        expect_relative(ramp_response(reduced, node, slew / 0.6, twenty_eighty).slew, least * (1 + 1e-3), 1e-6);
+    }
     expect_error_containing<Error>(
-        [&] { input_slew_giving(reduced, node, std::numeric_limits<double>::quiet_NaN(), twenty_eighty); }, "finite");
+        [&] { input_slew_giving(reduced, 1, std::numeric_limits<double>::quiet_NaN(), twenty_eighty); }, "finite");
+}
+
+// Near the root of a long tree the sink slew falls a little below a step's as the input slew
+// rises from zero, and then grows: the inverse takes the rising branch, where a larger sink slew
+// needs a larger input slew
+TEST(InputSlewGiving, TakesTheRisingBranchPastADip)
+{
+    const RcTree tree = oe_n_of_rb4x2();
+    const ReducedTree reduced = reduce(tree);
+    const std::size_t node = tree.index("read_port_0:TE_B");
+    const double step = ramp_response(reduced, node, 0, twenty_eighty).slew;
+    const double slew = input_slew_giving(reduced, node, step, twenty_eighty);
+    expect_relative(ramp_response(reduced, node, slew / 0.6, twenty_eighty).slew, step, 1e-6);
+    const double faster = input_slew_giving(reduced, node, step * 1.01, twenty_eighty);
+    EXPECT_GT(faster, slew);
 }
 
 }  // namespace

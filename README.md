@@ -2,7 +2,7 @@
 
 cibank is a C++17 characteriser for the IHP SG13G2 kit. It runs ngspice on the kit's transistor netlists and writes Liberty models whose every number comes from its own runs. Its aim is a register-bank macro built from sg13g2_stdcell cells with the RC trees of its clock and bit-line wires, written as one Liberty macro cell with bused ports per corner, with a Verilog stub, a SPEF of the reduced wire models and a report of how much accuracy Elmore, D2M and pi wire models lose against the full RC network.
 
-The first part is built: the cell library. The six kit cells of the block (sg13g2_buf_8, sg13g2_ebufn_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1 and sg13g2_lgcp_1) are characterised at the typical, slow and fast corners into `lib/sg13g2_cibank_<corner>.lib`. Each grid starts from the kit's index values and is refined by simulated midpoints, and every setup, hold, recovery, removal and pulse width is a bisection in ngspice. The wire side is built as well: `cibank gen-case` writes the cases of the plan into tests/cases/ with the full RC tree of every net, and the moment engine gives each net's Elmore, D2M and ramp two-moment delays, sink slews and pi model, which `make wires` holds to ngspice on every net. The macro is built as well: `cibank macro` composes the rb4x2 block bit by bit from stage runs of the kit cells into its pi loads and from the wire models, and writes one Liberty macro cell with bused ports at the typical corner, with a Verilog stub and the flat netlist that `signoff` simulates against it ([doc/macro.md](doc/macro.md)). `cibank reference` holds the macro to flat runs of the whole block at the case's unseen points, as benches that `signoff` runs ([doc/reference.md](doc/reference.md)). The method is in [doc/method.md](doc/method.md), the cases and wire models in [doc/wires.md](doc/wires.md) with the study in [doc/wire_study.md](doc/wire_study.md), the design review table in [doc/design_review.rst](doc/design_review.rst), and every part not built yet stands in [signoff/pending](signoff/pending).
+The first part is built: the cell library. The six kit cells of the block (sg13g2_buf_8, sg13g2_ebufn_2, sg13g2_dfrbpq_1, sg13g2_sdfrbp_1, sg13g2_dlhq_1 and sg13g2_lgcp_1) are characterised at the typical, slow and fast corners into `lib/sg13g2_cibank_<corner>.lib`. Each grid starts from the kit's index values and is refined by simulated midpoints, and every setup, hold, recovery, removal and pulse width is a bisection in ngspice. The wire side is built as well: `cibank gen-case` writes the cases of the plan into tests/cases/ with the full RC tree of every net, and the moment engine gives each net's Elmore, D2M and ramp two-moment delays, sink slews, pi model and three-pole reduced model, which `make wires` holds to ngspice on every net. The macro is built as well: `cibank macro` composes the rb4x2 block bit by bit from stage runs of the kit cells into its pi loads and from the nets' reduced models, and writes one Liberty macro cell with bused ports at the typical corner, with a Verilog stub and the flat netlist that `signoff` simulates against it ([doc/macro.md](doc/macro.md)). `cibank reference` holds the macro to flat runs of the whole block at the case's unseen points, as benches that `signoff` runs ([doc/reference.md](doc/reference.md)). The method is in [doc/method.md](doc/method.md), the cases and wire models in [doc/wires.md](doc/wires.md) with the study in [doc/wire_study.md](doc/wire_study.md), the design review table in [doc/design_review.rst](doc/design_review.rst), and every part not built yet stands in [signoff/pending](signoff/pending).
 
 ## Commands
 
@@ -29,7 +29,7 @@ Pass the tests (builds and runs the unit tests under ctest):
 
 Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off.
 
-All packages named in the plan are served by Debian, so none is replaced. Eigen is installed as the plan names it and is not used yet.
+All packages named in the plan are served by Debian, so none is replaced. Eigen solves the reduced model's eigenproblem.
 
 Wire resistance and capacitance use the technology LEF's single set of values at every corner.
 
@@ -39,7 +39,7 @@ Wire resistance and capacitance use the technology LEF's single set of values at
 |---|---|
 | src/kit | kit paths from `$PDK_ROOT`, corner table, Liberty header reader, technology LEF reader |
 | src/block | block description (block.toml), structural netlist (block.v) and the net and pin graph |
-| src/rc | SPEF reader and writer, RC trees, moments, realisability check, Elmore, D2M, ramp metric, slews and pi |
+| src/rc | SPEF reader and writer, RC trees, moments, realisability check, Elmore, D2M, ramp metric, slews, pi and the three-pole reduced model |
 | src/gencase | the case table, floorplan and routes, the two wire writers, unseen points, fault margins, `cibank gen-case` |
 | src/reference | the wire study, `cibank wires`, the flat netlist of a block with its reading of wires.sp, and the reference benches of `cibank reference` |
 | src/macro | stage runs, per-bit constraint bisections, the macro's axes and the composition of the macro |

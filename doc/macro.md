@@ -18,20 +18,22 @@ The text of all four files is made before any of them is written, so a build tha
 
 ## Stages
 
-A macro arc is a chain of stages. A stage is one cell arc simulated with the cell library's own deck template, with the deck's load capacitor replaced by what the cell drives in the block. Inside the block that is the pi model of the net (O'Brien and Savarino, from the net's admittance moments with the sink pins' capacitances in the tree), and the stage is measured at the driver pin. The ramp two-moment metric then adds the wire from the driver pin to each sink, a delay and a sink slew (the input slew and the wire's own slew in quadrature).
+A macro arc is a chain of stages. A stage is one cell arc simulated with the cell library's own deck template, with the deck's load capacitor replaced by what the cell drives in the block. Inside the block that is the pi model of the net (O'Brien and Savarino, from the net's admittance moments with the sink pins' capacitances in the tree), and the stage is measured at the driver pin. The net's three-pole reduced model then adds the wire from the driver pin to each sink, a delay and a sink slew, both read from the sink's response to the stage's output ramp ([wires.md](wires.md), section Metrics).
 
 The last stage of an output arc drives the output wire's RC tree, from the case's SPEF, with the external load at the port end, and it is measured at the port. It runs at each load of the macro's load axis.
+
+A stage that a port drives through a wire runs behind that wire: the read ports' enable and disable stages behind OE_N, the address latches' data and gate stages behind A[j] and ALE, and the storage flops' and the scan bit's clear stages behind RESET_B. The deck's ramp stands at the port, and the pin follows through a network of the sink's reduced model, one RC low-pass a pole and a behavioural source that sums them. The pin therefore sees the wire's own waveform and not a straight ramp of the same slew. The stage's slews are port slews, and its delays run from the pin's 50 percent point, so the composition adds the wire's delay from the reduced model as it does for every other stage. The waveform matters at the far sinks of OE_N, whose TE_B falls quickly to about 20 percent and then follows the far end's slow tail. We ran the reference's enable testbench at its 30 ps probe point (8 fF on every Q) three times, once as it stands and twice with read_port_1's TE_B cut from the OE_N tree and put on an ideal source. Behind its own TE_B waveform read_port_1's output rose 7.6 ps later than behind a straight ramp with the same 50 percent point and slew, and at the same time within 0.01 ps as behind the same waveform on the ideal source. So the shape of the waveform, not the tree's impedance, made the difference. These three runs are not part of the repository. The clock driver, which CLK reaches through 1.9 fF of wire, is driven by a straight ramp at the slew that the reduced model gives its pin. `AttachInput.NetworkInNgspiceGivesTheReducedModelsResponse` holds the network in ngspice to the reduced model's delay and slew at read_port_1's TE_B.
 
 Every stage runs at exactly the input slews that the macro's slew axis gives it, so the composed tables read each stage only at its own points. The stages of the clock path (the clock driver, the clock gate and each storage flop's clock stage) are refined besides, so that a composition between the macro's points reads them within a stated error. Their slew axis gains the midpoint of every interval whose simulated midpoint differs from the linear interpolation by more than 0.2 ps in a delay, or by more than 0.5 ps or 0.25 percent in a transition, up to 24 points. A transition only feeds the next stage's input slew, which moves that stage's delay by a fraction of the change. `StageSweep.InterpolationAtAnUnseenSlewAddsUnderTheTarget` simulates sg13g2_buf_8 into a pi at a slew off its refined axis and holds the interpolated delay to the simulated one within 0.2 ps.
 
 The stages into an output's tree start from the load axis that the cell library's refinement gave the cell driving the output (sg13g2_ebufn_2 A to Z for Q, sg13g2_dlhq_1 D to Q for AQ, sg13g2_sdfrbp_1 CLK to Q for SO), and are refined so that the output tables meet the cell library's target between their points, 2.5 percent of the simulated value or 1 ps, whichever is larger, with 16 points an axis.
 
-- A stage whose input slew is a port's slew through its wire (the read ports' enable stages from OE_N, the address latches' data and gate stages from A[j] and ALE, the scan bit's clear stage from RESET_B) has its whole grid refined by the cell library's own rule (the characterisation method, section Grid refinement), from the port slews of the macro's seven as they reach its pin. The output tables then take as their slew axis the port slews that give the stage's refined slews, the sink slew being the port slew and the wire's own slew in quadrature, so that the composed table reads the stage at its own grid points. The wire adds a delay that follows the port slew smoothly, so the composed table meets the stage's target between its points.
+- A stage into an output's tree that a port drives through a wire (the read ports' enable stages, the address latches' data and gate stages, the scan bit's clear stage) has its whole grid refined by the cell library's own rule (the characterisation method, section Grid refinement), from the macro's seven port slews. The output tables take the stage's refined port slews as their slew axis, so that the composed table reads the stage at its own grid points. The wire adds a delay that follows the port slew smoothly, so the composed table meets the stage's target between its points.
 - A stage whose input slew comes from earlier stages (the read ports' data stages and the scan bit's clock stage) keeps the slews at which the composition reads it, and refines its load axis alone: every interval gains its midpoint where, at any of the stage's slews, the simulated midpoint misses the linear interpolation by more than the target in any table. Nothing before the last stage depends on the load, so a composed table misses by exactly the stage's own error at the same slew; judging that error against the stage's own delay rather than the composed one is the stricter of the two.
 
 - The read ports' disable stages run at their seed grid alone, the seven port slews at sg13g2_ebufn_2's load axis: their tables are left out of the macro (section What the macro leaves out), and refining them took 1698 of the 3939 points of the output stages in a `cibank macro --sample` build of rb4x2 at typ that refined them.
 
-An output stage at its cap with an interval still over target is a miss: the arcs composed from it are left out of the macro with the stage's worst midpoint as the reason, so that the reference's `missing_arcs` counts them until a `macro:` row lists them. In the build of lib/rb4x2_typ.lib (`make macro-library` at typ) no output stage reached a cap: the largest midpoint was 1.00 times the target (read_port_2's enable, cell_rise at 954.03 ps and 11.224 fF), and read_port_0's enable grid grew to 11 slews by 11 loads while the other read ports' kept the nine loads. The clock driver's stage, whose own target is 0.2 ps, reached its 24 points with a midpoint 2.42 times that target; it stands in `signoff/pending`.
+An output stage at its cap with an interval still over target is a miss: the arcs composed from it are left out of the macro with the stage's worst midpoint as the reason, so that the reference's `missing_arcs` counts them until a `macro:` row lists them. In the build of lib/rb4x2_typ.lib (`cibank macro` at typ, as `make macro` runs it, with six jobs) no output stage reached a cap: the largest midpoint was 0.97 times the target (read_port_0's enable, cell_rise at a port slew of 485.10 ps and 6.931 fF). read_port_0's enable grid grew to 12 port slews by 11 loads, while the other read ports' kept nine slews and the nine loads. The clock driver's stage, whose own target is 0.2 ps, reached its 24 points with a midpoint 2.42 times that target; it stands in `signoff/pending`.
 
 `LoadRefinementInNgspice.EnableStageAtSlowEdgesMeetsTheTargetOffItsGrid` refines sg13g2_ebufn_2's enable stage into Q[0]'s tree from the last slew interval (1263 to 2507 ps) and the first load interval (5.50 to 16.95 fF), and holds the interpolated values at 2200 ps and 8 fF, off every grid line, to a direct run within the target. The `LoadRefinement` tests hold both rules to an ngspice stand-in whose delays have a known knee in the load.
 

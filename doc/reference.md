@@ -30,7 +30,7 @@ The structure bench counts the nets of wires.spef that fail the realisability ch
 
 ## Probe points
 
-A probe file adds points where a finding showed that the drawn points leave part of a table unjudged. tests/cases/rb4x2_probes.toml holds one delay point, an OE_N slew of 2200 ps into 8 fF: every drawn delay point carries 56 fF or more, so none lay in the first interval of the Q[k] load axis, where Q[0]'s enable delay bends at slow OE_N edges. The file holds `[[delay]]` points (place, `slew_ps`, `load_ff`) and `[[constraint]]` points (place, `data_slew_ps`, `clock_slew_ps`), as unseen.toml does; a missing or garbled file stops the run. Probe points are numbered after the unseen points (the first is point 7 for rb4x2). `make reference` runs them after the unseen points, `--sample` runs the unseen sample point alone, and `--probes-alone` runs the probe points alone, with the side states that `--sample` or a full run gives. No table, fit or refinement reads the probe file.
+A probe file adds points where a finding showed that the drawn points leave part of a table unjudged. tests/cases/rb4x2_probes.toml holds two delay points, both into 8 fF, because every drawn delay point carries 56 fF or more and none lies in the first interval of the Q[k] load axis. The first has an OE_N slew of 2200 ps, where Q[0]'s enable delay bends between the loads at slow OE_N edges. The second has an OE_N slew of 30 ps, in the first interval of the slew axis, where read_port_0's TE_B follows OE_N closely and every read port's TE_B waveform has the far end's slow tail. The file holds `[[delay]]` points (place, `slew_ps`, `load_ff`) and `[[constraint]]` points (place, `data_slew_ps`, `clock_slew_ps`), as unseen.toml does; a missing or garbled file stops the run. Probe points are numbered after the unseen points (points 7 and 8 for rb4x2). `make reference` runs them after the unseen points, `--sample` runs the unseen sample point alone, and `--probes-alone` runs the probe points alone, with the side states that `--sample` or a full run gives. No table, fit or refinement reads the probe file.
 
 ## Delay testbenches
 
@@ -54,25 +54,26 @@ Because there is one bench a class, a `[[fault]]` whose `fails` names one row ma
 
 ## Figures
 
-The table holds the figures of two runs. The delay classes come from the committed macro with its output tables refined (section Stages of the macro document): `build/cibank reference ... --benches structure,clock,clear,enable,latch --probes tests/cases/rb4x2_probes.toml --check` on lib/rb4x2_typ.lib, at the six unseen points and the probe point with the four side states. The disable and constraint classes come from the full run on the macro as it stood before the arcs that run found outside their bounds left it (the Liberty of `make macro-library` with the pending list of the macro's issue): `make reference` for disable and the D[k] and SI classes, and the same command with `--benches we,se,recovery,removal,address,pulse` for the others, at every unseen point with the four side states. The refinement of the output tables left every constraint table as it was, so those counts still describe the committed constraint tables; the disable tables are left out, and those figures describe the tables before it. A delay figure is the worst over the points and four tables in percent of the bound; a constraint figure is the count of pairs that fail to separate, of 12 for a two-table class at six points (6 for recovery, removal and the pulses).
+The table holds the figures of three kinds of run. The delay classes come from the committed macro, whose wires use the reduced model and whose port-fed stages run behind it (sections Stages of the macro document and Metrics of the wire document): `build/cibank reference ... --pending signoff/pending --benches clock,clear,enable,latch --probes tests/cases/rb4x2_probes.toml` at the six unseen points and the two probe points with the four side states (1781 s on two jobs, 58.85 core-minutes of ngspice). That run read the sample of `make macro-sample`, whose delay, slew and enable tables are those of lib/rb4x2_typ.lib value for value. The structure class and the constraint classes whose tables the macro keeps come from the same command with `--benches structure,address,pulse,we,setup,hold,se,recovery,removal` on lib/rb4x2_typ.lib (340 s on eight jobs, 34.83 core-minutes). The disable and D[k] classes, whose tables signoff/pending leaves out of the macro and the sample keeps, come from `make reference-listed` on lib/sample/rb4x2_typ.lib as committed (383 s on eight jobs, 44.68 core-minutes). The other classes that signoff/pending leaves out were judged by earlier runs on the macro as it stood before the arcs they found outside their bounds left it; those tables are not in the macro, and their counts describe the tables of those runs. A delay figure is the worst over the points and four tables in percent of the bound; a constraint figure is the count of pairs that fail to separate, of 12 for a two-table class at six points (6 for recovery, removal and the pulses).
 
 | Class | Figures | Outcome |
 |---|---|---|
 | structure | unrealisable nets 0, missing arcs 0 | met |
-| CLK to Q[0] to Q[3], SO | 53.0, 34.1, 31.1, 28.2, 41.4 | met |
-| RESET_B to Q[0] to Q[3], SO | 56.3, 68.3, 71.0, 70.7, 13.0 | met |
-| OE_N to Q[0] to Q[3], enable | 50.9, 40.1, 50.9, 60.5 | met |
-| OE_N to Q[0] to Q[3], disable | 2895.4, 2425.5, 2378.1, 2373.6 | left out |
-| A[0], A[1] to AQ, ALE to AQ[0], AQ[1] | 39.8, 43.3, 18.0, 20.9 | met |
+| CLK to Q[0] to Q[3], SO | 53.3, 33.8, 30.8, 27.8, 44.8 | met |
+| RESET_B to Q[0] to Q[3], SO | 53.2, 57.3, 52.5, 47.5, 13.1 | met |
+| OE_N to Q[0] to Q[3], enable | 23.2, 40.1, 50.9, 60.4 | met |
+| OE_N to Q[0] to Q[3], disable | 2891.6, 2425.4, 2377.9, 2373.4 | left out |
+| A[0], A[1] to AQ, ALE to AQ[0], AQ[1] | 39.8, 43.2, 18.0, 20.9 | met |
+| D[0] to D[3] setup | 9, 8, 8, 7 of 12 | left out |
 | D[0] to D[3] hold | 12 of 12 each | left out |
 | SI setup, hold | 8 and 9 of 12 | left out |
-| WE setup, hold | 2 and 3 of 12 (fall tables) | fall tables left out |
+| WE setup, hold | 0 and 0 of the rise tables; 2 and 3 of 12 in the fall tables before they left | fall tables left out |
 | SE setup, hold | 5 and 3 of 12 | left out |
 | RESET_B recovery, removal | 1 and 6 of 6 | left out |
 | A[0], A[1] setup and hold | 0 of 12 each | met |
 | ALE high pulse, RESET_B low pulse | 0 and 6 of 6 | RESET_B's left out |
 
-The probe point is the worst of CLK to Q[0] (its fall transition, 45.19 ps in the table against 46.42 ps), of RESET_B to SO, of OE_N to Q[1] to Q[3] and of every AQ figure; the enable bench alone at the probe point with the two mixed side states (`--sample --probes-alone`) found Q[0]'s enable rise there 257.0 percent of the bound on the macro before the refinement (table 103.28 ps, the flat block 118.51 ps) and 22.0 percent after it (table 117.20 ps).
+The slow probe point (point 7) is the worst of every enable figure and of every AQ figure, and the fast one (point 8) of CLK to Q[0] (its fall transition, 45.19 ps in the table against 46.43 ps) and of CLK to SO. At the fast probe point every bit's enable arc is within 15 percent of the bound (Q[0] rise 75.94 ps in the table against 76.23 ps in the block). The enable bench alone at the probe points (`--probes-alone`, four side states) found Q[0]'s enable there at 115.0 percent of the bound on the macro before the reduced model (fall 92.52 ps in the table against 87.48 ps), and at 86.0 percent for Q[0] and 101.2 percent for Q[1] on a sample whose wires used the reduced model but whose port-fed stages were driven by straight ramps.
 
-The D[k] setup tables were left out of the macro before this run, so it did not judge them. The clear arcs' fastest side state lies far under the table (its figures are 269 to 398 percent of the bound), as a table without a `when` may; those figures print beside the gated ones and gate nothing.
+The D[k] setup tables are left out of the macro, so the run on lib/rb4x2_typ.lib did not judge them; `make reference-listed` judged them on the sample. The clear arcs' fastest side state lies far under the table (its figures are 304 to 399 percent of the bound), as a table without a `when` may; those figures print beside the gated ones and gate nothing.
 

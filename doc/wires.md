@@ -67,12 +67,17 @@ A tree is realisable when every node has m1 < 0 < m2 and 2 m2 >= m1^2 (a varianc
 | ramp two-moment | the time at which the output reaches half the swing, less half the ramp time |
 | two-moment slew | ln 4 sqrt(2 m2 - m1^2), added to the input slew in quadrature |
 | Elmore slew | ln 4 times the Elmore delay, added to the input slew in quadrature |
+| reduced | the 50 percent delay and the slew of the node's response to the input ramp, from the tree's three-pole reduced model |
 | pi | C1 = y1 - C2 at the driver, R = -y3^2 / y2^3, C2 = y2^2 / y3 (O'Brien and Savarino) |
 
-The ramp two-moment metric is the product's. A Liberty slew S becomes a straight ramp of full-swing time T = S times the derate over the difference of the header's slew thresholds, so a 60 ps slew between 20 and 80 percent is a 100 ps ramp. The tree's impulse response is taken as a log-normal density with the node's mean (-m1) and variance (2 m2 - m1^2). The input ramp's derivative is a uniform density over the ramp time, so the output's derivative is the two convolved, and its mean and variance are the sums of the ramp's and the tree's. We solve for its 50 percent point. For a step this is the log-normal's median m1^2 / sqrt(2 m2), which lies 2 percent above D2M. For a slow ramp it tends to the Elmore delay. On a 600 um Metal2 line with 3 fF at its end, ngspice and the metric agree within 3 percent for a step and within 0.5 percent for a 200 ps slew (`RampMetric.MatchesNgspiceOnA600MicrometreMetal2Line`). The factor ln 4 comes from the header's 20 and 80 percent slew thresholds, as ln((1 - 0.2) / (1 - 0.8)), and the result is divided by the header's slew derate.
+The reduced model is the product's. The tree, with an ideal source at its root, is projected by congruence onto the span of its first three moment vectors, as PRIMA (Odabasioglu, Celik and Pileggi) reduces a network. The projected conductance and capacitance stay symmetric and positive definite, so the model's three poles are real and negative, and every node keeps its own m1, m2 and m3. A node's response to a straight ramp is then the ramp plus three exponential terms in closed form. We find its crossings by a scan and a bisection. The sink delay is its 50 percent point less the input's, and the sink slew is the time between the header's slew thresholds divided by the slew derate. A Liberty slew S becomes a straight ramp of full-swing time T = S times the derate over the difference of the header's slew thresholds, so a 60 ps slew between 20 and 80 percent is a 100 ps ramp.
+
+The sink slew comes from the same response as the delay, so it is not the input slew and a wire slew added in quadrature. This matters at the near-end sink of a port-driven tree. Its response follows the input closely and then the far end's slow tail, whose spread the second moment describes. At read_port_0:TE_B of rb4x2, with an 18.6 ps slew at OE_N, ngspice gives a sink slew of about 22 ps. The reduced model is within 0.4 ps of ngspice at that sink and at read_port_3, while the two-moment slew gives 41.3 ps (`ReducedModel.MatchesNgspiceAtTheNearAndFarEndOfOeN`). On a 600 um Metal2 line with 3 fF at its end the reduced model is within 0.5 percent of ngspice for a step and for a 200 ps slew (`RampMetric.MatchesNgspiceOnA600MicrometreMetal2Line`).
+
+The study keeps the ramp two-moment metric. It takes the tree's impulse response as a log-normal density with the node's mean (-m1) and variance (2 m2 - m1^2). The input ramp's derivative is a uniform density over the ramp time, so the output's derivative is the two convolved, and its mean and variance are the sums of the ramp's and the tree's. We solve for its 50 percent point. For a step this is the log-normal's median m1^2 / sqrt(2 m2), which lies 2 percent above D2M. For a slow ramp it tends to the Elmore delay. On the same 600 um line it agrees with ngspice within 3 percent for a step and within 0.5 percent for a 200 ps slew. The factor ln 4 of the two slew metrics comes from the header's 20 and 80 percent slew thresholds, as ln((1 - 0.2) / (1 - 0.8)), and the result is divided by the header's slew derate. gen-case's fault margins take their wire delays from the ramp two-moment metric.
 
 ## Wire study
 
-`make wires` drives every net of every case in ngspice from wires.sp with an ideal ramp at three input slews, with each sink pin loaded by its input capacitance, and compares each sink's delay and slew with the metrics computed from wires.spef. It also simulates each net's driver cell twice in one transient, once into the net's pi and once into the full tree, and reports the pi's own loss at the driver pin. The results, with one histogram per metric, are in [wire_study.md](wire_study.md). The study's 423 decks (268 wire decks of three slews and 155 pi decks) took 9.9 core-minutes of ngspice in a first run without a cache. The run that wrote the report found all 423 in that run's cache, so both ran the same decks.
+`make wires` drives every net of every case in ngspice from wires.sp with an ideal ramp at three input slews, with each sink pin loaded by its input capacitance, and compares each sink's delay and slew with the metrics computed from wires.spef. It also simulates each net's driver cell twice in one transient, once into the net's pi and once into the full tree, and reports the pi's own loss at the driver pin. The results, with one histogram per metric, are in [wire_study.md](wire_study.md). The study's 423 decks (268 wire decks of three slews and 155 pi decks) took 9.9 core-minutes of ngspice in a first run without a cache. The run that wrote the report simulated all 423 again without a cache, in 13.0 core-minutes beside a macro build on the same machine.
 
-The run at the revision that wire_study.md names shows three things. First, the ramp two-moment delay has the smallest median error and the fewest sinks over the bound of the three delay metrics on every case, although D2M has the smaller worst error on rb16x4 and rb32x5. On rb2x2 every sink is within 5 percent or 2 ps of ngspice. Second, every metric misses badly at the near-end sinks of heavily loaded, port-driven trees (OE_N and RESET_B, and the word clock of the larger cases). There the response rises quickly to part of the swing and then follows the far end's slow tail, so the 50 percent point comes far earlier than the mean that two moments describe. On rb32x5 the OE_N net is 24.6 mm of Metal2 with 2.3 pF, and read_port_0's TE_B crosses 50 percent long before the Elmore delay. Third, the pi model's own loss at the driver pin is small, under 0.6 ps in delay and 3.4 ps in slew on every net, because our driver cells' output resistance is much larger than the wires' resistance. Each metric that misses the bound of a macro arc at some sink stands in signoff/pending as a `wires:` row with its counts.
+The run at the revision that wire_study.md names shows three things. First, the reduced model holds every sink of rb2x2 to rb16x4 within 5 percent or 2 ps of ngspice in delay and slew, and misses one delay of rb32x5 (OE_N at read_port_1's TE_B at a 50 ps slew, 1.84 times the bound). Of the moment metrics, the ramp two-moment delay has the smallest median error and the fewest sinks over the bound on every case, although D2M has the smaller worst error on rb16x4 and rb32x5. Second, every moment metric misses badly at the near-end sinks of heavily loaded, port-driven trees (OE_N and RESET_B, and the word clock of the larger cases). There the response rises quickly to part of the swing and then follows the far end's slow tail, so the 50 percent point comes far earlier than the mean that two moments describe. On rb32x5 the OE_N net is 24.6 mm of Metal2 with 2.3 pF, and read_port_0's TE_B crosses 50 percent long before the Elmore delay. Third, the pi model's own loss at the driver pin is small, under 0.6 ps in delay and 3.4 ps in slew on every net, because our driver cells' output resistance is much larger than the wires' resistance. Each metric that misses the bound of a macro arc at some sink stands in signoff/pending as a `wires:` row with its counts.
