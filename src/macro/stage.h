@@ -1,9 +1,10 @@
-// Stage runs of the macro: one kit cell driving the reduced model of the net it drives
+// Stage runs of the macro: one kit cell driving the pi model or the tree of the net it drives
 //
 // A stage is one cell arc simulated with the cell library's deck templates, its load capacitor
 // replaced by what the cell drives in the block. Inside the block that is the pi model of the
 // net, measured at the driver pin. At a macro output it is the output wire's RC tree with the
-// external load at the port end, measured at the port. Every stage of a batch runs in the same
+// external load at the port end, measured at the port. A stage that a port drives through a wire
+// sees its input through the wire's reduced model. Every stage of a batch runs in the same
 // rounds, so that the cores stay busy while each stage's slew axis is refined.
 #pragma once
 
