@@ -463,10 +463,9 @@ Composition compose_macro(const ComposeOptions& options, const kit::Kit& kit, St
     // target, so that a point between the macro's own reads them within it. A stage that a port
     // drives through a wire runs behind the wire's reduced model at the port's slews. Into an
     // output's tree it takes the cell library's own rule on both axes, and its output tables take
-    // its refined port slews. A stage into
-    // an output's tree fed by earlier stages refines its load axis alone, at the slews where the
-    // composition reads it. Every other stage, and the read ports' disable stages, whose tables
-    // signoff/pending leaves out, run at their seed grid.
+    // its refined port slews. A stage into an output's tree fed by earlier stages refines its load
+    // axis alone, at the slews where the composition reads it. Every other stage, and the read
+    // ports' disable stages, whose tables signoff/pending leaves out, run at their seed grid.
     enum class Grid { seed, clock, loads, library };
     auto request = [&](const std::string& stage, const std::string& cell, const charlib::ArcSpec& arc, StageLoad load,
                        std::vector<double> slews, std::vector<double> loads, Grid grid = Grid::seed) {

@@ -67,23 +67,29 @@ struct Response {
     }
 };
 
+// where a function that is below `level` at `low` and at or above it at `high` reaches it, by
+// bisection to `share` of `high`
+template <typename Function>
+double bisect(const Function& function, double level, double low, double high, double share)
+{
+    for (int iteration = 0; iteration < 200 && high - low > share * high; ++iteration) {
+        const double middle = 0.5 * (low + high);
+        if (function(middle) < level)
+            low = middle;
+        else
+            high = middle;
+    }
+    return 0.5 * (low + high);
+}
+
 // first time the response reaches `level`: a scan to the first point at or above it, then bisection
 double crossing(const Response& response, double level, double end)
 {
     double before = 0;
     for (int k = 1; k <= scan_points; ++k) {
         const double t = end * k / scan_points;
-        if (response(t) >= level) {
-            double low = before, high = t;
-            for (int iteration = 0; iteration < 200 && high - low > 1e-9 * high; ++iteration) {
-                const double middle = 0.5 * (low + high);
-                if (response(middle) < level)
-                    low = middle;
-                else
-                    high = middle;
-            }
-            return 0.5 * (low + high);
-        }
+        if (response(t) >= level)
+            return bisect(response, level, before, t, 1e-9);
         before = t;
     }
     throw Error(fmt::format("the reduced response does not reach {} of the swing within {} s", level, end));
@@ -272,14 +278,7 @@ double input_slew_giving(const ReducedTree& reduced, std::size_t node, double si
         low = high;
         high *= 2;
     }
-    for (int iteration = 0; iteration < 200 && high - low > 1e-12 * high; ++iteration) {
-        const double middle = 0.5 * (low + high);
-        if (slew_of(middle) < sink_slew)
-            low = middle;
-        else
-            high = middle;
-    }
-    return 0.5 * (low + high);
+    return bisect(slew_of, sink_slew, low, high, 1e-12);
 }
 
 }  // namespace cibank::rc
