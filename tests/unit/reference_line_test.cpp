@@ -26,6 +26,36 @@ namespace {
 
 using spice::spice_number;
 
+// The wire study's deck of one net at 0.1 ps steps: the net's subcircuit from `wires` with its
+// ports on `tree_nodes`, one point a ramp and stop time
+std::string wire_deck(const std::string& net, const fs::path& wires, const std::string& tree_nodes,
+                      const std::string& pin_loads, const std::string& saves, const std::vector<double>& ramps,
+                      const std::vector<std::string>& stops, const std::string& measures)
+{
+    const spice::DeckTemplate deck =
+        spice::DeckTemplate::load(fs::path(CIBANK_SOURCE_DIR) / "decks" / "wire_tree.sp.in");
+    std::string ramp_list, stop_list, step_list;
+    for (std::size_t k = 0; k < ramps.size(); ++k) {
+        ramp_list += (k ? " " : "") + spice_number(ramps[k]);
+        stop_list += (k ? " " : "") + stops.at(k);
+        step_list += (k ? " " : "") + std::string("0.1p");
+    }
+    return deck.render({{"net", net},
+                        {"wires", wires.string()},
+                        {"vdd", "1.2"},
+                        {"t0", "20p"},
+                        {"tree_nodes", tree_nodes},
+                        {"subcircuit", gencase::wire_subcircuit(net)},
+                        {"pin_loads", pin_loads},
+                        {"saves", saves},
+                        {"ramps", ramp_list},
+                        {"stops", stop_list},
+                        {"steps", step_list},
+                        {"count", std::to_string(ramps.size())},
+                        {"tran", spice::tran_lines("step", "stop")},
+                        {"measures", measures}});
+}
+
 // A 600 um Metal2 line with 3 fF at its far end, driven by a ramp of full-swing time 1 fs (a
 // step) and of 200 ps / 0.6 (a 200 ps slew between 20 and 80 percent), in ngspice through the
 // second wire writer, against the ramp metric from the SPEF writer's tree
@@ -40,24 +70,11 @@ TEST(RampMetric, MatchesNgspiceOnA600MicrometreMetal2Line)
     std::ofstream(wires) << gencase::write_wires_spice("line", {route}, layer, {"test"});
 
     const std::vector<double> ramps = {1e-15, 200e-12 / 0.6};
-    const spice::DeckTemplate deck =
-        spice::DeckTemplate::load(fs::path(CIBANK_SOURCE_DIR) / "decks" / "wire_tree.sp.in");
     spice::RunRequest request;
     request.name = "line";
-    request.deck_text = deck.render({{"net", "line"},
-                                     {"wires", wires.string()},
-                                     {"vdd", "1.2"},
-                                     {"t0", "20p"},
-                                     {"tree_nodes", "driver s0"},
-                                     {"subcircuit", gencase::wire_subcircuit("line")},
-                                     {"pin_loads", "Cload s0 0 3f"},
-                                     {"saves", ".save v(driver) v(s0)"},
-                                     {"ramps", spice_number(ramps[0]) + " " + spice_number(ramps[1])},
-                                     {"stops", "300p 600p"},
-                                     {"steps", "0.1p 0.1p"},
-                                     {"count", "2"},
-                                     {"tran", spice::tran_lines("step", "stop")},
-                                     {"measures", "  meas tran delay0 trig v(driver) val=0.6 rise=1 targ v(s0) val=0.6 rise=1\n"}});
+    request.deck_text = wire_deck("line", wires, "driver s0", "Cload s0 0 3f", ".save v(driver) v(s0)", ramps,
+                                  {"300p", "600p"},
+                                  "  meas tran delay0 trig v(driver) val=0.6 rise=1 targ v(s0) val=0.6 rise=1\n");
     request.measures = {"delay0"};
     request.points = 2;
     spice::Runner runner(kit, folder.path() / "runs", folder.path() / "cache", 2);
@@ -94,8 +111,6 @@ TEST(ReducedModel, MatchesNgspiceAtTheNearAndFarEndOfOeN)
     const fs::path case_folder = fs::path(CIBANK_SOURCE_DIR) / "tests/cases/rb4x2";
     const double pin = 6.15353e-15;
     const double ramp = charlib::ramp_time(18.6e-12, 0.2, 0.8, 1);
-    const spice::DeckTemplate deck =
-        spice::DeckTemplate::load(fs::path(CIBANK_SOURCE_DIR) / "decks" / "wire_tree.sp.in");
     std::string loads, measures;
     for (int k : {0, 3}) {
         loads += fmt::format("Cpin{} s{} 0 {}\n", k, k, spice_number(pin));
@@ -106,20 +121,8 @@ TEST(ReducedModel, MatchesNgspiceAtTheNearAndFarEndOfOeN)
     loads += fmt::format("Cpin1 s1 0 {}\nCpin2 s2 0 {}\n", spice_number(pin), spice_number(pin));
     spice::RunRequest request;
     request.name = "oe_n";
-    request.deck_text = deck.render({{"net", "OE_N"},
-                                     {"wires", (case_folder / "wires.sp").string()},
-                                     {"vdd", "1.2"},
-                                     {"t0", "20p"},
-                                     {"tree_nodes", "driver s0 s1 s2 s3"},
-                                     {"subcircuit", gencase::wire_subcircuit("OE_N")},
-                                     {"pin_loads", loads},
-                                     {"saves", ".save v(driver) v(s0) v(s1) v(s2) v(s3)"},
-                                     {"ramps", spice_number(ramp)},
-                                     {"stops", "1n"},
-                                     {"steps", "0.1p"},
-                                     {"count", "1"},
-                                     {"tran", spice::tran_lines("step", "stop")},
-                                     {"measures", measures}});
+    request.deck_text = wire_deck("OE_N", case_folder / "wires.sp", "driver s0 s1 s2 s3", loads,
+                                  ".save v(driver) v(s0) v(s1) v(s2) v(s3)", {ramp}, {"1n"}, measures);
     request.measures = {"delay0", "slew0", "delay3", "slew3"};
     request.points = 1;
     test::TempFolder folder;
@@ -165,24 +168,10 @@ TEST(RampMetric, MiddleSlewOnA1500MicrometreLineSitsBetweenD2mAndElmore)
     std::ofstream(wires) << gencase::write_wires_spice("line", {route}, layer, {"test"});
 
     const double ramp = charlib::ramp_time(60e-12, 0.2, 0.8, 1);
-    const spice::DeckTemplate deck =
-        spice::DeckTemplate::load(fs::path(CIBANK_SOURCE_DIR) / "decks" / "wire_tree.sp.in");
     spice::RunRequest request;
     request.name = "line";
-    request.deck_text = deck.render({{"net", "line"},
-                                     {"wires", wires.string()},
-                                     {"vdd", "1.2"},
-                                     {"t0", "20p"},
-                                     {"tree_nodes", "driver s0"},
-                                     {"subcircuit", gencase::wire_subcircuit("line")},
-                                     {"pin_loads", "Cload s0 0 2f"},
-                                     {"saves", ".save v(driver) v(s0)"},
-                                     {"ramps", spice_number(ramp)},
-                                     {"stops", "600p"},
-                                     {"steps", "0.1p"},
-                                     {"count", "1"},
-                                     {"tran", spice::tran_lines("step", "stop")},
-                                     {"measures", "  meas tran delay0 trig v(driver) val=0.6 rise=1 targ v(s0) val=0.6 rise=1\n"}});
+    request.deck_text = wire_deck("line", wires, "driver s0", "Cload s0 0 2f", ".save v(driver) v(s0)", {ramp}, {"600p"},
+                                  "  meas tran delay0 trig v(driver) val=0.6 rise=1 targ v(s0) val=0.6 rise=1\n");
     request.measures = {"delay0"};
     request.points = 1;
     spice::Runner runner(kit, folder.path() / "runs", folder.path() / "cache", 1);
